@@ -1,0 +1,108 @@
+Cutazi loop gain in the auto-zero phase and in the amplify phase of both ranges
+
+.include ../circuit/core.spice
+.include ../circuit/afe.spice
+
+* phase1 = 1 holds the auto-zero phase, 0 the amplify phase; inject = 0 for the
+* voltage run of the probe, 1 for the current run
+.param phase1=1
+.param gain16=1
+.param inject=0
+
+Vdd vdd 0 {vdd}
+Vcm vcm_source 0 0.6
+Rcm vcm_source vcm 100
+Ibias 0 ibias 10u
+Vinp inp_source 0 {vin_cm}
+Vinn inn_source 0 {vin_cm}
+Rinp inp_source inp 1k
+Rinn inn_source inn 1k
+Cload out 0 1p
+
+* static controls, trim at mid-scale
+Vclk clk 0 {vdd*phase1}
+Vg16 g16 0 {vdd*gain16}
+Vshort short 0 0
+Vswap swap 0 0
+Ven en 0 0
+Vt0 t0 0 0
+Vt1 t1 0 0
+Vt2 t2 0 0
+Vt3 t3 0 0
+Vt4 t4 0 0
+Vt5 t5 0 {vdd}
+
+* loop opened between the OTA output and the feedback switches
+Vprobe fb out dc 0 ac {1-inject}
+Iprobe 0 fb dc 0 ac {inject}
+
+Xafe vdd 0 inp inn vcm ibias out fb clk g16 short swap en t0 t1 t2 t3 t4 t5 q afe
+
+* X and the joined input plates have no DC path in the amplify phase. These give them the
+* operating point that auto-zero leaves, and are open at every frequency of the sweep.
+Rdcx xafe.xcore.x fb 1T noisy=0
+Rdcy xafe.xcore.y xafe.vx 1T noisy=0
+Rdcp xafe.botp vcm 1T noisy=0
+Rdcn xafe.botn vcm 1T noisy=0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+alterparam phase1=1
+alterparam gain16=1
+alterparam inject=0
+reset
+ac dec 20 10 10g
+let re_v = real(v(fb))
+let im_v = imag(v(fb))
+let re_i = real(i(vprobe))
+let im_i = imag(i(vprobe))
+wrdata loop_az_v.txt re_v im_v re_i im_i
+alterparam inject=1
+reset
+ac dec 20 10 10g
+let re_v = real(v(fb))
+let im_v = imag(v(fb))
+let re_i = real(i(vprobe))
+let im_i = imag(i(vprobe))
+wrdata loop_az_i.txt re_v im_v re_i im_i
+
+alterparam phase1=0
+alterparam inject=0
+reset
+ac dec 20 10 10g
+let re_v = real(v(fb))
+let im_v = imag(v(fb))
+let re_i = real(i(vprobe))
+let im_i = imag(i(vprobe))
+wrdata loop_amplify_g16_v.txt re_v im_v re_i im_i
+alterparam inject=1
+reset
+ac dec 20 10 10g
+let re_v = real(v(fb))
+let im_v = imag(v(fb))
+let re_i = real(i(vprobe))
+let im_i = imag(i(vprobe))
+wrdata loop_amplify_g16_i.txt re_v im_v re_i im_i
+
+alterparam gain16=0
+alterparam inject=0
+reset
+ac dec 20 10 10g
+let re_v = real(v(fb))
+let im_v = imag(v(fb))
+let re_i = real(i(vprobe))
+let im_i = imag(i(vprobe))
+wrdata loop_amplify_g4_v.txt re_v im_v re_i im_i
+alterparam inject=1
+reset
+ac dec 20 10 10g
+let re_v = real(v(fb))
+let im_v = imag(v(fb))
+let re_i = real(i(vprobe))
+let im_i = imag(i(vprobe))
+wrdata loop_amplify_g4_i.txt re_v im_v re_i im_i
+.endc
+.end

@@ -1,0 +1,69 @@
+Cutazi input-referred noise at gain 16, an estimate from .noise
+
+.include ../circuit/core.spice
+.include ../circuit/afe.spice
+
+.param phase1=1
+
+* The bench's own source impedances are noiseless, so the figure is the IP's own noise.
+Vdd vdd 0 {vdd}
+Vcm vcm_source 0 0.6
+Rcm vcm_source vcm 100 noisy=0
+Ibias 0 ibias 10u
+Vinp inp_source 0 {vin_cm}
+Vinn inn_source 0 dc {vin_cm} ac 1
+Rinp inp_source inp 1k noisy=0
+Rinn inn_source inn 1k noisy=0
+Cload out 0 1p
+
+Vclk clk 0 {vdd*phase1}
+Vg16 g16 0 {vdd}
+Vshort short 0 0
+Vswap swap 0 0
+Ven en 0 0
+Vt0 t0 0 0
+Vt1 t1 0 0
+Vt2 t2 0 0
+Vt3 t3 0 0
+Vt4 t4 0 0
+Vt5 t5 0 {vdd}
+
+Xafe vdd 0 inp inn vcm ibias out out clk g16 short swap en t0 t1 t2 t3 t4 t5 q afe
+
+* X and the joined input plates have no DC path in the amplify phase. These give them the
+* operating point that auto-zero leaves, and are open and silent in the band.
+Rdcx xafe.xcore.x out 1T noisy=0
+Rdcy xafe.xcore.y xafe.vx 1T noisy=0
+Rdcp xafe.botp vcm 1T noisy=0
+Rdcn xafe.botn vcm 1T noisy=0
+
+* Charge that phi1 leaves on X, referred to the input: Cs holds botp against X, and Cf with the
+* wiring holds X alone, so X counts (Cs + Cf + Cp) / Cs = 1.125 times. Y mirrors it.
+Bheld held 0 v=1.125*(v(xafe.xcore.x)-v(xafe.xcore.y))-(v(xafe.botp)-v(xafe.botn))
+
+* ngspice has no periodic noise analysis. Each term is the noise of one phase held
+* static, integrated from 50 kHz, below which auto-zero removes the OTA's own noise,
+* to 10 GHz, and the terms add in power.
+.control
+set num_threads=1
+
+* auto-zero phase: OTA, S3, S3b and the sampling switches, as held when phi1 ends
+alterparam phase1=1
+reset
+noise v(held) vinn dec 20 50k 10g
+set sampled = $&onoise_total
+
+* amplify phase: OTA noise at OUT, held by the next stage at the end of phi2
+alterparam phase1=0
+reset
+noise v(out, vcm) vinn dec 20 50k 10g
+set amplify_out = $&onoise_total
+
+let sampled_uvrms = $sampled*1e6
+let amplify_uvrms = $amplify_out/16*1e6
+let input_g16_uvrms = sqrt(sampled_uvrms^2 + amplify_uvrms^2)
+print sampled_uvrms
+print amplify_uvrms
+print input_g16_uvrms
+.endc
+.end

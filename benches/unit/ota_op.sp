@@ -1,0 +1,38 @@
+OTA and bias operating point in unity feedback
+.include ../../circuit/ota.spice
+.include ../../circuit/bias.spice
+
+vdd vdd 0 {vdd}
+iref vdd ibias 10u
+xbias ibias vx idac vbn vbnc vbpc vrz vdd 0 bias
+vdac idac 0 0.6
+xota vx inn out trima trimb vbn vbnc vbpc vrz vdd 0 ota
+rs3 out inn 400
+
+.control
+set num_threads=1
+option reltol=1e-4
+op
+let node1 = v(xota.n1)
+let node1_replica = v(xbias.n1r)
+let tail = v(xota.tail)
+let trim_node = v(trima)
+let vbn_v = v(vbn)
+let vbnc_v = v(vbnc)
+let vbpc_v = v(vbpc)
+let vrz_v = v(vrz)
+let vx_v = v(vx)
+let i_tail_ua = @n.xota.xm5.nsg13_lv_nmos[ids]*1e6
+let i_sink_ua = @n.xota.xm7.nsg13_lv_nmos[ids]*1e6
+let i_ota_ua = i_tail_ua + i_sink_ua
+let i_bias_ua = (-i(vdd))*1e6 - i_ota_ua - i(vdac)*1e6 - 10
+let idac_ua = i(vdac)*1e6
+let gm1_ms = @n.xota.xm1.nsg13_lv_nmos[gm]*1e3
+let gm_id_1 = @n.xota.xm1.nsg13_lv_nmos[gm]/@n.xota.xm1.nsg13_lv_nmos[ids]
+let gm_id_6 = @n.xota.xm6.nsg13_lv_pmos[gm]/abs(@n.xota.xm6.nsg13_lv_pmos[ids])
+let rz_ohm = 1/@n.xota.xmz.nsg13_lv_nmos[gds]
+let rz_gm6 = rz_ohm*@n.xota.xm6.nsg13_lv_pmos[gm]
+print node1 node1_replica tail trim_node vbn_v vbnc_v vbpc_v vrz_v vx_v
+print i_tail_ua i_sink_ua i_ota_ua i_bias_ua idac_ua gm1_ms gm_id_1 gm_id_6 rz_ohm rz_gm6
+.endc
+.end

@@ -1,0 +1,46 @@
+* Bias tree: cascoded NMOS mirrors from IBIAS, VX buffer, Rz gate replica, DAC reference
+.subckt bias ibias vx idac vbn vbnc vbpc vrz vdd vss
+
+* input reference, wide-swing cascode
+xn1c ibias vbnc n1s vss sg13_lv_nmos w=2u l=0.5u ng=2 ; cascode
+xn1 n1s ibias vss vss sg13_lv_nmos w=2u l=1u ng=2 ; 10 uA reference, L of the tail
+
+* NMOS cascode gate
+xpnc vbnc vbp vdd vdd sg13_lv_pmos w=2u l=1u ng=2 ; 2.25 uA into the cascode diode
+xnc vbnc vbnc vss vss sg13_lv_nmos w=0.3u l=6u ng=1 ; long diode for the cascode gate
+
+* PMOS mirror gate, uncascoded so that vbnc does not depend on itself at start-up
+xn2 vbp ibias vss vss sg13_lv_nmos w=0.9u l=1u ng=1 ; 4.5 uA into the PMOS diode
+xp2 vbp vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=4 ; PMOS master of every top-side copy
+
+* OTA tail and sink gate, kept off the IBIAS pin
+xp10 vbn vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=4 ; feeds the tail and sink master
+xn10c vbn vbnc n10s vss sg13_lv_nmos w=2u l=0.5u ng=2 ; cascode like xn1c
+xn10 n10s vbn vss vss sg13_lv_nmos w=2u l=1u ng=2 ; master of xm5 and xm7
+
+* PMOS cascode gate
+xn3c vbpc vbnc n3s vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ; cascode like xn1c
+xn3 n3s ibias vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ; 2.5 uA into the PMOS cascode diode
+xp3 vbpc vbpc vdd vdd sg13_lv_pmos w=0.5u l=0.9u ng=1 ; weak diode for the PMOS cascode gate
+
+* DAC reference current
+xp4 p4 vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=4 ; 4.5 uA for the DAC replica
+xp4c idac vbpc p4 vdd sg13_lv_pmos w=4u l=0.5u ng=4 ; cascode, so the DAC current holds over supply
+
+* VX buffer: a resistor drop below VDD, level shift cancelled by matched PMOS
+xpa na na vdd vdd sg13_lv_pmos w=2u l=0.5u ng=2 ; level shift that xp7 cancels
+xr5a na r5a vss rppd w=0.5u l=52.5u ; four rppd segments drop VDD - VX
+xr5b r5a r5b vss rppd w=0.5u l=52.5u
+xr5c r5b r5c vss rppd w=0.5u l=52.5u
+xr5d r5c nb vss rppd w=0.5u l=52.5u
+xn5 nb ibias vss vss sg13_lv_nmos w=1u l=1u ng=1 ; 5 uA through the string
+xp6 vx vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=8 ; 9 uA, holds VX against S3b
+xp7 vss nb vx vx sg13_lv_pmos w=4u l=0.5u ng=4 ; source follower, matches xpa
+
+* Rz gate replica: a diode copy of M6 sets the node 1 level, the Rz-type diode sits on it
+xp8 vrz vbp vdd vdd sg13_lv_pmos w=2u l=1u ng=2 ; 2.25 uA into the Rz replica diode
+xnz vrz vrz n1r vss sg13_lv_nmos w=8u l=0.25u ng=1 ; one finger of xmz, so Rz gm6 is set by ratios
+xp9 n1r n1r vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 ; diode like xm6, sets the node 1 level
+xn9c n1r vbnc n9s vss sg13_lv_nmos w=1u l=0.5u ng=1 ; cascode like xn1c
+xn9 n9s ibias vss vss sg13_lv_nmos w=1u l=1u ng=1 ; 5 uA through the M6 replica
+.ends bias

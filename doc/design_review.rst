@@ -1,0 +1,125 @@
+Design review
+=============
+
+The plan was read by reviewers who had only the specification, the plan and the
+locked limits. Each finding below is a case that fails on the plan as it stood,
+worked by hand from the kit's model cards. The plan was then changed, and no
+limit was eased. A second reading of the plan added C1 to C3, and C1 changed the
+architecture, so the changed switch network was read again (C4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R1
+     - An S3 wide enough for 400 Ohm at ss_cold dumps 4 to 6 fC on X, which
+       is 1.3 to 1.8 mV at the input and outside the trim range once the
+       latch offset is added. It also moves with supply.
+     - blocks offset_g16
+     - S3 with balanced NMOS and PMOS overlap and a half-size dummy, and since
+       C1 a matched S3b on Y, so the injected charge is common to both inputs.
+       CAL_CLIP flags a search that ends at a rail.
+     - offset bench prints the untrimmed offset and both codes at every
+       corner and sample
+   * - R2
+     - A trim unit copied from the flat 10 uA grows 22 to 26 % against gm1
+       from 27 to 105 C, so a code found at 27 C leaves 185 to 340 uV at
+       ss_hot.
+     - blocks offset_g16 at ss_hot
+     - The unit current comes from a replica of the input device at its
+       current density, unbalanced by IBIAS times a kit resistor.
+     - DAC block bench at 0, 27 and 105 C; offset_g16 at ss_hot
+   * - R3
+     - One latch decision carries about 100 uVrms of sampled noise, so single
+       decisions scatter the mean code by about 60 uV.
+     - silicon offset margin
+     - Majority votes per bit (VOTES), see C2.
+     - model bench with per-decision noise (not built yet, listed as pending)
+   * - R4
+     - Every phi2 starts from VX, so the step at gain 16 is 0.49 V, and the
+       1 kOhm source sat inside the amplify loop. Settling took 850 to 963 ns
+       at the slow corners.
+     - blocks settling_g16
+     - GBW of 35 MHz at ss_hot, the budget written from VX. Since C1 the input
+       is disconnected in phi2, so the source is no longer in the amplify loop.
+     - settling bench from VX to both full-scale levels at every corner
+   * - R5
+     - A StrongARM strobed near the phase edges races S3 closing, and the
+       charge sharing moves OUT by about 150 mV before a slow latch resolves.
+     - blocks offset_g16 at ss
+     - The latch reads OUT and VCM through matched sampling switches that
+       open at the end of phi2 and resolves during phi1.
+     - latch block bench at ss_cold with +-0.3 mV at OUT
+   * - R6
+     - Rz with its gate at VDD varies with body effect and with the n-p
+       threshold difference, which leaves about 50 deg at the sf crossing.
+     - erodes phase_margin_az
+     - Rz's gate comes from a replica bias, so Rz gm6 is set by ratios.
+     - loop bench at every corner; sf and fs crossings (pending)
+   * - R7
+     - Idle Cf units floated at gain 16 and leaked into X at ff, 105 C; a
+       RANGE change inside phi2 dumps about 170 fC onto X.
+     - gain error at fast and hot; function
+     - Idle plates are held at VX and VCM, and RANGE is registered on the
+       rising CLK edge.
+     - system bench toggles RANGE 300 ns into a phi2; fast-and-hot gain run
+       (pending)
+   * - R8
+     - The plan's time budget per run was broken by the long model and
+       calibration runs.
+     - CI time
+     - Budget by simulated time at a measured CPU rate, the model run split
+       by range.
+     - bench CPU times from the CI run in the README
+   * - R9
+     - At 64 dB of open-loop gain the gain-error terms leave only 0.3 fF of
+       coupling between X and OUT.
+     - gain error margin
+     - 70 dB is the design target at every corner, and X is shielded from
+       OUT in the core.
+     - loop bench; X-to-OUT capacitance from the extracted core (pending)
+   * - R10
+     - The noise estimate without the mirror factor, S3 and the amplify-phase
+       terms read 85 uVrms, about 100 uVrms with them.
+     - margin only
+     - Budget updated.
+     - noise bench prints each term
+   * - C1
+     - INP was sampled at the end of phi1 and INN during phi2, so OUT was
+       VCM + G (INP(phi1) - INN(phi2)). Both pins falling from 0.605 to
+       0.600 V between the phases gave 80 mV at OUT at gain 16, a false
+       reading of 28 % of full scale. Every bench held the common mode, so
+       every row passed.
+     - blocks the function for a moving supply
+     - A matched network on the OTA's non-inverting input Y (Csn, Cfy and
+       S3b). Both inputs are sampled at the end of phi1, and in phi2 the two
+       bottom plates are joined, so only the difference reaches OUT.
+     - system bench moves the input common mode between phases (listed as
+       pending until it does)
+   * - C2
+     - With single decisions on bits 5 to 3, a true code of 36 gives a wrong
+       bit 5 in 6.7 % of searches, which later votes cannot mend. The mean
+       code is then 75 to 187 uV off.
+     - silicon offset
+     - Every bit takes a majority of VOTES decisions, so calibration takes
+       about 86 periods.
+     - logic bench with noise and true codes near 24, 32 and 40 (pending)
+   * - C3
+     - The startup bench compared each branch with its own settled value, so
+       a branch that never starts compares zero with zero and passes.
+     - startup row blind to a dead state
+     - Branch figures are compared with their design values for 10 uA of
+       IBIAS, and the fifth and tenth amplify phases with VCM + G Vin.
+     - startup bench
+   * - C4
+     - The Y network must match X, or a common-mode step leaks through. A
+       Cfy that differs from Cfx by dC leaves (dC/Cf) times the move of Y.
+     - gain and common-mode rejection
+     - Cfy is switched by RANGE exactly as Cfx, with the same idle-plate
+       treatment on Y.
+     - system bench with common-mode steps (pending)

@@ -1,0 +1,58 @@
+"""Loop gain figures from an AC sweep."""
+
+import numpy as np
+
+from .waveform import MeasureError
+
+
+def unwrapped_phase_deg(gain):
+    return np.degrees(np.unwrap(np.angle(gain)))
+
+
+def unity_crossing(frequency, gain):
+    """Frequency where |gain| first falls through 1, interpolated on a log scale."""
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.abs(np.asarray(gain))
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequency is not increasing")
+    if magnitude[0] <= 1:
+        raise MeasureError("loop gain is below 1 at the lowest frequency")
+    below = np.nonzero(magnitude <= 1)[0]
+    if below.size == 0:
+        raise MeasureError("loop gain never falls to 1")
+    index = below[0]
+    f0, f1 = np.log10(frequency[index - 1]), np.log10(frequency[index])
+    m0, m1 = np.log10(magnitude[index - 1]), np.log10(magnitude[index])
+    return 10 ** (f0 + (0 - m0) * (f1 - f0) / (m1 - m0)), index
+
+
+def phase_margin(frequency, gain):
+    """Phase margin in degrees and unity-gain frequency of a loop gain.
+
+    The loop gain is positive and real at low frequency, so the margin is
+    180 degrees plus its phase at the unity crossing.
+    """
+    gain = np.asarray(gain)
+    if np.real(gain[0]) <= 0:
+        raise MeasureError("loop gain is not positive at the lowest frequency")
+    crossing, index = unity_crossing(frequency, gain)
+    phase = unwrapped_phase_deg(gain)
+    logf = np.log10(np.asarray(frequency, dtype=float))
+    at = np.interp(np.log10(crossing), logf[index - 1:index + 1], phase[index - 1:index + 1])
+    return 180.0 + at, crossing
+
+
+def gain_db(gain):
+    return 20 * np.log10(np.abs(gain))
+
+
+def tian_loop_gain(voltage_run, current_run):
+    """Loop gain from a double injection at one break point.
+
+    The probe is a series voltage source from the load side (fb) to the driver
+    side (out), and a current source into fb. Each run gives (v, i): the voltage
+    at fb and the current through the series source, from fb to out.
+    """
+    v1, i1 = (np.asarray(part) for part in voltage_run)
+    v2, i2 = (np.asarray(part) for part in current_run)
+    return -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))

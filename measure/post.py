@@ -1,0 +1,133 @@
+"""Figures of the transient and AC benches, read from the tables that each deck writes.
+
+Run by signoff after each deck as `python3 -m measure.post BENCH`, in the project root,
+with the run folder in SIGNOFF_DIR.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import loop, system
+from .waveform import MeasureError, emit, falling_edges, read_table, rising_edges, sample, settling_time
+
+# Sample OUT this long before the rising CLK edge that ends a phi2.
+SAMPLE_LEAD = 20e-9
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def supply_from(table):
+    clock = table["v(clk)"]
+    return float(np.max(clock))
+
+
+def amplify_ends(table):
+    """Times of the rising CLK edges, each the end of the phi2 before it."""
+    vdd = supply_from(table)
+    return rising_edges(table["time"], table["v(clk)"], vdd / 2)
+
+
+def out_at_phase_ends(table, phases):
+    ends = amplify_ends(table)
+    if max(phases) + 1 >= len(ends):
+        raise MeasureError(f"record holds {len(ends) - 1} amplify phases, {max(phases) + 1} needed")
+    times = ends[[phase + 1 for phase in phases]] - SAMPLE_LEAD
+    return sample(table["time"], table["v(out)"], times)
+
+
+# gain: amplify phases 1, 3 at gain 16 (+FS, -FS) and 5, 7 at gain 4
+GAIN_SCHEDULE = {"g16": (16, 0.018, 1, 3), "g4": (4, 0.075, 5, 7)}
+
+
+def gain_figures(table):
+    figures = {}
+    for name, (gain, full_scale, positive, negative) in GAIN_SCHEDULE.items():
+        high, low = out_at_phase_ends(table, [positive, negative])
+        measured = (high - low) / (2 * full_scale)
+        figures[f"gain_{name}"] = measured
+        figures[f"error_{name}_pct"] = abs(measured / gain - 1) * 100
+    return figures
+
+
+# settling: phases 2 (+FS) and 3 (-FS) at gain 16, each from VX
+SETTLING_PHASES = {"pos": 2, "neg": 3}
+SETTLING_BAND = 1e-3
+
+
+def settling_figures(table):
+    vdd = supply_from(table)
+    falls = falling_edges(table["time"], table["v(clk)"], vdd / 2)
+    ends = amplify_ends(table)
+    figures = {}
+    for name, phase in SETTLING_PHASES.items():
+        start = falls[phase]
+        end = ends[phase + 1] - SAMPLE_LEAD
+        if not start < end:
+            raise MeasureError(f"phase {phase} has no phi2 window")
+        figures[f"time_g16_{name}_ns"] = settling_time(table["time"], table["v(out)"], start, end, SETTLING_BAND) * 1e9
+    figures["time_g16_ns"] = max(figures.values())
+    return figures
+
+
+LOOP_CONFIGURATIONS = ("az", "amplify_g16", "amplify_g4")
+
+
+def loop_gain_of(voltage_table, current_table):
+    if not np.array_equal(voltage_table["frequency"], current_table["frequency"]):
+        raise MeasureError("the two probe runs have different frequencies")
+    voltage_run = (voltage_table["re_v"] + 1j * voltage_table["im_v"], voltage_table["re_i"] + 1j * voltage_table["im_i"])
+    current_run = (current_table["re_v"] + 1j * current_table["im_v"], current_table["re_i"] + 1j * current_table["im_i"])
+    return voltage_table["frequency"], loop.tian_loop_gain(voltage_run, current_run)
+
+
+def loop_figures(tables):
+    """Figures from the probe runs of each configuration: {name: (voltage run, current run)}."""
+    figures = {}
+    for name in LOOP_CONFIGURATIONS:
+        frequency, gain = loop_gain_of(*tables[name])
+        margin, crossing = loop.phase_margin(frequency, gain)
+        figures[f"pm_{name}_deg"] = margin
+        figures[f"ugf_{name}_mhz"] = crossing / 1e6
+        if name == "az":
+            # S3 closes X onto OUT, so the auto-zero loop at DC is the OTA's own gain
+            figures["dc_gain_db"] = float(loop.gain_db(gain[0]))
+    figures["pm_amplify_deg"] = min(figures["pm_amplify_g16_deg"], figures["pm_amplify_g4_deg"])
+    return figures
+
+
+def main(argv):
+    if len(argv) != 2:
+        raise MeasureError("usage: python3 -m measure.post BENCH")
+    bench = argv[1]
+    folder = run_folder()
+    if bench == "gain":
+        figures = gain_figures(read_table(folder / "gain.txt"))
+    elif bench == "settling":
+        figures = settling_figures(read_table(folder / "settling.txt"))
+    elif bench == "loop":
+        tables = {name: (read_table(folder / f"loop_{name}_v.txt"), read_table(folder / f"loop_{name}_i.txt"))
+                  for name in LOOP_CONFIGURATIONS}
+        figures = loop_figures(tables)
+    elif bench == "system":
+        from .wholecircuit import system_figures
+        figures = system_figures(read_table(folder / "system.txt"))
+    else:
+        raise MeasureError(f"no bench named {bench}")
+    for name, value in figures.items():
+        emit(name, value)
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except MeasureError as error:
+        print(f"measure error: {error}", file=sys.stderr)
+        sys.exit(1)

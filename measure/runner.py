@@ -1,0 +1,72 @@
+"""ngspice runs of the command benches, which need one process for each transient.
+
+d_cosim loads the calibration logic once a process, so a deck that holds it can run a single
+transient. A command bench therefore writes one deck a run into $SIGNOFF_DIR.
+"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from .waveform import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if value is None:
+        raise MeasureError(f"{name} is not set")
+    return value
+
+
+def corner():
+    return {"folder": Path(environment("SIGNOFF_DIR")),
+            "header": environment("SIGNOFF_HEADER"),
+            "netlist": environment("SIGNOFF_NETLIST"),
+            "vdd": float(environment("SIGNOFF_VDD")),
+            "vin_cm": float(environment("SIGNOFF_VIN_CM"))}
+
+
+def logic_file(folder, votes1=False):
+    """The logic wrapper with the project root filled in, optionally with one vote a bit."""
+    text = (ROOT / "circuit" / "logic.spice").read_text()
+    if votes1:
+        text = text.replace("cal.vvp", "cal_votes1.vvp")
+    text = text.replace("$ROOT", str(ROOT))
+    name = "logic_votes1.spice" if votes1 else "logic.spice"
+    (folder / name).write_text(text)
+    return folder / name
+
+
+def bench_deck(path, header, netlist, logic, replace=()):
+    """A bench deck with the corner's header and cells, its includes made absolute."""
+    lines = path.read_text().splitlines()
+    body = []
+    for line in lines[1:]:
+        match = re.match(r"\.include\s+(\S+)", line, re.IGNORECASE)
+        if match:
+            target = (path.parent / match.group(1)).resolve()
+            line = f".include {logic if target.name == 'logic.spice' else target}"
+        body.append(line)
+    text = "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
+    for old, new in replace:
+        if old not in text:
+            raise MeasureError(f"{path.name} has no line {old!r} to set")
+        text = text.replace(old, new)
+    return text
+
+
+def run_ngspice(folder, deck_name, text):
+    (folder / deck_name).write_text(text)
+    log = folder / (deck_name + ".log")
+    result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    log.write_text(output)
+    failed = [line for line in output.splitlines()
+              if line.lstrip().startswith("Error") or "aborted" in line or "Timestep too small" in line
+              or "can not be reused" in line]
+    if result.returncode != 0 or failed:
+        raise MeasureError(f"ngspice failed on {deck_name} ({failed[:1]}), see {log}")
+    return output

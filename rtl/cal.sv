@@ -1,0 +1,163 @@
+// Offset calibration for the trim DAC. A rising edge on CAL forces gain 16 and the input
+// short, waits two clock periods, then runs two successive-approximation searches over bits
+// 5 to 0, the second with the latch inputs swapped and its decision inverted. Each bit is the
+// majority of VOTES latch decisions, and the rounded mean of the two codes is loaded into the
+// trim register, which TRIM_LOAD can also write from TRIM_IN.
+
+`timescale 1ns / 1ps
+
+module cal #(
+    parameter int VOTES = 7
+) (
+    input  logic [0:11] in,
+    output logic [0:17] out
+);
+
+    // The vectors count up from the left, because d_cosim connects its first node to the
+    // leftmost bit. Element i of the instance's node lists is then in[i] or out[i].
+    logic       clk, rst_n, cal_pin, range_pin, q, trim_load;
+    logic [5:0] trim_in;
+    assign clk       = in[0];
+    assign rst_n     = in[1];
+    assign cal_pin   = in[2];
+    assign range_pin = in[3];
+    assign q         = in[4];
+    assign trim_in   = {in[10], in[9], in[8], in[7], in[6], in[5]};
+    assign trim_load = in[11];
+
+    logic [5:0] trim, held;
+    logic       g16, short_in, swap, en, cal_done, cal_clip;
+    assign out = {trim[0], trim[1], trim[2], trim[3], trim[4], trim[5], g16, short_in, swap, en,
+                  held[0], held[1], held[2], held[3], held[4], held[5], cal_done, cal_clip};
+
+    localparam int VOTE_BITS = $clog2(VOTES + 1);
+    localparam int WAIT_PERIODS = 2;
+
+    typedef enum logic [1:0] {IDLE, SETTLE, SEARCH} state_t;
+
+    state_t                 state;
+    logic [2:0]             cal_sync;
+    logic [1:0]             wait_count;
+    logic                   second;
+    logic [2:0]             bit_index;
+    logic [VOTE_BITS-1:0]   vote_count, ones;
+    logic [5:0]             code, first_code;
+
+    // The DAC sees the trial code while a search runs and the held code otherwise
+    assign trim = (state == SEARCH) ? code : held;
+
+    // Decision for the current trial, inverted in the swapped search
+    logic high, high_total, above;
+    assign high = q ^ second;
+    assign high_total = (ones + VOTE_BITS'(high)) > VOTE_BITS'(VOTES / 2);
+
+    // Trial code once the current bit is decided
+    // A higher code steers more current to the DAC's outa (the OTA's trima) and lowers OUT, so a
+    // bit is kept when OUT was above VCM. Swapping outa and outb at the DAC reverses this.
+    logic [5:0] decided;
+    always_comb begin
+        decided = code;
+        if (!high_total)
+            decided[bit_index] = 1'b0;
+    end
+
+    // Rounded mean of the two searches
+    logic [6:0] sum;
+    assign sum = {1'b0, first_code} + {1'b0, decided} + 7'd1;
+
+    // CAL synchroniser and edge detect
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n)
+            cal_sync <= '0;
+        else
+            cal_sync <= {cal_sync[1:0], cal_pin};
+
+    // Search runs on the falling edge, so a code is applied in phi2 and the latch decision
+    // from the phi1 before it is taken while it is still held.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state      <= IDLE;
+            wait_count <= '0;
+            second     <= 1'b0;
+            bit_index  <= 3'd5;
+            vote_count <= '0;
+            ones       <= '0;
+            code       <= 6'd32;
+            first_code <= 6'd32;
+            held       <= 6'd32;
+            short_in   <= 1'b0;
+            swap       <= 1'b0;
+            en         <= 1'b0;
+            cal_done   <= 1'b0;
+            cal_clip   <= 1'b0;
+        end else begin
+            case (state)
+                IDLE: begin
+                    if (cal_sync[1] && !cal_sync[2]) begin
+                        state      <= SETTLE;
+                        wait_count <= '0;
+                        short_in   <= 1'b1;
+                        en         <= 1'b1;
+                        swap       <= 1'b0;
+                        cal_done   <= 1'b0;
+                        cal_clip   <= 1'b0;
+                    end else if (trim_load) begin
+                        held <= trim_in;
+                    end
+                end
+
+                SETTLE: begin
+                    wait_count <= wait_count + 1'b1;
+                    if (wait_count == WAIT_PERIODS - 1) begin
+                        state      <= SEARCH;
+                        second     <= 1'b0;
+                        bit_index  <= 3'd5;
+                        vote_count <= '0;
+                        ones       <= '0;
+                        code       <= 6'd32;
+                    end
+                end
+
+                SEARCH: begin
+                    if (vote_count != VOTE_BITS'(VOTES - 1)) begin
+                        vote_count <= vote_count + 1'b1;
+                        ones       <= ones + VOTE_BITS'(high);
+                    end else begin
+                        vote_count <= '0;
+                        ones       <= '0;
+                        if (bit_index != 3'd0) begin
+                            bit_index <= bit_index - 1'b1;
+                            code      <= decided | (6'd1 << (bit_index - 3'd1));
+                        end else if (!second) begin
+                            first_code <= decided;
+                            second     <= 1'b1;
+                            swap       <= 1'b1;
+                            bit_index  <= 3'd5;
+                            code       <= 6'd32;
+                            cal_clip   <= (decided == 6'd0) || (decided == 6'd63);
+                        end else begin
+                            state    <= IDLE;
+                            second   <= 1'b0;
+                            held     <= sum[6:1];
+                            short_in <= 1'b0;
+                            swap     <= 1'b0;
+                            en       <= 1'b0;
+                            cal_done <= 1'b1;
+                            cal_clip <= cal_clip || (decided == 6'd0) || (decided == 6'd63);
+                        end
+                    end
+                end
+
+                default: state <= IDLE;
+            endcase
+        end
+    end
+
+    // Gain 16 moves on the rising edge so the range switches change only in phi1
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            g16 <= 1'b0;
+        else
+            g16 <= range_pin || short_in;
+
+endmodule

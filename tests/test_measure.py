@@ -1,0 +1,182 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import loop, system
+from measure.waveform import (MeasureError, falling_edges, read_table, rising_edges,
+                              sample, settling_time)
+
+CASES = Path(__file__).parent / "cases"
+
+
+# tables
+
+def test_read_table_columns():
+    table = read_table(CASES / "wave_ok.txt")
+    assert list(table) == ["time", "v(out)", "v(clk)"]
+    assert table["v(out)"][1] == pytest.approx(0.5)
+    assert table["time"][2] == pytest.approx(2e-9)
+
+
+@pytest.mark.parametrize("name", ["wave_garbled.txt", "wave_short_row.txt", "missing.txt"])
+def test_read_table_rejects_bad_input(name):
+    with pytest.raises(MeasureError):
+        read_table(CASES / name)
+
+
+# sampling and edges
+
+def test_sample_interpolates():
+    time = np.array([0.0, 1.0, 2.0])
+    value = np.array([0.0, 2.0, 6.0])
+    assert sample(time, value, [0.5, 1.5]) == pytest.approx([1.0, 4.0])
+
+
+def test_sample_outside_record_fails():
+    with pytest.raises(MeasureError):
+        sample([0.0, 1.0], [0.0, 1.0], 1.5)
+
+
+def test_edges_are_not_swapped():
+    time = np.linspace(0, 4e-6, 4001)
+    index = np.arange(time.size)
+    clock = np.where((index % 2000) < 1000, 1.2, 0.0)
+    clock[index % 2000 == 0] = 0.0
+    rise = rising_edges(time, clock, 0.6)
+    fall = falling_edges(time, clock, 0.6)
+    assert rise[0] == pytest.approx(0.0005e-6, abs=1e-9)
+    assert rise[1] == pytest.approx(2.0005e-6, abs=1e-9)
+    assert fall[0] == pytest.approx(0.9995e-6, abs=1e-9)
+    assert len(rise) == 2 and len(fall) == 2
+
+
+# settling
+
+@pytest.mark.parametrize("direction", [1.0, -1.0])
+def test_settling_of_exponential(direction):
+    tau, end, band = 50e-9, 800e-9, 1e-3
+    time = np.linspace(0, end, 80001)
+    value = 0.8 - direction * 0.49 * (1 - np.exp(-time / tau))
+    expected = -tau * math.log(band / 0.49 + math.exp(-end / tau))
+    assert settling_time(time, value, 0.0, end, band) == pytest.approx(expected, rel=2e-3)
+
+
+def test_settling_counts_late_ringing():
+    time = np.linspace(0, 1e-6, 10001)
+    value = np.where(time < 0.1e-6, 0.0, 1.0)
+    value = value + np.where((time > 0.6e-6) & (time < 0.61e-6), 5e-3, 0.0)
+    assert settling_time(time, value, 0.0, 1e-6, 1e-3) == pytest.approx(0.61e-6, abs=2e-10)
+
+
+def test_settling_window_must_not_be_empty():
+    with pytest.raises(MeasureError):
+        settling_time([0.0, 1.0], [0.0, 1.0], 0.5, 0.5, 1e-3)
+
+
+# loop
+
+def _two_pole(frequency, a0, p1, p2):
+    s = 1j * frequency
+    return a0 / ((1 + s / p1) * (1 + s / p2))
+
+
+def _crossing(a0, p1, p2):
+    low, high = p1, 1e12
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(_two_pole(middle, a0, p1, p2)) > 1:
+            low = middle
+        else:
+            high = middle
+    return low
+
+
+@pytest.mark.parametrize("p2", [2e7, 5e7])
+def test_phase_margin_two_pole(p2):
+    a0, p1 = 3000.0, 1e4
+    frequency = np.logspace(2, 10, 1601)
+    margin, crossing = loop.phase_margin(frequency, _two_pole(frequency, a0, p1, p2))
+    fc = _crossing(a0, p1, p2)
+    expected = 180 - math.degrees(math.atan(fc / p1)) - math.degrees(math.atan(fc / p2))
+    assert crossing == pytest.approx(fc, rel=5e-3)
+    assert margin == pytest.approx(expected, abs=0.2)
+
+
+def test_phase_margin_single_pole_is_ninety():
+    frequency = np.logspace(2, 10, 801)
+    margin, _ = loop.phase_margin(frequency, _two_pole(frequency, 1e4, 1e3, 1e15))
+    assert margin == pytest.approx(90, abs=0.5)
+
+
+def test_phase_margin_needs_positive_gain():
+    frequency = np.logspace(2, 10, 801)
+    with pytest.raises(MeasureError):
+        loop.phase_margin(frequency, -_two_pole(frequency, 1e4, 1e3, 1e7))
+
+
+def test_phase_margin_needs_a_crossing():
+    frequency = np.logspace(2, 4, 81)
+    with pytest.raises(MeasureError):
+        loop.phase_margin(frequency, _two_pole(frequency, 1e4, 1e9, 1e10))
+
+
+# whole circuit
+
+def test_window_at_gain_16():
+    assert system.window(16, 0.018) == pytest.approx(0.02 * 0.288 + 16 * 250e-6 + 1e-3)
+
+
+def test_misses_counts_only_outliers():
+    gains = [16, 16, 4, 4]
+    vins = [0.018, -0.018, 0.075, -0.075]
+    ideal = [0.6 + g * v for g, v in zip(gains, vins)]
+    outputs = list(ideal)
+    outputs[1] += 0.012
+    outputs[2] -= 0.003
+    count, _, allowed = system.misses(outputs, 0.6, gains, vins)
+    assert count == 1
+    assert allowed[1] == pytest.approx(0.010760)
+
+
+def test_misses_in_both_orders():
+    forward = system.misses([0.888, 0.6], 0.6, [16, 16], [0.018, 0.0])[0]
+    backward = system.misses([0.6, 0.888], 0.6, [16, 16], [0.0, 0.018])[0]
+    assert forward == backward == 0
+    assert system.misses([0.6, 0.888], 0.6, [16, 16], [0.018, 0.0])[0] == 2
+
+
+def test_misses_rejects_mismatched_lengths():
+    with pytest.raises(MeasureError):
+        system.misses([0.6], 0.6, [16, 16], [0.0, 0.0])
+
+
+def _probe_runs(gain, zo, zl):
+    """Probe readings for a driver -gain*v(fb) behind zo, loaded by zl at fb."""
+    results = []
+    for injected_voltage, injected_current in ((1.0, 0.0), (0.0, 1.0)):
+        # unknowns v_fb, v_out, i; equations: v_fb - v_out = Vi,
+        # Ii = v_fb / zl + i, i = (v_out + gain v_fb) / zo
+        matrix = np.array([[1, -1, 0],
+                           [1 / zl, 0, 1],
+                           [gain / zo, 1 / zo, -1]], dtype=complex)
+        rhs = np.array([injected_voltage, injected_current, 0], dtype=complex)
+        v_fb, _, current = np.linalg.solve(matrix, rhs)
+        results.append((v_fb, current))
+    return results
+
+
+@pytest.mark.parametrize("zo, zl", [(1e3 + 200j, 5e3 - 3e3j), (5e3 - 3e3j, 1e3 + 200j)])
+def test_tian_matches_return_ratio(zo, zl):
+    gain = 300 * np.exp(-1j * 1.2)
+    voltage_run, current_run = _probe_runs(gain, zo, zl)
+    expected = gain * zl / (zl + zo)
+    assert loop.tian_loop_gain(voltage_run, current_run) == pytest.approx(expected, rel=1e-9)
+
+
+def test_tian_is_not_the_voltage_ratio_alone():
+    gain, zo, zl = 300.0, 5e3, 1e3
+    voltage_run, current_run = _probe_runs(gain, zo, zl)
+    exact = loop.tian_loop_gain(voltage_run, current_run)
+    assert abs(exact) == pytest.approx(50.0, rel=1e-9)
