@@ -1,12 +1,14 @@
 # Cutazi build, tests and sign-off
 
 PYTHON ?= python3
+SHELL := bash
+.SHELLFLAGS := -eo pipefail -c
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 RTL_OUT := build/rtl
 VVP := $(RTL_OUT)/cal.vvp $(RTL_OUT)/cal_votes1.vvp
 
-.PHONY: all setup rtl gmid sizing test signoff check system clean
+.PHONY: all setup rtl gmid sizing test signoff check system review clean
 
 all: rtl gmid sizing
 
@@ -48,6 +50,15 @@ check: test signoff
 # main job: the whole circuit at typical, printing every amplify phase
 system: all
 	signoff sim signoff/cutazi.toml system --corner tt
+
+# design-review runs that no row holds; doc/review_runs.rst records their results
+REVIEW := signoff sim benches/review.toml
+review: all
+	mkdir -p build/review
+	$(REVIEW) trim_step --corner tt --at temp=0,27,105 | tee build/review/trim_step.txt
+	$(REVIEW) midscale --corner tt --at vdd=1.08,1.2,1.32 | tee build/review/midscale.txt
+	$(REVIEW) latch --corner ss_cold | tee build/review/latch.txt
+	$(REVIEW) clkgen_timing --corner tt,ss_cold,ff_cold | tee build/review/clkgen_timing.txt
 
 clean:
 	rm -rf build

@@ -7,21 +7,13 @@ Xck ck ckb vdd vss sg13g2_inv_1 ; drives one NOR input
 
 * phi1 branch
 Xn1 n1 ckb fb2 vdd vss sg13g2_nor2_1 ; high while CLK is high and phi2 is low
-Xd1a d1 n1 vdd vss sg13g2_dlygate4sd3_1 ; phi1e leads phi1 by two delay cells
-Xd1b p1 d1 vdd vss sg13g2_dlygate4sd3_1 ; second of the two
-Xf1a f1a phi1 vdd vss sg13g2_dlygate4sd3_1 ; gap of four delay cells, taken from the driven output
-Xf1b f1b f1a vdd vss sg13g2_dlygate4sd3_1 ; gap
-Xf1c f1c f1b vdd vss sg13g2_dlygate4sd3_1 ; gap
-Xf1d fb1 f1c vdd vss sg13g2_dlygate4sd3_1 ; gap
+Xd1 p1 n1 vdd vss sg13g2_dlygate4sd3_1 ; phi1e leads phi1 by one delay cell
+Xf1 fb1 phi1 vdd vss sg13g2_dlygate4sd3_1 ; gap of one delay cell, taken from the driven output
 
 * phi2 branch
 Xn2 n2 ck fb1 vdd vss sg13g2_nor2_1 ; high while CLK is low and phi1 is low
-Xd2a d2 n2 vdd vss sg13g2_dlygate4sd3_1 ; hold leads phi2 by two delay cells
-Xd2b p2 d2 vdd vss sg13g2_dlygate4sd3_1 ; second of the two
-Xf2a f2a phi2 vdd vss sg13g2_dlygate4sd3_1 ; gap of four delay cells, taken from the driven output
-Xf2b f2b f2a vdd vss sg13g2_dlygate4sd3_1 ; gap
-Xf2c f2c f2b vdd vss sg13g2_dlygate4sd3_1 ; gap
-Xf2d fb2 f2c vdd vss sg13g2_dlygate4sd3_1 ; gap
+Xd2 p2 n2 vdd vss sg13g2_dlygate4sd3_1 ; hold leads phi2 by one delay cell
+Xf2 fb2 phi2 vdd vss sg13g2_dlygate4sd3_1 ; gap of one delay cell, taken from the driven output
 
 * Each phase leaves through a complementary pair whose middle nodes are cross-coupled, so the true
 * and inverted outputs cross together although the inverted path has one more stage. The true path

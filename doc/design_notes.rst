@@ -62,3 +62,51 @@ print step also capped the time step. ``set xtrtol=7`` restores the default,
 and the whole-circuit benches use a 20 ns print step, because the steps
 around the clock edges are set by the local truncation error anyway. Together
 with the ramped start these gave about 6 CPU-s a microsecond at tt.
+
+Clock edges set the time step
+-----------------------------
+
+In the first whole-circuit run at tt (``signoff sim signoff/cutazi.toml
+system --corner tt``, schematic) 87 % of the 790 time points of each period
+fell in the 10 ns after the two clock edges. The clock generator then had
+twelve four-stage delay cells, two in each lead and four in each feedback
+path, and a run took about 8 CPU-s a simulated microsecond.
+
+One delay cell in each lead and each feedback path still keeps every phase
+pair apart at every corner. ``signoff sim benches/review.toml clkgen_timing
+--corner tt,ss_cold,ff_cold`` (schematic, real loads) gives these margins:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - phi1e ahead of phi1
+     - phi1 low to phi2 rising, strict
+     - phi2 low to phi1e rising, strict
+   * - tt
+     - 0.42 ns
+     - 0.93 ns
+     - 0.57 ns
+   * - ss_cold
+     - 0.58 ns
+     - 1.35 ns
+     - 0.84 ns
+   * - ff_cold
+     - 0.30 ns
+     - 0.66 ns
+     - 0.40 ns
+
+The supply bench at tt went from 36 to 26 CPU-s.
+
+Tolerance of the transient
+--------------------------
+
+A looser ``reltol`` would halve the run time, so we measured what it costs.
+With codes 16 and 48 held at 105 C (``signoff sim benches/review.toml
+trim_step --corner tt --at temp=105``, schematic) the offsets read
+937 and -207 uV at ``reltol=2e-5``, 921 and -223 uV at ``1e-4`` and 903 and
+-246 uV at ``5e-4``, while the step stayed at 35.7 uV a code. The error is
+common to both codes, so a trim search run at the same tolerance cancels most
+of it, but the untrimmed figure carries it in full. At ``1e-3`` the same run
+stopped with "timestep too small" at a clock edge. Every bench therefore keeps
+``reltol=1e-4``, where the offset error is about 16 uV.

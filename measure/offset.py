@@ -16,13 +16,14 @@ SAMPLE_LEAD = 20e-9
 
 SEARCH_VDD = 1.2
 SEARCH_TEMP = 27
-SEARCH_STOP = 37e-6
+SEARCH_STOP = 35e-6
 SEARCH_DECISIONS = 6
-HOLD_STOP = 20.6e-6
+HOLD_STOP = 16.6e-6
 # amplify phases from the first falling CLK edge; the hold step loads the found code at 7.5 us
+# and takes gain 4 from 12.5 us
 UNTRIMMED_PHASES = (1, 2)
-TRIMMED_PHASES = (5, 6)
-GAIN4_PHASES = (8, 9)
+TRIMMED_PHASES = (3, 4)
+GAIN4_PHASES = (6, 7)
 
 CIRCUIT = """Cutazi offset after auto-zero and trim
 .include {header}
@@ -52,12 +53,12 @@ Rinn in_source inn 1k
 Vrst rst_n 0 pwl(0 0 0.2u 0 0.201u {{vsupply}})
 Vcal cal 0 pwl(0 0 1u 0 1.001u {{vsupply*search}})
 
-* hold step: gain 16 until 14 us, then gain 4
-Vrange range 0 pwl(0 {{vsupply}} 14u {{vsupply}} 14.001u {{vsupply*search}})
+* hold step: gain 16 until 11 us, then gain 4
+Vrange range 0 pwl(0 {{vsupply}} 11u {{vsupply}} 11.001u {{vsupply*search}})
 
 * hold step: mid-scale code first, then the code found
 Vtload trim_load 0 pwl(0 0 0.3u 0 0.301u {{vsupply*(1-search)}} 2.8u {{vsupply*(1-search)}} 2.801u 0
-+ 6.8u 0 6.801u {{vsupply*(1-search)}} 9.0u {{vsupply*(1-search)}} 9.001u 0)
++ 6.8u 0 6.801u {{vsupply*(1-search)}} 7.8u {{vsupply*(1-search)}} 7.801u 0)
 {trim_sources}
 
 Xdut vdd 0 inp inn vcm ibias out clk range cal rst_n

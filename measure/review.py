@@ -11,8 +11,8 @@ from .runner import corner, logic_file, run_ngspice
 from .waveform import MeasureError, emit, read_table
 
 FIRST_PHASES = (1, 2)
-SECOND_PHASES = (5, 6)
-STOP = "15u"
+SECOND_PHASES = (3, 4)
+STOP = "11u"
 
 
 def held_offsets(first, second):

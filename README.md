@@ -1,0 +1,135 @@
+# Cutazi
+
+Cutazi is an auto-zeroed switched-capacitor current-sense amplifier for per-core power
+telemetry, in IHP SG13G2 with sg13_lv MOS at 1.2 V. It reads a shunt or droop voltage at
+gain 16 (±18 mV) or gain 4 (±75 mV) and drives a single-ended output about VCM into 1 pF,
+valid in every amplify phase of a 500 kHz clock. A 6-bit trim DAC, set by an on-chip
+successive-approximation search, removes the offset that auto-zero leaves.
+
+This is the first cut: every analog block is transistors, the calibration logic runs in
+ngspice through d_cosim, and the whole circuit does its job at typical. Nothing is drawn yet,
+so every figure below is from the schematic.
+
+## How it works
+
+Each 2 us clock period has an auto-zero phase (phi1, CLK high) and an amplify phase (phi2).
+In phi1 the OTA is closed in unity feedback through S3, so X settles to the OTA's own input
+level VX plus its offset, while both input plates sample INP and INN at the same instant.
+In phi2 the two input plates are joined, and the charge moves onto Cf, so
+
+    OUT = VCM + (Cs / Cf) (INP - INN)
+
+with both inputs as they were when phi1 ended. The OTA's + input Y carries a matched copy
+of the network (Csn from the INN plate, Cfy to VCM, S3b to VX), so a common-mode move of the
+inputs reaches X and Y alike and OUT does not follow it. RANGE selects Cf = 1 Cu (gain 16)
+or 4 Cu (gain 4), with Cs = 16 Cu and Cu = 200 fF; the idle units are held at VX and VCM.
+
+```
+            phi1                 Cs 16Cu          Cf 1|4Cu
+  INP --[S1p]--+ botp --------||------+ X ----------||------+ cfo
+               |                      |                     +--[S4 phi1]-- VCM
+             [S2 phi2]                +--[S3 phi1e]-- fb ---+--[S5 phi2]--+
+               |                      |                                   |
+  INN --[S1n]--+ botn --------||------+ Y             +-------+           |
+            phi1                 Csn 16Cu |  +---------|- OTA  |-- out ---+--- OUT (1 pF)
+                                          +--|---------|+      |          |
+                           Cfy 1|4Cu to VCM, S3b to VX +---+---+   hold switches, StrongARM
+                                                           |       against VCM -> rtl/cal.sv
+                                     trim DAC into the first-stage load, phi2 only
+  clkgen (sg13g2 cells): CLK -> phi1, phi1e, phi2, hold and their complements
+  bias: IBIAS 10 uA -> tail and sink, cascode gates, VX, Rz gate replica, DAC reference
+```
+
+After a rising edge on CAL the logic forces gain 16 and the input short, waits two periods,
+and runs two searches over bits 5 to 0, the second with the latch inputs swapped and its
+decision inverted. Each bit is the majority of seven latch decisions (VOTES). The rounded
+mean of the two codes is held, CAL_CLIP rises if a search ended at 0 or 63, and CAL_DONE
+rises after about 88 periods (176 us). The code is found at 27 C and 1.2 V, read from TRIM
+and stored outside the IP, and TRIM_LOAD writes it back after power-up.
+
+## Results
+
+Every figure is from the schematic with estimated wire loads, in the run named beside it.
+"Limit" is the specification's. The configuration is `signoff/cutazi.toml`.
+
+RESULTS_TABLE
+
+## Ports
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| INP, INN | analog in | shunt voltage, common mode 0.4 to 0.8 V, through 1 kOhm |
+| VCM | analog in | 0.6 V output reference |
+| IBIAS | analog in | 10 uA sunk by the IP |
+| OUT | analog out | VCM + G (INP - INN), valid in phi2, 1 pF load |
+| CLK | digital in | 500 kHz, 50 % duty, high is phi1 |
+| RANGE | digital in | 1 selects gain 16, 0 gain 4, registered on the rising CLK edge |
+| CAL | digital in | a rising edge starts calibration |
+| RST_N | digital in | asynchronous reset of the logic |
+| TRIM_IN[5:0], TRIM_LOAD | digital in | production code load |
+| TRIM[5:0], CAL_DONE, CAL_CLIP | digital out | held code, calibration ended, a search ended at 0 or 63 |
+
+## Blocks
+
+| Block | File | Contents |
+|---|---|---|
+| ota | circuit/ota.spice | NMOS pair, cascoded PMOS mirror load, PMOS second stage, Cc and the triode Rz |
+| caps | circuit/caps.spice | Csp and Csn 16 Cu each, Cf and Cfy 1 + 3 Cu (typed out by circuit/caps_gen.py) |
+| range | circuit/range.spice | range switches and the idle-plate holds |
+| core | circuit/core.spice | ota, caps, range, S3 and S3b with half-size dummies, S4, S5 |
+| tgate | circuit/tgate.spice | transmission gate, split into fingers of 5 um or less |
+| inswitch | circuit/inswitch.spice | S1p, S1n, the calibration short and S2 |
+| clkgen | circuit/clkgen.spice | nonoverlapping phases from sg13g2 cells |
+| dac | circuit/dac.spice | 6-bit steering current DAC with a gm-tracking unit |
+| latch | circuit/latch.spice | input swap, sampling switches, StrongARM and set-reset latch |
+| bias | circuit/bias.spice | cascoded mirror tree, VX, the Rz gate replica and the DAC reference |
+| afe, cutazi | circuit/afe.spice, circuit/cutazi.spice | all analog blocks, and the top level with the logic |
+| logic | circuit/logic.spice, rtl/cal.sv | d_cosim wrapper with kit buffers, and the calibration search |
+
+The OTA sizes come from `sizing/ota_sizing.py`, which reads gm/ID, gm/gds, fT and current
+density tables that `benches/gmid.sp` sweeps at tt and the corners (`make sizing` prints
+them).
+
+## Benches
+
+Each bench feeds the IP through 1 kOhm with 1 ns edges, loads OUT with 1 pF and the latch,
+takes IBIAS from a current source and VCM through 100 Ohm, and follows the corner through
+`{vdd}` and `{vin_cm}`. The whole-circuit benches start from zero with a 100 ns supply ramp.
+
+| Bench | Prints | Kind |
+|---|---|---|
+| gain | gain error at full scale in both ranges | deck, post `measure.post` |
+| settling | 1 mV settling from OUT at VX to +FS and to -FS, from the phi2 edge | deck, post |
+| loop | phase margins in auto-zero and both amplify ranges, DC gain (Tian probe) | AC deck, post |
+| noise | the phi1 sampled term and the amplify term, a .noise estimate | deck |
+| supply | average VDD current over two periods | deck |
+| startup | supply ramps of 1 and 10 us against the design ranges and VCM + G Vin | `measure.startup` |
+| system | calibration at the corner, four levels in each range, RANGE moved inside a phi2, common mode moved between phases | deck, post |
+| offset | offset before trim, both search codes, offset after trim at gain 16 and gain 4 | `measure.offset` |
+
+The offset bench searches at 27 C and 1.2 V and then holds the code at the corner. Its
+search logic is elaborated with VOTES = 1, because a transient has no device noise and seven
+identical decisions give the same bit as one. d_cosim runs once in an ngspice process, so
+the offset and start-up benches run one process a transient.
+
+CPU_TIMES
+
+## Sign-off
+
+`signoff` is a tool that this project needs and does not build: it runs the benches at every
+corner and the mismatch run, and holds each figure to the locked limits in
+`signoff/cutazi.limits.toml`. Only a last line of SIGNOFF PASS is signed off. Until then the
+rows and parts not yet met stand in `signoff/pending`, which CI prints.
+
+## Commands
+
+On a fresh machine with the kit under PDK_ROOT, ngspice, Icarus and signoff:
+
+    make setup system     # installs, builds, and runs the whole circuit at typical,
+                          # printing the output of each amplify phase
+    .ci/run               # installs, builds, runs pytest and signoff on every configuration
+
+`make review` runs the design-review checks that no row holds. Their results are in
+`doc/review_runs.rst`, the review itself in `doc/design_review.rst`, and the failures met on
+the way in `doc/design_notes.rst`.
