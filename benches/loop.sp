@@ -1,7 +1,7 @@
 Cutazi loop gain in the auto-zero phase and in the amplify phase of both ranges
 
 .include ../circuit/core.spice
-.include ../circuit/afe.spice
+.include include/afe_static.spice
 
 * phase1 = 1 holds the auto-zero phase, 0 the amplify phase; inject = 0 for the
 * voltage run of the probe, 1 for the current run
@@ -12,6 +12,7 @@ Cutazi loop gain in the auto-zero phase and in the amplify phase of both ranges
 Vdd vdd 0 {vdd}
 Vcm vcm_source 0 0.6
 Rcm vcm_source vcm 100
+Cvcm vcm 0 10p ; VCM decoupling beside the 100 Ohm source, as on the die and board
 Ibias 0 ibias 10u
 Vinp inp_source 0 {vin_cm}
 Vinn inn_source 0 {vin_cm}
@@ -36,14 +37,19 @@ Vt5 t5 0 {vdd}
 Vprobe fb out dc 0 ac {1-inject}
 Iprobe 0 fb dc 0 ac {inject}
 
-Xafe vdd 0 inp inn vcm ibias out fb clk g16 short swap en t0 t1 t2 t3 t4 t5 q afe
+Xafe vdd 0 inp inn vcm ibias out fb clk g16 short swap en t0 t1 t2 t3 t4 t5 q afe_static
 
-* X and the joined input plates have no DC path in the amplify phase. These give them the
-* operating point that auto-zero leaves, and are open at every frequency of the sweep.
-Rdcx xafe.xcore.x fb 1T noisy=0
-Rdcy xafe.xcore.y xafe.vx 1T noisy=0
-Rdcp xafe.botp vcm 1T noisy=0
-Rdcn xafe.botn vcm 1T noisy=0
+* 1 TOhm from every node to ground: with it the DC operating point converges in gmin stepping
+* at ss_cold (doc/design_notes.rst); it is open at every frequency of the sweep.
+.option rshunt=1e12
+
+* X and the joined input plates have no DC path in the amplify phase. These inductors give them
+* the operating point that auto-zero leaves, and are open in the band (6e13 Ohm at 10 Hz) and
+* silent. 1 TOhm resistors in their place, beside rshunt, left X 0.3 V from OUT at ss_hot.
+Ldcx xafe.xcore.x fb 1e12
+Ldcy xafe.xcore.y xafe.vx 1e12
+Ldcp xafe.botp vcm 1e12
+Ldcn xafe.botn vcm 1e12
 
 .control
 set num_threads=1
@@ -54,6 +60,11 @@ alterparam phase1=1
 alterparam gain16=1
 alterparam inject=0
 reset
+* Rz times gm6 at the operating point: gm of the second-stage device, gds of the triode Rz
+op
+let gm6 = @n.xafe.xcore.xota.xm6.nsg13_lv_pmos[gm]
+let gds_z = @n.xafe.xcore.xota.xmz.nsg13_lv_nmos[gds]
+print gm6 gds_z > loop_op.txt
 ac dec 20 10 10g
 let re_v = real(v(fb))
 let im_v = imag(v(fb))

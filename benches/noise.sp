@@ -1,7 +1,7 @@
 Cutazi input-referred noise at gain 16, an estimate from .noise
 
 .include ../circuit/core.spice
-.include ../circuit/afe.spice
+.include include/afe_static.spice
 
 .param phase1=1
 
@@ -9,6 +9,7 @@ Cutazi input-referred noise at gain 16, an estimate from .noise
 Vdd vdd 0 {vdd}
 Vcm vcm_source 0 0.6
 Rcm vcm_source vcm 100 noisy=0
+Cvcm vcm 0 10p ; VCM decoupling beside the 100 Ohm source, as on the die and board
 Ibias 0 ibias 10u
 Vinp inp_source 0 {vin_cm}
 Vinn inn_source 0 dc {vin_cm} ac 1
@@ -28,14 +29,19 @@ Vt3 t3 0 0
 Vt4 t4 0 0
 Vt5 t5 0 {vdd}
 
-Xafe vdd 0 inp inn vcm ibias out out clk g16 short swap en t0 t1 t2 t3 t4 t5 q afe
+Xafe vdd 0 inp inn vcm ibias out out clk g16 short swap en t0 t1 t2 t3 t4 t5 q afe_static
 
-* X and the joined input plates have no DC path in the amplify phase. These give them the
-* operating point that auto-zero leaves, and are open and silent in the band.
-Rdcx xafe.xcore.x out 1T noisy=0
-Rdcy xafe.xcore.y xafe.vx 1T noisy=0
-Rdcp xafe.botp vcm 1T noisy=0
-Rdcn xafe.botn vcm 1T noisy=0
+* 1 TOhm from every node to ground: with it the DC operating point converges in gmin stepping
+* at ss_cold (doc/design_notes.rst); it is open at every frequency of the sweep.
+.option rshunt=1e12
+
+* X and the joined input plates have no DC path in the amplify phase. These inductors give them
+* the operating point that auto-zero leaves, and are open in the band (6e13 Ohm at 10 Hz) and
+* silent. 1 TOhm resistors in their place, beside rshunt, left X 0.3 V from OUT at ss_hot.
+Ldcx xafe.xcore.x out 1e12
+Ldcy xafe.xcore.y xafe.vx 1e12
+Ldcp xafe.botp vcm 1e12
+Ldcn xafe.botn vcm 1e12
 
 * Charge that phi1 leaves on X, referred to the input: Cs holds botp against X, and Cf with the
 * wiring holds X alone, so X counts (Cs + Cf + Cp) / Cs = 1.125 times. Y mirrors it.

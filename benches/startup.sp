@@ -14,6 +14,7 @@ Vdd vdd 0 pwl(0 0 {tramp} {vdd})
 * references and source impedances
 Vcm vcm_source 0 0.6
 Rcm vcm_source vcm 100
+Cvcm vcm 0 10p ; VCM decoupling beside the 100 Ohm source, as on the die and board
 Ibias 0 ibias 10u
 Rinp inp_source inp 1k
 Rinn inn_source inn 1k

@@ -110,3 +110,87 @@ common to both codes, so a trim search run at the same tolerance cancels most
 of it, but the untrimmed figure carries it in full. At ``1e-3`` the same run
 stopped with "timestep too small" at a clock edge. Every bench therefore keeps
 ``reltol=1e-4``, where the offset error is about 16 uV.
+
+Time step at the clock edges
+----------------------------
+
+The first run of every bench at every corner (``signoff run
+signoff/cutazi.toml``, schematic) stopped in three places with ngspice's
+"Timestep too small ... trouble with node vcm": the offset search at ff_cold
+and in sample 12 at tt, both at a rising CLK edge, and the loop operating point
+at ss_cold (next entry). The benches then drove VCM through 100 Ohm with
+nothing else on the node. A reference pin of this kind is decoupled on the die
+and on the board, so every bench now has 10 pF on VCM beside the 100 Ohm. That
+did not end the stops: the mismatch run at ff_cold (``signoff sim
+signoff/cutazi.toml offset --corner ff_cold``) still stopped in three of
+sixteen samples, each 0.3 ns into a rising CLK edge, where no node moved by
+more than 4 mV in the last accepted steps.
+
+Reruns of the failing decks with one setting changed (``rshunt=1e12``,
+``abstol=1e-10``, ``vntol=1e-5``, 1 Ohm in series with the VCM capacitor,
+ngspice's default ``xtrtol``, another threshold of the CLK bridge, a 1.2 ns
+CLK edge, ``method=trap``) each cleared some stops and not others, and whole
+runs with ``method=trap`` or ``rshunt=1e12`` stopped in other places, among
+them the system run at tt. Each stop is reproducible: the same deck stops at
+the same time when run again.
+
+The gain deck at ff_cold was then run with print steps of 16 to 23 ns, which
+also set its largest time step (dev runs, schematic, with the logic in
+d_cosim). Without another limit, the run at 20 ns, the bench's own, stopped at
+7.5 us and the other seven passed. With the time step held to 5 ns all eight
+passed, for about 45 % more time points. The settling bench, which always ran with
+a 2 ns limit, never stopped in any whole run.
+
+The gain, supply and system decks therefore hold the time step to 5 ns. The
+offset and start-up benches, whose runs are many and long, run with the 20 ns
+print step as the only limit, and a run that stops this way is made once more
+with the time step held to 5 ns; the bench prints a note that says so, and a
+second stop fails the bench (``measure/runner.py``). The cause inside the
+edge was not found. The configurations run ``reltol=1e-4 method=gear``.
+
+Operating point of the loop and noise benches
+---------------------------------------------
+
+At ss_cold the loop bench found no operating point: the first iteration, gmin
+stepping, source stepping and ngspice's transient operating point all failed
+(``signoff sim signoff/cutazi.toml loop --corner ss_cold``). A transient from a
+0.1 us supply ramp of the same netlist settled to a sane state (OUT 0.662 V,
+188 uA from VDD), so the circuit was not at fault. Nodesets on the bias nodes
+and on the latch, and ``rshunt``, did not help; leaving out the latch or the
+DAC did not either. With the clock generator replaced by sources holding the
+phases, the transient operating point was found. The AC and noise benches
+therefore use ``benches/include/afe_static.spice``: the same blocks and
+connections as ``circuit/afe.spice``, with the phases held by sources. At tt the
+loop figures are unchanged by the swap (85.17 deg and 64.2 dB in both).
+
+With ``rshunt=1e12`` in the loop and noise decks (it is not used elsewhere),
+1 TOhm resistors then broke the amplify phase at ss_hot: the post reported a loop
+gain below 1 at 10 Hz. X, the joined input plates and Y were held at their
+auto-zero levels by 1 TOhm resistors, and with 1 TOhm from every node to
+ground as well X sat at 0.965 V against 0.668 V at OUT. Inductors of 1e12 H
+now do that job: a short at DC, 6e13 Ohm at 10 Hz and silent. With them and
+``rshunt`` the DC operating point converged in gmin stepping at ss_cold and
+ss_hot in both phases, with X on OUT (dev runs of the loop deck, schematic).
+
+An ``optran`` line with a supply ramp was tried first and is not used: the
+ramp also applied to the operating point, which then had IBIAS at zero and
+gave a loop gain of a circuit that was off (UGF 1.8 MHz at ss_cold).
+
+Open-loop gain below 64 dB at the slow corners
+----------------------------------------------
+
+Once the loop bench ran at every corner (``signoff sim signoff/cutazi.toml
+loop --corner tt,ss_hot,ss_cold,ff_cold``, schematic), the DC gain read
+64.2 dB at tt, 60.8 dB at ss_hot, 62.6 dB at ss_cold and 64.7 dB at ff_cold
+against the specification's 64 dB. The phase margins had room: 79.7 to
+95.1 deg in auto-zero and 91.5 to 94.3 deg in the amplify phase.
+
+The sizing script predicted the miss (``make sizing``: 63.8 dB at ss_hot with
+ideal cascodes). The first stage's gain is gm1 times the output resistance of
+the input device alone, because the pair has no cascode of its own under the
+PMOS cascodes, and the second stage runs at L = 0.5 um. The first stage's
+output resistance is set by xm1 and xm2 at L = 0.75 um, so a longer input pair
+and second stage, with the DAC replica following the pair's density, are the
+way to the missing 3.2 dB. That change moves the pole splitting, the trim step
+and every bench, so it was not made in this first cut; the row stands in
+signoff/pending with its best figure. No attempt at it is recorded yet.

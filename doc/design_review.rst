@@ -25,7 +25,8 @@ architecture, so the changed switch network was read again (C4).
        C1 a matched S3b on Y, so the injected charge is common to both inputs.
        CAL_CLIP flags a search that ends at a rail.
      - offset bench prints the untrimmed offset and both codes at every
-       corner and sample
+       corner and sample; ``make review`` holds code 32 at 1.08, 1.2 and
+       1.32 V (doc/review_runs.rst)
    * - R2
      - A trim unit copied from the flat 10 uA grows 22 to 26 % against gm1
        from 27 to 105 C, so a code found at 27 C leaves 185 to 340 uV at
@@ -33,7 +34,8 @@ architecture, so the changed switch network was read again (C4).
      - blocks offset_g16 at ss_hot
      - The unit current comes from a replica of the input device at its
        current density, unbalanced by IBIAS times a kit resistor.
-     - DAC block bench at 0, 27 and 105 C; offset_g16 at ss_hot
+     - ``make review``: codes 16 and 48 held in the whole circuit at 0, 27
+       and 105 C (doc/review_runs.rst); offset_g16 at ss_hot
    * - R3
      - One latch decision carries about 100 uVrms of sampled noise, so single
        decisions scatter the mean code by about 60 uV.
@@ -54,13 +56,16 @@ architecture, so the changed switch network was read again (C4).
      - blocks offset_g16 at ss
      - The latch reads OUT and VCM through matched sampling switches that
        open at the end of phi2 and resolves during phi1.
-     - latch block bench at ss_cold with +-0.3 mV at OUT
+     - ``make review``: latch at ss_cold with +-0.3 mV at OUT in both swap
+       states (doc/review_runs.rst)
    * - R6
      - Rz with its gate at VDD varies with body effect and with the n-p
        threshold difference, which leaves about 50 deg at the sf crossing.
      - erodes phase_margin_az
      - Rz's gate comes from a replica bias, so Rz gm6 is set by ratios.
-     - loop bench at every corner; sf and fs crossings (pending)
+     - loop bench at every corner, which prints Rz gm6 (4.27 at tt) and the
+       amplify-phase slow pole beside the margins; sf and fs crossings
+       (pending)
    * - R7
      - Idle Cf units floated at gain 16 and leaked into X at ff, 105 C; a
        RANGE change inside phi2 dumps about 170 fC onto X.
@@ -99,15 +104,16 @@ architecture, so the changed switch network was read again (C4).
      - A matched network on the OTA's non-inverting input Y (Csn, Cfy and
        S3b). Both inputs are sampled at the end of phi1, and in phi2 the two
        bottom plates are joined, so only the difference reaches OUT.
-     - system bench moves the input common mode between phases (listed as
-       pending until it does)
+     - system bench moves both inputs by 20 mV inside the phi2 of every odd
+       phase from 101. At tt phases 100 and 101 read 0.83861 V alike
+       (``signoff sim signoff/cutazi.toml system --corner tt``, schematic).
    * - C2
      - With single decisions on bits 5 to 3, a true code of 36 gives a wrong
        bit 5 in 6.7 % of searches, which later votes cannot mend. The mean
        code is then 75 to 187 uV off.
      - silicon offset
      - Every bit takes a majority of VOTES decisions, so calibration takes
-       about 86 periods.
+       88 periods (CAL_DONE 176.5 us after CAL in the system run at tt).
      - logic bench with noise and true codes near 24, 32 and 40 (pending)
    * - C3
      - The startup bench compared each branch with its own settled value, so
@@ -122,4 +128,4 @@ architecture, so the changed switch network was read again (C4).
      - gain and common-mode rejection
      - Cfy is switched by RANGE exactly as Cfx, with the same idle-plate
        treatment on Y.
-     - system bench with common-mode steps (pending)
+     - system bench with common-mode steps, as for C1

@@ -56,3 +56,59 @@ def tian_loop_gain(voltage_run, current_run):
     v1, i1 = (np.asarray(part) for part in voltage_run)
     v2, i2 = (np.asarray(part) for part in current_run)
     return -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
+
+
+def slow_pole(frequency, gain):
+    """Frequency where |gain| has fallen 3 dB below its value at the lowest frequency.
+
+    For a loop gain whose second pole lies far above the first, this is the first pole.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.abs(np.asarray(gain))
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequency is not increasing")
+    level = magnitude[0] / np.sqrt(2)
+    below = np.nonzero(magnitude <= level)[0]
+    if below.size == 0:
+        raise MeasureError("loop gain never falls 3 dB below its low-frequency value")
+    index = below[0]
+    if index == 0:
+        raise MeasureError("the sweep starts above the slow pole")
+    f0, f1 = np.log10(frequency[index - 1]), np.log10(frequency[index])
+    m0, m1 = np.log10(magnitude[index - 1]), np.log10(magnitude[index])
+    return float(10 ** (f0 + (np.log10(level) - m0) * (f1 - f0) / (m1 - m0)))
+
+
+def read_values(path, names):
+    """Values printed by ngspice as 'name = value' lines, one for each of names."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    values = {}
+    for number, line in enumerate(lines, start=1):
+        if not line.strip():
+            continue
+        parts = line.split("=")
+        if len(parts) != 2:
+            raise MeasureError(f"{path}:{number}: not a 'name = value' line")
+        name = parts[0].strip()
+        try:
+            values[name] = float(parts[1])
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from error
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"{path}: no value for {', '.join(missing)}")
+    for name in names:
+        if not np.isfinite(values[name]) or values[name] <= 0:
+            raise MeasureError(f"{path}: {name} is not a positive number")
+    return {name: values[name] for name in names}
+
+
+def rz_gm6(gm6, gds_z):
+    """Rz times gm6, with Rz the drain-source resistance 1 / gds of the triode device."""
+    if gm6 <= 0 or gds_z <= 0:
+        raise MeasureError("gm6 and gds of Rz must be positive")
+    return gm6 / gds_z

@@ -41,6 +41,7 @@ CIRCUIT = """Cutazi offset after auto-zero and trim
 Vdd vdd 0 pwl(0 0 0.1u {{vsupply}})
 Vcm vcm_source 0 0.6
 Rcm vcm_source vcm 100
+Cvcm vcm 0 10p ; VCM decoupling beside the 100 Ohm source, as on the die and board
 Ibias 0 ibias 10u
 Vclk clk 0 pulse(0 {{vsupply}} 0.5u 1n 1n 0.999u 2u)
 Cload out 0 1p

@@ -99,8 +99,18 @@ def loop_figures(tables):
         if name == "az":
             # S3 closes X onto OUT, so the auto-zero loop at DC is the OTA's own gain
             figures["dc_gain_db"] = float(loop.gain_db(gain[0]))
+        if name != "az":
+            figures[f"slow_pole_{name}_khz"] = loop.slow_pole(frequency, gain) / 1e3
     figures["pm_amplify_deg"] = min(figures["pm_amplify_g16_deg"], figures["pm_amplify_g4_deg"])
     return figures
+
+
+# operating point of the OTA: gm of the second-stage device and gds of the triode Rz
+OP_VALUES = ("gm6", "gds_z")
+
+
+def op_figures(values):
+    return {"rz_gm6": loop.rz_gm6(values["gm6"], values["gds_z"])}
 
 
 def main(argv):
@@ -116,6 +126,7 @@ def main(argv):
         tables = {name: (read_table(folder / f"loop_{name}_v.txt"), read_table(folder / f"loop_{name}_i.txt"))
                   for name in LOOP_CONFIGURATIONS}
         figures = loop_figures(tables)
+        figures.update(op_figures(loop.read_values(folder / "loop_op.txt", OP_VALUES)))
     elif bench == "system":
         from .wholecircuit import system_figures
         figures = system_figures(read_table(folder / "system.txt"))

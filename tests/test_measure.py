@@ -122,6 +122,61 @@ def test_phase_margin_needs_a_crossing():
         loop.phase_margin(frequency, _two_pole(frequency, 1e4, 1e9, 1e10))
 
 
+@pytest.mark.parametrize("p1", [2e4, 4e4])
+def test_slow_pole_of_two_pole_gain(p1):
+    frequency = np.logspace(1, 10, 1801)
+    found = loop.slow_pole(frequency, _two_pole(frequency, 100.0, p1, 5e7))
+    assert found == pytest.approx(p1, rel=0.01)
+
+
+def test_slow_pole_is_not_the_crossing():
+    frequency = np.logspace(1, 10, 1801)
+    gain = _two_pole(frequency, 1000.0, 2e4, 1e9)
+    _, crossing = loop.phase_margin(frequency, gain)
+    assert loop.slow_pole(frequency, gain) == pytest.approx(2e4, rel=0.01)
+    assert crossing > 100 * loop.slow_pole(frequency, gain)
+
+
+def test_slow_pole_needs_a_fall():
+    frequency = np.logspace(1, 3, 41)
+    with pytest.raises(MeasureError):
+        loop.slow_pole(frequency, _two_pole(frequency, 100.0, 1e6, 1e8))
+
+
+def test_slow_pole_needs_increasing_frequency():
+    frequency = np.logspace(1, 10, 181)[::-1]
+    with pytest.raises(MeasureError):
+        loop.slow_pole(frequency, _two_pole(frequency, 100.0, 2e4, 5e7))
+
+
+def test_rz_gm6_is_gm_over_gds():
+    assert loop.rz_gm6(1.4e-3, 3.5e-4) == pytest.approx(4.0)
+    assert loop.rz_gm6(3.5e-4, 1.4e-3) == pytest.approx(0.25)
+    with pytest.raises(MeasureError):
+        loop.rz_gm6(1.4e-3, 0.0)
+
+
+def test_read_values_of_ngspice_print(tmp_path):
+    path = tmp_path / "op.txt"
+    path.write_text("gm6 = 1.387819e-03\ngds_z = 3.251755e-04\n")
+    values = loop.read_values(path, ("gm6", "gds_z"))
+    assert values == {"gm6": pytest.approx(1.387819e-3), "gds_z": pytest.approx(3.251755e-4)}
+
+
+@pytest.mark.parametrize("text", ["gm6 = 1.4e-3\n", "gm6 = 1.4e-3\ngds_z = abc\n",
+                                  "gm6 1.4e-3\ngds_z = 3e-4\n", "gm6 = 1.4e-3\ngds_z = nan\n"])
+def test_read_values_rejects_bad_input(tmp_path, text):
+    path = tmp_path / "op.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        loop.read_values(path, ("gm6", "gds_z"))
+
+
+def test_read_values_needs_the_file(tmp_path):
+    with pytest.raises(MeasureError):
+        loop.read_values(tmp_path / "absent.txt", ("gm6",))
+
+
 # whole circuit
 
 def test_window_at_gain_16():

@@ -3,6 +3,7 @@
 * references
 Vcm vcm_source 0 0.6
 Rcm vcm_source vcm 100
+Cvcm vcm 0 10p ; VCM decoupling beside the 100 Ohm source, as on the die and board
 Ibias 0 ibias 10u
 
 * inputs through the source impedance

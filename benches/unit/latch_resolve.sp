@@ -31,7 +31,7 @@ bfirst first 0 v = min(v(xl.xo), v(xl.yo))
 set num_threads=1
 option method=gear reltol=1e-4
 tran 0.1n 18u
-let half = vdd / 2
+let half = vecmax(v(vdd)) / 2
 meas tran q1 find v(q) at=3.99u
 meas tran q2 find v(q) at=5.99u
 meas tran q3 find v(q) at=7.99u
@@ -48,22 +48,20 @@ meas tran t5 trig v(phi1) val=0.54 rise=6 targ v(first) val=0.54 fall=6
 meas tran t6 trig v(phi1) val=0.54 rise=7 targ v(first) val=0.54 fall=7
 meas tran t7 trig v(phi1) val=0.54 rise=8 targ v(first) val=0.54 fall=8
 meas tran t8 trig v(phi1) val=0.54 rise=9 targ v(first) val=0.54 fall=9
-meas tran kick_max max v(out) from=1.0u to=18u
-let expect = vector(8)
-let expect[0] = 1
-let expect[2] = 1
-let expect[5] = 1
-let expect[7] = 1
-let got = vector(8)
-let got[0] = q1 > half
-let got[1] = q2 > half
-let got[2] = q3 > half
-let got[3] = q4 > half
-let got[4] = q5 > half
-let got[5] = q6 > half
-let got[6] = q7 > half
-let got[7] = q8 > half
-let wrong = mean(abs(got - expect)) * 8
+* kick-back: OUT against its own source in the phi1 of the second period, where the latch
+* fires and the source holds still
+let kick = abs(v(out) - v(outs)) * 1e6
+meas tran kick_uv max kick from=2.9u to=3.99u
+* expected decisions: high for +0.3 mV with swap low and for -0.3 mV with swap high
+let wrong = 0
+let wrong = wrong + abs((q1 gt half) - 1)
+let wrong = wrong + abs((q2 gt half) - 0)
+let wrong = wrong + abs((q3 gt half) - 1)
+let wrong = wrong + abs((q4 gt half) - 0)
+let wrong = wrong + abs((q5 gt half) - 0)
+let wrong = wrong + abs((q6 gt half) - 1)
+let wrong = wrong + abs((q7 gt half) - 0)
+let wrong = wrong + abs((q8 gt half) - 1)
 let tv = vector(8)
 let tv[0] = t1
 let tv[1] = t2

@@ -1,0 +1,92 @@
+Design-review runs
+==================
+
+Runs that the design review asked for and that no row of the specification
+holds. ``make review`` runs them (``signoff sim benches/review.toml ...``) and
+writes their output to ``build/review/``. The figures below were read from
+that output, with ``reltol=1e-4 method=gear rshunt=1e12``, on the schematic.
+Each run was made once; nothing below is a mismatch run.
+
+Trim step over temperature (R2)
+-------------------------------
+
+The whole circuit at tt, with code 16 and then code 48 loaded through
+TRIM_LOAD and held, the input shorted, gain 16
+(``signoff sim benches/review.toml trim_step --corner tt --at
+temp=0,27,105``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature
+     - Offset at code 16
+     - Offset at code 48
+     - Step
+   * - 0 C
+     - 766.1 uV
+     - -273.1 uV
+     - 32.5 uV a code
+   * - 27 C
+     - 805.4 uV
+     - -261.1 uV
+     - 33.3 uV a code
+   * - 105 C
+     - 923.1 uV
+     - -220.5 uV
+     - 35.7 uV a code
+
+The step moves by -2.5 % from 27 to 0 C and by +7.2 % from 27 to 105 C, where
+a unit copied from the flat IBIAS would have grown 22 to 26 % against gm1. A
+code 8 steps from mid-scale, found at 27 C, is then about 19 uV off at 105 C.
+The offset at a fixed code moves by about 118 uV from 27 to 105 C, and that part
+is not a trim-step error: it is the drift of the untrimmed offset itself.
+
+Offset at mid-scale over supply (R1)
+------------------------------------
+
+Code 32 held, input shorted, gain 16, at tt
+(``signoff sim benches/review.toml midscale --corner tt --at
+vdd=1.08,1.2,1.32``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - VDD
+     - Offset before trim
+   * - 1.08 V
+     - 165.8 uV
+   * - 1.20 V
+     - 272.6 uV
+   * - 1.32 V
+     - 421.6 uV
+
+The offset that auto-zero leaves moves by -107 and +149 uV over the supply
+range. The code is found at 1.2 V, so this movement stays after trim: it is
+likely the main part of the 170 uV after trim at ff_cold (1.32 V) in the
+offset bench (``signoff sim signoff/cutazi.toml offset --corner ff_cold``),
+although this run was made at tt only. It is within the specification's
+250 uV, and it is the largest term seen against the 100 uV stretch row.
+
+Latch at ss_cold with +-0.3 mV (R5)
+-----------------------------------
+
+The latch block alone, with OUT stepped to 0.6 V +- 0.3 mV through 1 kOhm and
+1 pF in each phi2 and ideal phase sources, four decisions with swap low and
+four with swap high (``signoff sim benches/review.toml latch --corner
+ss_cold``, ``benches/unit/latch_resolve.sp``): 0 wrong decisions of 8, the
+slowest decision 1.42 ns after phi1 rises, and 297 uV of kick-back and switch
+injection on OUT in a phi1, against a source of 1 kOhm.
+
+An earlier form of this deck counted its decisions wrongly: a ``>`` inside a
+``let`` line is output redirection in ngspice, and ``vector(8)`` is not a
+vector of zeros. It printed 14.32 wrong decisions while all eight were right.
+The deck now compares with ``gt`` and sums the misses one by one.
+
+Clock phases
+------------
+
+The clock generator with its real loads (``signoff sim benches/review.toml
+clkgen_timing --corner tt,ss_cold,ff_cold``); see "Clock edges set the time
+step" in doc/design_notes.rst for the table. Every gap stayed positive: the
+smallest were 0.30 ns (phi1e ahead of phi1) and 0.40 ns (from phi2 falling
+through 10 % of VDD to phi1e rising through it) at ff_cold.

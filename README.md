@@ -52,7 +52,31 @@ and stored outside the IP, and TRIM_LOAD writes it back after power-up.
 Every figure is from the schematic with estimated wire loads, in the run named beside it.
 "Limit" is the specification's. The configuration is `signoff/cutazi.toml`.
 
-RESULTS_TABLE
+Figures from `signoff run signoff/cutazi.toml` on 2026-12-25 (run 3 of that day, schematic,
+corners tt, ss_hot, ss_cold and ff_cold); "worst" is the worst corner. The rows of the
+system bench and the gain, supply and system figures are to be read again from the CI
+run of this revision, whose decks hold the time step to 5 ns.
+
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| gain_error_g16 | at most 2.0 % | 2.05 % | ss_hot | missed (0.72 % at tt), listed pending |
+| gain_error_g4 | at most 2.0 % | 0.59 % | ss_hot | met |
+| offset_g16 | at most 250 uV | 170 uV | ff_cold | met (6 uV at tt) |
+| offset_g16_mismatch | at most 250 uV | 35.7 uV | tt, 16 samples | met |
+| offset_g16_untrimmed | reported | 556 uV | ff_cold | 273 uV at tt |
+| offset_g4 | reported | 234 uV | ff_cold | 16 uV at tt |
+| dc_gain | at least 64 dB | 60.8 dB | ss_hot | missed (64.2 dB at tt), listed pending |
+| phase_margin_az | at least 55 deg | 79.7 deg | ff_cold | met |
+| phase_margin_amplify | at least 55 deg | 91.5 deg | ff_cold | met |
+| settling_g16 | at most 800 ns | 584 ns | ss_hot | met |
+| noise_g16 | at most 120 uVrms | 116.7 uVrms | tt | met, a .noise estimate (sampled 112.6, amplify 30.8) |
+| supply_current | at most 240 uA | 203.7 uA | tt | met |
+| startup | 0 failures | 0 | every corner | met |
+| function_tt, function | 0 misses | see the CI run | | |
+
+The loop bench also prints Rz gm6 (3.74 at ff_cold to 4.92 at ss_cold, 4.27 at tt) and the
+amplify-phase slow pole at gain 16 (35 kHz at ss_cold to 217 kHz at ff_cold).
+The runs that no row holds are in `doc/review_runs.rst`.
 
 ## Ports
 
@@ -94,14 +118,18 @@ them).
 ## Benches
 
 Each bench feeds the IP through 1 kOhm with 1 ns edges, loads OUT with 1 pF and the latch,
-takes IBIAS from a current source and VCM through 100 Ohm, and follows the corner through
+takes IBIAS from a current source and VCM through 100 Ohm with 10 pF of decoupling, and follows the corner through
 `{vdd}` and `{vin_cm}`. The whole-circuit benches start from zero with a 100 ns supply ramp.
+The loop and noise benches hold CLK static and take the front end with its phases held by
+sources (`benches/include/afe_static.spice`), because ngspice found no operating point at
+ss_cold with the clock generator's cells in. Every configuration runs `reltol=1e-4
+method=gear rshunt=1e12`; `doc/design_notes.rst` says why.
 
 | Bench | Prints | Kind |
 |---|---|---|
 | gain | gain error at full scale in both ranges | deck, post `measure.post` |
 | settling | 1 mV settling from OUT at VX to +FS and to -FS, from the phi2 edge | deck, post |
-| loop | phase margins in auto-zero and both amplify ranges, DC gain (Tian probe) | AC deck, post |
+| loop | phase margins in auto-zero and both amplify ranges, DC gain (Tian probe), Rz gm6 and the amplify-phase slow pole | AC deck, post |
 | noise | the phi1 sampled term and the amplify term, a .noise estimate | deck |
 | supply | average VDD current over two periods | deck |
 | startup | supply ramps of 1 and 10 us against the design ranges and VCM + G Vin | `measure.startup` |
@@ -113,7 +141,23 @@ search logic is elaborated with VOTES = 1, because a transient has no device noi
 identical decisions give the same bit as one. d_cosim runs once in an ngspice process, so
 the offset and start-up benches run one process a transient.
 
-CPU_TIMES
+### Time of each bench
+
+The wall time of each bench's runs in run 3 of 2026-12-25, read from the times of the files
+in each run folder. ngspice runs one thread, and up to eight runs shared the 8 cores, with
+other jobs beside them for part of the time, so each figure is an upper bound of the CPU
+time. The system runs of run 3 are left out: two of them stopped (see
+`doc/design_notes.rst`, "Time step at the clock edges").
+
+| Bench | Runs | Total | Longest run |
+|---|---|---|---|
+| gain | 4 | 6.4 min | 1.7 min (ff_cold) |
+| loop | 4 | 1.4 min | 0.4 min (tt) |
+| noise | 1 | 0.1 min | 0.1 min |
+| offset | 20 (4 corners, 16 samples at tt) | 115.5 min | 6.8 min (tt sample 8) |
+| settling | 4 | 6.5 min | 1.7 min (tt) |
+| startup | 4 | 16.7 min | 4.7 min (ff_cold) |
+| supply | 1 | 0.9 min | 0.9 min |
 
 ## Sign-off
 
