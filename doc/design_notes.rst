@@ -145,8 +145,17 @@ The gain, supply and system decks therefore hold the time step to 5 ns. The
 offset and start-up benches, whose runs are many and long, run with the 20 ns
 print step as the only limit, and a run that stops this way is made once more
 with the time step held to 5 ns; the bench prints a note that says so, and a
-second stop fails the bench (``measure/runner.py``). The cause inside the
-edge was not found. The configurations run ``reltol=1e-4 method=gear``.
+second stop fails the bench (``measure/runner.py``). The configurations run
+``reltol=1e-4 method=gear``.
+
+This did not end it. In the CI run of that revision (``.ci/run`` on a clean
+clone) the gain deck still stopped at 7.5 us and the system deck at 11.5 us,
+both at ff_cold and at a rising CLK edge, with the 5 ns limit; one offset run
+(sample 8 at tt) stopped and passed when made again. The gain rows at ff_cold
+and the function row at ff_cold are therefore not measured, and stand in
+signoff/pending. The cause inside the edge is not found yet, and the next step
+is to find the device or the co-simulation event that fails to converge there,
+rather than to try more settings.
 
 Operating point of the loop and noise benches
 ---------------------------------------------

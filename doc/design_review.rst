@@ -105,8 +105,9 @@ architecture, so the changed switch network was read again (C4).
        S3b). Both inputs are sampled at the end of phi1, and in phi2 the two
        bottom plates are joined, so only the difference reaches OUT.
      - system bench moves both inputs by 20 mV inside the phi2 of every odd
-       phase from 101. At tt phases 100 and 101 read 0.83861 V alike
-       (``signoff sim signoff/cutazi.toml system --corner tt``, schematic).
+       phase from 101. At tt phases 100 and 101 read 0.83865 and 0.83873 V
+       (the CI run of 2026-12-25, schematic), and no phase missed at tt,
+       ss_hot or ss_cold.
    * - C2
      - With single decisions on bits 5 to 3, a true code of 36 gives a wrong
        bit 5 in 6.7 % of searches, which later votes cannot mend. The mean

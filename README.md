@@ -52,28 +52,30 @@ and stored outside the IP, and TRIM_LOAD writes it back after power-up.
 Every figure is from the schematic with estimated wire loads, in the run named beside it.
 "Limit" is the specification's. The configuration is `signoff/cutazi.toml`.
 
-Figures from `signoff run signoff/cutazi.toml` on 2026-12-25 (run 3 of that day, schematic,
-corners tt, ss_hot, ss_cold and ff_cold); "worst" is the worst corner. The rows of the
-system bench and the gain, supply and system figures are to be read again from the CI
-run of this revision, whose decks hold the time step to 5 ns.
+Figures from the CI run of this revision on 2026-12-25 (`.ci/run` on a clean clone, which
+runs `signoff run signoff/cutazi.toml`; schematic; corners tt, ss_hot, ss_cold and ff_cold,
+and the 16-sample mismatch run at tt). "Worst" is the worst corner that gave a value.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| gain_error_g16 | at most 2.0 % | 2.05 % | ss_hot | missed (0.72 % at tt), listed pending |
-| gain_error_g4 | at most 2.0 % | 0.59 % | ss_hot | met |
+| gain_error_g16 | at most 2.0 % | 2.05 % | ss_hot | missed (0.73 % at tt); not measured at ff_cold; pending |
+| gain_error_g4 | at most 2.0 % | 0.59 % | ss_hot | met where measured; not measured at ff_cold; pending |
 | offset_g16 | at most 250 uV | 170 uV | ff_cold | met (6 uV at tt) |
 | offset_g16_mismatch | at most 250 uV | 35.7 uV | tt, 16 samples | met |
 | offset_g16_untrimmed | reported | 556 uV | ff_cold | 273 uV at tt |
 | offset_g4 | reported | 234 uV | ff_cold | 16 uV at tt |
-| dc_gain | at least 64 dB | 60.8 dB | ss_hot | missed (64.2 dB at tt), listed pending |
+| dc_gain | at least 64 dB | 60.8 dB | ss_hot | missed (64.2 dB at tt); pending |
 | phase_margin_az | at least 55 deg | 79.7 deg | ff_cold | met |
 | phase_margin_amplify | at least 55 deg | 91.5 deg | ff_cold | met |
 | settling_g16 | at most 800 ns | 584 ns | ss_hot | met |
 | noise_g16 | at most 120 uVrms | 116.7 uVrms | tt | met, a .noise estimate (sampled 112.6, amplify 30.8) |
 | supply_current | at most 240 uA | 203.7 uA | tt | met |
 | startup | 0 failures | 0 | every corner | met |
-| function_tt, function | 0 misses | see the CI run | | |
+| function_tt | 0 misses | 0 | tt | met: code 40, worst amplify phase 1.35 mV from G Vin |
+| function | 0 misses | 0 | tt, ss_hot, ss_cold | worst phase 4.66 mV at ss_hot; not measured at ff_cold; pending |
 
+The gain and system decks stop at ff_cold, at a rising CLK edge, with ngspice's time step
+too small (`doc/design_notes.rst`, "Time step at the clock edges").
 The loop bench also prints Rz gm6 (3.74 at ff_cold to 4.92 at ss_cold, 4.27 at tt) and the
 amplify-phase slow pole at gain 16 (35 kHz at ss_cold to 217 kHz at ff_cold).
 The runs that no row holds are in `doc/review_runs.rst`.
@@ -143,21 +145,22 @@ the offset and start-up benches run one process a transient.
 
 ### Time of each bench
 
-The wall time of each bench's runs in run 3 of 2026-12-25, read from the times of the files
-in each run folder. ngspice runs one thread, and up to eight runs shared the 8 cores, with
-other jobs beside them for part of the time, so each figure is an upper bound of the CPU
-time. The system runs of run 3 are left out: two of them stopped (see
-`doc/design_notes.rst`, "Time step at the clock edges").
+The wall time of each bench's runs in the CI run of this revision (`.ci/run` on a clean clone,
+2026-12-25), read from the times of the files in each run folder. ngspice runs one thread and
+up to eight runs shared the 8 cores, so each figure is close to the CPU time of its runs. The
+whole CI run took 37 minutes, over the 30 that CI aims at (listed as `ci_time` in
+signoff/pending).
 
 | Bench | Runs | Total | Longest run |
 |---|---|---|---|
-| gain | 4 | 6.4 min | 1.7 min (ff_cold) |
-| loop | 4 | 1.4 min | 0.4 min (tt) |
+| gain | 4 | 6.3 min | 1.8 min (ss_hot) |
+| loop | 4 | 1.2 min | 0.4 min (ss_cold) |
 | noise | 1 | 0.1 min | 0.1 min |
-| offset | 20 (4 corners, 16 samples at tt) | 115.5 min | 6.8 min (tt sample 8) |
-| settling | 4 | 6.5 min | 1.7 min (tt) |
-| startup | 4 | 16.7 min | 4.7 min (ff_cold) |
-| supply | 1 | 0.9 min | 0.9 min |
+| offset | 20 (4 corners, 16 samples at tt) | 98.2 min | 6.3 min (tt sample 8, made twice) |
+| settling | 4 | 5.2 min | 1.4 min (tt) |
+| startup | 4 | 17.8 min | 4.8 min (ff_cold) |
+| supply | 1 | 1.0 min | 1.0 min |
+| system | 4 | 71.8 min | 23.7 min (tt) |
 
 ## Sign-off
 
