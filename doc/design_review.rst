@@ -130,3 +130,78 @@ architecture, so the changed switch network was read again (C4).
      - Cfy is switched by RANGE exactly as Cfx, with the same idle-plate
        treatment on Y.
      - system bench with common-mode steps, as for C1
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit was read again by a reviewer who had the
+specification, the plan, the circuits and this table, and its benches were run
+at corners that the lock does not pair. R11 to R17 are the cases it found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R11
+     - OUT sits at VX in phi1 and near VCM in phi2, so finite A0 leaves about
+       1.06 (VX - VCM) / A0 of input offset. VX was a resistor drop below
+       VDD, so that term moved with the supply after the code was found at
+       1.2 V. Code 32 at tt read 166, 273 and 422 uV at 1.08, 1.2 and 1.32 V,
+       and the offset at a fixed code moved by +118 uV from 27 to 105 C. The
+       first review had taken VX as fixed.
+     - offset_g16 at hot and high supply, inside the specified ranges
+     - VX referred to VCM, and A0 raised to 70 dB at ss_hot (R12)
+     - ``make offset-drift``: the code found at 27 C and 1.2 V and held at
+       1.08 and 1.32 V with 0 and 105 C, at tt and ff (doc/review_runs.rst)
+   * - R12
+     - A0 read 60.8 dB at ss_hot, 62.6 dB at ss_cold and 60.1 dB at fs,
+       1.08 V and 105 C, and the gain error at gain 16 was 2.05 % at ss_hot.
+     - blocks dc_gain and gain_error_g16
+     - More output resistance at the first stage, sized with the A0 equation
+       on the swept gds in sizing/ota_sizing.py
+     - loop and gain benches at every corner and crossing; attempts in
+       doc/design_notes.rst
+   * - R13
+     - Whole-circuit transients stopped with "Timestep too small" a few
+       tenths of a nanosecond into a clock edge. Newton failed on a blind
+       0.4 ns step across the linear edge, the retry started from the failed
+       iterate, and PSP without voltage limiting let it run to NaN.
+     - the ff_cold rows gave no figure
+     - Clock edges written as a PWL of 0.1 ns segments in every bench, and
+       the retry removed
+     - every bench at every corner without a stop (the CI run)
+   * - R14
+     - The loop and noise benches drove the switch phases from ideal
+       E-sources in place of the clock generator, an ideal source between
+       the IP's blocks.
+     - breaks the rule on ideal sources
+     - The real clock generator with CLK held static, and nodesets for the
+       operating point
+     - loop and noise benches
+   * - R15
+     - g16 was registered on the rising CLK edge, while phi2 falls only after
+       the clock generator's delay cells, so the range switches moved as S5
+       and S2 opened, and each join and hold pair made before it broke.
+     - margin, and a disturbed OUT for a late sampler
+     - g16 reaches the range switches only while phi2 is low, and each join
+       and hold pair breaks before it makes (circuit/rangectl.spice)
+     - gain deck at ss_cold and ff_cold across the RANGE edge
+       (doc/review_runs.rst)
+   * - R16
+     - The trim DAC's reference loop once relaxed into oscillation, and no
+       row showed its stability.
+     - stability of a feedback amplifier
+     - The locked row dac_reference_stability (55 deg)
+     - dac_loop bench at every corner
+   * - R17
+     - Rz gm6 spanned 3.25 (fs, 1.08 V, 105 C) to 6.42 (sf, 1.32 V, 105 C),
+       wider than at the locked corners (3.74 to 4.92). The margins still
+       held there (73.6 and 91.5 deg).
+     - margin after the A0 change
+     - none needed while the margins hold
+     - loop bench at the sf and fs crossings (doc/crossings.rst)
