@@ -1,5 +1,5 @@
-* Bias tree: cascoded NMOS mirrors from IBIAS, VX buffer, Rz gate replica, DAC reference
-.subckt bias ibias vx idac vbn vbnc vbpc vrz vdd vss
+* Bias tree: cascoded NMOS mirrors from IBIAS, VX, the pair's cascode gate, Rz gate replica, DAC reference
+.subckt bias ibias vcm vx idac vbn vbnc vbpc vrz vbcn vdd vss
 
 * input reference, wide-swing cascode
 xn1c ibias vbnc n1s vss sg13_lv_nmos w=2u l=0.5u ng=2 ; cascode
@@ -27,15 +27,17 @@ xp3 vbpc vbpc vdd vdd sg13_lv_pmos w=0.5u l=0.9u ng=1 ; weak diode for the PMOS 
 xp4 p4 vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=4 ; 4.5 uA for the DAC replica
 xp4c idac vbpc p4 vdd sg13_lv_pmos w=4u l=0.5u ng=4 ; cascode, so the DAC current holds over supply
 
-* VX buffer: a resistor drop below VDD, level shift cancelled by matched PMOS
-xpa na na vdd vdd sg13_lv_pmos w=2u l=0.5u ng=2 ; level shift that xp7 cancels
-xr5a na r5a vss rppd w=0.5u l=52.5u ; four rppd segments drop VDD - VX
-xr5b r5a r5b vss rppd w=0.5u l=52.5u
-xr5c r5b r5c vss rppd w=0.5u l=52.5u
-xr5d r5c nb vss rppd w=0.5u l=52.5u
-xn5 nb ibias vss vss sg13_lv_nmos w=1u l=1u ng=1 ; 5 uA through the string
-xp6 vx vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=8 ; 9 uA, holds VX against S3b
-xp7 vss nb vx vx sg13_lv_pmos w=4u l=0.5u ng=4 ; source follower, matches xpa
+* VX is VCM behind a kit resistor, so the input pair runs at VCM and VX - VCM is zero.
+* A cascoded pair at 1.08 V needs its tail near 0.2 V, because node 1 sits at VDD - Vsg6.
+xrx vcm vx vss rppd w=1u l=4u ; about 1 kOhm, stiffer than a follower and carries no DC
+
+* cascode gate of the input pair
+* vbcn = VCM - Vgs(xvf) + Vsg(xp12) comes out near VCM + 0.18 V. No node of the chain sees VDD
+* but through a current source, so vbcn holds over supply.
+xvf vdd vcm va vss sg13_lv_nmos w=2u l=1u ng=2 ; NMOS follower on VCM, gate only
+xva va vbn vss vss sg13_lv_nmos w=2u l=1u ng=2 ; about 5 uA sink, from the tail master
+xp11 vbcn vbp vdd vdd sg13_lv_pmos w=2u l=1u ng=2 ; 2.25 uA for the follower
+xp12 vss va vbcn vbcn sg13_lv_pmos w=1u l=0.5u ng=1 ; PMOS follower back up
 
 * Rz gate replica: a diode copy of M6 sets the node 1 level, the Rz-type diode sits on it
 xp8 vrz vbp vdd vdd sg13_lv_pmos w=2u l=1u ng=2 ; 2.25 uA into the Rz replica diode

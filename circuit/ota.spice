@@ -1,9 +1,11 @@
 * Two-stage Miller OTA, NMOS input, cascoded PMOS load, triode-MOS nulling resistor
-.subckt ota inp inn out trima trimb vbn vbnc vbpc vrz vdd vss
+.subckt ota inp inn out trima trimb vbn vbnc vbpc vrz vbcn vdd vss
 
-* input pair and tail
-xm1 d1 inn tail vss sg13_lv_nmos w=32u l=0.75u ng=4 ; gm1 0.55 mS at gm/ID 20, 27 uA a side
-xm2 n1 inp tail vss sg13_lv_nmos w=32u l=0.75u ng=4 ; matches xm1
+* input pair, its cascodes and tail
+xm1 c1 inn tail vss sg13_lv_nmos w=32u l=0.75u ng=4 ; gm1 0.55 mS at gm/ID 20, 27 uA a side
+xm2 c2 inp tail vss sg13_lv_nmos w=32u l=0.75u ng=4 ; matches xm1
+xm1c d1 vbcn c1 vss sg13_lv_nmos w=32u l=0.5u ng=4 ; cascode for A0, weak inversion to need little headroom
+xm2c n1 vbcn c2 vss sg13_lv_nmos w=32u l=0.5u ng=4 ; matches xm1c
 xm5 tail vbn vss vss sg13_lv_nmos w=20u l=1u ng=20 ; 54 uA tail, long for output resistance
 
 * cascoded PMOS mirror load, trim nodes at the cascode sources

@@ -5,9 +5,10 @@ Bias and OTA start-up with VDD ramps of 1 us and 10 us
 .param tramp=1u
 vdd vdd 0 pwl 0 0 {tramp} {vdd}
 iref vdd ibias pwl 0 0 {tramp} 10u
-xbias ibias vx idac vbn vbnc vbpc vrz vdd 0 bias
+vcm vcm 0 0.6
+xbias ibias vcm vx idac vbn vbnc vbpc vrz vbcn vdd 0 bias
 rdac idac 0 60k
-xota vx inn out trima trimb vbn vbnc vbpc vrz vdd 0 ota
+xota vx inn out trima trimb vbn vbnc vbpc vrz vbcn vdd 0 ota
 rs3 out inn 400
 cload out 0 1p
 

@@ -4,9 +4,9 @@ VX recovery after a charge-sharing step
 
 vdd vdd 0 {vdd}
 iref vdd ibias 10u
-xbias ibias vx idac vbn vbnc vbpc vrz vdd 0 bias
+xbias ibias vcm vx idac vbn vbnc vbpc vrz vbcn vdd 0 bias
 rdac idac 0 60k
-xota vx inn out trima trimb vbn vbnc vbpc vrz vdd 0 ota
+xota vx inn out trima trimb vbn vbnc vbpc vrz vbcn vdd 0 ota
 rs3 out inn 400
 cload out 0 1p
 

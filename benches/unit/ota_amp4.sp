@@ -4,9 +4,10 @@ OTA loop gain in the amplify phase at gain 4
 
 vdd vdd 0 {vdd}
 iref vdd ibias 10u
-xbias ibias vx idac vbn vbnc vbpc vrz vdd 0 bias
+vcm vcm 0 0.6
+xbias ibias vcm vx idac vbn vbnc vbpc vrz vbcn vdd 0 bias
 vdac idac 0 0.6
-xota vx inn out trima trimb vbn vbnc vbpc vrz vdd 0 ota
+xota vx inn out trima trimb vbn vbnc vbpc vrz vbcn vdd 0 ota
 
 * feedback network: Cf from OUT, Cs and Cp to ground through S2
 cload out 0 1p
