@@ -22,7 +22,10 @@ GM_ID_SECOND = 14.0
 GM_ID_SECOND_MIN = 13.0
 L_INPUT = 0.75
 L_SECOND = 0.5
-# drain voltages in the circuit; the tables hold 0.3 and 0.6 V
+L_CASCODE = 0.5
+L_MIRROR = 1.0
+# drain voltages in the circuit; the tables hold 0.3 and 0.6 V. The input device runs at
+# 0.1 to 0.16 V under its cascode, so its 0.3 V gm/gds is an upper bound.
 VDS_INPUT = 0.3
 VSD_SECOND = 0.45
 CL_OUT = 1e-12
@@ -48,6 +51,7 @@ SECOND_FINGERS = 10
 
 # set from the loop bench, not from an equation
 RZ_DEVICE = "w=64u l=0.25u ng=8"
+SINK_CASCODE_W = 20.0
 
 
 class TableError(Exception):
@@ -105,6 +109,27 @@ def phase_margin(unity_hz, poles_hz, zeros_hz):
     lag = sum(math.degrees(math.atan(unity_hz / pole)) for pole in poles_hz)
     lead = sum(math.degrees(math.atan(unity_hz / zero)) for zero in zeros_hz)
     return 90.0 - lag + lead
+
+
+def parallel(*resistances):
+    return 1 / sum(1 / r for r in resistances)
+
+
+def cascode_resistance(gm_cascode, gds_cascode, gds_bottom):
+    """Resistance looking into the drain of a cascode over a device of conductance gds_bottom."""
+    return 1 / gds_bottom + 1 / gds_cascode + gm_cascode / (gds_cascode * gds_bottom)
+
+
+def first_stage_gain(gm1, gds1, gm1c, gds1c, gm3c, gds3c, gds3):
+    """Input device under its cascode against the cascoded PMOS mirror."""
+    down = cascode_resistance(gm1c, gds1c, gds1)
+    up = cascode_resistance(gm3c, gds3c, gds3)
+    return gm1 * parallel(down, up)
+
+
+def second_stage_gain(gm6, gds6, gm7c, gds7c, gds7):
+    """PMOS common source against the cascoded NMOS sink."""
+    return gm6 * parallel(1 / gds6, cascode_resistance(gm7c, gds7c, gds7))
 
 
 def gain_db(gain):
@@ -215,6 +240,8 @@ def size_ota(folder):
     tables = {}
     for corner in CORNERS:
         tables[("nmos", corner, VDS_INPUT)] = read_table(table_path(folder, "nmos", corner, L_INPUT, VDS_INPUT))
+        tables[("cascode", corner)] = read_table(table_path(folder, "nmos", corner, L_CASCODE, 0.3))
+        tables[("mirror", corner)] = read_table(table_path(folder, "nmos", corner, L_MIRROR, 0.3))
         for vds in (0.3, 0.6):
             tables[("pmos", corner, vds)] = read_table(table_path(folder, "pmos", corner, L_SECOND, vds))
     input_tt = tables[("nmos", "tt", VDS_INPUT)]
@@ -250,15 +277,30 @@ def size_ota(folder):
         z = zero_frequency(gm6_c, CC, rz)
         p3 = pole_frequency(rz, c1)
         p_s3 = pole_frequency(R_S3, C_X)
-        a1 = at_density(nmos, i_side / w_input, "gm_gds")
-        a2 = between_vds(tables[("pmos", corner, 0.3)], pmos, VSD_SECOND, I_SECOND / w_second, "gm_gds")
+        # small-signal gain from the swept gm/gds of every device in the path
+        cascode = tables[("cascode", corner)]
+        mirror = tables[("mirror", corner)]
+        density_load = i_side / w_load
+        gds1 = gm1_c / at_density(nmos, i_side / w_input, "gm_gds")
+        gm1c = at_density(cascode, i_side / w_input, "gm_id") * i_side
+        gds1c = gm1c / at_density(cascode, i_side / w_input, "gm_gds")
+        gm3 = at_density(pmos, density_load, "gm_id") * i_side
+        gds3 = gm3 / at_density(tables[("pmos", corner, 0.3)], density_load, "gm_gds")
+        gds3c = gm3 / at_density(pmos, density_load, "gm_gds")
+        a1 = first_stage_gain(gm1_c, gds1, gm1c, gds1c, gm3, gds3c, gds3)
+        gds6 = gm6_c / between_vds(tables[("pmos", corner, 0.3)], pmos, VSD_SECOND, I_SECOND / w_second, "gm_gds")
+        gm7c = at_density(cascode, I_SECOND / SINK_CASCODE_W, "gm_id") * I_SECOND
+        gds7c = gm7c / at_density(cascode, I_SECOND / SINK_CASCODE_W, "gm_gds")
+        gm7 = at_density(mirror, I_SECOND / w_sink, "gm_id") * I_SECOND
+        gds7 = gm7 / at_density(mirror, I_SECOND / w_sink, "gm_gds")
+        a2 = second_stage_gain(gm6_c, gds6, gm7c, gds7c, gds7)
         slew = internal_slew(2 * i_side, CC)
         tau = settling_tau(BETA_G16, unity)
         results[corner] = {
             "gm1": gm1_c, "gm_id_1": gm_id_1, "gm6": gm6_c, "gm_id_6": gm_id_6, "c1": c1,
             "gbw": unity, "p2": p2, "rz": rz, "zero": z, "p3": p3, "p_s3": p_s3,
             "pm_az": phase_margin(unity, [p2, p3, p_s3], [z]),
-            "a0_db": gain_db(a1 * a2),
+            "a1_db": gain_db(a1), "a2_db": gain_db(a2), "a0_db": gain_db(a1 * a2),
             "slew_internal": slew, "slew_output": output_slew(I_SECOND, CL_OUT + C_X),
             "tau_g16": tau,
             "settle_g16": settling_time(tau, TAU_INPUT, N_TAU, STEP, slew),
@@ -267,11 +309,12 @@ def size_ota(folder):
 
     sizes = {
         "xm1 xm2": f"w={w_input:g}u l={L_INPUT:g}u ng={INPUT_FINGERS}",
+        "xm1c xm2c": f"w={w_input:g}u l={L_CASCODE:g}u ng={INPUT_FINGERS}",
         "xm3 xm4 xm3c xm4c": f"w={w_load:g}u l={L_SECOND:g}u ng={LOAD_FINGERS}",
         "xm5": f"w={w_tail:g}u l=1u ng={int(w_tail)}",
         "xm6": f"w={w_second:g}u l={L_SECOND:g}u ng={SECOND_FINGERS}",
         "xm7": f"w={w_sink:g}u l=1u ng={int(w_sink)}",
-        "xm7c": "w=20u l=0.5u ng=4",
+        "xm7c": f"w={SINK_CASCODE_W:g}u l={L_CASCODE:g}u ng=4",
         "xmz": RZ_DEVICE,
         "xcc": f"w={cmim_side(CC):g}u l={cmim_side(CC):g}u",
     }
@@ -289,11 +332,12 @@ def report(sizes, design, results):
         print(f"  {device:20s} {size}")
     print()
     header = ("corner", "gm1 mS", "gm/ID1", "gm/ID6", "GBW MHz", "p2 MHz", "Rz kOhm", "z MHz",
-              "p3 MHz", "PM az", "A0 dB", "settle ns")
+              "p3 MHz", "PM az", "A1 dB", "A2 dB", "A0 dB", "settle ns")
     print(" ".join(f"{name:>9s}" for name in header))
     for corner, r in results.items():
         row = (corner, r["gm1"] * 1e3, r["gm_id_1"], r["gm_id_6"], r["gbw"] / 1e6, r["p2"] / 1e6,
-               r["rz"] / 1e3, r["zero"] / 1e6, r["p3"] / 1e6, r["pm_az"], r["a0_db"], r["settle_g16"] * 1e9)
+               r["rz"] / 1e3, r["zero"] / 1e6, r["p3"] / 1e6, r["pm_az"], r["a1_db"], r["a2_db"], r["a0_db"],
+               r["settle_g16"] * 1e9)
         print(f"{row[0]:>9s} " + " ".join(f"{value:9.3g}" for value in row[1:]))
     print()
 
@@ -303,7 +347,7 @@ def report(sizes, design, results):
     if results["ss_hot"]["gbw"] < GBW_SS_HOT_MIN:
         problems.append(f"GBW at ss_hot {results['ss_hot']['gbw'] / 1e6:.1f} MHz is under {GBW_SS_HOT_MIN / 1e6:g}")
     corner, value = worst({c: r["a0_db"] for c, r in results.items()})
-    print(f"lowest A0 (input pair at {VDS_INPUT:g} V, second stage at {VSD_SECOND:g} V, cascodes ideal) {value:.1f} dB at {corner}")
+    print(f"lowest A0 (input pair at {VDS_INPUT:g} V, second stage at {VSD_SECOND:g} V) {value:.1f} dB at {corner}")
     if value < A0_TARGET_DB:
         problems.append(f"A0 estimate {value:.1f} dB at {corner} is under the {A0_TARGET_DB:g} dB target")
     corner, value = worst({c: r["settle_g16"] for c, r in results.items()}, lowest=False)

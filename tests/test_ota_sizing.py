@@ -85,6 +85,33 @@ def test_gain_db():
     assert close(sizing.gain_db(1000.0), 60.0)
 
 
+def test_parallel():
+    assert close(sizing.parallel(1e3, 1e3), 500.0)
+    assert close(sizing.parallel(3e3, 6e3), 2e3)
+
+
+def test_cascode_resistance():
+    # 40 k + 40 k + 0.5 mS 40 k 40 k
+    assert close(sizing.cascode_resistance(0.5e-3, 25e-6, 25e-6), 880e3)
+    # 200 k + 40 k + 4 M either way round, and twice the cascode's gm doubles the product term
+    assert close(sizing.cascode_resistance(0.5e-3, 25e-6, 5e-6), 4.24e6)
+    assert close(sizing.cascode_resistance(0.5e-3, 5e-6, 25e-6), 4.24e6)
+    assert close(sizing.cascode_resistance(1e-3, 5e-6, 25e-6), 8.24e6)
+
+
+def test_first_stage_gain():
+    # 880 k down against 0.6667 M + 0.3 mS 333 k 333 k = 34.0 M up, 857.8 k in all
+    gain = sizing.first_stage_gain(0.5e-3, 25e-6, 0.5e-3, 25e-6, 0.3e-3, 3e-6, 3e-6)
+    assert close(gain, 428.9)
+    # without the cascode on the pair the gain is gm1 ro1, about 20
+    assert gain > 20 * sizing.first_stage_gain(0.5e-3, 25e-6, 0.0, 1e9, 0.3e-3, 3e-6, 3e-6)
+
+
+def test_second_stage_gain():
+    # 50 k of M6 against 20 k + 50 k + 1 mS 20 k 50 k = 1.07 M of sink
+    assert close(sizing.second_stage_gain(1.4e-3, 20e-6, 1e-3, 50e-6, 20e-6), 66.88)
+
+
 def test_width_rounds_up_to_fingers():
     assert sizing.width_for(27e-6, 0.92e-6, 4) == 32
     assert sizing.width_for(8e-6, 1e-6, 4) == 8
@@ -175,9 +202,13 @@ def test_size_ota_small_tables():
     # as built at tt, gm/ID 20.86 gives 0.5663 mS
     assert close(results["tt"]["gbw"], 50.07e6)
     assert close(results["ss_hot"]["gbw"], 0.8 * 50.07e6)
-    # pmos 60 at 0.3 V and 100 at 0.6 V give 80 at 0.45 V
-    assert close(results["tt"]["a0_db"], sizing.gain_db(40 * 80))
-    assert close(results["ss_hot"]["a0_db"], sizing.gain_db(35 * 70))
+    # first stage at tt: gm1 0.5663 mS, ro1 70.64 k under a cascode of gm/gds 20 (1.508 M),
+    # against the PMOS load at gm/ID 14.44 with gm/gds 60 and 100 (15.72 M)
+    assert close(results["tt"]["a1_db"], sizing.gain_db(779.3))
+    # second stage at tt: gm6 1.417 mS, ro6 56.47 k (gm/gds 80 at 0.45 V) against a sink of 566.3 k
+    assert close(results["tt"]["a2_db"], sizing.gain_db(72.75))
+    assert close(results["tt"]["a0_db"], sizing.gain_db(779.3 * 72.75))
+    assert results["ss_hot"]["a0_db"] < results["tt"]["a0_db"] - 3
     assert sizing.worst({c: r["gbw"] for c, r in results.items()})[0] == "ss_hot"
     assert sizing.worst({c: r["a0_db"] for c, r in results.items()})[0] == "ss_hot"
 
