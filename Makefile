@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL_OUT := build/rtl
 VVP := $(RTL_OUT)/cal.vvp $(RTL_OUT)/cal_votes1.vvp
 
-.PHONY: all setup rtl gmid sizing test signoff check system review clean
+.PHONY: all setup rtl gmid sizing test signoff check system review offset-drift clean
 
 all: rtl gmid sizing
 
@@ -59,6 +59,12 @@ review: all
 	$(REVIEW) midscale --corner tt --at vdd=1.08,1.2,1.32 | tee build/review/midscale.txt
 	$(REVIEW) latch --corner ss_cold | tee build/review/latch.txt
 	$(REVIEW) clkgen_timing --corner tt,ss_cold,ff_cold | tee build/review/clkgen_timing.txt
+
+# trimmed offset over supply and temperature with the code found at 27 C and 1.2 V, at the
+# tt and ff processes; about 10 minutes a process on two cores
+offset-drift: all
+	mkdir -p build/review
+	$(REVIEW) offset_drift --corner tt,ff_cold -j 1 | tee build/review/offset_drift.txt
 
 clean:
 	rm -rf build

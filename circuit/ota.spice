@@ -1,4 +1,4 @@
-* Two-stage Miller OTA, NMOS input, cascoded PMOS load, triode-MOS nulling resistor
+* Two-stage Miller OTA, cascoded NMOS input pair, cascoded PMOS load, triode-MOS nulling resistor
 .subckt ota inp inn out trima trimb vbn vbnc vbpc vrz vbcn vdd vss
 
 * input pair, its cascodes and tail

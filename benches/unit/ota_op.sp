@@ -23,6 +23,9 @@ let vbnc_v = v(vbnc)
 let vbpc_v = v(vbpc)
 let vrz_v = v(vrz)
 let vx_v = v(vx)
+let vbcn_v = v(vbcn)
+let vds1 = v(xota.c1) - v(xota.tail)
+let vds1c = v(xota.n1) - v(xota.c1)
 let i_tail_ua = @n.xota.xm5.nsg13_lv_nmos[ids]*1e6
 let i_sink_ua = @n.xota.xm7.nsg13_lv_nmos[ids]*1e6
 let i_ota_ua = i_tail_ua + i_sink_ua
@@ -33,7 +36,7 @@ let gm_id_1 = @n.xota.xm1.nsg13_lv_nmos[gm]/@n.xota.xm1.nsg13_lv_nmos[ids]
 let gm_id_6 = @n.xota.xm6.nsg13_lv_pmos[gm]/abs(@n.xota.xm6.nsg13_lv_pmos[ids])
 let rz_ohm = 1/@n.xota.xmz.nsg13_lv_nmos[gds]
 let rz_gm6 = rz_ohm*@n.xota.xm6.nsg13_lv_pmos[gm]
-print node1 node1_replica tail trim_node vbn_v vbnc_v vbpc_v vrz_v vx_v
+print node1 node1_replica tail trim_node vbn_v vbnc_v vbpc_v vrz_v vx_v vbcn_v vds1 vds1c
 print i_tail_ua i_sink_ua i_ota_ua i_bias_ua idac_ua gm1_ms gm_id_1 gm_id_6 rz_ohm rz_gm6
 .endc
 .end
