@@ -25,9 +25,7 @@ Vinn inn_source 0 pwl(0 {vin_cm-9m} 4u {vin_cm-9m} 4.001u {vin_cm+9m}
 .control
 set num_threads=1
 set xtrtol=7
-* The time step is held to 5 ns. With the 20 ns print step as the only limit, the whole circuit
-* stopped now and then at a rising CLK edge, its time step fallen too small (doc/design_notes.rst).
-tran 20n 16.6u 0 5n uic
+tran 20n 16.6u uic
 set wr_singlescale
 set wr_vecnames
 wrdata gain.txt v(out) v(vcm) v(clk)

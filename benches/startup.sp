@@ -4,6 +4,7 @@ Cutazi start-up from a supply ramp of 1 us and of 10 us
 .include ../circuit/core.spice
 .include ../circuit/afe.spice
 .include ../circuit/cutazi.spice
+.include include/clock.spice
 
 .param tramp=1u
 .param trim_code=32
@@ -23,7 +24,7 @@ Vinn inn_source 0 {vin_cm-5m}
 Cload out 0 1p
 
 * digital inputs follow the supply
-Vclk clock 0 pulse(0 1 0.5u 1n 1n 0.999u 2u)
+Xclk clock 0 clock high=1
 Bclk clk 0 v=v(vdd)*v(clock)
 Vrstn reset 0 pwl(0 0 {tramp+0.3u} 0 {tramp+0.301u} 1)
 Brst rst_n 0 v=v(vdd)*v(reset)

@@ -19,9 +19,7 @@ Vinn inn_source 0 {vin_cm-5m}
 .control
 set num_threads=1
 set xtrtol=7
-* The time step is held to 5 ns. With the 20 ns print step as the only limit, the whole circuit
-* stopped now and then at a rising CLK edge, its time step fallen too small (doc/design_notes.rst).
-tran 20n 6.6u 0 5n uic
+tran 20n 6.6u uic
 meas tran idd_avg avg i(vdd) from=4.5u to=6.5u
 let idd_ua = -idd_avg*1e6
 print idd_ua

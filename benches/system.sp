@@ -38,9 +38,7 @@ Binn inn_source 0 v={vin_cm} + v(cmm) - v(diff)/2
 .control
 set num_threads=1
 set xtrtol=7
-* The time step is held to 5 ns. With the 20 ns print step as the only limit, the whole circuit
-* stopped now and then at a rising CLK edge, its time step fallen too small (doc/design_notes.rst).
-tran 20n 232.6u 0 5n uic
+tran 20n 232.6u uic
 set wr_singlescale
 set wr_vecnames
 wrdata system.txt v(out) v(vcm) v(clk) v(cal_done) v(cal_clip) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)

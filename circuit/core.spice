@@ -1,12 +1,12 @@
 * Cutazi amplifier core: OTA, capacitor array, range switches and the loop switches
-.subckt core vdd vss botp botn out fb vcm vx phi1 phi1b phi1e phi1eb phi2 phi2b g16
+.subckt core vdd vss botp botn out fb vcm vx phi1 phi1b phi1e phi1eb phi2 phi2b rjoin rjoinb rhold rholdb
 + trima trimb vbn vbnc vbpc vrz
 
 * amplifier, X on the inverting input
 Xota y x out trima trimb vbn vbnc vbpc vrz vdd vss ota
 
 Xcaps botp x cfo xe cfoe botn y ye vcm vss caps
-Xrange g16 x xe cfo cfoe y ye vx vcm vdd vss range
+Xrange rjoin rjoinb rhold rholdb x xe cfo cfoe y ye vx vcm vdd vss range
 
 * The feedback switches meet OUT at fb, which the level above joins to out, so a
 * loop bench can open the loop there.

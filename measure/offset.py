@@ -32,6 +32,7 @@ CIRCUIT = """Cutazi offset after auto-zero and trim
 .include {root}/circuit/core.spice
 .include {root}/circuit/afe.spice
 .include {root}/circuit/cutazi.spice
+.include {root}/benches/include/clock.spice
 
 .param vsupply={vsupply}
 .param trim_found={trim_found}
@@ -43,7 +44,7 @@ Vcm vcm_source 0 0.6
 Rcm vcm_source vcm 100
 Cvcm vcm 0 10p ; VCM decoupling beside the 100 Ohm source, as on the die and board
 Ibias 0 ibias 10u
-Vclk clk 0 pulse(0 {{vsupply}} 0.5u 1n 1n 0.999u 2u)
+Xclk clk 0 clock high={{vsupply}}
 Cload out 0 1p
 
 * inputs shorted at the bench as well, each through its own source impedance

@@ -11,7 +11,8 @@ Rinp inp_source inp 1k
 Rinn inn_source inn 1k
 
 * clock, high is phi1
-Vclk clk 0 pulse(0 {vdd} 0.5u 1n 1n 0.999u 2u)
+.include clock.spice
+Xclk clk 0 clock high={vdd}
 
 * reset, then the trim code loaded through TRIM_IN
 Vrst rst_n 0 pwl(0 0 0.2u 0 0.201u {vdd})

@@ -9,23 +9,23 @@ Vvcm vcm 0 0.6
 Vs s 0 0.6
 
 * gain 4: joined paths, swept over the node voltage
-Xa 0 s a_xe s a_cfoe s a_ye vx vcm vdd 0 range
+Xa vdd 0 0 vdd s a_xe s a_cfoe s a_ye vx vcm vdd 0 range
 Va_x s a_xe 5m
 Va_c s a_cfoe 5m
 Va_y s a_ye 5m
 
 * gain 16: idle plates to VX and VCM, X and Y left at the swept voltage
-Xb vdd s b_xe s b_cfoe s b_ye vx vcm vdd 0 range
+Xb 0 vdd vdd 0 s b_xe s b_cfoe s b_ye vx vcm vdd 0 range
 Vb_x vx b_xe 5m
 Vb_c vcm b_cfoe 5m
 Vb_y vx b_ye 5m
 
 * off leakage into X and Y, 50 mV away from VX
 Vlk xl 0 0.85
-Xc vdd xl_s c_xe s c_cfoe yl_s c_ye vx vcm vdd 0 range
+Xc 0 vdd vdd 0 xl_s c_xe s c_cfoe yl_s c_ye vx vcm vdd 0 range
 Vc_x xl xl_s 0
 Vc_y xl yl_s 0
-Xd 0 xd_s xd_s s s yd_s yd_s vx vcm vdd 0 range
+Xd vdd 0 0 vdd xd_s xd_s s s yd_s yd_s vx vcm vdd 0 range
 Vd_x xl xd_s 0
 Vd_y xl yd_s 0
 
