@@ -105,6 +105,56 @@ def loop_figures(tables):
     return figures
 
 
+# range_edge: the range lines where g16 falls, against the CLK edge that registered it
+RANGE_WINDOW = 50e-9
+
+
+def first_after(times, start, what):
+    later = times[(times > start) & (times < start + RANGE_WINDOW)]
+    if later.size == 0:
+        raise MeasureError(f"no {what} within {RANGE_WINDOW * 1e9:g} ns of the CLK edge")
+    return float(later[0])
+
+
+def range_edge_figures(table):
+    vdd = supply_from(table)
+    time = table["time"]
+    g16_falls = falling_edges(time, table["v(xdut.g16)"], vdd / 2)
+    if g16_falls.size == 0:
+        raise MeasureError("g16 never falls")
+    g16_fall = g16_falls[-1]
+    clock_edges = amplify_ends(table)
+    clock_edges = clock_edges[clock_edges < g16_fall]
+    if clock_edges.size < 2:
+        raise MeasureError("no two rising CLK edges before g16 falls")
+
+    def crossing(line, edge, level, clock):
+        finder = rising_edges if edge == "rise" else falling_edges
+        values = table[f"v(xdut.xafe.{line})"]
+        return first_after(finder(time, values, level * vdd), clock, f"{line} {edge} at {level:g} VDD")
+
+    def out_move(clock):
+        """Largest move of OUT from its sample point to the end of phi2 at 10 % of VDD."""
+        start = clock - SAMPLE_LEAD
+        held = sample(time, table["v(out)"], start)[0]
+        window = (time > start) & (time < crossing("phi2", "fall", 0.1, clock))
+        return float(np.abs(table["v(out)"][window] - held).max(initial=0.0))
+
+    clock, before = float(clock_edges[-1]), float(clock_edges[-2])
+    phi2_low = crossing("phi2", "fall", 0.1, clock)
+    move = min(crossing("rhold", "fall", 0.9, clock), crossing("rholdb", "rise", 0.1, clock))
+    hold_off = max(crossing("rhold", "fall", 0.1, clock), crossing("rholdb", "rise", 0.9, clock))
+    join_on = min(crossing("rjoin", "rise", 0.1, clock), crossing("rjoinb", "fall", 0.9, clock))
+    return {"g16_after_clk_ns": (g16_fall - clock) * 1e9,
+            "phi2_low_after_clk_ns": (phi2_low - clock) * 1e9,
+            "phi1_after_clk_ns": (crossing("phi1", "rise", 0.5, clock) - clock) * 1e9,
+            "range_move_after_clk_ns": (move - clock) * 1e9,
+            "range_after_phi2_low_ns": (move - phi2_low) * 1e9,
+            "break_before_make_ns": (join_on - hold_off) * 1e9,
+            "out_move_uv": out_move(clock) * 1e6,
+            "out_move_phase_before_uv": out_move(before) * 1e6}
+
+
 # operating point of the OTA: gm of the second-stage device and gds of the triode Rz
 OP_VALUES = ("gm6", "gds_z")
 
@@ -127,6 +177,8 @@ def main(argv):
                   for name in LOOP_CONFIGURATIONS}
         figures = loop_figures(tables)
         figures.update(op_figures(loop.read_values(folder / "loop_op.txt", OP_VALUES)))
+    elif bench == "range_edge":
+        figures = range_edge_figures(read_table(folder / "range_edge.txt"))
     elif bench == "system":
         from .wholecircuit import system_figures
         figures = system_figures(read_table(folder / "system.txt"))

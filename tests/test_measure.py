@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import loop, system
+from measure import loop, post, system
 from measure.waveform import (MeasureError, falling_edges, read_table, rising_edges,
                               sample, settling_time)
 
@@ -235,3 +235,74 @@ def test_tian_is_not_the_voltage_ratio_alone():
     voltage_run, current_run = _probe_runs(gain, zo, zl)
     exact = loop.tian_loop_gain(voltage_run, current_run)
     assert abs(exact) == pytest.approx(50.0, rel=1e-9)
+
+
+# range_edge: g16 falls after the CLK edge at 4.5 us, the one at 2.5 us changes nothing
+RANGE_VDD = 1.2
+RANGE_EDGES = {"clock": 4.5e-6, "before": 2.5e-6}
+
+
+def range_time():
+    pieces = [np.linspace(0, 10e-6, 1001)]
+    for edge in RANGE_EDGES.values():
+        pieces.append(np.arange(edge - 30e-9, edge + 60e-9, 0.01e-9))
+    return np.unique(np.concatenate(pieces))
+
+
+def ramp(time, start_ns, end_ns, rising):
+    """A line that moves between 0 and VDD from start to end after the CLK edge at 4.5 us."""
+    edge = RANGE_EDGES["clock"]
+    level = np.interp(time, [edge + start_ns * 1e-9, edge + end_ns * 1e-9], [0.0, 1.0])
+    return (level if rising else 1 - level) * RANGE_VDD
+
+
+def range_table(join_start_ns=1.7, out_step=1e-3):
+    time = range_time()
+    clk = np.zeros_like(time)
+    for edge in RANGE_EDGES.values():
+        clk = np.maximum(clk, np.interp(time, [edge - 0.5e-9, edge + 0.5e-9, edge + 1e-6, edge + 1.001e-6],
+                                        [0.0, RANGE_VDD, RANGE_VDD, 0.0], left=0.0, right=0.0))
+    phi2 = np.full_like(time, RANGE_VDD)
+    for edge in RANGE_EDGES.values():
+        phi2 = np.where((time > edge + 0.4e-9) & (time < edge + 0.5e-6),
+                        np.interp(time, [edge + 0.4e-9, edge + 0.6e-9], [RANGE_VDD, 0.0]), phi2)
+    clock = RANGE_EDGES["clock"]
+    out = 0.6 + np.where((time > clock - 10e-9) & (time < clock + 0.5e-6), out_step, 0.0)
+    return {"time": time, "v(clk)": clk, "v(out)": out,
+            "v(xdut.g16)": ramp(time, 1.0, 1.1, rising=False),
+            "v(xdut.xafe.phi2)": phi2,
+            "v(xdut.xafe.phi1)": ramp(time, 1.25, 1.35, rising=True),
+            "v(xdut.xafe.rhold)": ramp(time, 1.45, 1.55, rising=False),
+            "v(xdut.xafe.rholdb)": ramp(time, 1.5, 1.6, rising=True),
+            "v(xdut.xafe.rjoin)": ramp(time, join_start_ns, join_start_ns + 0.1, rising=True),
+            "v(xdut.xafe.rjoinb)": ramp(time, join_start_ns + 0.05, join_start_ns + 0.15, rising=False)}
+
+
+def test_range_edge_order_and_gaps():
+    figures = post.range_edge_figures(range_table())
+    assert figures["g16_after_clk_ns"] == pytest.approx(1.05, abs=1e-3)
+    assert figures["phi2_low_after_clk_ns"] == pytest.approx(0.58, abs=1e-3)
+    assert figures["range_move_after_clk_ns"] == pytest.approx(1.46, abs=1e-3)
+    assert figures["range_after_phi2_low_ns"] == pytest.approx(0.88, abs=1e-3)
+    assert figures["break_before_make_ns"] == pytest.approx(0.12, abs=1e-3)
+    assert figures["out_move_uv"] == pytest.approx(1000, rel=1e-6)
+    assert figures["out_move_phase_before_uv"] == pytest.approx(0, abs=1e-6)
+
+
+def test_range_edge_make_before_break_is_negative():
+    figures = post.range_edge_figures(range_table(join_start_ns=1.5))
+    assert figures["break_before_make_ns"] == pytest.approx(-0.08, abs=1e-3)
+
+
+def test_range_edge_needs_g16_to_fall():
+    table = range_table()
+    table["v(xdut.g16)"] = np.full_like(table["time"], RANGE_VDD)
+    with pytest.raises(MeasureError):
+        post.range_edge_figures(table)
+
+
+def test_range_edge_needs_every_line_to_move():
+    table = range_table()
+    table["v(xdut.xafe.rjoin)"] = np.zeros_like(table["time"])
+    with pytest.raises(MeasureError):
+        post.range_edge_figures(table)
