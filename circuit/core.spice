@@ -1,12 +1,12 @@
 * Cutazi amplifier core: OTA, capacitor array, range switches and the loop switches
-.subckt core vdd vss botp botn out fb vcm vx phi1 phi1b phi1e phi1eb phi2 phi2b g16
-+ trima trimb vbn vbnc vbpc vrz
+.subckt core vdd vss botp botn out fb vcm vx phi1 phi1b phi1e phi1eb phi2 phi2b rjoin rjoinb
++ rhold rholdb trima trimb vbn vbnc vbpc vrz
 
 * amplifier, X on the inverting input
 Xota y x out trima trimb vbn vbnc vbpc vrz vdd vss ota
 
 Xcaps botp x cfo xe cfoe botn y ye vcm vss caps
-Xrange g16 x xe cfo cfoe y ye vx vcm vdd vss range
+Xrange rjoin rjoinb rhold rholdb x xe cfo cfoe y ye vx vcm vdd vss range
 
 * The feedback switches meet OUT at fb, which the level above joins to out, so a
 * loop bench can open the loop there.
@@ -23,8 +23,4 @@ XD3b y y phi1eb phi1e vdd vss tgate wn=8u wp=8u l=0.13u ; half of S3b
 XS4 cfo vcm phi1 phi1b vdd vss tgate wn=8u wp=16u l=0.13u ; 2.8 kOhm worst at ss_cold, settles 0.2 pF well inside phi1
 XS5 cfo fb phi2 phi2b vdd vss tgate wn=12u wp=16u l=0.13u ; in the amplify loop, 3.8 kOhm worst over the swing at ss_cold
 
-* estimated wiring until the core is extracted
-Cwx x vss 10f
-Cwy y vss 10f
-Cwout out vss 30f
 .ends core
