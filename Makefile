@@ -8,9 +8,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL_OUT := build/rtl
 VVP := $(RTL_OUT)/cal.vvp $(RTL_OUT)/cal_votes1.vvp
 
-.PHONY: all setup rtl gmid sizing test signoff check system review clean
+.PHONY: all setup rtl gmid sizing layout test signoff check system review clean
 
-all: rtl gmid sizing
+all: rtl gmid sizing layout
 
 setup:
 	bash .ci/install
@@ -35,6 +35,18 @@ build/gmid/nmos_tt_l0.75_vds0.6.txt: benches/gmid.sp sizing/gmid_run.py
 # OTA sizes from the pole-splitting, slew, settling and kT/C equations
 sizing: gmid
 	$(PYTHON) sizing/ota_sizing.py | tee build/gmid/ota_sizing.txt
+
+# drawn core: the kit's PCells need KLayout's Python module, then the project's own rule check
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+layout: build/gds/core.gds
+
+build/gds/core.gds: layout/core.py layout/rules.py circuit/core.spice circuit/ota.spice circuit/caps.spice circuit/range.spice circuit/tgate.spice
+	$(LAYOUT_PYTHON) layout/core.py $@.tmp
+	$(LAYOUT_PYTHON) layout/rules.py $@.tmp
+	mv $@.tmp $@
+
+doc/core_layout.png: build/gds/core.gds layout/plot.py
+	$(LAYOUT_PYTHON) layout/plot.py $@
 
 test:
 	$(PYTHON) -m pytest -q tests
