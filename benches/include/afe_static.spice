@@ -14,7 +14,8 @@ Ep2b phi2b vss clk vss 1
 Ehold hold vss vdd clk 1
 Eholdb holdb vss clk vss 1
 Xin inp inn botp botn phi1 phi1b phi2 phi2b short vdd vss inswitch
-Xcore vdd vss botp botn out fb vcm vx phi1 phi1b phi1e phi1eb phi2 phi2b g16
+Xrctl g16 phi1 rjoin rjoinb rhold rholdb vdd vss rangectl
+Xcore vdd vss botp botn out fb vcm vx phi1 phi1b phi1e phi1eb phi2 phi2b rjoin rjoinb rhold rholdb
 + trima trimb vbn vbnc vbpc vrz vbcn core
 Xbias ibias vcm vx idac vbn vbnc vbpc vrz vbcn vdd vss bias
 Xdac t0 t1 t2 t3 t4 t5 phi2 phi2b idac trima trimb vdd vss dac
