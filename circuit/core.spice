@@ -22,9 +22,4 @@ XD3b y y phi1eb phi1e vdd vss tgate wn=8u wp=8u l=0.13u ; half of S3b
 * feedback plate: VCM in phi1, OUT in phi2
 XS4 cfo vcm phi1 phi1b vdd vss tgate wn=8u wp=16u l=0.13u ; 2.8 kOhm worst at ss_cold, settles 0.2 pF well inside phi1
 XS5 cfo fb phi2 phi2b vdd vss tgate wn=12u wp=16u l=0.13u ; in the amplify loop, 3.8 kOhm worst over the swing at ss_cold
-
-* estimated wiring until the core is extracted
-Cwx x vss 10f
-Cwy y vss 10f
-Cwout out vss 30f
 .ends core

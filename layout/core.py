@@ -384,7 +384,7 @@ def switches(side):
 def track_order(ports, nets):
     # OUT takes the track next to the devices, and X and Y lie between grounded tracks near the
     # array, so the risers of X never cross OUT.
-    order = ["out", "vss", "xota.nz", "xota.n1", "xota.d1", "xota.tail", "xota.n7"]
+    order = ["out", "vss", "xota.nz", "xota.n1", "xota.d1", "xota.tail", "xota.c1", "xota.c2", "xota.n7"]
     order += ["trima", "trimb", "vbn", "vbnc", "vbpc", "vrz", "vbcn", "vdd", "phi1", "phi1b", "phi1e", "phi1eb",
               "phi2", "phi2b", "rjoin", "rjoinb", "rhold", "rholdb", "fb", "vx", "vcm", "botp", "botn",
               "cfo", "cfoe", "xe", "ye", "vss", "x", "vss", "y", "vss"]
@@ -407,7 +407,8 @@ def build(output):
     x = draw_mim(drawing, size, xcc["nets"][0], xcc["nets"][1], x, -2.0, x + 4.0, x + 8.0, size + 2.0)
     x, _ = draw_group(drawing, "pmos", whole(devices, "xota.xm6"), x)
     x, _ = draw_group(drawing, "nmos", whole(devices, "xota.xm7c", "xota.xm7", "xota.xmz", "xota.xm5")
-                      + interleave(devices, "xota.xm1", "xota.xm2", "ABBA"), x)
+                      + interleave(devices, "xota.xm1", "xota.xm2", "ABBA")
+                      + interleave(devices, "xota.xm1c", "xota.xm2c", "ABBA"), x)
     x, _ = draw_group(drawing, "pmos", interleave(devices, "xota.xm3", "xota.xm4", "ABABAB")
                       + interleave(devices, "xota.xm3c", "xota.xm4c", "ABABAB")
                       + whole(devices, *switches("xmp")), x)

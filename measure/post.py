@@ -155,6 +155,13 @@ def range_edge_figures(table):
             "out_move_phase_before_uv": out_move(before) * 1e6}
 
 
+def core_loop_figures(voltage_table, current_table):
+    """Auto-zero loop of the core alone."""
+    frequency, gain = loop_gain_of(voltage_table, current_table)
+    margin, crossing = loop.phase_margin(frequency, gain)
+    return {"pm_az_deg": margin, "ugf_az_mhz": crossing / 1e6, "dc_gain_db": float(loop.gain_db(gain[0]))}
+
+
 # operating point of the OTA: gm of the second-stage device and gds of the triode Rz
 OP_VALUES = ("gm6", "gds_z")
 
@@ -179,6 +186,8 @@ def main(argv):
         figures.update(op_figures(loop.read_values(folder / "loop_op.txt", OP_VALUES)))
     elif bench == "range_edge":
         figures = range_edge_figures(read_table(folder / "range_edge.txt"))
+    elif bench == "core_loop":
+        figures = core_loop_figures(read_table(folder / "core_loop_az_v.txt"), read_table(folder / "core_loop_az_i.txt"))
     elif bench == "system":
         from .wholecircuit import system_figures
         figures = system_figures(read_table(folder / "system.txt"))

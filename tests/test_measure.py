@@ -306,3 +306,43 @@ def test_range_edge_needs_every_line_to_move():
     table["v(xdut.xafe.rjoin)"] = np.zeros_like(table["time"])
     with pytest.raises(MeasureError):
         post.range_edge_figures(table)
+
+
+# core_loop: the two probe runs of a two-pole loop, read back through the post's tables
+def _core_loop_tables(a0=3000.0, p1=1e4, p2=3e7, zo=1e3, zl=1e9):
+    frequency = np.logspace(1, 10, 181)
+    columns = {"voltage": {"frequency": frequency}, "current": {"frequency": frequency}}
+    for name in ("re_v", "im_v", "re_i", "im_i"):
+        for table in columns.values():
+            table[name] = np.zeros_like(frequency)
+    for index, f in enumerate(frequency):
+        runs = _probe_runs(_two_pole(f, a0, p1, p2), zo, zl)
+        for table, (v_fb, current) in zip(columns.values(), runs):
+            table["re_v"][index], table["im_v"][index] = v_fb.real, v_fb.imag
+            table["re_i"][index], table["im_i"][index] = current.real, current.imag
+    return columns["voltage"], columns["current"]
+
+
+@pytest.mark.parametrize("p2", [2e7, 5e7])
+def test_core_loop_two_pole(p2):
+    a0, p1 = 3000.0, 1e4
+    figures = post.core_loop_figures(*_core_loop_tables(a0=a0, p1=p1, p2=p2))
+    fc = _crossing(a0, p1, p2)
+    expected = 180 - math.degrees(math.atan(fc / p1)) - math.degrees(math.atan(fc / p2))
+    assert figures["pm_az_deg"] == pytest.approx(expected, abs=0.3)
+    assert figures["ugf_az_mhz"] == pytest.approx(fc / 1e6, rel=5e-3)
+    assert figures["dc_gain_db"] == pytest.approx(20 * math.log10(a0), abs=0.05)
+
+
+def test_core_loop_runs_in_the_wrong_order():
+    # swapped runs give a loop gain below 1 at 10 Hz, which must not pass as a margin
+    voltage_table, current_table = _core_loop_tables()
+    with pytest.raises(MeasureError):
+        post.core_loop_figures(current_table, voltage_table)
+
+
+def test_core_loop_needs_matching_sweeps():
+    voltage_table, current_table = _core_loop_tables()
+    current_table = dict(current_table, frequency=current_table["frequency"] * 1.01)
+    with pytest.raises(MeasureError):
+        post.core_loop_figures(voltage_table, current_table)
