@@ -51,6 +51,17 @@ Ldcy xafe.xcore.y xafe.vx 1e12
 Ldcp xafe.botp vcm 1e12
 Ldcn xafe.botn vcm 1e12
 
+* Rz gm6 probes. The extracted core renumbers its devices and splits them into fingers, so the
+* operating point is read from copies of xm6 and xmz (sizes as in circuit/ota.spice) whose
+* terminals follow the core's own nodes. They sit outside the circuit and carry none of its current.
+E6g m6g 0 xafe.xcore.xota_n1 0 1
+E6d m6d 0 out 0 1
+xm6copy m6d m6g vdd vdd sg13_lv_pmos w=90u l=0.5u ng=10
+Ezd mzd 0 xafe.xcore.xota_n1 0 1
+Ezg mzg 0 xafe.vrz 0 1
+Ezs mzs 0 xafe.xcore.xota_nz 0 1
+xmzcopy mzd mzg mzs 0 sg13_lv_nmos w=64u l=0.25u ng=8
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -62,8 +73,8 @@ alterparam inject=0
 reset
 * Rz times gm6 at the operating point: gm of the second-stage device, gds of the triode Rz
 op
-let gm6 = @n.xafe.xcore.xota.xm6.nsg13_lv_pmos[gm]
-let gds_z = @n.xafe.xcore.xota.xmz.nsg13_lv_nmos[gds]
+let gm6 = @n.xm6copy.nsg13_lv_pmos[gm]
+let gds_z = @n.xmzcopy.nsg13_lv_nmos[gds]
 print gm6 gds_z > loop_op.txt
 ac dec 20 10 10g
 let re_v = real(v(fb))

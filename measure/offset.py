@@ -6,10 +6,11 @@ draw.
 """
 
 import sys
+from pathlib import Path
 
 import numpy as np
 
-from .runner import ROOT, corner, logic_file, run_ngspice
+from .runner import ROOT, corner, logic_file, run_ngspice, subcircuits_of
 from .waveform import MeasureError, emit, falling_edges, read_table, rising_edges, sample
 
 SAMPLE_LEAD = 20e-9
@@ -29,7 +30,7 @@ CIRCUIT = """Cutazi offset after auto-zero and trim
 .include {header}
 .include {netlist}
 .include {logic}
-.include {root}/circuit/core.spice
+{core}
 .include {root}/circuit/afe.spice
 .include {root}/circuit/cutazi.spice
 .include {root}/benches/include/clock.spice
@@ -141,7 +142,13 @@ def phase_offsets(table, phases, gain):
 
 
 def deck(setting, logic, vsupply, search, trim_found, control, first=32):
-    return CIRCUIT.format(header=setting["header"], netlist=setting["netlist"], logic=logic, root=ROOT,
+    # the drawn core comes extracted with the cells once it is listed
+    try:
+        drawn = "core" in subcircuits_of(Path(setting["netlist"]).read_text())
+    except OSError as error:
+        raise MeasureError(f"cannot read the cells {setting['netlist']}: {error}") from error
+    core = "" if drawn else f".include {ROOT}/circuit/core.spice"
+    return CIRCUIT.format(header=setting["header"], netlist=setting["netlist"], logic=logic, root=ROOT, core=core,
                           vsupply=vsupply, search=search, trim_found=trim_found,
                           vin_cm=setting["vin_cm"], trim_sources=trim_sources(first), control=control)
 

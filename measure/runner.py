@@ -40,15 +40,33 @@ def logic_file(folder, votes1=False):
     return folder / name
 
 
+def subcircuits_of(text):
+    return set(re.findall(r"^\s*\.subckt\s+(\S+)", text, re.IGNORECASE | re.MULTILINE))
+
+
 def bench_deck(path, header, netlist, logic, replace=()):
-    """A bench deck with the corner's header and cells, its includes made absolute."""
+    """A bench deck with the corner's header and cells, its includes made absolute.
+
+    An include whose subcircuits the cells already hold is left out, so a drawn block's
+    extracted netlist is not replaced by its schematic.
+    """
+    try:
+        supplied = subcircuits_of(Path(netlist).read_text())
+    except OSError as error:
+        raise MeasureError(f"cannot read the cells {netlist}: {error}") from error
     lines = path.read_text().splitlines()
     body = []
     for line in lines[1:]:
         match = re.match(r"\.include\s+(\S+)", line, re.IGNORECASE)
         if match:
             target = (path.parent / match.group(1)).resolve()
-            line = f".include {logic if target.name == 'logic.spice' else target}"
+            if target.name == "logic.spice":
+                line = f".include {logic}"
+            else:
+                defined = subcircuits_of(target.read_text()) if target.is_file() else set()
+                if defined and defined <= supplied:
+                    continue
+                line = f".include {target}"
         body.append(line)
     text = "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
     for old, new in replace:
