@@ -203,3 +203,108 @@ and second stage, with the DAC replica following the pair's density, are the
 way to the missing 3.2 dB. That change moves the pole splitting, the trim step
 and every bench, so it was not made in this first cut; the row stands in
 signoff/pending with its best figure. No attempt at it is recorded yet.
+
+Drawn core
+----------
+
+The core is drawn by ``layout/core.py`` (``make layout``) and checked with
+``signoff run signoff/core.toml``: KLayout DRC, LVS, a capacitance-only
+extraction, the auto-zero loop of the core alone on its extracted netlist, and
+the wiring capacitance from X to OUT. These are the failures met on the way,
+with the fixes.
+
+The cascoded input pair had no place in the drawing. Once the OTA gained
+``xm1c`` and ``xm2c`` on ``vbcn``, the script stopped with "no placement for
+xota.xm1c, xota.xm2c", because it refuses a device of the schematic that it
+does not draw. The two cascodes are now drawn in the NMOS group beside the
+pair, split into two units each in the same ABBA order, and their source nets
+(``xota.c1``, ``xota.c2``) have bus tracks of their own.
+
+LVS then refused the schematic: "the schematic holds ideal elements, which
+can't be drawn: Cwx, Cwy, Cwout". These were the estimated wire loads on X, Y
+and OUT from before the core was drawn. They are gone from
+``circuit/core.spice``, because the extracted netlist now carries the real
+wiring. A run with ``--schematic`` therefore has no wire loads on the core.
+DRC passed at the first run of this revision.
+
+The core loop bench found no operating point at ss_cold (gmin stepping,
+source stepping and the transient operating point all failed), with the real
+clock generator and CLK held high, while the other three corners ran. Nodesets
+on the clock generator's nodes, at the levels that CLK high gives, let gmin
+stepping converge at every corner. ``signoff run signoff/core.toml``
+(extracted core) then gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Phase margin in auto-zero
+     - Unity-gain frequency
+     - DC loop gain
+   * - tt
+     - 76.5 deg
+     - 38.4 MHz
+     - 87.8 dB
+   * - ss_hot
+     - 74.5 deg
+     - 21.9 MHz
+     - 79.1 dB
+   * - ss_cold
+     - 76.4 deg
+     - 24.6 MHz
+     - 86.6 dB
+   * - ff_cold
+     - 72.0 deg
+     - 50.1 MHz
+     - 91.1 dB
+
+The loop bench of the whole circuit read Rz gm6 from ``@n.xafe.xcore.xota.xm6``
+and ``xmz``, which do not exist in the extracted core ("no such device or model
+name"), because the extraction renumbers the devices and splits them into
+fingers. The bench now reads the operating point from copies of ``xm6`` and
+``xmz`` whose terminals follow the core's nodes through controlled sources,
+outside the circuit. ``tests/test_loop_probes.py`` keeps their sizes equal to
+those in ``circuit/ota.spice``. On the extracted core at tt (``signoff sim
+signoff/cutazi.toml loop --corner tt``) the bench gave 87.8 dB of DC gain,
+76.5 deg in auto-zero, 89.3 deg in the amplify phase and an Rz gm6 of 4.45.
+Note that the amplify-phase figures at gain 16 and gain 4 came out identical
+(89.33 deg at 7.64 MHz in both), so the range lines in the static front end
+probably hold the same state in both operating points. This is not checked
+yet.
+
+X-to-OUT coupling
+-----------------
+
+The plan holds the coupling between X and OUT to 0.3 fF, because each fF adds
+to Cf and costs 0.5 % of gain at gain 16 (R9). The extracted core has 4.8 fF
+between X and ``fb`` and none between X and ``out`` (``signoff run
+signoff/core.toml``, ``core_xout.c_x_out_ff``, printed as the stretch row
+``x_out_coupling``), and 1.5 fF between X
+and the feedback plate ``cfo``, which is on OUT through S5 in the amplify
+phase. The X track lies between grounded tracks on the bus, and most of the
+4.8 fF lies inside S3, whose two terminals are X and ``fb``: its interleaved
+source and drain strips face each other along every finger. In a trial with S3
+drawn at half its width (``wn=8u wp=8u``, extracted with ``signoff extract``,
+not kept) X to ``fb`` read 3.0 fF, so about 3.6 fF scales with S3 and 1.2 fF is
+in the risers and tracks. S3b shows about the same between Y and VX (6.5 fF).
+Shielding cannot remove the part inside S3 without a narrower S3, and S3 is
+sized for the auto-zero loop (R1).
+
+The gain bench at tt shows what the extraction costs in all (``signoff sim
+signoff/cutazi.toml gain --corner tt``, with and without ``--schematic``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - Gain error at gain 16
+     - Gain error at gain 4
+   * - schematic, no wire loads
+     - 0.12 %
+     - 0.10 %
+   * - extracted core
+     - 0.68 %
+     - 1.37 %
+
+Both stay under the specification's 2.0 % at tt, but gain 4 now misses the
+1.0 % stretch row. The other corners are not run on the extracted core yet.

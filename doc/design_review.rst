@@ -87,7 +87,8 @@ architecture, so the changed switch network was read again (C4).
      - gain error margin
      - 70 dB is the design target at every corner, and X is shielded from
        OUT in the core.
-     - loop bench; X-to-OUT capacitance from the extracted core (pending)
+     - loop bench; X-to-OUT capacitance from the extracted core
+       (``core_xout.c_x_out_ff`` in signoff/core.toml)
    * - R10
      - The noise estimate without the mirror factor, S3 and the amplify-phase
        terms read 85 uVrms, about 100 uVrms with them.

@@ -162,6 +162,30 @@ signoff/pending).
 | supply | 1 | 1.0 min | 1.0 min |
 | system | 4 | 71.8 min | 23.7 min (tt) |
 
+## Layout
+
+The core (OTA, compensation, range switches, S3 to S5 and the capacitor array) is drawn by
+`layout/core.py` with the kit's PCells, and `make layout` writes `build/gds/core.gds` and runs
+`layout/rules.py`, our own check of the latch-up tie distance (LU.b) and wide-line spacing on
+every part of the layout. `doc/core_layout.png` is rendered from it by `layout/plot.py`.
+
+The script takes every size from the circuit files, so a change of the schematic needs no
+change to the drawing unless a device is added. The input pair, its cascodes and the mirror are
+interdigitated, S3 and S3b sit mirrored about their dummies, and the capacitor units form a
+common-centroid 7 x 7 grid inside a ring of dummies. Every terminal rises on Metal3 to a Metal4
+bus between the device row and the array, where X lies between grounded tracks.
+
+`signoff/core.toml` holds the drawn core to DRC, LVS and extraction, and runs its own row on the
+extracted netlist:
+
+| Bench | Prints | Kind |
+|---|---|---|
+| core_loop | phase margin, unity-gain frequency and DC gain of the core alone in auto-zero, with the clock generator, bias, DAC and latch around it | AC deck, post `measure.post` |
+| core_xout | wiring capacitance from X to OUT (with `fb`) and to the feedback plate `cfo` | `measure.xout` on the extracted netlist |
+
+In `signoff/cutazi.toml` the core is listed with its layout, so every bench of the whole circuit
+simulates the extracted core in place of ota, caps and range.
+
 ## Sign-off
 
 `signoff` is a tool that this project needs and does not build: it runs the benches at every
