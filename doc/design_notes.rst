@@ -232,7 +232,7 @@ source stepping and the transient operating point all failed), with the real
 clock generator and CLK held high, while the other three corners ran. Nodesets
 on the clock generator's nodes, at the levels that CLK high gives, let gmin
 stepping converge at every corner. ``signoff run signoff/core.toml``
-(extracted core) then gave:
+(extracted core, shielded layout of the next section) then gave:
 
 .. list-table::
    :header-rows: 1
@@ -242,20 +242,20 @@ stepping converge at every corner. ``signoff run signoff/core.toml``
      - Unity-gain frequency
      - DC loop gain
    * - tt
-     - 76.5 deg
-     - 38.4 MHz
+     - 76.6 deg
+     - 38.3 MHz
      - 87.8 dB
    * - ss_hot
      - 74.5 deg
      - 21.9 MHz
      - 79.1 dB
    * - ss_cold
-     - 76.4 deg
-     - 24.6 MHz
+     - 76.5 deg
+     - 24.5 MHz
      - 86.6 dB
    * - ff_cold
-     - 72.0 deg
-     - 50.1 MHz
+     - 72.1 deg
+     - 50.0 MHz
      - 91.1 dB
 
 The loop bench of the whole circuit read Rz gm6 from ``@n.xafe.xcore.xota.xm6``
@@ -276,22 +276,51 @@ X-to-OUT coupling
 -----------------
 
 The plan holds the coupling between X and OUT to 0.3 fF, because each fF adds
-to Cf and costs 0.5 % of gain at gain 16 (R9). The extracted core has 4.8 fF
-between X and ``fb`` and none between X and ``out`` (``signoff run
-signoff/core.toml``, ``core_xout.c_x_out_ff``, printed as the stretch row
-``x_out_coupling``), and 1.5 fF between X
-and the feedback plate ``cfo``, which is on OUT through S5 in the amplify
-phase. The X track lies between grounded tracks on the bus, and most of the
-4.8 fF lies inside S3, whose two terminals are X and ``fb``: its interleaved
-source and drain strips face each other along every finger. In a trial with S3
-drawn at half its width (``wn=8u wp=8u``, extracted with ``signoff extract``,
-not kept) X to ``fb`` read 3.0 fF, so about 3.6 fF scales with S3 and 1.2 fF is
-in the risers and tracks. S3b shows about the same between Y and VX (6.5 fF).
-Shielding cannot remove the part inside S3 without a narrower S3, and S3 is
-sized for the auto-zero loop (R1).
+to Cf and costs 0.5 % of gain at gain 16 (R9). ``core_xout.c_x_out_ff`` reads
+it from the extracted netlist as the capacitance from X to ``out`` and ``fb``
+together, and ``signoff run signoff/core.toml`` prints it as the stretch row
+``x_out_coupling``.
 
-The gain bench at tt shows what the extraction costs in all (``signoff sim
-signoff/cutazi.toml gain --corner tt``, with and without ``--schematic``):
+The first extraction had 4.8 fF between X and ``fb``, none between X and
+``out``, and 1.5 fF between X and the feedback plate ``cfo``. The gain bench at
+tt then read 0.68 % of gain error at gain 16 and 1.37 % at gain 4 (``signoff
+sim signoff/cutazi.toml gain --corner tt``, extracted core), against 0.12 % and
+0.10 % on the schematic with no wire loads (the same run with
+``--schematic``). Gain 4 missed the 1.0 % stretch row.
+
+The largest couplings were between neighbours that ran side by side over a
+long way. On the bus, the Metal4 tracks of ``xe`` and ``cfoe`` lay next to each
+other for the bus's whole length (21.7 fF), as did ``cfo`` and ``cfoe``
+(21.1 fF) and ``xe`` and ``ye`` (17.7 fF). At gain 4 ``xe`` is part of X and
+``cfoe`` part of OUT, so X to OUT came to 28 fF in that range. In the array
+channels the Metal3 plate lines of X, ``xe``, Y and ``ye`` lay next to each
+other at 1 um pitch over the array's height, which gave 38 fF between X and Y
+and 17 fF between X and ``xe``. Every plate net of the array now has grounded
+tracks on both sides on the bus, and a grounded line runs between every two
+plate lines in the array channels, whose widths are now equal so that the
+columns keep one pitch. After the change (same runs, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Coupling
+     - Before
+     - After
+   * - X to OUT and ``fb``
+     - 4.80 fF
+     - 4.95 fF
+   * - X and ``xe`` to OUT, ``fb``, ``cfo`` and ``cfoe`` (gain 4)
+     - 28.0 fF
+     - 12.9 fF
+   * - ``xe`` to ``cfoe``
+     - 21.7 fF
+     - 3.6 fF
+   * - X to Y
+     - 38.2 fF
+     - 14.4 fF
+   * - X to ground
+     - 177 fF
+     - 250 fF
 
 .. list-table::
    :header-rows: 1
@@ -302,9 +331,26 @@ signoff/cutazi.toml gain --corner tt``, with and without ``--schematic``):
    * - schematic, no wire loads
      - 0.12 %
      - 0.10 %
-   * - extracted core
+   * - extracted core, first layout
      - 0.68 %
      - 1.37 %
+   * - extracted core, shielded
+     - 0.96 %
+     - 0.65 %
 
-Both stay under the specification's 2.0 % at tt, but gain 4 now misses the
-1.0 % stretch row. The other corners are not run on the extracted core yet.
+The shields cost 73 fF more on X, and the auto-zero margin of the core alone
+moved by less than 0.2 deg at every corner. Gain 16 moved the other way,
+although X to OUT did not change. With the OTA's gain near 88 dB the error
+comes mostly from the capacitors, and at gain 16 it depends on how the totals
+at X and at Y compare as well as on X to OUT, so the balance of the two
+sides is the next thing to check.
+
+Most of the 4.95 fF left between X and ``fb`` lies inside S3, whose two
+terminals these are: its interleaved source and drain strips face each other
+along every finger. In a trial on the first layout with S3 drawn at half its
+width (``wn=8u wp=8u``, extracted with ``signoff extract``, not kept) X to
+``fb`` read 3.0 fF instead of 4.8 fF, so about 3.6 fF scales with S3. S3b
+shows about the same between Y and VX (6.5 fF). Shielding cannot remove the
+part inside S3 without a narrower S3, and S3 is sized for the auto-zero loop
+(R1). The plan's 0.3 fF is therefore not met and the row stays printed as
+missed.

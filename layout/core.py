@@ -307,20 +307,33 @@ def draw_array(drawing, devices, x0, y0):
     tops = {column: sorted({devices[grid[row, column]]["nets"][0] for row in range(-4, 5)}) for column in range(-4, 5)}
     bottoms = {column: sorted({devices[grid[row, column]]["nets"][1] for row in range(-4, 5)}) for column in range(-4, 5)}
 
-    # channel c lies left of column c: bottom lines of column c - 1, then top lines of column c
+    # Channel c lies left of column c: bottom lines of column c - 1, then top lines of column c.
+    # A grounded line runs between every two plate lines, because side by side over the array's
+    # height they coupled X to Y, xe and cfoe by 17 to 38 fF.
+    def channel_lines(channel):
+        order = [(channel - 1, "bottom", net) for net in bottoms.get(channel - 1, [])]
+        order += [(channel, "top", net) for net in tops.get(channel, [])]
+        spaced = []
+        for line in order:
+            if spaced and (spaced[-1][1] != line[1] or "vss" not in (spaced[-1][2], line[2])):
+                spaced.append(None)
+            spaced.append(line)
+        return spaced
+
+    # every channel as wide as the widest, so the columns keep one pitch
+    widest = max(len(channel_lines(channel)) for channel in range(-4, 6))
     x = x0
     lines = {}
+    shields = []
     cap_x = {}
     for channel in range(-4, 6):
-        x += 1.5
-        for net in bottoms.get(channel - 1, []):
-            lines[channel - 1, "bottom", net] = x
-            x += COLUMN
-        x += 0.3
-        for net in tops.get(channel, []):
-            lines[channel, "top", net] = x
-            x += COLUMN
-        x += 1.2
+        for index, line in enumerate(channel_lines(channel)):
+            position = x + 1.5 + index * COLUMN
+            if line is None:
+                shields.append(position)
+            else:
+                lines[line] = position
+        x += 1.5 + widest * COLUMN + 0.2
         if channel <= 4:
             cap_x[channel] = x + 0.6
             x += UNIT_PITCH
@@ -346,6 +359,9 @@ def draw_array(drawing, devices, x0, y0):
 
     for line, (net, highest) in reach.items():
         drawing.drop(net, line, highest)
+    top_row = y0 + 8 * (UNIT_PITCH + ROW_GAP) + 0.6 + size
+    for line in shields:
+        drawing.drop("vss", line, top_row)
     return right
 
 
@@ -382,12 +398,13 @@ def switches(side):
 
 
 def track_order(ports, nets):
-    # OUT takes the track next to the devices, and X and Y lie between grounded tracks near the
-    # array, so the risers of X never cross OUT.
+    # OUT takes the track next to the devices, so the risers of X never cross it. Every plate net of
+    # the array lies between grounded tracks near the array, because xe beside cfoe and cfo beside
+    # cfoe coupled by about 21 fF each over the length of the bus.
     order = ["out", "vss", "xota.nz", "xota.n1", "xota.d1", "xota.tail", "xota.c1", "xota.c2", "xota.n7"]
     order += ["trima", "trimb", "vbn", "vbnc", "vbpc", "vrz", "vbcn", "vdd", "phi1", "phi1b", "phi1e", "phi1eb",
-              "phi2", "phi2b", "rjoin", "rjoinb", "rhold", "rholdb", "fb", "vx", "vcm", "botp", "botn",
-              "cfo", "cfoe", "xe", "ye", "vss", "x", "vss", "y", "vss"]
+              "phi2", "phi2b", "rjoin", "rjoinb", "rhold", "rholdb", "vx", "vcm", "vss", "fb", "vss", "cfo",
+              "vss", "cfoe", "vss", "botp", "vss", "botn", "vss", "xe", "vss", "ye", "vss", "x", "vss", "y", "vss"]
     order = [net for net in order if net in nets or net == "vss"]
     missing = sorted(set(nets) - set(order))
     if missing:

@@ -173,7 +173,8 @@ The script takes every size from the circuit files, so a change of the schematic
 change to the drawing unless a device is added. The input pair, its cascodes and the mirror are
 interdigitated, S3 and S3b sit mirrored about their dummies, and the capacitor units form a
 common-centroid 7 x 7 grid inside a ring of dummies. Every terminal rises on Metal3 to a Metal4
-bus between the device row and the array, where X lies between grounded tracks.
+bus between the device row and the array. Each plate net of the array runs between grounded
+tracks on the bus and between grounded lines in the array, to keep X away from OUT.
 
 `signoff/core.toml` holds the drawn core to DRC, LVS and extraction, and runs its own row on the
 extracted netlist:
