@@ -265,12 +265,12 @@ fingers. The bench now reads the operating point from copies of ``xm6`` and
 ``xmz`` whose terminals follow the core's nodes through controlled sources,
 outside the circuit. ``tests/test_loop_probes.py`` keeps their sizes equal to
 those in ``circuit/ota.spice``. On the extracted core at tt (``signoff sim
-signoff/cutazi.toml loop --corner tt``) the bench gave 87.8 dB of DC gain,
-76.5 deg in auto-zero, 89.3 deg in the amplify phase and an Rz gm6 of 4.45.
-Note that the amplify-phase figures at gain 16 and gain 4 came out identical
-(89.33 deg at 7.64 MHz in both), so the range lines in the static front end
-probably hold the same state in both operating points. This is not checked
-yet.
+signoff/cutazi.toml loop --corner tt``, shielded layout) the bench gave
+87.8 dB of DC gain, 76.6 deg in auto-zero, 88.9 deg in the amplify phase and
+an Rz gm6 of 4.45. Note that the amplify-phase figures at gain 16 and gain 4
+came out identical (88.90 deg at 7.44 MHz in both), so the range lines in the
+static front end probably hold the same state in both operating points. This
+is not checked yet.
 
 X-to-OUT coupling
 -----------------
@@ -337,6 +337,11 @@ columns keep one pitch. After the change (same runs, extracted core):
    * - extracted core, shielded
      - 0.96 %
      - 0.65 %
+
+At the slow corners the shielded core read 1.31 % and 0.26 % at ss_hot, and
+0.82 % and 0.57 % at ss_cold (``signoff sim signoff/cutazi.toml gain --corner
+ss_hot,ss_cold``), so gain 16 misses the 1.0 % stretch row at ss_hot. The gain
+bench at ff_cold was not run.
 
 The shields cost 73 fF more on X, and the auto-zero margin of the core alone
 moved by less than 0.2 deg at every corner. Gain 16 moved the other way,
