@@ -7,6 +7,7 @@ Cutazi core alone: loop gain in the auto-zero phase with 1 pF and the latch at O
 .include ../circuit/inswitch.spice
 .include ../circuit/dac.spice
 .include ../circuit/latch.spice
+.include ../circuit/rangectl.spice
 
 .param inject=0
 
@@ -40,21 +41,22 @@ Xin inp inn botp botn phi1 phi1b phi2 phi2b short vdd 0 inswitch
 Xbias ibias vcm vx idac vbn vbnc vbpc vrz vbcn vdd 0 bias
 Xdac t0 t1 t2 t3 t4 t5 phi2 phi2b idac trima trimb vdd 0 dac
 Xlatch out vcm hold holdb phi1 en swap q vdd 0 latch
-Xg16b g16b g16 vdd 0 sg13g2_inv_1 ; static range lines
-Xcore vdd 0 botp botn out fb vcm vx phi1 phi1b phi1e phi1eb phi2 phi2b g16b g16 g16 g16b
+Xrctl g16 phi1 rjoin rjoinb rhold rholdb vdd 0 rangectl
+Xcore vdd 0 botp botn out fb vcm vx phi1 phi1b phi1e phi1eb phi2 phi2b rjoin rjoinb rhold rholdb
 + trima trimb vbn vbnc vbpc vrz vbcn core
 
 * loop opened between the OTA output and the feedback switches
 Vprobe fb out dc 0 ac {1-inject}
 Iprobe 0 fb dc 0 ac {inject}
 
-* The operating point at ss_cold fails in gmin and source stepping with the clock generator in,
-* so its nodes are set to the state that CLK high gives.
+* The operating point at ss_cold fails in gmin and source stepping with the clock generator and
+* the range latch in, so their nodes are set to the state that CLK high and gain 16 give.
 .nodeset v(xclk.ckb)=0 v(xclk.ck)={vdd} v(xclk.n2)=0 v(xclk.p2)=0 v(xclk.fb2)=0 v(xclk.n1)={vdd}
 + v(xclk.p1)={vdd} v(xclk.fb1)={vdd}
 .nodeset v(phi1)={vdd} v(phi1b)=0 v(phi1e)={vdd} v(phi1eb)=0 v(phi2)=0 v(phi2b)={vdd} v(hold)=0 v(holdb)={vdd}
 .nodeset v(xclk.a0)=0 v(xclk.a1)=0 v(xclk.a2)={vdd} v(xclk.e0)=0 v(xclk.e1)=0 v(xclk.e2)={vdd}
 + v(xclk.h0)={vdd} v(xclk.h1)={vdd} v(xclk.h2)=0 v(xclk.b0)={vdd} v(xclk.b1)={vdd} v(xclk.b2)=0
+.nodeset v(xrctl.gl)={vdd} v(xrctl.glb)=0 v(rjoin)=0 v(rjoinb)={vdd} v(rhold)={vdd} v(rholdb)=0
 
 .option rshunt=1e12
 
