@@ -272,7 +272,8 @@ signoff/cutazi.toml loop --corner tt``, shielded layout) the bench gave
 an Rz gm6 of 4.45. Note that the amplify-phase figures at gain 16 and gain 4
 came out identical (88.90 deg at 7.44 MHz in both), so the range lines in the
 static front end probably hold the same state in both operating points. This
-is not checked yet.
+is not checked yet. The settling bench at tt on the extracted core read
+430 ns (``signoff sim signoff/cutazi.toml settling --corner tt``).
 
 X-to-OUT coupling
 -----------------
