@@ -233,8 +233,9 @@ clock generator and CLK held high, while the other three corners ran. Nodesets
 on the clock generator's nodes, at the levels that CLK high gives, let gmin
 stepping converge at every corner. The range lines first came from a plain
 inverter on g16, and when the range latch (``rangectl``) took its place the
-operating point at ss_cold failed again, until its nodes were set as well. ``signoff run signoff/core.toml``
-(extracted core, shielded layout of the next section) then gave:
+operating point at ss_cold failed again, until its nodes were set as well.
+``signoff run signoff/core.toml`` (extracted core, shielded layout of the next
+section) then gave:
 
 .. list-table::
    :header-rows: 1
