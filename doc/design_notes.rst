@@ -344,8 +344,10 @@ columns keep one pitch. After the change (same runs, extracted core):
 
 At the slow corners the shielded core read 1.31 % and 0.26 % at ss_hot, and
 0.82 % and 0.57 % at ss_cold (``signoff sim signoff/cutazi.toml gain --corner
-ss_hot,ss_cold``), so gain 16 misses the 1.0 % stretch row at ss_hot. The gain
-bench at ff_cold was not run.
+ss_hot,ss_cold``), so gain 16 misses the 1.0 % stretch row at ss_hot. At
+ff_cold, where the gain deck had stopped at 7.5 us on the schematic, it ran to
+the end on the extracted core and read 1.10 % and 0.72 % (``signoff sim
+signoff/cutazi.toml gain --corner ff_cold``).
 
 The shields cost 73 fF more on X, and the auto-zero margin of the core alone
 moved by less than 0.2 deg at every corner. Gain 16 moved the other way,
