@@ -27,6 +27,7 @@ ACTIV, GATPOLY, CONT, METAL1, VIA1, METAL2 = (1, 0), (5, 0), (6, 0), (8, 0), (19
 METAL3, METAL4, NWELL = (30, 0), (50, 0), (31, 0)
 METAL5, TOPMETAL1 = (67, 0), (126, 0)
 PIN, TEXT = (50, 2), (50, 25)
+METAL1_PIN = (8, 2)
 
 # grid of the drops and the bus
 COLUMN = 1.0
@@ -148,6 +149,7 @@ class Drawing:
         self.placed = []
         self.drops = []
         self.columns = set()
+        self.variants = {}
 
     def rect(self, layer, x0, y0, x1, y1):
         self.top.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
@@ -155,6 +157,12 @@ class Drawing:
 
     def place(self, name, x, y, rotation=0, x_reflection=False):
         self.placed.append((name, x, y, rotation, x_reflection))
+
+    def short_drains(self, name, strips, low, high):
+        """A copy of a MOS PCell whose drain strips keep Metal1 and contacts only from low to high."""
+        variant = f"{name}_short_drains"
+        self.variants[variant] = (name, [(box[0], box[2]) for box in strips], low, high)
+        return variant
 
     def stack(self, bottom, top, x, y):
         self.place(self.kit.cell("via_stack", b_layer=bottom, t_layer=top, vn_columns=2, vn_rows=2), x, y)
@@ -168,13 +176,26 @@ class Drawing:
         self.drops.append((net, x, y))
 
 
-def draw_mos(drawing, kind, width, length, fingers, nets, x0):
+def draw_mos(drawing, kind, width, length, fingers, nets, x0, short_drains=False):
     """One MOS unit with its gate bar and terminal stacks; returns the x where the next starts."""
     drain, gate, source = nets
     name = drawing.kit.cell(kind, w=si(width), l=si(length), ng=fingers)
     finger_width = width / fingers
     strips = sorted(drawing.kit.shapes(name, METAL1), key=lambda box: box[0])
     strips = [box for index, box in enumerate(strips) if index == 0 or box[0] > strips[index - 1][0] + 1e-6]
+
+    # The drain strips of a short-drain unit keep metal only around the strap, so that the source
+    # strips beside them face about a quarter of the length. The drain current runs along the
+    # silicided diffusion to the contacts in the middle.
+    if short_drains:
+        contacts = [box for box in drawing.kit.shapes(name, CONT)
+                    if any(strip[0] - 1e-6 <= box[0] and box[2] <= strip[2] + 1e-6 for strip in strips[1::2])
+                    and abs((box[1] + box[3]) / 2 - finger_width / 2) < 0.6]
+        low = min(box[1] for box in contacts) - 0.07
+        high = max(box[3] for box in contacts) + 0.07
+        placed = drawing.short_drains(name, strips[1::2], low, high)
+    else:
+        placed = name
     polys = sorted({box for box in drawing.kit.shapes(name, GATPOLY)}, key=lambda box: box[0])
     device_width = max(box[2] for box in strips) + 0.07
 
@@ -182,7 +203,7 @@ def draw_mos(drawing, kind, width, length, fingers, nets, x0):
     body = x0 + 0.35 + COLUMN * 2 + 0.6 if device_width < 3.2 else x0 + 0.35
     if device_width >= 3.2:
         columns = [body + 0.5 + COLUMN * index for index in range(3)]
-    drawing.place(name, body, 0)
+    drawing.place(placed, body, 0)
     top = finger_width
 
     # gate bar with contacts
@@ -231,8 +252,8 @@ def draw_group(drawing, kind, units, x0):
     tie = x0 + 0.5
     x = x0 + 1.5
     height = 0
-    for width, length, fingers, nets in units:
-        x, top = draw_mos(drawing, kind, width, length, fingers, nets, x)
+    for width, length, fingers, nets, short in units:
+        x, top = draw_mos(drawing, kind, width, length, fingers, nets, x, short)
         x += 1.2
         height = max(height, top)
     length_tap = x - x0 - 0.4
@@ -259,6 +280,23 @@ def draw_mim(drawing, size, top_net, bottom_net, x0, y0, top_column, bottom_colu
     return x0 + size + 1.2 + 3.0
 
 
+def trim_drains(cell, variant, strips, low, high):
+    trimmed = cell.copy(variant, deep_copy=True)
+    for polygon in list(trimmed.polygons):
+        (left, bottom), (right, top) = polygon.bounding_box()
+        on_drain = any(x0 - 1e-6 <= left and right <= x1 + 1e-6 for x0, x1 in strips)
+        layer = (polygon.layer, polygon.datatype)
+        if not on_drain or layer not in (METAL1, METAL1_PIN, CONT):
+            continue
+        trimmed.remove(polygon)
+        if layer == CONT and low <= bottom and top <= high:
+            trimmed.add(polygon)
+        elif layer != CONT:
+            trimmed.add(gdstk.rectangle((left, max(bottom, low)), (right, min(top, high)),
+                                        layer=layer[0], datatype=layer[1]))
+    return trimmed
+
+
 # capacitor array
 
 UNIT_PITCH = 12.7
@@ -281,7 +319,9 @@ def array_map():
                 ring += 1
                 grid[row, column] = f"xcaps.xcdr{ring}"
     inner = {(0, 0), (3, 3), (3, -3), (-3, 3), (-3, -3), (3, 0), (-3, 0), (0, 3), (0, -3)}
-    feedback_x = [(-1, 0), (1, 0), (0, -1), (0, 1)]
+    # The main Cfx unit sits beside the centre on the row, so the three switched units fill two
+    # columns, as the switched Cfy units do. Three columns of xe gave it 13 fF more than ye to ground.
+    feedback_x = [(0, -1), (-1, 0), (1, 0), (0, 1)]
     feedback_y = [(-1, -1), (1, 1), (-1, 1), (1, -1)]
     for spot in sorted(inner):
         grid[spot] = take("cdi")
@@ -369,6 +409,9 @@ def draw_array(drawing, devices, x0, y0):
 
 DRAWN = set()
 
+# short drains on X and Y, S3b as S3
+SHORT_DRAINS = {"xs3.xmn", "xs3.xmp", "xs3b.xmn", "xs3b.xmp"}
+
 
 def units_of(devices, name, parts):
     device = devices[name]
@@ -377,7 +420,7 @@ def units_of(devices, name, parts):
     if fingers % parts:
         raise SystemExit(f"{name} has {fingers} fingers, which do not split into {parts} equal units")
     each = fingers // parts
-    return device["w"] * 1e6 * each / fingers, device["l"] * 1e6, each, device["nets"][:3]
+    return device["w"] * 1e6 * each / fingers, device["l"] * 1e6, each, device["nets"][:3], name in SHORT_DRAINS
 
 
 def interleave(devices, first, second, pattern):
@@ -398,12 +441,13 @@ def switches(side):
 
 
 def track_order(ports, nets):
-    # OUT takes the track next to the devices, so the risers of X never cross it. Every plate net of
-    # the array lies between grounded tracks near the array, because xe beside cfoe and cfo beside
-    # cfoe coupled by about 21 fF each over the length of the bus.
-    order = ["out", "vss", "xota.nz", "xota.n1", "xota.d1", "xota.tail", "xota.c1", "xota.c2", "xota.n7"]
+    # OUT and fb take the tracks next to the devices. With fb up among the plate nets, the X risers
+    # ran beside the fb risers for the height of the bus and added 0.7 fF from X to OUT. Every plate
+    # net of the array lies between grounded tracks near the array, because xe beside cfoe and cfo
+    # beside cfoe coupled by about 21 fF each over the length of the bus.
+    order = ["out", "vss", "fb", "vss", "xota.nz", "xota.n1", "xota.d1", "xota.tail", "xota.c1", "xota.c2", "xota.n7"]
     order += ["trima", "trimb", "vbn", "vbnc", "vbpc", "vrz", "vbcn", "vdd", "phi1", "phi1b", "phi1e", "phi1eb",
-              "phi2", "phi2b", "rjoin", "rjoinb", "rhold", "rholdb", "vx", "vcm", "vss", "fb", "vss", "cfo",
+              "phi2", "phi2b", "rjoin", "rjoinb", "rhold", "rholdb", "vx", "vcm", "vss", "cfo",
               "vss", "cfoe", "vss", "botp", "vss", "botn", "vss", "xe", "vss", "ye", "vss", "x", "vss", "y", "vss"]
     order = [net for net in order if net in nets or net == "vss"]
     missing = sorted(set(nets) - set(order))
@@ -495,6 +539,8 @@ def build(output):
 
     # write
     cells = kit.library()
+    for variant, (name, strips, low, high) in drawing.variants.items():
+        cells[variant] = trim_drains(cells[name], variant, strips, low, high)
     library = gdstk.Library("core", unit=1e-6, precision=1e-9)
     for name, x, y, rotation, reflection in drawing.placed:
         drawing.top.add(gdstk.Reference(cells[name], (x, y), rotation=rotation, x_reflection=reflection))
