@@ -363,5 +363,167 @@ width (``wn=8u wp=8u``, extracted with ``signoff extract``, not kept) X to
 ``fb`` read 3.0 fF instead of 4.8 fF, so about 3.6 fF scales with S3. S3b
 shows about the same between Y and VX (6.5 fF). Shielding cannot remove the
 part inside S3 without a narrower S3, and S3 is sized for the auto-zero loop
-(R1). The plan's 0.3 fF is therefore not met and the row stays printed as
-missed.
+(R1).
+
+S3 and S3b are now drawn with short drain metal (next section). Their drain
+strips, on X and Y, keep Metal1 and contacts only over the middle 1 um of each
+4 um finger, where the Metal2 strap lands, so the full-length source strips of
+``fb`` face about a quarter of the length they did. The drain current runs
+along the silicided diffusion to the middle contacts, which adds a few ohms to
+a switch of about 400 Ohm. With the ``fb`` track moved next to the devices as
+well, X to ``fb`` reads 2.07 fF (``signoff run signoff/core.toml``, extracted
+core). That is still above the plan's 0.3 fF, so the stretch row stays printed
+as missed. What is left is about 1.4 fF inside S3, between the source strips
+and the drain diffusion and contacts, and about 0.7 fF where the X risers
+cross the ``fb`` track.
+
+Gain error of the extracted core
+--------------------------------
+
+In phi2 the two sampling plates are joined and float, so the charge on X, on Y
+and on the joined plates is conserved. With an ideal OTA the solution moves X
+and Y together by about half of the output step (8 Vin at gain 16). Any
+capacitance from X to ground then draws charge through Cf and raises the gain,
+and the same capacitance on Y lowers it. Coupling from X to OUT adds to Cf and
+lowers the gain. So the gain depends on the balance of the two sides as well
+as on X to OUT, and the two effects can cancel.
+
+``python3 -m measure.balance build/extracted/core.spice`` solves these charge
+equations with the array's plates, every wiring capacitor of the extracted
+netlist and 240 fF of device capacitance on each OTA input (gates and
+junctions, which the wiring netlist does not carry). It prints the gain error
+that the wiring adds. The 240 fF is fitted. We checked the estimate with two
+dev runs of the gain deck at tt on the extracted core, the deck written by
+``signoff sim signoff/cutazi.toml gain --corner tt`` with one capacitor added
+on the core's nodes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Added
+     - Bench, gain 16
+     - Estimate, gain 16
+     - Bench, gain 4
+     - Estimate, gain 4
+   * - 20 fF from Y to ground
+     - -1.16 %
+     - -1.14 %
+     - -0.65 %
+     - -0.65 %
+   * - 5 fF from X to OUT
+     - -2.09 %
+     - -2.08 %
+     - -0.45 %
+     - -0.46 %
+
+So each fF from X to OUT costs 0.42 % at gain 16 and 0.09 % at gain 4, and
+each fF more to ground on X than on Y gives +0.06 % and +0.03 %. A fF from
+``xe`` to ground counts only at gain 4 (+0.03 %).
+
+The shielded layout had these capacitances (extracted, ``signoff extract
+signoff/core.toml core``, in fF):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring in all
+     - To ground
+     - To its own plate's far side
+     - Largest other couplings
+   * - X
+     - 341.6
+     - 249.7
+     - 17.4 (``botp``)
+     - Y 14.4, ``fb`` 4.95, ``xe`` 3.4, ``ye`` 3.4, ``cfo`` 1.4
+   * - Y
+     - 318.5
+     - 222.3
+     - 17.6 (``botn``)
+     - X 14.4, VX 6.5, ``ye`` 4.1, ``cfoe`` 3.0, VCM 3.0
+   * - ``xe``
+     - 125.1
+     - 90.5
+     - 3.6 (``cfoe``)
+     - X 3.4, ``ye`` 2.5, ``cfo`` 2.1
+   * - ``ye``
+     - 114.5
+     - 77.6
+     - none (VCM)
+     - Y 4.1, X 3.4, ``xe`` 2.5, VCM 6.1
+   * - ``cfo``
+     - 111.3
+     - 66.5
+     - 1.4 (X)
+     - ``fb`` 5.7, ``cfoe`` 3.9, ``xe`` 2.1
+   * - ``cfoe``
+     - 132.4
+     - 96.9
+     - 3.6 (``xe``)
+     - ``cfo`` 3.9, Y 3.0
+
+The plate straps give every unit about 1.1 fF from its top plate to its own
+bottom plate, the same for each unit, so they leave the ratio alone. The
+estimate for this layout is -0.87 % at gain 16 and +0.71 % at gain 4, and with
+the schematic's -0.12 % and -0.10 % (``--schematic``) it matches the bench's
+-0.96 % and +0.65 % at tt (gains 15.847 and 4.0259). The error figures that the
+bench prints are magnitudes. At gain 16 the 4.95 fF from X to ``fb`` costs
+-2.16 %, and X's 27 fF more to ground than Y gives back +1.56 %. X has seven
+plate lines in the array and Y six, because the centre column holds no Csn
+unit. At gain 4 that excess and the 13 fF that ``xe`` has more than ``ye``
+(three array lines against two) give +0.89 % and +0.42 %.
+
+So balancing X against Y alone would make gain 16 worse. With X to ground set
+equal to Y the estimate is -2.43 %, past the 2 % limit. The estimate also
+explains the first layout: X had 177 fF to ground against 145 fF on Y, and
+the estimate of -0.57 % and -1.29 % with the schematic's part matches the
+bench's 0.68 % and 1.37 %. The shields added 73 fF on X and 77 fF on Y, so
+X's excess fell from 32 to 27 fF and gain 16 lost 0.3 %, while X to OUT did
+not change. The fix must take X to OUT down first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout
+     - X to ``fb``
+     - Estimate, g16 and g4
+     - Bench, gain 16
+     - Bench, gain 4
+   * - shielded (before)
+     - 4.95 fF
+     - -0.87 %, +0.71 %
+     - -0.96 % tt, 1.31 % ss_hot, 0.82 % ss_cold, 1.10 % ff_cold
+     - +0.65 % tt, 0.26 % ss_hot, 0.57 % ss_cold, 0.72 % ff_cold
+   * - attempt 1, ``fb`` track next to the devices
+     - 4.29 fF
+     - -0.60 %, +0.76 %
+     - -0.70 % tt
+     - +0.70 % tt
+   * - attempt 2, as 1 with short drains in S3 and S3b, main Cfx unit moved
+     - 2.07 fF
+     - +0.57 %, +0.67 %
+     - +0.47 % tt, -0.03 % ss_hot, +0.49 % ss_cold, +0.48 % ff_cold
+     - +0.61 % tt, +0.21 % ss_hot, +0.52 % ss_cold, +0.70 % ff_cold
+
+The bench figures come from ``signoff sim signoff/cutazi.toml gain --corner
+CORNER`` on the extracted core (signs from the printed gains, and magnitudes
+where the earlier runs kept no sign), and the estimates from
+``measure.balance`` on each extraction. Attempt 1 was run at tt
+only, because the estimate already put gain 16 near -1.05 % at ss_hot.
+
+In attempt 1 the ``fb`` track moved from among the plate nets to the bus's
+device side. The X risers had run beside the ``fb`` risers up the whole bus.
+Attempt 2 added the short drains of the previous section, which took 2.2 fF
+out of S3 and 2.1 fF from Y to VX out of S3b. It also moved the main Cfx
+unit from the centre column to the centre row, so the three switched Cfx units
+now fill two columns as the switched Cfy units do, and ``xe`` and ``ye`` have
+112.7 and 112.9 fF. The common centroid is unchanged, because the four Cfx
+units still take the four places beside the centre. Attempt 2 meets the 1 %
+stretch rows in both ranges at all four locked corners. X keeps 27 fF more to
+ground than Y on purpose, because it offsets the 2.07 fF left from X to OUT.
+Equal ground on X and Y would give -1.00 % at gain 16 (estimate).
+
+The core's own checks passed after attempt 2 (``signoff run
+signoff/core.toml``: DRC, LVS, extraction, the layout fault caught), and the
+auto-zero phase margin of the core alone moved by less than 0.3 deg: 76.4 deg
+at tt, 74.4 at ss_hot, 76.4 at ss_cold and 71.9 at ff_cold.
