@@ -526,4 +526,8 @@ Equal ground on X and Y would give -1.00 % at gain 16 (estimate).
 The core's own checks passed after attempt 2 (``signoff run
 signoff/core.toml``: DRC, LVS, extraction, the layout fault caught), and the
 auto-zero phase margin of the core alone moved by less than 0.3 deg: 76.4 deg
-at tt, 74.4 at ss_hot, 76.4 at ss_cold and 71.9 at ff_cold.
+at tt, 74.4 at ss_hot, 76.4 at ss_cold and 71.9 at ff_cold. The settling bench
+(``signoff sim signoff/cutazi.toml settling --corner tt,ss_hot``, extracted
+core) reads 437 ns at tt and 683 ns at ss_hot, against 674 ns at ss_hot on the
+shielded layout. The 2.9 fF less from X to OUT lowers the feedback factor at
+gain 16 by about 1.4 %, which slows the step by as much.
