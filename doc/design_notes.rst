@@ -272,8 +272,14 @@ signoff/cutazi.toml loop --corner tt``, shielded layout) the bench gave
 87.8 dB of DC gain, 76.6 deg in auto-zero, 88.9 deg in the amplify phase and
 an Rz gm6 of 4.45. Note that the amplify-phase figures at gain 16 and gain 4
 came out identical (88.90 deg at 7.44 MHz in both), so the range lines in the
-static front end probably hold the same state in both operating points. This
-is not checked yet. The settling bench at tt on the extracted core read
+static front end probably hold the same state in both operating points. The
+cause is the range latch. ``rangectl`` passes g16 only while phi1 is high, so in
+the amplify operating points the latch is opaque and its state is whichever
+the DC solution lands on. After the layout change of the next sections the
+same bench at tt read 91.6 deg at 2.17 MHz in both ranges, which is the
+gain-16 feedback factor (0.056 times the 38 MHz of the auto-zero loop), while
+7.44 MHz matches gain 4. The bench therefore measures one range, not chosen
+by ``gain16``, and needs the latch state set for each range. The settling bench at tt on the extracted core read
 430 ns (``signoff sim signoff/cutazi.toml settling --corner tt``).
 
 X-to-OUT coupling

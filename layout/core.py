@@ -191,6 +191,8 @@ def draw_mos(drawing, kind, width, length, fingers, nets, x0, short_drains=False
         contacts = [box for box in drawing.kit.shapes(name, CONT)
                     if any(strip[0] - 1e-6 <= box[0] and box[2] <= strip[2] + 1e-6 for strip in strips[1::2])
                     and abs((box[1] + box[3]) / 2 - finger_width / 2) < 0.6]
+        if not contacts:
+            raise SystemExit(f"no drain contacts near the middle of {name}")
         low = min(box[1] for box in contacts) - 0.07
         high = max(box[3] for box in contacts) + 0.07
         placed = drawing.short_drains(name, strips[1::2], low, high)
