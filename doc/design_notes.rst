@@ -276,7 +276,7 @@ static front end probably hold the same state in both operating points. The
 cause is the range latch. ``rangectl`` passes g16 only while phi1 is high, so in
 the amplify operating points the latch is opaque and its state is whichever
 the DC solution lands on. After the layout change of the next sections the
-same bench at tt read 91.6 deg at 2.17 MHz in both ranges, which is the
+same bench (``signoff sim signoff/cutazi.toml loop --corner tt``) read 91.6 deg at 2.17 MHz in both ranges, which is the
 gain-16 feedback factor (0.056 times the 38 MHz of the auto-zero loop), while
 7.44 MHz matches gain 4. The bench therefore measures one range, not chosen
 by ``gain16``, and needs the latch state set for each range. The settling bench at tt on the extracted core read
@@ -398,7 +398,7 @@ as on X to OUT, and the two effects can cancel.
 equations with the array's plates, every wiring capacitor of the extracted
 netlist and 240 fF of device capacitance on each OTA input (gates and
 junctions, which the wiring netlist does not carry). It prints the gain error
-that the wiring adds. The 240 fF is fitted. We checked the estimate with two
+that the wiring adds. The 240 fF is fitted to the first run below. We checked the estimate with two
 dev runs of the gain deck at tt on the extracted core, the deck written by
 ``signoff sim signoff/cutazi.toml gain --corner tt`` with one capacitor added
 on the core's nodes:
@@ -455,8 +455,8 @@ signoff/core.toml core``, in fF):
    * - ``ye``
      - 114.5
      - 77.6
-     - none (VCM)
-     - Y 4.1, X 3.4, ``xe`` 2.5, VCM 6.1
+     - 6.1 (VCM)
+     - Y 4.1, X 3.4, ``xe`` 2.5
    * - ``cfo``
      - 111.3
      - 66.5
