@@ -1,13 +1,12 @@
 Cutazi loop gain in the auto-zero phase and in the amplify phase of both ranges
 
 .include ../circuit/core.spice
-.include include/afe_static.spice
+.include ../circuit/afe.spice
+.include include/static_phases.spice
 
-* phase1 = 1 holds the auto-zero phase, 0 the amplify phase; inject = 0 for the
-* voltage run of the probe, 1 for the current run
+* phase1 = 1 holds the auto-zero phase, 0 the amplify phase
 .param phase1=1
 .param gain16=1
-.param inject=0
 
 Vdd vdd 0 {vdd}
 Vcm vcm_source 0 0.6
@@ -34,10 +33,10 @@ Vt4 t4 0 0
 Vt5 t5 0 {vdd}
 
 * loop opened between the OTA output and the feedback switches
-Vprobe fb out dc 0 ac {1-inject}
-Iprobe 0 fb dc 0 ac {inject}
+Vprobe fb out dc 0 ac 1
+Iprobe 0 fb dc 0 ac 0
 
-Xafe vdd 0 inp inn vcm ibias out fb clk g16 short swap en t0 t1 t2 t3 t4 t5 q afe_static
+Xafe vdd 0 inp inn vcm ibias out fb clk g16 short swap en t0 t1 t2 t3 t4 t5 q afe
 
 * 1 TOhm from every node to ground: with it the DC operating point converges in gmin stepping
 * at ss_cold (doc/design_notes.rst); it is open at every frequency of the sweep.
@@ -56,23 +55,25 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+* auto-zero, with Rz times gm6 (gm of the second-stage device, gds of the triode Rz)
 alterparam phase1=1
 alterparam gain16=1
-alterparam inject=0
 reset
-* Rz times gm6 at the operating point: gm of the second-stage device, gds of the triode Rz
 op
 let gm6 = @n.xafe.xcore.xota.xm6.nsg13_lv_pmos[gm]
 let gds_z = @n.xafe.xcore.xota.xmz.nsg13_lv_nmos[gds]
 print gm6 gds_z > loop_op.txt
+print v(vdd) v(xafe.phi1) v(xafe.phi1e) v(xafe.phi2) v(xafe.hold) v(xafe.rjoin) v(xafe.rhold) > loop_az_phases.txt
+alter vprobe acmag=1
+alter iprobe acmag=0
 ac dec 20 10 10g
 let re_v = real(v(fb))
 let im_v = imag(v(fb))
 let re_i = real(i(vprobe))
 let im_i = imag(i(vprobe))
 wrdata loop_az_v.txt re_v im_v re_i im_i
-alterparam inject=1
-reset
+alter vprobe acmag=0
+alter iprobe acmag=1
 ac dec 20 10 10g
 let re_v = real(v(fb))
 let im_v = imag(v(fb))
@@ -80,17 +81,21 @@ let re_i = real(i(vprobe))
 let im_i = imag(i(vprobe))
 wrdata loop_az_i.txt re_v im_v re_i im_i
 
+* amplify phase, gain 16
 alterparam phase1=0
-alterparam inject=0
 reset
+op
+print v(vdd) v(xafe.phi1) v(xafe.phi1e) v(xafe.phi2) v(xafe.hold) v(xafe.rjoin) v(xafe.rhold) > loop_amplify_g16_phases.txt
+alter vprobe acmag=1
+alter iprobe acmag=0
 ac dec 20 10 10g
 let re_v = real(v(fb))
 let im_v = imag(v(fb))
 let re_i = real(i(vprobe))
 let im_i = imag(i(vprobe))
 wrdata loop_amplify_g16_v.txt re_v im_v re_i im_i
-alterparam inject=1
-reset
+alter vprobe acmag=0
+alter iprobe acmag=1
 ac dec 20 10 10g
 let re_v = real(v(fb))
 let im_v = imag(v(fb))
@@ -98,17 +103,23 @@ let re_i = real(i(vprobe))
 let im_i = imag(i(vprobe))
 wrdata loop_amplify_g16_i.txt re_v im_v re_i im_i
 
-alterparam gain16=0
-alterparam inject=0
-reset
+* amplify phase, gain 4
+* Taken from the gain 16 state without a reset: from scratch, the operating point ran to NaN at
+* ss_cold.
+alter vg16 dc=0
+alter vlatch dc=0
+op
+print v(vdd) v(xafe.phi1) v(xafe.phi1e) v(xafe.phi2) v(xafe.hold) v(xafe.rjoin) v(xafe.rhold) > loop_amplify_g4_phases.txt
+alter vprobe acmag=1
+alter iprobe acmag=0
 ac dec 20 10 10g
 let re_v = real(v(fb))
 let im_v = imag(v(fb))
 let re_i = real(i(vprobe))
 let im_i = imag(i(vprobe))
 wrdata loop_amplify_g4_v.txt re_v im_v re_i im_i
-alterparam inject=1
-reset
+alter vprobe acmag=0
+alter iprobe acmag=1
 ac dec 20 10 10g
 let re_v = real(v(fb))
 let im_v = imag(v(fb))

@@ -165,12 +165,8 @@ stepping, source stepping and ngspice's transient operating point all failed
 (``signoff sim signoff/cutazi.toml loop --corner ss_cold``). A transient from a
 0.1 us supply ramp of the same netlist settled to a sane state (OUT 0.662 V,
 188 uA from VDD), so the circuit was not at fault. Nodesets on the bias nodes
-and on the latch, and ``rshunt``, did not help; leaving out the latch or the
-DAC did not either. With the clock generator replaced by sources holding the
-phases, the transient operating point was found. The AC and noise benches
-therefore use ``benches/include/afe_static.spice``: the same blocks and
-connections as ``circuit/afe.spice``, with the phases held by sources. At tt the
-loop figures are unchanged by the swap (85.17 deg and 64.2 dB in both).
+and on the latch, and ``rshunt``, did not help, and leaving out the latch or
+the DAC did not either.
 
 With ``rshunt=1e12`` in the loop and noise decks (it is not used elsewhere),
 1 TOhm resistors then broke the amplify phase at ss_hot: the post reported a loop
@@ -184,6 +180,79 @@ ss_hot in both phases, with X on OUT (dev runs of the loop deck, schematic).
 An ``optran`` line with a supply ramp was tried first and is not used: the
 ramp also applied to the operating point, which then had IBIAS at zero and
 gave a loop gain of a circuit that was off (UGF 1.8 MHz at ss_cold).
+
+For a while the AC and noise benches held the phases with E-sources in place
+of the clock generator, which the specification does not allow between the
+IP's blocks. They now run ``circuit/afe.spice`` as it is, with CLK held by a
+static source, and ``benches/include/static_phases.spice`` starts every stage
+of the clock generator at the level that the held CLK gives it. Three things
+were needed beyond those nodesets:
+
+* The range latch (``rangectl``) is opaque in phi2 and holds either state, so
+  in the amplify phase its storage node is pinned by a 1e12 H inductor from a
+  source at the g16 level. With only nodesets the latch kept one state for
+  both ranges at ss_hot, ss_cold and ff_cold, and the E-source version gave
+  one margin for both ranges there without a warning.
+* The gain 4 amplify phase is reached from the gain 16 one with ``alter`` and
+  no reset. From scratch its operating point ran to NaN at ss_cold, and
+  without the range-line nodesets the gain 16 one failed at tt.
+* Each operating point prints the phase and range lines. ``measure.post``
+  fails the loop and DAC loop benches if any line is more than 10 % of VDD
+  from the level that the held CLK and g16 give it, and the noise deck prints
+  no figure in that case.
+
+The figures did not move where the old bench held the right state
+(``signoff sim signoff/cutazi.toml loop --corner tt,ss_hot,ss_cold,ff_cold
+-j 2``, schematic, both versions):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DC gain
+     - Margin in auto-zero
+     - Margin at gain 16
+     - Margin at gain 4
+     - Rz gm6
+   * - tt
+     - 87.8 dB
+     - 84.1 deg
+     - 92.1 deg
+     - 91.5 deg
+     - 4.45
+   * - ss_hot
+     - 79.9 dB
+     - 86.8 deg
+     - 92.4 deg
+     - 91.6 deg
+     - 4.78
+   * - ss_cold
+     - 86.6 dB
+     - 84.4 deg
+     - 93.4 deg
+     - 84.0 deg
+     - 5.09
+   * - ff_cold
+     - 90.2 dB
+     - 78.8 deg
+     - 91.4 deg
+     - 91.3 deg
+     - 4.04
+
+The auto-zero figures and Rz gm6 agree with the E-source bench to the last
+printed digit at every corner, and so do both amplify margins at tt. At the
+other three corners the E-source bench printed the same margin for both
+ranges, because its range latch was not held. The whole run takes 36 s on two
+cores.
+
+The noise bench at tt (``signoff sim signoff/cutazi.toml noise --corner tt``,
+schematic) gives 109.3 uVrms at gain 16, with 104.3 uVrms sampled in phi1 and
+32.4 uVrms from the amplify phase. The E-source deck on the same circuit no
+longer finds an operating point at tt, so there is no figure to set beside it
+(the 116.7 uVrms in the README is from the OTA before its cascode). A run with
+device contributions (the same deck with a summary point) shows that the
+poly resistors are not silent: the rppd between VCM and VX adds 14.7 uVrms of
+body thermal noise and 2.7 uVrms at each end to the sampled term.
 
 Open-loop gain below 64 dB at the slow corners
 ----------------------------------------------

@@ -58,6 +58,22 @@ def tian_loop_gain(voltage_run, current_run):
     return -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
 
 
+def two_node_return_ratio(z11, z12, z21, z22):
+    """Return ratio of a loop that runs through two nodes, from their impedance matrix.
+
+    zij is the voltage at node i for a unit current into node j. With Y the inverse
+    of Z, the loop's part of the determinant is y11 y22 (1 + T), so
+    T = -y12 y21 / (y11 y22). Where one side of the loop is a follower and the other
+    a transconductor, this is the loop gain that a series probe between them reads.
+    """
+    z11, z12, z21, z22 = (np.asarray(part, dtype=complex) for part in (z11, z12, z21, z22))
+    determinant = z11 * z22 - z12 * z21
+    if np.any(determinant == 0):
+        raise MeasureError("the impedance matrix of the two nodes is singular")
+    y11, y12, y21, y22 = z22 / determinant, -z12 / determinant, -z21 / determinant, z11 / determinant
+    return -y12 * y21 / (y11 * y22)
+
+
 def slow_pole(frequency, gain):
     """Frequency where |gain| has fallen 3 dB below its value at the lowest frequency.
 
@@ -79,7 +95,7 @@ def slow_pole(frequency, gain):
     return float(10 ** (f0 + (np.log10(level) - m0) * (f1 - f0) / (m1 - m0)))
 
 
-def read_values(path, names):
+def read_values(path, names, positive=True):
     """Values printed by ngspice as 'name = value' lines, one for each of names."""
     try:
         with open(path) as handle:
@@ -102,7 +118,9 @@ def read_values(path, names):
     if missing:
         raise MeasureError(f"{path}: no value for {', '.join(missing)}")
     for name in names:
-        if not np.isfinite(values[name]) or values[name] <= 0:
+        if not np.isfinite(values[name]):
+            raise MeasureError(f"{path}: {name} is not a number")
+        if positive and values[name] <= 0:
             raise MeasureError(f"{path}: {name} is not a positive number")
     return {name: values[name] for name in names}
 

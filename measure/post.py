@@ -105,6 +105,20 @@ def loop_figures(tables):
     return figures
 
 
+# dac_loop: unit current into diff, then into gref
+def dac_loop_figures(diff_run, gref_run):
+    if not np.array_equal(diff_run["frequency"], gref_run["frequency"]):
+        raise MeasureError("the two injection runs have different frequencies")
+    z11 = diff_run["re_d"] + 1j * diff_run["im_d"]
+    z21 = diff_run["re_g"] + 1j * diff_run["im_g"]
+    z12 = gref_run["re_d"] + 1j * gref_run["im_d"]
+    z22 = gref_run["re_g"] + 1j * gref_run["im_g"]
+    frequency = diff_run["frequency"]
+    gain = loop.two_node_return_ratio(z11, z12, z21, z22)
+    margin, crossing = loop.phase_margin(frequency, gain)
+    return {"pm_deg": margin, "ugf_mhz": crossing / 1e6, "dc_gain_db": float(loop.gain_db(gain[0]))}
+
+
 # range_edge: the range lines where g16 falls, against the CLK edge that registered it
 RANGE_WINDOW = 50e-9
 
@@ -163,6 +177,35 @@ def op_figures(values):
     return {"rz_gm6": loop.rz_gm6(values["gm6"], values["gds_z"])}
 
 
+# Phase and range lines at each operating point of the AC benches: the level that each line
+# must have, as a function of (phase1, gain16).
+PHASE_LINES = {
+    "v(xafe.phi1)": lambda phase1, gain16: phase1,
+    "v(xafe.phi1e)": lambda phase1, gain16: phase1,
+    "v(xafe.phi2)": lambda phase1, gain16: 1 - phase1,
+    "v(xafe.hold)": lambda phase1, gain16: 1 - phase1,
+    "v(xafe.rjoin)": lambda phase1, gain16: 1 - gain16,
+    "v(xafe.rhold)": lambda phase1, gain16: gain16,
+}
+LOOP_STATES = {"az": (1, 1), "amplify_g16": (0, 1), "amplify_g4": (0, 0)}
+
+
+def check_phase_lines(values, phase1, gain16):
+    """Each line within 10 % of VDD of the level that the held CLK and g16 give it."""
+    vdd = values["v(vdd)"]
+    if not vdd > 0.5:
+        raise MeasureError(f"supply of {vdd} V at the operating point")
+    for name, level in PHASE_LINES.items():
+        expected = level(phase1, gain16) * vdd
+        if abs(values[name] - expected) > 0.1 * vdd:
+            raise MeasureError(f"{name} is {values[name]:.3f} V at the operating point, {expected:.3f} V expected")
+
+
+def read_phase_lines(path, phase1, gain16):
+    values = loop.read_values(path, ("v(vdd)",) + tuple(PHASE_LINES), positive=False)
+    check_phase_lines(values, phase1, gain16)
+
+
 def main(argv):
     if len(argv) != 2:
         raise MeasureError("usage: python3 -m measure.post BENCH")
@@ -177,6 +220,11 @@ def main(argv):
                   for name in LOOP_CONFIGURATIONS}
         figures = loop_figures(tables)
         figures.update(op_figures(loop.read_values(folder / "loop_op.txt", OP_VALUES)))
+        for name, (phase1, gain16) in LOOP_STATES.items():
+            read_phase_lines(folder / f"loop_{name}_phases.txt", phase1, gain16)
+    elif bench == "dac_loop":
+        read_phase_lines(folder / "dac_loop_phases.txt", 0, 1)
+        figures = dac_loop_figures(read_table(folder / "dac_loop_diff.txt"), read_table(folder / "dac_loop_gref.txt"))
     elif bench == "range_edge":
         figures = range_edge_figures(read_table(folder / "range_edge.txt"))
     elif bench == "system":

@@ -306,3 +306,109 @@ def test_range_edge_needs_every_line_to_move():
     table["v(xdut.xafe.rjoin)"] = np.zeros_like(table["time"])
     with pytest.raises(MeasureError):
         post.range_edge_figures(table)
+
+
+# dac_loop: diff with a transconductor back from gref, a follower from diff to gref
+DAC_MODEL = {"gm_r": 10e-6, "g_d": 1e-8, "c_d": 2e-12, "gm_f": 50e-6, "g_l": 1e-6, "c_g": 4e-12}
+
+
+def dac_model(frequency, c_d=DAC_MODEL["c_d"]):
+    m = DAC_MODEL
+    s = 2j * np.pi * frequency
+    y11, y12 = m["g_d"] + s * c_d, m["gm_r"] * np.ones_like(s)
+    y21, y22 = -m["gm_f"] * np.ones_like(s), m["gm_f"] + m["g_l"] + s * m["c_g"]
+    expected = m["gm_r"] * m["gm_f"] / ((m["g_d"] + s * c_d) * (m["gm_f"] + m["g_l"] + s * m["c_g"]))
+    admittance = np.stack([np.stack([y11, y12], -1), np.stack([y21, y22], -1)], -2)
+    return np.linalg.inv(admittance), expected
+
+
+def dac_runs(impedance, frequency):
+    def run(column):
+        return {"frequency": frequency, "re_d": impedance[:, 0, column].real, "im_d": impedance[:, 0, column].imag,
+                "re_g": impedance[:, 1, column].real, "im_g": impedance[:, 1, column].imag}
+    return run(0), run(1)
+
+
+def test_two_node_return_ratio_of_the_model():
+    frequency = np.logspace(1, 10, 181)
+    impedance, expected = dac_model(frequency)
+    gain = loop.two_node_return_ratio(impedance[:, 0, 0], impedance[:, 0, 1], impedance[:, 1, 0], impedance[:, 1, 1])
+    assert np.allclose(gain, expected, rtol=1e-6)
+    assert gain[0].real == pytest.approx(980.4, rel=1e-3)
+
+
+@pytest.mark.parametrize("c_d", [2e-12, 0.5e-12])
+def test_dac_loop_margin_of_the_model(c_d):
+    frequency = np.logspace(1, 10, 361)
+    impedance, expected = dac_model(frequency, c_d)
+    figures = post.dac_loop_figures(*dac_runs(impedance, frequency))
+    # two poles: the crossing where |T| = 1, and 90 degrees less the second pole's phase there
+    m = DAC_MODEL
+    p2 = (m["gm_f"] + m["g_l"]) / m["c_g"]
+    k = m["gm_r"] * m["gm_f"] / (c_d * (m["gm_f"] + m["g_l"]))
+    w = np.sqrt((-p2**2 + np.sqrt(p2**4 + 4 * k**2 * p2**2)) / 2)
+    assert figures["ugf_mhz"] == pytest.approx(w / 2 / np.pi / 1e6, rel=0.01)
+    assert figures["pm_deg"] == pytest.approx(90 - np.degrees(np.arctan(w / p2)), abs=0.2)
+
+
+def test_dac_loop_margin_falls_with_less_compensation():
+    frequency = np.logspace(1, 10, 361)
+    strong = post.dac_loop_figures(*dac_runs(dac_model(frequency, 2e-12)[0], frequency))
+    weak = post.dac_loop_figures(*dac_runs(dac_model(frequency, 0.5e-12)[0], frequency))
+    assert strong["pm_deg"] > 60 > weak["pm_deg"]
+
+
+def test_dac_loop_runs_swapped_fail():
+    frequency = np.logspace(1, 10, 181)
+    diff_run, gref_run = dac_runs(dac_model(frequency)[0], frequency)
+    with pytest.raises(MeasureError):
+        post.dac_loop_figures(gref_run, diff_run)
+
+
+def test_dac_loop_runs_must_share_frequencies():
+    frequency = np.logspace(1, 10, 181)
+    diff_run, gref_run = dac_runs(dac_model(frequency)[0], frequency)
+    gref_run["frequency"] = gref_run["frequency"] * 1.01
+    with pytest.raises(MeasureError):
+        post.dac_loop_figures(diff_run, gref_run)
+
+
+# phase lines at the operating point of the AC benches
+def phase_print(phase1, gain16, vdd=1.08, swap=None):
+    levels = {name: level(phase1, gain16) * vdd for name, level in post.PHASE_LINES.items()}
+    if swap:
+        levels[swap] = vdd - levels[swap]
+    lines = [f"v(vdd) = {vdd}"] + [f"{name} = {value + 1e-8:.10e}" for name, value in levels.items()]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("state", list(post.LOOP_STATES.values()))
+def test_phase_lines_in_their_state(tmp_path, state):
+    path = tmp_path / "phases.txt"
+    path.write_text(phase_print(*state))
+    post.read_phase_lines(path, *state)
+
+
+@pytest.mark.parametrize("swap", ["v(xafe.phi1)", "v(xafe.phi2)", "v(xafe.rjoin)", "v(xafe.rhold)"])
+def test_phase_lines_one_line_wrong(tmp_path, swap):
+    path = tmp_path / "phases.txt"
+    path.write_text(phase_print(0, 0, swap=swap))
+    with pytest.raises(MeasureError):
+        post.read_phase_lines(path, 0, 0)
+
+
+def test_phase_lines_of_the_other_phase_fail(tmp_path):
+    path = tmp_path / "phases.txt"
+    path.write_text(phase_print(1, 1))
+    with pytest.raises(MeasureError):
+        post.read_phase_lines(path, 0, 1)
+    with pytest.raises(MeasureError):
+        post.read_phase_lines(path, 1, 0)
+
+
+@pytest.mark.parametrize("text", ["", "v(vdd) = 1.2\n", "v(vdd) = nan\nv(xafe.phi1) = 1\n"])
+def test_phase_lines_incomplete_fail(tmp_path, text):
+    path = tmp_path / "phases.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        post.read_phase_lines(path, 1, 1)

@@ -122,9 +122,10 @@ them).
 Each bench feeds the IP through 1 kOhm with 1 ns edges, loads OUT with 1 pF and the latch,
 takes IBIAS from a current source and VCM through 100 Ohm with 10 pF of decoupling, and follows the corner through
 `{vdd}` and `{vin_cm}`. The whole-circuit benches start from zero with a 100 ns supply ramp.
-The loop and noise benches hold CLK static and take the front end with its phases held by
-sources (`benches/include/afe_static.spice`), because ngspice found no operating point at
-ss_cold with the clock generator's cells in. Every configuration runs `reltol=1e-4
+The loop, DAC loop and noise benches hold CLK static and run the front end with its own
+clock generator. `benches/include/static_phases.spice` starts each stage at the level that
+the held CLK gives it and pins the range latch, and each operating point is checked for the
+intended phase. Every configuration runs `reltol=1e-4
 method=gear rshunt=1e12`; `doc/design_notes.rst` says why.
 
 | Bench | Prints | Kind |
@@ -132,6 +133,7 @@ method=gear rshunt=1e12`; `doc/design_notes.rst` says why.
 | gain | gain error at full scale in both ranges | deck, post `measure.post` |
 | settling | 1 mV settling from OUT at VX to +FS and to -FS, from the phi2 edge | deck, post |
 | loop | phase margins in auto-zero and both amplify ranges, DC gain (Tian probe), Rz gm6 and the amplify-phase slow pole | AC deck, post |
+| dac_loop | phase margin of the trim DAC's reference loop in phi2 | AC deck, post |
 | noise | the phi1 sampled term and the amplify term, a .noise estimate | deck |
 | supply | average VDD current over two periods | deck |
 | startup | supply ramps of 1 and 10 us against the design ranges and VCM + G Vin | `measure.startup` |
