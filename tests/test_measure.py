@@ -412,3 +412,17 @@ def test_phase_lines_incomplete_fail(tmp_path, text):
     path.write_text(text)
     with pytest.raises(MeasureError):
         post.read_phase_lines(path, 1, 1)
+
+
+def test_dac_loop_needs_its_phase_lines(tmp_path, monkeypatch):
+    frequency = np.logspace(1, 10, 181)
+    diff_run, gref_run = dac_runs(dac_model(frequency)[0], frequency)
+    for name, run in (("dac_loop_diff.txt", diff_run), ("dac_loop_gref.txt", gref_run)):
+        columns = ["frequency", "re_d", "im_d", "re_g", "im_g"]
+        rows = np.column_stack([run[column] for column in columns])
+        np.savetxt(tmp_path / name, rows, header=" ".join(columns), comments="")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError):
+        post.main(["post", "dac_loop"])
+    (tmp_path / "dac_loop_phases.txt").write_text(phase_print(0, 1))
+    post.main(["post", "dac_loop"])
