@@ -4,10 +4,9 @@ Cutazi trim DAC reference loop (diff, follower, gref) in phi2
 .include ../circuit/afe.spice
 .include include/static_phases.spice
 
-* CLK held low, so the DAC steers its cells as in every phi2; trim at mid-scale
-.param phase1=0
+* CLK held low for the AC runs, so the DAC steers its cells as in every phi2; trim at mid-scale
+.param phase1=1
 .param gain16=1
-.param inject_diff=1
 
 Vdd vdd 0 {vdd}
 Vcm vcm_source 0 0.6
@@ -45,18 +44,25 @@ Ldcn xafe.botn vcm 1e12
 
 * The loop runs through diff and gref only, inside the DAC. A current is injected into each node
 * in turn, and measure.post reduces the two runs to the loop's return ratio at those nodes.
-Idiff 0 xafe.xdac.diff dc 0 ac {inject_diff}
-Igref 0 xafe.xdac.gref dc 0 ac {1-inject_diff}
+Idiff 0 xafe.xdac.diff dc 0 ac 1
+Igref 0 xafe.xdac.gref dc 0 ac 0
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-alterparam inject_diff=1
+* The phi2 state is reached from the auto-zero one with alter and no reset: from scratch its
+* operating point failed at ss_cold once the compensation grew to 4 pF.
+alterparam phase1=1
 reset
 op
+alter vclk dc=0
+op
 print v(vdd) v(xafe.phi1) v(xafe.phi1e) v(xafe.phi2) v(xafe.hold) v(xafe.rjoin) v(xafe.rhold) > dac_loop_phases.txt
+
+alter idiff acmag=1
+alter igref acmag=0
 ac dec 20 10 10g
 let re_d = real(v(xafe.xdac.diff))
 let im_d = imag(v(xafe.xdac.diff))
@@ -64,8 +70,8 @@ let re_g = real(v(xafe.xdac.gref))
 let im_g = imag(v(xafe.xdac.gref))
 wrdata dac_loop_diff.txt re_d im_d re_g im_g
 
-alterparam inject_diff=0
-reset
+alter idiff acmag=0
+alter igref acmag=1
 ac dec 20 10 10g
 let re_d = real(v(xafe.xdac.diff))
 let im_d = imag(v(xafe.xdac.diff))

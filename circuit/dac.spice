@@ -30,7 +30,7 @@ xmb gref rm vss vss sg13_lv_nmos w=6.67u l=0.75u ng=10 ; 5 uA load for the follo
 * reference loop compensation
 * diff, the follower and gref form a loop whose crossover sat far above the pole of the 4 pF of
 * cell gates on gref, and it relaxed at about 2 MHz in phi2. The gate capacitor makes diff dominant.
-xcd vss diff vss vss sg13_lv_nmos w=12u l=12u ; about 2 pF, crossover 8 Mrad/s against 33 Mrad/s at gref
+xcd vss diff vss vss sg13_lv_nmos w=24u l=12u ng=2 ; about 4 pF, crossover a third of the gref pole at ff_cold
 
 * current cells, steering and dump
 * Each bit is 2^k unit cells of 1 um by 8 um under a cascode of 1 um by 1 um a unit. Every finger
