@@ -190,8 +190,12 @@ at corners that the lock does not pair. R11 to R17 are the cases it found.
      - margin, and a disturbed OUT for a late sampler
      - g16 reaches the range switches only while phi2 is low, and each join
        and hold pair breaks before it makes (circuit/rangectl.spice)
-     - gain deck at ss_cold and ff_cold across the RANGE edge
-       (doc/review_runs.rst)
+     - ``signoff sim benches/review.toml range_edge --corner
+       ss_cold,ff_cold`` (gain deck across the RANGE edge, schematic): the
+       range lines move 1.76 and 0.85 ns after phi2 is low, the pairs break
+       0.10 and 0.04 ns before they make, and OUT moves 5.19 and 6.15 mV
+       from its sample point to the end of phi2, as in the phase before
+       (5.17 and 6.15 mV); see doc/review_runs.rst
    * - R16
      - The trim DAC's reference loop once relaxed into oscillation, and no
        row showed its stability.

@@ -90,3 +90,51 @@ clkgen_timing --corner tt,ss_cold,ff_cold``); see "Clock edges set the time
 step" in doc/design_notes.rst for the table. Every gap stayed positive: the
 smallest were 0.30 ns (phi1e ahead of phi1) and 0.40 ns (from phi2 falling
 through 10 % of VDD to phi1e rising through it) at ff_cold.
+
+Range change in phi2 (R15)
+--------------------------
+
+The gain deck with RANGE falling in the middle of a phi2 at gain 16, so g16
+falls with the next rising CLK edge (``signoff sim benches/review.toml
+range_edge --corner ss_cold,ff_cold``, ``make review``). Each time is from
+that CLK edge, each level is 10 % or 90 % of VDD, and OUT moves are taken from
+the sample point 20 ns before the edge to phi2 at 10 % of VDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - ff_cold
+   * - g16 falls
+     - 1.19 ns
+     - 1.02 ns
+   * - phi2 low
+     - 1.25 ns
+     - 0.60 ns
+   * - phi1 rises
+     - 2.62 ns
+     - 1.29 ns
+   * - first range line moves
+     - 3.01 ns
+     - 1.45 ns
+   * - range lines after phi2 low
+     - 1.76 ns
+     - 0.85 ns
+   * - hold pair off to join pair on
+     - 0.10 ns
+     - 0.04 ns
+   * - OUT move, phase with the range change
+     - 5.19 mV
+     - 6.15 mV
+   * - OUT move, the phase before
+     - 5.17 mV
+     - 6.15 mV
+
+The range lines move only after phi2 is low and the pairs break before they
+make at both corners. The OUT move is the same with and without the range
+change, so it is the phase edge's own feedthrough and not the range switches.
+The break-before-make gap is short (one gate delay of the AND cells), and the
+crossings run checks it at more corners (``rangectl_timing`` in
+doc/crossings.rst).
+
