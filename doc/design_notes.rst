@@ -24,6 +24,45 @@ follower runs at 5 uA, so the crossover is near 8 Mrad/s against 33 Mrad/s at
 ``gref``. With code 48 held for five periods OUT is flat in phi2, and the step
 is 33 uV a code at the input (dev run of the hold deck at tt, schematic).
 
+Phase margin of the DAC reference loop
+--------------------------------------
+
+The DAC loop bench (``signoff sim signoff/cutazi.toml dac_loop --corner
+tt,ss_hot,ss_cold,ff_cold -j 2``, schematic) injects a unit AC current into
+``diff`` and then into ``gref`` in phi2 and reduces the four impedances to
+the return ratio of the loop through those two nodes. A dev run with a Tian
+probe cut into the follower's gate agreed within 0.1 deg (55.54 against
+55.46 deg at tt, 51.84 against 51.80 deg at ff_cold).
+
+With the 2 pF gate capacitor of the previous entry the margin was 55.5 deg at
+tt, 73.2 at ss_hot, 57.1 at ss_cold and 51.8 at ff_cold, which misses the
+specification's 55 deg at ff_cold. The crossover there (1.14 MHz) sat at 0.79
+of the follower's pole on ``gref``. Doubling the capacitor to about 4 pF
+(``xcd``, 24 um by 12 um in two fingers) puts the crossover near 0.5 MHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 2 pF on diff
+     - 4 pF on diff
+   * - tt
+     - 55.5 deg at 0.94 MHz
+     - 70.4 deg at 0.52 MHz
+   * - ss_hot
+     - 73.2 deg at 0.47 MHz
+     - 82.0 deg at 0.24 MHz
+   * - ss_cold
+     - 57.1 deg at 0.99 MHz
+     - 71.6 deg at 0.55 MHz
+   * - ff_cold
+     - 51.8 deg at 1.14 MHz
+     - 67.9 deg at 0.64 MHz
+
+The slower loop also recovers more slowly from the phi2 edge, with a time
+constant near 0.3 us against the 1 us phase. The gain and system benches
+below ran with the 4 pF capacitor.
+
 Operating point of the whole circuit
 ------------------------------------
 
@@ -149,13 +188,58 @@ second stop fails the bench (``measure/runner.py``). The configurations run
 ``reltol=1e-4 method=gear``.
 
 This did not end it. In the CI run of that revision (``.ci/run`` on a clean
-clone) the gain deck still stopped at 7.5 us and the system deck at 11.5 us,
-both at ff_cold and at a rising CLK edge, with the 5 ns limit; one offset run
-(sample 8 at tt) stopped and passed when made again. The gain rows at ff_cold
-and the function row at ff_cold are therefore not measured, and stand in
-signoff/pending. The cause inside the edge is not found yet, and the next step
-is to find the device or the co-simulation event that fails to converge there,
-rather than to try more settings.
+clone) the gain deck still stopped at 7.5003 us and the system deck at
+11.5003 us, both at ff_cold and with the 5 ns limit; one offset run (sample 8
+at tt) stopped and passed when made again. An earlier version of this note
+placed those two stops at a rising CLK edge. The bench clock rises at 0.5 us
+and falls at 1.5 us in every 2 us period, so 7.5 and 11.5 us are falling
+edges, and the stops came 0.3 ns into them.
+
+Stops inside the falling clock edges
+------------------------------------
+
+The cause of those two stops was found in the time steps around the edge. The
+1 ns CLK edge was one linear segment, so the only breakpoints were its ends.
+Inside it the step had grown to about 0.4 ns by the time the clock generator's
+input inverters switched, and Newton failed on that step. ngspice then cut the
+step and started again from the failed iterate, not from the last accepted
+point. PSP through OSDI has no voltage limiting, so that iterate ran to NaN in
+a few iterations and every later attempt failed with "Timestep too small".
+The node that ngspice names in that message is only the first one in its list
+(vcm here), not the node that ran away. The 5 ns limit and the retry with a
+finer limit never reached inside the edge, which is why they cleared some
+stops and not others.
+
+Every bench clock is now a PWL whose edges are cut into ten 0.1 ns segments
+(``benches/include/clock.spice``), so each 0.1 ns is a breakpoint and no step
+crosses the switching point blind. The 5 ns limit and the retry in
+``measure/runner.py`` are gone. The offset bench includes the same clock from
+``measure/offset.py``, and the start-up bench multiplies it by the ramped
+supply in a B-source, which keeps the PWL's breakpoints.
+
+Runs since (schematic, ``reltol=1e-4 method=gear``, wall time with two
+ngspice processes at most):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Result
+     - Wall time
+   * - ``signoff sim signoff/cutazi.toml gain --corner ff_cold,tt -j 2``
+     - no stop; gain error 0.03 % (gain 16) and 0.01 % (gain 4) at ff_cold,
+       0.12 % and 0.10 % at tt
+     - 44 s for both corners
+   * - ``signoff sim signoff/cutazi.toml gain --corner ss_hot,ss_cold -j 1``
+     - no stop; 0.93 % and 0.69 % at ss_hot, 0.22 % and 0.26 % at ss_cold
+     - 91 s, one corner after the other
+   * - ``signoff sim signoff/cutazi.toml system --corner ff_cold``
+     - no stop; calibration found code 48 without a clip, 0 misses, largest
+       error of an amplify phase 0.63 mV from VCM + G Vin
+     - 9 min 34 s
+
+No stop remained in these runs, so there was no node left to trace. The gain
+deck with the 5 ns limit took about 45 % more time points than it does now.
 
 Operating point of the loop and noise benches
 ---------------------------------------------
