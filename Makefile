@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL_OUT := build/rtl
 VVP := $(RTL_OUT)/cal.vvp $(RTL_OUT)/cal_votes1.vvp
 
-.PHONY: all setup rtl gmid sizing layout test signoff check system review offset-drift clean
+.PHONY: all setup rtl gmid sizing layout test signoff check system review offset-drift crossings clean
 
 all: rtl gmid sizing layout
 
@@ -71,6 +71,7 @@ review: all
 	$(REVIEW) midscale --corner tt --at vdd=1.08,1.2,1.32 | tee build/review/midscale.txt
 	$(REVIEW) latch --corner ss_cold | tee build/review/latch.txt
 	$(REVIEW) clkgen_timing --corner tt,ss_cold,ff_cold | tee build/review/clkgen_timing.txt
+	$(REVIEW) range_edge --corner ss_cold,ff_cold | tee build/review/range_edge.txt
 
 # trimmed offset over supply and temperature with the code found at 27 C and 1.2 V, at the
 # tt and ff processes; about 10 minutes a process on two cores
@@ -80,3 +81,23 @@ offset-drift: all
 
 clean:
 	rm -rf build
+
+# each block's shortest bench at the crossings that the specification's ranges allow, outside
+# CI; doc/crossings.rst is generated from the results
+CROSSINGS := slow_cold,fast_hot_low,tt_wcs,tt_bcs,sf_low,sf_high,fs_low,fs_high
+CROSSING_BENCHES := tgate_ron inswitch_ron range_ron rangectl_timing caps_values ota_op ota_az \
+	bias_startup clkgen_timing latch_resolve dac_step loop dac_loop
+crossings: rtl
+	mkdir -p build/crossings
+	: > build/crossings/results.txt
+	for bench in $(CROSSING_BENCHES); do \
+	  start=$$(date +%s); \
+	  signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j 2 > build/crossings/$$bench.txt 2>&1 || true; \
+	  echo "== $$bench seconds=$$(( $$(date +%s) - start ))" >> build/crossings/results.txt; \
+	  cat build/crossings/$$bench.txt >> build/crossings/results.txt; \
+	done
+	start=$$(date +%s); \
+	signoff sim benches/crossings.toml gain --corner fast_hot_low > build/crossings/gain.txt 2>&1 || true; \
+	echo "== gain seconds=$$(( $$(date +%s) - start ))" >> build/crossings/results.txt; \
+	cat build/crossings/gain.txt >> build/crossings/results.txt
+	$(PYTHON) -m measure.crossings build/crossings/results.txt doc/crossings.rst

@@ -238,8 +238,7 @@ ngspice processes at most):
        error of an amplify phase 0.63 mV from VCM + G Vin
      - 9 min 34 s
 
-No stop remained in these runs, so there was no node left to trace. The gain
-deck with the 5 ns limit took about 45 % more time points than it does now.
+No stop remained in these runs, so there was no node left to trace.
 
 Operating point of the loop and noise benches
 ---------------------------------------------

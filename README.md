@@ -181,4 +181,6 @@ On a fresh machine with the kit under PDK_ROOT, ngspice, Icarus and signoff:
 
 `make review` runs the design-review checks that no row holds. Their results are in
 `doc/review_runs.rst`, the review itself in `doc/design_review.rst`, and the failures met on
-the way in `doc/design_notes.rst`.
+the way in `doc/design_notes.rst`. `make crossings` runs each block's shortest bench at the
+crossings of process, supply, temperature and passives in `benches/crossings.toml` (about a
+quarter of an hour on two cores, outside CI) and writes `doc/crossings.rst` from the results.
