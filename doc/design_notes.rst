@@ -60,8 +60,13 @@ of the follower's pole on ``gref``. Doubling the capacitor to about 4 pF
      - 67.9 deg at 0.64 MHz
 
 The slower loop also recovers more slowly from the phi2 edge, with a time
-constant near 0.3 us against the 1 us phase. The gain and system benches
-below ran with the 4 pF capacitor.
+constant near 0.3 us against the 1 us phase, and starts more slowly. With
+4 pF the start-up bench at ss_cold (``signoff sim signoff/cutazi.toml startup
+--corner ss_cold``) counted no failure, and the offset bench at tt without
+mismatch (``signoff sim signoff/cutazi.toml offset --corner tt --samples 0``)
+found code 39 in both searches, 288 uV before trim and 32.5 uV after it. The
+gain and system benches in the next entries also ran with 4 pF. The offset
+bench at the other corners and its mismatch run were not made again.
 
 Operating point of the whole circuit
 ------------------------------------
@@ -355,3 +360,43 @@ and second stage, with the DAC replica following the pair's density, are the
 way to the missing 3.2 dB. That change moves the pole splitting, the trim step
 and every bench, so it was not made in this first cut; the row stands in
 signoff/pending with its best figure. No attempt at it is recorded yet.
+
+Crossings
+---------
+
+``make crossings`` ran each block's shortest bench once at eight crossings
+(slow and cold, fast and hot at 1.08 V, typical MOS with worst and best
+passives, and sf and fs at 1.08 and 1.32 V with 105 C), on the schematic.
+``doc/crossings.rst`` lists every figure. Every block worked at every
+crossing, and these are the points where one came close to a limit or missed
+a budget.
+
+The trim step drifts by more than its 5 % budget over temperature at low
+supply. ``dac_step`` reads 8.7 % at slow_cold, 8.9 % at fast_hot_low,
+5.1 % at sf_low and 6.2 % at fs_low, against 3.6 % at tt. The code is found at
+27 C, so a trim of 32 codes (about 0.9 mV) moves by up to 80 uV at 0 or 105 C
+where the budget allowed about 45 uV. This is listed and not mended yet. The
+offset bench holds the code over the locked corners only, and ``make
+offset-drift`` shows the trimmed offset over supply and temperature at tt and
+ff, so the next step is to run it at ss and at the low-supply crossings.
+
+The gain error at gain 16 is 1.17 % at fast and hot with 1.08 V (``gain`` at
+fast_hot_low), which meets the specification's 2 % and misses the 1 % stretch
+row. The idle plates' holds (R7) keep the leakage into X at 4 pA there
+(``range_ron``), so the error is not the floating plate of the first circuit.
+It is close to the 0.93 % at ss_hot and follows the lower open-loop gain at
+105 C (77.8 dB in the loop bench at fast_hot_low).
+
+Rz gm6 spans 3.33 (fs_low) to 6.69 (sf_high) in the OTA operating point bench,
+outside the 25 % band around 4.45 that the plan set, as R17 found before the
+cascode. The loop margins hold there: 73.1 deg in auto-zero at fast_hot_low is
+the smallest, and 87.9 deg the smallest in the amplify phase (loop bench). The
+OTA alone with an ideal 400 Ohm and 3.6 pF in place of S3 and X
+(``ota_az``) reads 54.9 deg at fast_hot_low and 55.1 deg at tt with best-case
+passives, because the smaller Cc raises its crossover, but that bench leaves
+out Cs and the source behind S1, which the loop bench includes.
+
+The DAC reference loop keeps 68.6 deg or more at every crossing (tt_wcs is the
+lowest), and the range line drive breaks before it makes at every crossing,
+with the shortest gap 0.026 ns at fs_high. That gap is one gate delay of the
+AND cells and carries no margin beyond its sign.

@@ -56,7 +56,7 @@ def parse_results(text):
             continue
         header = HEADER.match(line)
         if header:
-            current = {"seconds": int(header.group(2)), "runs": {}, "rows": []}
+            current = {"seconds": int(header.group(2)), "runs": {}, "rows": [], "errors": []}
             benches[header.group(1)] = current
             continue
         if current is None:
@@ -66,11 +66,19 @@ def parse_results(text):
             continue
         if line.startswith("Not a sign-off"):
             continue
+        if line.startswith("SIGNOFF "):
+            current["errors"].append(line)
+            continue
         bench = list(benches)[-1]
         prefix = re.match(rf"^{re.escape(bench)} (\w+): (.*)$", line)
         if not prefix:
             raise MeasureError(f"line {number}: not a line of bench {bench}: {line}")
         corner, rest = prefix.groups()
+        # signoff sim shortens a long line and ends it with the count of figures left out
+        shortened = re.search(r" and (\d+) more$", rest)
+        if shortened and "=" in rest:
+            current["left_out"] = max(current.get("left_out", 0), int(shortened.group(1)))
+            rest = rest[:shortened.start()]
         parts = rest.split(", ")
         matches = [FIGURE.match(part) for part in parts]
         if all(matches):
@@ -102,8 +110,11 @@ def failures(benches):
     """Every run that gave no figures, every missed budget and every row that is not met."""
     found = []
     for bench, result in benches.items():
+        found += [f"{bench}: {error}" for error in result["errors"]]
         for corner in BENCH_CORNERS.get(bench, CORNER_NAMES):
             run = result["runs"].get(corner)
+            if run is None and result["errors"]:
+                continue
             if run is None:
                 found.append(f"{bench} at {corner}: no output")
             elif isinstance(run, str):
@@ -171,7 +182,10 @@ def render(benches, command):
     out += [f"* ``{bench}.{figure}``: {about}" for (bench, figure), (_, _, about) in BUDGETS.items()]
     out += ["", "Figures", "-------", ""]
     for bench, result in benches.items():
-        out += [bench, "~" * len(bench), "", f"Wall time {result['seconds']} s on two cores.", ""]
+        out += [bench, "~" * len(bench), "", f"Wall time {result['seconds']} s on two cores."]
+        if result.get("left_out"):
+            out.append(f"signoff sim printed all but the last {result['left_out']} figures of each run.")
+        out.append("")
         out += table(bench, result)
         out.append("")
     return "\n".join(out)

@@ -485,3 +485,17 @@ def test_crossings_garbled_results_fail(text):
 def test_crossings_missing_results_fail(tmp_path):
     with pytest.raises(MeasureError):
         crossings.main(["crossings", str(tmp_path / "missing.txt"), str(tmp_path / "out.rst")])
+
+
+def test_crossings_signoff_error_is_one_failure():
+    text = "== caps_values seconds=0\nSIGNOFF ERROR: the deck of bench caps_values never uses {vdd}\n"
+    found = crossings.failures(crossings.parse_results(text))
+    assert found == ["caps_values: SIGNOFF ERROR: the deck of bench caps_values never uses {vdd}"]
+
+
+def test_crossings_shortened_line_keeps_its_figures():
+    text = "== clkgen_timing seconds=1\nclkgen_timing slow_cold: lead_e_ns=0.579, skew_1_fall_ps=4 and 4 more\n"
+    benches = crossings.parse_results(text)
+    assert benches["clkgen_timing"]["runs"]["slow_cold"] == {"lead_e_ns": 0.579, "skew_1_fall_ps": 4}
+    assert benches["clkgen_timing"]["left_out"] == 4
+    assert "all but the last 4 figures" in crossings.render(benches, "make crossings")

@@ -2,29 +2,30 @@ Capacitor array values and ratios
 
 .include ../../circuit/caps.spice
 
-* Each copy drives one plate with a 1 V AC source and reads the current into the plate across it.
+* Each copy drives one plate with a 1 V AC source at half the supply and reads the current into
+* the plate across it.
 Xsp p1 x1 0 0 0 0 0 0 0 0 caps
-Vsp_d p1 0 dc 0 ac 1
+Vsp_d p1 0 dc {vdd/2} ac 1
 Vsp_s x1 0 0
 
 Xfx 0 x2 p2 0 0 0 0 0 0 0 caps
-Vfx_d p2 0 dc 0 ac 1
+Vfx_d p2 0 dc {vdd/2} ac 1
 Vfx_s x2 0 0
 
 Xfe 0 0 0 x3 p3 0 0 0 0 0 caps
-Vfe_d p3 0 dc 0 ac 1
+Vfe_d p3 0 dc {vdd/2} ac 1
 Vfe_s x3 0 0
 
 Xsn 0 0 0 0 0 p4 x4 0 0 0 caps
-Vsn_d p4 0 dc 0 ac 1
+Vsn_d p4 0 dc {vdd/2} ac 1
 Vsn_s x4 0 0
 
 Xfy 0 0 0 0 0 0 x5 0 p5 0 caps
-Vfy_d p5 0 dc 0 ac 1
+Vfy_d p5 0 dc {vdd/2} ac 1
 Vfy_s x5 0 0
 
 Xye 0 0 0 0 0 0 0 x6 p6 0 caps
-Vye_d p6 0 dc 0 ac 1
+Vye_d p6 0 dc {vdd/2} ac 1
 Vye_s x6 0 0
 
 .control
