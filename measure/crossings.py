@@ -169,7 +169,8 @@ def render(benches, command):
     out += ["", "Failures", "--------", ""]
     found = failures(benches)
     if found:
-        out.append("These runs gave no figure, or missed a budget or a row of the specification:")
+        out.append("These runs gave no figure, or missed a budget or a row of the specification. Their")
+        out.append("causes, and what was done, are in doc/design_notes.rst under \"Crossings\".")
         out.append("")
         out += [f"* {item}" for item in found]
     else:
