@@ -243,7 +243,22 @@ ngspice processes at most):
        error of an amplify phase 0.63 mV from VCM + G Vin
      - 9 min 34 s
 
-No stop remained in these runs, so there was no node left to trace.
+No stop remained in these runs. The system deck at the other corners
+(``signoff sim signoff/cutazi.toml system --corner tt,ss_hot,ss_cold -j 2``)
+then stopped twice: at tt at exactly 2.5 us and at ss_hot at exactly 116.5 us,
+each with "Timestep too small" and a time step of 2.5e-20 s. ss_cold passed
+(code 32, 0 misses). Both times are the start of a rising CLK edge and the
+point where the clock's PWL, written once with ``r=0.5u``, wraps around. No
+node ran away here: the step collapsed at the wrap, where ngspice's repeat
+arithmetic sets a breakpoint a hair away from the edge's own. The tt run cut
+to 3 us stops at the same 2.5 us in 10 s, and with the same clock written out
+period by period it runs through. The bench clock is therefore now typed for
+250 us by ``benches/include/clock_gen.py``, with no repeat.
+
+With that clock the system deck runs through at tt (code 39, 0 misses, the
+largest error 0.57 mV) and at ss_hot (code 34, 0 misses, 2.84 mV), in 9 min
+24 s for both on two cores (``signoff sim signoff/cutazi.toml system --corner
+tt,ss_hot -j 2``).
 
 Operating point of the loop and noise benches
 ---------------------------------------------

@@ -172,8 +172,8 @@ at corners that the lock does not pair. R11 to R17 are the cases it found.
        0.4 ns step across the linear edge, the retry started from the failed
        iterate, and PSP without voltage limiting let it run to NaN.
      - the ff_cold rows gave no figure
-     - Clock edges written as a PWL of 0.1 ns segments in every bench, and
-       the retry removed
+     - Clock edges written as a PWL of 0.1 ns segments in every bench, typed
+       out period by period with no repeat, and the retry removed
      - every bench at every corner without a stop (the CI run)
    * - R14
      - The loop and noise benches drove the switch phases from ideal
