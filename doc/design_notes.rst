@@ -258,7 +258,10 @@ period by period it runs through. The bench clock is therefore now typed for
 With that clock the system deck runs through at tt (code 39, 0 misses, the
 largest error 0.57 mV) and at ss_hot (code 34, 0 misses, 2.84 mV), in 9 min
 24 s for both on two cores (``signoff sim signoff/cutazi.toml system --corner
-tt,ss_hot -j 2``).
+tt,ss_hot -j 2``). At ff_cold and ss_cold it gives the same codes and
+errors as with the repeated PWL (48 and 32, 0 misses, 9 min 17 s for both with
+``--corner ff_cold,ss_cold -j 2``), and the gain deck at ff_cold and tt gives
+the same gain errors to three digits (49 s for both).
 
 Operating point of the loop and noise benches
 ---------------------------------------------
