@@ -78,7 +78,8 @@ In that run the gain and system decks stopped at ff_cold inside a falling CLK ed
 table predates the cascoded OTA, the 0.1 ns PWL clock and the DAC loop bench. Single-bench
 runs since then (`signoff sim`, schematic, in `doc/design_notes.rst`) give a DC gain of
 79.9 dB or more, gain errors of 0.93 % (gain 16) and 0.69 % (gain 4) at worst, 109.3 uVrms
-of noise at tt, a DAC loop margin of 67.9 deg or more, and no stop at ff_cold.
+of noise at tt, a DAC loop margin of 67.9 deg or more, and no miss in the system deck at any
+of the four corners.
 The loop bench also prints Rz gm6 (3.74 at ff_cold to 4.92 at ss_cold, 4.27 at tt) and the
 amplify-phase slow pole at gain 16 (35 kHz at ss_cold to 217 kHz at ff_cold).
 The runs that no row holds are in `doc/review_runs.rst`.
