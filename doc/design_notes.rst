@@ -24,6 +24,50 @@ follower runs at 5 uA, so the crossover is near 8 Mrad/s against 33 Mrad/s at
 ``gref``. With code 48 held for five periods OUT is flat in phi2, and the step
 is 33 uV a code at the input (dev run of the hold deck at tt, schematic).
 
+Phase margin of the DAC reference loop
+--------------------------------------
+
+The DAC loop bench (``signoff sim signoff/cutazi.toml dac_loop --corner
+tt,ss_hot,ss_cold,ff_cold -j 2``, schematic) injects a unit AC current into
+``diff`` and then into ``gref`` in phi2 and reduces the four impedances to
+the return ratio of the loop through those two nodes. A dev run with a Tian
+probe cut into the follower's gate agreed within 0.1 deg (55.54 against
+55.46 deg at tt, 51.84 against 51.80 deg at ff_cold).
+
+With the 2 pF gate capacitor of the previous entry the margin was 55.5 deg at
+tt, 73.2 at ss_hot, 57.1 at ss_cold and 51.8 at ff_cold, which misses the
+specification's 55 deg at ff_cold. The crossover there (1.14 MHz) sat at 0.79
+of the follower's pole on ``gref``. Doubling the capacitor to about 4 pF
+(``xcd``, 24 um by 12 um in two fingers) puts the crossover near 0.5 MHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 2 pF on diff
+     - 4 pF on diff
+   * - tt
+     - 55.5 deg at 0.94 MHz
+     - 70.4 deg at 0.52 MHz
+   * - ss_hot
+     - 73.2 deg at 0.47 MHz
+     - 82.0 deg at 0.24 MHz
+   * - ss_cold
+     - 57.1 deg at 0.99 MHz
+     - 71.6 deg at 0.55 MHz
+   * - ff_cold
+     - 51.8 deg at 1.14 MHz
+     - 67.9 deg at 0.64 MHz
+
+The slower loop also recovers more slowly from the phi2 edge, with a time
+constant near 0.3 us against the 1 us phase, and starts more slowly. With
+4 pF the start-up bench at ss_cold (``signoff sim signoff/cutazi.toml startup
+--corner ss_cold``) counted no failure, and the offset bench at tt without
+mismatch (``signoff sim signoff/cutazi.toml offset --corner tt --samples 0``)
+found code 39 in both searches, 288 uV before trim and 32.5 uV after it. The
+gain and system benches in the next entries also ran with 4 pF. The offset
+bench at the other corners and its mismatch run were not made again.
+
 Operating point of the whole circuit
 ------------------------------------
 
@@ -149,13 +193,75 @@ second stop fails the bench (``measure/runner.py``). The configurations run
 ``reltol=1e-4 method=gear``.
 
 This did not end it. In the CI run of that revision (``.ci/run`` on a clean
-clone) the gain deck still stopped at 7.5 us and the system deck at 11.5 us,
-both at ff_cold and at a rising CLK edge, with the 5 ns limit; one offset run
-(sample 8 at tt) stopped and passed when made again. The gain rows at ff_cold
-and the function row at ff_cold are therefore not measured, and stand in
-signoff/pending. The cause inside the edge is not found yet, and the next step
-is to find the device or the co-simulation event that fails to converge there,
-rather than to try more settings.
+clone) the gain deck still stopped at 7.5003 us and the system deck at
+11.5003 us, both at ff_cold and with the 5 ns limit; one offset run (sample 8
+at tt) stopped and passed when made again. An earlier version of this note
+placed those two stops at a rising CLK edge. The bench clock rises at 0.5 us
+and falls at 1.5 us in every 2 us period, so 7.5 and 11.5 us are falling
+edges, and the stops came 0.3 ns into them.
+
+Stops inside the falling clock edges
+------------------------------------
+
+The cause of those two stops was found in the time steps around the edge. The
+1 ns CLK edge was one linear segment, so the only breakpoints were its ends.
+Inside it the step had grown to about 0.4 ns by the time the clock generator's
+input inverters switched, and Newton failed on that step. ngspice then cut the
+step and started again from the failed iterate, not from the last accepted
+point. PSP through OSDI has no voltage limiting, so that iterate ran to NaN in
+a few iterations and every later attempt failed with "Timestep too small".
+The node that ngspice names in that message is only the first one in its list
+(vcm here), not the node that ran away. The 5 ns limit and the retry with a
+finer limit never reached inside the edge, which is why they cleared some
+stops and not others.
+
+Every bench clock is now a PWL whose edges are cut into ten 0.1 ns segments
+(``benches/include/clock.spice``), so each 0.1 ns is a breakpoint and no step
+crosses the switching point blind. The 5 ns limit and the retry in
+``measure/runner.py`` are gone. The offset bench includes the same clock from
+``measure/offset.py``, and the start-up bench multiplies it by the ramped
+supply in a B-source, which keeps the PWL's breakpoints.
+
+Runs since (schematic, ``reltol=1e-4 method=gear``, wall time with two
+ngspice processes at most):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Result
+     - Wall time
+   * - ``signoff sim signoff/cutazi.toml gain --corner ff_cold,tt -j 2``
+     - no stop; gain error 0.03 % (gain 16) and 0.01 % (gain 4) at ff_cold,
+       0.12 % and 0.10 % at tt
+     - 44 s for both corners
+   * - ``signoff sim signoff/cutazi.toml gain --corner ss_hot,ss_cold -j 1``
+     - no stop; 0.93 % and 0.69 % at ss_hot, 0.22 % and 0.26 % at ss_cold
+     - 91 s, one corner after the other
+   * - ``signoff sim signoff/cutazi.toml system --corner ff_cold``
+     - no stop; calibration found code 48 without a clip, 0 misses, largest
+       error of an amplify phase 0.63 mV from VCM + G Vin
+     - 9 min 34 s
+
+No stop remained in these runs. The system deck at the other corners
+(``signoff sim signoff/cutazi.toml system --corner tt,ss_hot,ss_cold -j 2``)
+then stopped twice: at tt at exactly 2.5 us and at ss_hot at exactly 116.5 us,
+each with "Timestep too small" and a time step of 2.5e-20 s. ss_cold passed
+(code 32, 0 misses). Both times are the start of a rising CLK edge and the
+point where the clock's PWL, written once with ``r=0.5u``, wraps around. No
+node ran away here: the step collapsed at the wrap, where ngspice's repeat
+arithmetic sets a breakpoint a hair away from the edge's own. The tt run cut
+to 3 us stops at the same 2.5 us in 10 s, and with the same clock written out
+period by period it runs through. The bench clock is therefore now typed for
+250 us by ``benches/include/clock_gen.py``, with no repeat.
+
+With that clock the system deck runs through at tt (code 39, 0 misses, the
+largest error 0.57 mV) and at ss_hot (code 34, 0 misses, 2.84 mV), in 9 min
+24 s for both on two cores (``signoff sim signoff/cutazi.toml system --corner
+tt,ss_hot -j 2``). At ff_cold and ss_cold it gives the same codes and
+errors as with the repeated PWL (48 and 32, 0 misses, 9 min 17 s for both with
+``--corner ff_cold,ss_cold -j 2``), and the gain deck at ff_cold and tt gives
+the same gain errors to three digits (49 s for both).
 
 Operating point of the loop and noise benches
 ---------------------------------------------
@@ -165,12 +271,8 @@ stepping, source stepping and ngspice's transient operating point all failed
 (``signoff sim signoff/cutazi.toml loop --corner ss_cold``). A transient from a
 0.1 us supply ramp of the same netlist settled to a sane state (OUT 0.662 V,
 188 uA from VDD), so the circuit was not at fault. Nodesets on the bias nodes
-and on the latch, and ``rshunt``, did not help; leaving out the latch or the
-DAC did not either. With the clock generator replaced by sources holding the
-phases, the transient operating point was found. The AC and noise benches
-therefore use ``benches/include/afe_static.spice``: the same blocks and
-connections as ``circuit/afe.spice``, with the phases held by sources. At tt the
-loop figures are unchanged by the swap (85.17 deg and 64.2 dB in both).
+and on the latch, and ``rshunt``, did not help, and leaving out the latch or
+the DAC did not either.
 
 With ``rshunt=1e12`` in the loop and noise decks (it is not used elsewhere),
 1 TOhm resistors then broke the amplify phase at ss_hot: the post reported a loop
@@ -184,6 +286,79 @@ ss_hot in both phases, with X on OUT (dev runs of the loop deck, schematic).
 An ``optran`` line with a supply ramp was tried first and is not used: the
 ramp also applied to the operating point, which then had IBIAS at zero and
 gave a loop gain of a circuit that was off (UGF 1.8 MHz at ss_cold).
+
+For a while the AC and noise benches held the phases with E-sources in place
+of the clock generator, which the specification does not allow between the
+IP's blocks. They now run ``circuit/afe.spice`` as it is, with CLK held by a
+static source, and ``benches/include/static_phases.spice`` starts every stage
+of the clock generator at the level that the held CLK gives it. Three things
+were needed beyond those nodesets:
+
+* The range latch (``rangectl``) is opaque in phi2 and holds either state, so
+  in the amplify phase its storage node is pinned by a 1e12 H inductor from a
+  source at the g16 level. With only nodesets the latch kept one state for
+  both ranges at ss_hot, ss_cold and ff_cold, and the E-source version gave
+  one margin for both ranges there without a warning.
+* The gain 4 amplify phase is reached from the gain 16 one with ``alter`` and
+  no reset. From scratch its operating point ran to NaN at ss_cold, and
+  without the range-line nodesets the gain 16 one failed at tt.
+* Each operating point prints the phase and range lines. ``measure.post``
+  fails the loop and DAC loop benches if any line is more than 10 % of VDD
+  from the level that the held CLK and g16 give it, and the noise deck prints
+  no figure in that case.
+
+The figures did not move where the old bench held the right state
+(``signoff sim signoff/cutazi.toml loop --corner tt,ss_hot,ss_cold,ff_cold
+-j 2``, schematic, both versions):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DC gain
+     - Margin in auto-zero
+     - Margin at gain 16
+     - Margin at gain 4
+     - Rz gm6
+   * - tt
+     - 87.8 dB
+     - 84.1 deg
+     - 92.1 deg
+     - 91.5 deg
+     - 4.45
+   * - ss_hot
+     - 79.9 dB
+     - 86.8 deg
+     - 92.4 deg
+     - 91.6 deg
+     - 4.78
+   * - ss_cold
+     - 86.6 dB
+     - 84.4 deg
+     - 93.4 deg
+     - 84.0 deg
+     - 5.09
+   * - ff_cold
+     - 90.2 dB
+     - 78.8 deg
+     - 91.4 deg
+     - 91.3 deg
+     - 4.04
+
+The auto-zero figures and Rz gm6 agree with the E-source bench to the last
+printed digit at every corner, and so do both amplify margins at tt. At the
+other three corners the E-source bench printed the same margin for both
+ranges, because its range latch was not held. The whole run takes 36 s on two
+cores.
+
+The noise bench at tt (``signoff sim signoff/cutazi.toml noise --corner tt``,
+schematic) gives 109.3 uVrms at gain 16, with 104.3 uVrms sampled in phi1 and
+32.4 uVrms from the amplify phase. The E-source deck on the same circuit no
+longer finds an operating point at tt, so there is no figure to set beside it
+(the 116.7 uVrms in the README is from the OTA before its cascode). A run with
+device contributions (the same deck with a summary point) shows that the
+poly resistors are not silent: the rppd between VCM and VX adds 14.7 uVrms of
+body thermal noise and 2.7 uVrms at each end to the sampled term.
 
 Open-loop gain below 64 dB at the slow corners
 ----------------------------------------------
@@ -537,3 +712,43 @@ at tt, 74.4 at ss_hot, 76.4 at ss_cold and 71.9 at ff_cold. The settling bench
 core) reads 437 ns at tt and 683 ns at ss_hot, against 674 ns at ss_hot on the
 shielded layout. The 2.9 fF less from X to OUT lowers the feedback factor at
 gain 16 by about 1.4 %, which slows the step by as much.
+
+Crossings
+---------
+
+``make crossings`` ran each block's shortest bench once at eight crossings
+(slow and cold, fast and hot at 1.08 V, typical MOS with worst and best
+passives, and sf and fs at 1.08 and 1.32 V with 105 C), on the schematic.
+``doc/crossings.rst`` lists every figure. Every block worked at every
+crossing, and these are the points where one came close to a limit or missed
+a budget.
+
+The trim step drifts by more than its 5 % budget over temperature at low
+supply. ``dac_step`` reads 8.7 % at slow_cold, 8.9 % at fast_hot_low,
+5.1 % at sf_low and 6.2 % at fs_low, against 3.6 % at tt. The code is found at
+27 C, so a trim of 32 codes (about 0.9 mV) moves by up to 80 uV at 0 or 105 C
+where the budget allowed about 45 uV. This is listed and not mended yet. The
+offset bench holds the code over the locked corners only, and ``make
+offset-drift`` shows the trimmed offset over supply and temperature at tt and
+ff, so the next step is to run it at ss and at the low-supply crossings.
+
+The gain error at gain 16 is 1.17 % at fast and hot with 1.08 V (``gain`` at
+fast_hot_low), which meets the specification's 2 % and misses the 1 % stretch
+row. The idle plates' holds (R7) keep the leakage into X at 4 pA there
+(``range_ron``), so the error is not the floating plate of the first circuit.
+It is close to the 0.93 % at ss_hot and follows the lower open-loop gain at
+105 C (77.8 dB in the loop bench at fast_hot_low).
+
+Rz gm6 spans 3.33 (fs_low) to 6.69 (sf_high) in the OTA operating point bench,
+outside the 25 % band around 4.45 that the plan set, as R17 found before the
+cascode. The loop margins hold there: 73.1 deg in auto-zero at fast_hot_low is
+the smallest, and 87.9 deg the smallest in the amplify phase (loop bench). The
+OTA alone with an ideal 400 Ohm and 3.6 pF in place of S3 and X
+(``ota_az``) reads 54.9 deg at fast_hot_low and 55.1 deg at tt with best-case
+passives, because the smaller Cc raises its crossover, but that bench leaves
+out Cs and the source behind S1, which the loop bench includes.
+
+The DAC reference loop keeps 68.6 deg or more at every crossing (tt_wcs is the
+lowest), and the range line drive breaks before it makes at every crossing,
+with the shortest gap 0.026 ns at fs_high. That gap is one gate delay of the
+AND cells and carries no margin beyond its sign.

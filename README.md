@@ -74,8 +74,12 @@ and the 16-sample mismatch run at tt). "Worst" is the worst corner that gave a v
 | function_tt | 0 misses | 0 | tt | met: code 40, worst amplify phase 1.35 mV from G Vin |
 | function | 0 misses | 0 | tt, ss_hot, ss_cold | worst phase 4.66 mV at ss_hot; not measured at ff_cold; pending |
 
-The gain and system decks stop at ff_cold, at a rising CLK edge, with ngspice's time step
-too small (`doc/design_notes.rst`, "Time step at the clock edges").
+In that run the gain and system decks stopped at ff_cold inside a falling CLK edge. The
+table predates the cascoded OTA, the 0.1 ns PWL clock and the DAC loop bench. Single-bench
+runs since then (`signoff sim`, schematic, in `doc/design_notes.rst`) give a DC gain of
+79.9 dB or more, gain errors of 0.93 % (gain 16) and 0.69 % (gain 4) at worst, 109.3 uVrms
+of noise at tt, a DAC loop margin of 67.9 deg or more, and no miss in the system deck at any
+of the four corners.
 The loop bench also prints Rz gm6 (3.74 at ff_cold to 4.92 at ss_cold, 4.27 at tt) and the
 amplify-phase slow pole at gain 16 (35 kHz at ss_cold to 217 kHz at ff_cold).
 The runs that no row holds are in `doc/review_runs.rst`.
@@ -122,9 +126,10 @@ them).
 Each bench feeds the IP through 1 kOhm with 1 ns edges, loads OUT with 1 pF and the latch,
 takes IBIAS from a current source and VCM through 100 Ohm with 10 pF of decoupling, and follows the corner through
 `{vdd}` and `{vin_cm}`. The whole-circuit benches start from zero with a 100 ns supply ramp.
-The loop and noise benches hold CLK static and take the front end with its phases held by
-sources (`benches/include/afe_static.spice`), because ngspice found no operating point at
-ss_cold with the clock generator's cells in. Every configuration runs `reltol=1e-4
+The loop, DAC loop and noise benches hold CLK static and run the front end with its own
+clock generator. `benches/include/static_phases.spice` starts each stage at the level that
+the held CLK gives it and pins the range latch, and each operating point is checked for the
+intended phase. Every configuration runs `reltol=1e-4
 method=gear rshunt=1e12`; `doc/design_notes.rst` says why.
 
 | Bench | Prints | Kind |
@@ -132,6 +137,7 @@ method=gear rshunt=1e12`; `doc/design_notes.rst` says why.
 | gain | gain error at full scale in both ranges | deck, post `measure.post` |
 | settling | 1 mV settling from OUT at VX to +FS and to -FS, from the phi2 edge | deck, post |
 | loop | phase margins in auto-zero and both amplify ranges, DC gain (Tian probe), Rz gm6 and the amplify-phase slow pole | AC deck, post |
+| dac_loop | phase margin of the trim DAC's reference loop in phi2 | AC deck, post |
 | noise | the phi1 sampled term and the amplify term, a .noise estimate | deck |
 | supply | average VDD current over two periods | deck |
 | startup | supply ramps of 1 and 10 us against the design ranges and VCM + G Vin | `measure.startup` |
@@ -204,4 +210,6 @@ On a fresh machine with the kit under PDK_ROOT, ngspice, Icarus and signoff:
 
 `make review` runs the design-review checks that no row holds. Their results are in
 `doc/review_runs.rst`, the review itself in `doc/design_review.rst`, and the failures met on
-the way in `doc/design_notes.rst`.
+the way in `doc/design_notes.rst`. `make crossings` runs each block's shortest bench at the
+crossings of process, supply, temperature and passives in `benches/crossings.toml` (about a
+quarter of an hour on two cores, outside CI) and writes `doc/crossings.rst` from the results.
