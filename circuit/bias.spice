@@ -32,12 +32,12 @@ xp4c idac vbpc p4 vdd sg13_lv_pmos w=4u l=0.5u ng=4 ; cascode, so the DAC curren
 xrx vcm vx vss rppd w=1u l=4u ; about 1 kOhm, stiffer than a follower and carries no DC
 
 * cascode gate of the input pair
-* vbcn = VCM - Vgs(xvf) + Vsg(xp12) comes out near VCM + 0.18 V. No node of the chain sees VDD
-* but through a current source, so vbcn holds over supply.
-xvf vdd vcm va vss sg13_lv_nmos w=2u l=1u ng=2 ; NMOS follower on VCM, gate only
-xva va vbn vss vss sg13_lv_nmos w=2u l=1u ng=2 ; about 5 uA sink, from the tail master
-xp11 vbcn vbp vdd vdd sg13_lv_pmos w=2u l=1u ng=2 ; 2.25 uA for the follower
-xp12 vss va vbcn vbcn sg13_lv_pmos w=1u l=0.5u ng=1 ; PMOS follower back up
+* vbcn = VCM - Vgs(xvf) + Vsg(xp12), about 0.74 V. It only splits the stack between the tail
+* and node 1, so its currents need no cascode.
+xvf vdd vcm va vss sg13_lv_nmos w=2u l=1u ng=2 ; NMOS follower on VCM, gate only, at the tail master's density
+xva va vbn vss vss sg13_lv_nmos w=2u l=1u ng=2 ; 5 uA sink, a copy of xn10
+xp11 vbcn vbp vdd vdd sg13_lv_pmos w=2u l=1u ng=2 ; 2.25 uA, half of xp2
+xp12 vss va vbcn vbcn sg13_lv_pmos w=1u l=0.5u ng=1 ; narrow, so its Vsg puts vbcn 0.14 V above VCM
 
 * Rz gate replica: a diode copy of M6 sets the node 1 level, the Rz-type diode sits on it
 xp8 vrz vbp vdd vdd sg13_lv_pmos w=2u l=1u ng=2 ; 2.25 uA into the Rz replica diode

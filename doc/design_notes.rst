@@ -203,3 +203,186 @@ and second stage, with the DAC replica following the pair's density, are the
 way to the missing 3.2 dB. That change moves the pole splitting, the trim step
 and every bench, so it was not made in this first cut; the row stands in
 signoff/pending with its best figure. No attempt at it is recorded yet.
+
+Open-loop gain below 64 dB at the slow corners, continued
+---------------------------------------------------------
+
+The input pair now has a cascode of its own (xm1c and xm2c, 32 um by 0.5 um,
+their gates on the new bias net ``vbcn``), so the first stage's output
+resistance is a cascoded input device against the cascoded PMOS load. The
+sizing script computes A0 from the swept gm/gds of every device in the signal
+path (``make sizing``) and gives 87.2 dB at ss_hot. It takes the input device's
+gm/gds at 0.3 V, which is an upper bound, because under its cascode the device
+runs at 0.09 to 0.18 V.
+
+The cascode costs headroom. Node 1 sits at VDD - Vsg6, which is 0.56 V at
+ss_cold and 0.63 V at fs, 1.08 V and 105 C, and the tail sits at VX - Vgs1. The
+input device and its cascode run in weak inversion and want about 4 kT/q each,
+so the stack between the tail and node 1 needs about 0.19 V at 0 C and 0.26 V
+at 105 C.
+
+First attempt: VX from a follower pair near 0.8 V. VX was taken as VCM less
+the Vgs of an NMOS follower, plus a small rppd drop, plus the Vsg of a PMOS
+follower, with ``vbcn`` 0.07 V above VX through a second, matched follower.
+VX came out at 0.77 to 0.79 V at the four corners and held over supply, but it
+left the cascoded pair no room. The operating point (``benches/unit/ota_op.sp``
+with the cascode nodes printed, through a scratch configuration, schematic)
+read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VX
+     - Node 1
+     - Tail
+     - Vds of xm1
+     - Vds of xm1c
+   * - ss_cold
+     - 0.782 V
+     - 0.560 V
+     - 0.391 V
+     - 0.065 V
+     - 0.103 V
+   * - ss_hot
+     - 0.793 V
+     - 0.612 V
+     - 0.455 V
+     - 0.072 V
+     - 0.085 V
+   * - fs, 1.08 V, 105 C
+     - 0.827 V
+     - 0.630 V
+     - 0.533 V
+     - 0.058 V
+     - 0.039 V
+
+The input device fell toward triode (gm/ID 14.5 at ss_hot, against 16.7 with
+room), and fs is worse still, because a follower pair that adds a PMOS Vsg and
+subtracts an NMOS Vgs moves VX up exactly where node 1 moves down. No loop run
+was made with it.
+
+Second attempt, kept: VX at VCM. ``bias`` now takes ``vcm`` and passes it to VX
+through about 1 kOhm of rppd, which carries no DC and is stiffer than the
+former 7 kOhm follower. The tail then sits at VCM - Vgs1 (0.24 V at ss_cold),
+and ``vbcn`` is VCM less the Vgs of an NMOS follower plus the Vsg of a PMOS
+follower, about 0.74 V at every corner and 0.69 to 0.79 V at the crossings.
+VX - VCM is zero, so the finite-gain offset term of 1.06 (VX - VCM) / A0 is
+gone at every supply and temperature, and the gain-16 step from VX is 0.288 V
+each way. Operating point (``signoff sim benches/review.toml ota_op --corner
+tt,ss_hot,ss_cold,ff_cold`` and ``--corner sf_hot,fs_hot --at vdd=1.08,1.32``,
+schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Node 1
+     - Tail
+     - vbcn
+     - Vds of xm1
+     - Vds of xm1c
+   * - tt
+     - 0.737 V
+     - 0.291 V
+     - 0.744 V
+     - 0.136 V
+     - 0.310 V
+   * - ss_hot
+     - 0.615 V
+     - 0.298 V
+     - 0.743 V
+     - 0.131 V
+     - 0.186 V
+   * - ss_cold
+     - 0.563 V
+     - 0.238 V
+     - 0.743 V
+     - 0.126 V
+     - 0.199 V
+   * - ff_cold
+     - 0.891 V
+     - 0.312 V
+     - 0.736 V
+     - 0.135 V
+     - 0.443 V
+   * - sf, 1.08 V, 105 C
+     - 0.686 V
+     - 0.312 V
+     - 0.687 V
+     - 0.094 V
+     - 0.280 V
+   * - fs, 1.08 V, 105 C
+     - 0.635 V
+     - 0.358 V
+     - 0.779 V
+     - 0.159 V
+     - 0.117 V
+
+The follower pair on ``vbcn`` still anti-tracks at sf and fs, which is why the
+split between the two devices is least even there. Bench figures with this
+circuit (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - dc_gain_db
+     - pm_az_deg
+     - pm_amplify_deg
+     - rz_gm6
+     - error_g16_pct
+     - error_g4_pct
+     - time_g16_ns
+   * - tt
+     - 87.8
+     - 84.1
+     - 91.5
+     - 4.45
+     - 0.12
+     - 0.10
+     - 415
+   * - ss_hot
+     - 79.9
+     - 86.8
+     - 91.6
+     - 4.78
+     - 0.95
+     - 0.69
+     - 657
+   * - ss_cold
+     - 86.6
+     - 84.4
+     - 84.0
+     - 5.09
+     - 0.22
+     - 0.26
+     - 464
+   * - ff_cold
+     - 90.2
+     - 78.8
+     - 91.3
+     - 4.04
+     - stopped
+     - stopped
+     - 308
+
+The loop figures come from ``signoff sim signoff/cutazi.toml loop --corner
+tt,ss_hot,ss_cold,ff_cold``, the gain errors from ``signoff sim
+signoff/cutazi.toml gain --corner tt,ss_hot`` and ``--corner ss_cold,ff_cold``,
+and the settling times from ``signoff sim signoff/cutazi.toml settling
+--corner tt,ss_hot,ss_cold,ff_cold``. The gain deck at ff_cold stopped at
+11.5 us with ngspice's time step too small at a clock edge, as before (see
+"Time step at the clock edges"). At tt the noise estimate is 109.2 uVrms
+(sampled 104.3, amplify 32.4) and the supply current 193.5 uA (``signoff sim
+signoff/cutazi.toml noise supply --corner tt``), against 116.7 uVrms and
+203.7 uA before, because the VX follower and its resistor string are gone.
+
+Settling at ss_hot went from 584 to 657 ns. Both full-scale steps now start
+0.288 V from their end, where the positive one used to be about 0.23 V. The
+gain error at ss_hot (0.95 %) is now mostly not the 18 / A0 term (0.18 % at
+80 dB), and we have not yet split it into its parts.
+
+The input pair's current density is unchanged (27 uA in 32 um), so the trim
+DAC's replica keeps its size, and M6 is unchanged, so the Rz gate replica
+keeps its own.
