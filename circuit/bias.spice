@@ -30,6 +30,7 @@ xp4c idac vbpc p4 vdd sg13_lv_pmos w=4u l=0.5u ng=4 ; cascode, so the DAC curren
 * VX is VCM behind a kit resistor, so the input pair runs at VCM and VX - VCM is zero.
 * A cascoded pair at 1.08 V needs its tail near 0.2 V, because node 1 sits at VDD - Vsg6.
 xrx vcm vx vss rppd w=1u l=4u ; about 1 kOhm, stiffer than a follower and carries no DC
+xcvx vx vss cap_cmim w=36.5u l=36.5u ; 2 pF, so S3b dumps its charge into a node as stiff as OUT
 
 * cascode gate of the input pair
 * vbcn = VCM - Vgs(xvf) + Vsg(xp12), about 0.74 V. It only splits the stack between the tail
