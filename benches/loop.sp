@@ -51,6 +51,10 @@ Ldcy xafe.xcore.y xafe.vx 1e12
 Ldcp xafe.botp vcm 1e12
 Ldcn xafe.botn vcm 1e12
 
+* The 1 pF anchors on the input plates left gmin and source stepping without a start at tt and
+* ff_cold, so the nodes of the auto-zero loop get their expected levels as a start.
+.nodeset v(xafe.botp)={vin_cm} v(xafe.botn)={vin_cm} v(vcm)=0.6 v(xafe.xcore.x)=0.6 v(xafe.xcore.y)=0.6 v(out)=0.6
+
 .control
 set num_threads=1
 set wr_singlescale
