@@ -73,7 +73,7 @@ review: all
 	$(REVIEW) clkgen_timing --corner tt,ss_cold,ff_cold | tee build/review/clkgen_timing.txt
 
 # trimmed offset over supply and temperature with the code found at 27 C and 1.2 V, at the
-# tt and ff processes; about 10 minutes a process on two cores
+# tt and ff processes; about 3 minutes a process on two cores
 offset-drift: all
 	mkdir -p build/review
 	$(REVIEW) offset_drift --corner tt,ff_cold -j 1 | tee build/review/offset_drift.txt

@@ -22,8 +22,8 @@ XS2 botp botn phi2 phi2b vdd vss tgate wn=40u wp=60u l=0.13u ; 1 kOhm worst, in 
 
 * common-mode anchor for the joined plates
 * The joined plates float in phi2, so with only their own parasitics X and Y followed OUT by about a
-* quarter of its step and pushed the cascoded input device toward triode at ss_hot. 0.5 pF a plate
-* cuts that swing by a third and costs only common-mode charge, which cancels between X and Y.
-XCbp botp vss cap_cmim w=18.3u l=18.3u ; 0.5 pF
-XCbn botn vss cap_cmim w=18.3u l=18.3u ; matches XCbp
+* quarter of its step and pushed the cascoded input device toward triode at ss_hot. 0.25 pF a plate
+* trims that swing at a small cost in sampled noise. Its common-mode charge cancels between X and Y.
+XCbp botp vss cap_cmim w=12.9u l=12.9u ; 0.25 pF
+XCbn botn vss cap_cmim w=12.9u l=12.9u ; matches XCbp
 .ends inswitch

@@ -386,3 +386,148 @@ gain error at ss_hot (0.95 %) is now mostly not the 18 / A0 term (0.18 % at
 The input pair's current density is unchanged (27 uA in 32 um), so the trim
 DAC's replica keeps its size, and M6 is unchanged, so the Rz gate replica
 keeps its own.
+
+Offset that follows the supply after trim
+-----------------------------------------
+
+With VX at VCM the finite-gain term is gone, but the first drift run still
+moved by 140 uV per 100 mV of supply after trim at tt, and read 245.1 uV at
+1.32 V and 0 C (``make offset-drift``, schematic, doc/offset_drift.rst). Code 32
+held at 27 C gave 90 uV at 1.08 V and 514 uV at 1.32 V, and a scratch copy of
+the hold deck that also wrote X, Y, VX and the input plates showed where it
+comes from. X and Y sit within 30 uV of each other in phi2 at both supplies,
+and the plates' common mode steps by the same -12.7 mV at both, so neither the
+OTA nor the input switches make the difference. The charge that S3 and S3b
+leave when phi1e falls does. The NMOS half of each switch carries channel
+charge in proportion to VDD - VX - Vth, and the half-size dummy takes back half
+of it. That cancels only when the charge splits evenly, and S3 splits it
+between X and OUT, which holds 1 pF and the OTA's output, while S3b split it
+between Y and VX, which was 1 kOhm with little capacitance (VX dipped by 15 mV
+on the edge at 1.08 V). The difference grows with VDD.
+
+We gave VX a stiff node of its own. Code 32 at 27 C in the same scratch deck:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitor on VX
+     - 1.08 V
+     - 1.32 V
+   * - none
+     - 90.1 uV
+     - 513.8 uV
+   * - 0.5 pF
+     - -1.9 uV
+     - 97.0 uV
+   * - 1 pF
+     - -6.0 uV
+     - 49.1 uV
+   * - 2 pF
+     - -8.3 uV
+     - 20.6 uV
+
+2 pF of cap_cmim (``xcvx`` in ``bias``, 36.5 um square) was kept. The VX
+resistor and it settle in 2 ns, and the drift run then read 11.5 uV per 100 mV
+and 60.2 uV at most after trim at tt. With the plate anchors of the next
+section the final run reads at most 30.1 uV after trim at either process, with
+-1.4 uV per 100 mV and 0.6 uV per 10 C at tt (doc/offset_drift.rst). Offset
+before trim fell from 288 uV to -16 uV at tt, 27 C and 1.2 V, so the trim
+range is now left almost whole for mismatch.
+
+Gain error at ss_hot
+--------------------
+
+At ss_hot the gain error read 0.93 % at gain 16 and 0.69 % at gain 4
+(``signoff sim signoff/cutazi.toml gain --corner ss_hot``, schematic, with
+``xcvx``), against 0.10 and 0.05 % at tt. The 18 / A0 term at 79.9 dB is only
+0.18 %, and at gain 4 the like term is 0.05 %. A copy of the gain deck that
+also wrote X, Y and the input plates split the rest:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part at gain 16, ss_hot
+     - Share
+     - How it was found
+   * - X and Y following OUT
+     - 0.73 %
+     - X - Y at the end of each phi2, less the A0 part
+   * - 18 / A0
+     - 0.18 %
+     - A0 of 79.9 dB from the loop bench; X - Y moved 58 uV of 290
+   * - charge injection and parasitic at X
+     - 0.01 %
+     - the remainder (0.926 % measured, 0.913 % from X - Y)
+   * - capacitor ratio
+     - 0
+     - equal units on the schematic; 0.09 % a sigma from the kit's matching
+
+The same deck with the input common mode at 0.6 V in place of 0.4 V read
+0.88 %, so the input level, and the switches' injection that goes with it,
+moves the error by only 0.05 %. The parasitic at X enters through C_X in the
+A0 term and is covered there.
+
+The joined input plates float in phi2. With only their own parasitics to
+hold them, X, Y and the plates followed OUT by about a quarter of its step,
++61 mV at the positive full-scale step and -72 mV at the negative one. Y's
+feedback unit goes to VCM and X's to OUT, so nothing else holds their common
+mode. When the common mode rises, the tail rises under the fixed cascode gate
+``vbcn`` and the input device's Vds (0.131 V at ss_hot) falls toward 0.07 V, so
+its gm drops and X - Y moved by 290 uV between the two steps. At gain 4 the
+feedback capacitor is four times larger and the swing larger still, which is
+why the gain-4 error is nearly as large.
+
+A capacitor from each plate to ground (``XCbp`` and ``XCbn`` in
+``inswitch``) gives the common mode something to hold. The differential
+charge is unchanged, and the common-mode charge cancels between X and Y.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Plate capacitor
+     - X at +FS and -FS
+     - error_g16_pct
+     - error_g4_pct
+     - Noise at tt
+   * - none
+     - +61, -72 mV
+     - 0.93
+     - 0.69
+     - 109.2 uVrms (without ``xcvx``)
+   * - 0.5 pF
+     - +32, -37 mV
+     - 0.57
+     - 0.40
+     - 108.1 uVrms
+   * - 1 pF
+     - +24, -26 mV
+     - 0.50
+     - 0.31
+     - 110.4 uVrms
+
+X is read against VX at the end of each gain-16 phi2 in the scratch copy of
+the gain deck. The gain errors come from ``signoff sim signoff/cutazi.toml gain --corner
+ss_hot`` and the noise from ``signoff sim signoff/cutazi.toml noise --corner
+tt`` (a .noise estimate), all on the schematic. With 1 pF the sampled noise
+term rose from 104.3 to 108.4 uVrms, over the 110 uVrms that we keep as
+margin, so 0.5 pF was kept. A larger anchor would also slow the input plates
+in phi1 (1 kOhm and S1 into Cs plus the anchor). The rest of the common-mode
+error could go with more headroom under the cascode, but ``vbcn`` already
+leaves xm1c only 0.117 V at fs, 1.08 V and 105 C.
+
+Operating point and time step with the plate anchors
+----------------------------------------------------
+
+With the anchors in, the loop bench lost its operating point in the auto-zero
+run at tt and ff_cold. Gmin stepping, source stepping and the transient
+operating point all failed, on node vcm. ``benches/loop.sp`` now gives the
+auto-zero loop's nodes their expected levels with a ``.nodeset`` (the input
+plates at the input common mode, X, Y, OUT and VCM at 0.6 V), and every corner
+and crossing converges.
+
+The offset search deck then stopped at 2.5 us at tt with the time step too
+small at a clock edge ("cause unrecorded"), with the anchors' top plate on
+ground. With the top plate on the plate node and the bottom plate on ground it
+ran through, as did the drift and gain decks, so that orientation was kept.
+The anchor then gets no help from its own bottom-plate parasitic, which does
+not change its value much.

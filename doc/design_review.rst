@@ -155,15 +155,22 @@ at corners that the lock does not pair. R11 to R17 are the cases it found.
        and the offset at a fixed code moved by +118 uV from 27 to 105 C. The
        first review had taken VX as fixed.
      - offset_g16 at hot and high supply, inside the specified ranges
-     - VX referred to VCM, and A0 raised to 70 dB at ss_hot (R12)
+     - VX referred to VCM through 1 kOhm, and A0 raised to 79.9 dB at
+       ss_hot (R12). VX then carries 2 pF, because S3b's charge split against
+       a soft VX still moved the offset by 140 uV per 100 mV after trim.
      - ``make offset-drift``: the code found at 27 C and 1.2 V and held at
-       1.08 and 1.32 V with 0 and 105 C, at tt and ff (doc/review_runs.rst)
+       1.08 and 1.32 V with 0 and 105 C, at tt and ff. At most 30.1 uV after
+       trim, -1.4 uV per 100 mV and 0.6 uV per 10 C at tt, on the schematic
+       (doc/offset_drift.rst)
    * - R12
      - A0 read 60.8 dB at ss_hot, 62.6 dB at ss_cold and 60.1 dB at fs,
        1.08 V and 105 C, and the gain error at gain 16 was 2.05 % at ss_hot.
      - blocks dc_gain and gain_error_g16
      - More output resistance at the first stage, sized with the A0 equation
-       on the swept gds in sizing/ota_sizing.py
+       on the swept gds in sizing/ota_sizing.py: a cascoded input pair, 79.9 dB
+       at ss_hot. The rest of the gain error was the common mode of X and Y
+       following OUT, which 0.5 pF on each input plate cuts to 0.57 % at
+       ss_hot (doc/design_notes.rst)
      - loop and gain benches at every corner and crossing; attempts in
        doc/design_notes.rst
    * - R13

@@ -1,0 +1,119 @@
+Offset drift over supply and temperature
+========================================
+
+The trim code is found once, at 27 C and 1.2 V, and then held while the
+supply and the junction temperature move over their whole range. What auto-zero
+leaves must therefore not follow the supply or the temperature. VX is VCM
+behind about 1 kOhm, so OUT starts both phases from the same level and the
+finite-gain term of 1.06 (VX - VCM) / A0 is zero. What is left is the charge
+that S3 and S3b put on X and Y when phi1e falls, and it cancels between the two
+only if each switch sees the same split between its two sides. VX therefore
+carries 2 pF to ground (``xcvx`` in ``circuit/bias.spice``), so S3b dumps its
+charge into a node about as stiff as OUT, where S3 dumps its own.
+
+The run
+-------
+
+``make offset-drift`` runs ``signoff sim benches/review.toml offset_drift
+--corner tt,ff_cold -j 1`` (``measure/review.py``). Each process runs the
+whole circuit on the schematic with the input shorted at gain 16. The search
+runs at 27 C and 1.2 V with one vote a bit, because a transient has no device
+noise. The code it finds is then held through TRIM_LOAD at 1.08 and 1.32 V with
+0 and 105 C, and once more at 27 C and 1.2 V. Each figure is the mean of two
+amplify phases with code 32 (before trim) and two with the held code (after
+trim), referred to the input. Every run is one draw without mismatch. With
+the ff_cold corner the process is ff and the supply and temperature are
+those of the held point.
+
+Both processes found code 31.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - Supply
+     - Temperature
+     - Before trim
+     - After trim
+   * - tt
+     - 1.20 V
+     - 27 C
+     - -16.5 uV
+     - 20.3 uV
+   * - tt
+     - 1.08 V
+     - 0 C
+     - -14.1 uV
+     - 19.0 uV
+   * - tt
+     - 1.08 V
+     - 105 C
+     - -10.1 uV
+     - 27.7 uV
+   * - tt
+     - 1.32 V
+     - 0 C
+     - -19.9 uV
+     - 18.5 uV
+   * - tt
+     - 1.32 V
+     - 105 C
+     - -20.3 uV
+     - 21.6 uV
+   * - ff
+     - 1.20 V
+     - 27 C
+     - -16.0 uV
+     - 19.1 uV
+   * - ff
+     - 1.08 V
+     - 0 C
+     - -13.9 uV
+     - 18.2 uV
+   * - ff
+     - 1.08 V
+     - 105 C
+     - -7.2 uV
+     - 30.1 uV
+   * - ff
+     - 1.32 V
+     - 0 C
+     - -19.3 uV
+     - 17.4 uV
+   * - ff
+     - 1.32 V
+     - 105 C
+     - -18.1 uV
+     - 22.4 uV
+
+The drift after trim is the mean over the two temperatures (for supply) or
+the two supplies (for temperature):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - Per 100 mV of supply
+     - Per 10 C
+   * - tt
+     - -1.4 uV
+     - 0.6 uV
+   * - ff
+     - -1.8 uV
+     - 0.8 uV
+
+The largest figure after trim is 30.1 uV (ff, 1.08 V, 105 C), against the
+specification's 250 uV. The rest of the budget is left for mismatch, the
+latch residue and the quantization of the search. Note that the code lands
+one step from the best one here (31 where 32 reads -16 uV), which is within the
+search's half-step quantization and its latch residue.
+
+Before the VX decoupling
+------------------------
+
+The same run on the circuit without ``xcvx`` (VX already at VCM) found code 39
+at tt and 42 at ff. After trim it read from -165.1 uV (tt, 1.08 V, 0 C) to
+245.1 uV (tt, 1.32 V, 0 C), a drift of 140.1 uV per 100 mV at tt and 128.7 uV
+per 100 mV at ff, with 0.2 and -3.8 uV per 10 C. The figure at 1.32 V and 0 C
+left no room for mismatch. "Offset that follows the supply after trim" in
+doc/design_notes.rst gives the cause and the fix.
