@@ -494,24 +494,35 @@ charge is unchanged, and the common-mode charge cancels between X and Y.
      - 0.93
      - 0.69
      - 109.2 uVrms (without ``xcvx``)
+   * - 0.25 pF
+     - not read
+     - 0.66
+     - 0.50
+     - 109.95 uVrms
    * - 0.5 pF
      - +32, -37 mV
      - 0.57
      - 0.40
-     - 108.1 uVrms
+     - 111.0 uVrms
    * - 1 pF
      - +24, -26 mV
      - 0.50
      - 0.31
-     - 110.4 uVrms
+     - 113.1 uVrms, from its two terms
 
 X is read against VX at the end of each gain-16 phi2 in the scratch copy of
 the gain deck. The gain errors come from ``signoff sim signoff/cutazi.toml gain --corner
 ss_hot`` and the noise from ``signoff sim signoff/cutazi.toml noise --corner
-tt`` (a .noise estimate), all on the schematic. With 1 pF the sampled noise
-term rose from 104.3 to 108.4 uVrms, over the 110 uVrms that we keep as
-margin, so 0.5 pF was kept. A larger anchor would also slow the input plates
-in phi1 (1 kOhm and S1 into Cs plus the anchor). The rest of the common-mode
+tt`` (a .noise estimate), all on the schematic. The anchor costs sampled
+noise, because a plate held by it follows X less at high frequency, so less of
+the OTA's own noise on X cancels in the charge that phi1 leaves. The sampled
+term went from 104.3 uVrms before ``xcvx`` and the anchors to 105.1, 106.2 and 108.4 uVrms
+with 0.25, 0.5 and 1 pF. We keep 110 uVrms at tt as margin, so 0.25 pF was kept
+(109.95 uVrms, sampled 105.1 and amplify 32.3). With the anchors' top plate on
+ground instead, the static noise deck read the amplify term as 20.1 uVrms at
+0.5 and 1 pF (108.1 and 110.4 uVrms in all), which the orientation of a
+capacitor to ground should not change. We take the larger figure, which also
+matches the 32.4 uVrms read before the anchors. The rest of the common-mode
 error could go with more headroom under the cascode, but ``vbcn`` already
 leaves xm1c only 0.117 V at fs, 1.08 V and 105 C.
 

@@ -169,7 +169,7 @@ at corners that the lock does not pair. R11 to R17 are the cases it found.
      - More output resistance at the first stage, sized with the A0 equation
        on the swept gds in sizing/ota_sizing.py: a cascoded input pair, 79.9 dB
        at ss_hot. The rest of the gain error was the common mode of X and Y
-       following OUT, which 0.5 pF on each input plate cuts to 0.57 % at
+       following OUT, which 0.25 pF on each input plate cuts to 0.66 % at
        ss_hot (doc/design_notes.rst)
      - loop and gain benches at every corner and crossing; attempts in
        doc/design_notes.rst
