@@ -542,3 +542,62 @@ ground. With the top plate on the plate node and the bottom plate on ground it
 ran through, as did the drift and gain decks, so that orientation was kept.
 The anchor then gets no help from its own bottom-plate parasitic, which does
 not change its value much.
+
+Bench figures with the anchors and the VX decoupling
+----------------------------------------------------
+
+The circuit as it now stands (cascoded pair, ``xcvx`` of 2 pF on VX, 0.25 pF
+anchors on the input plates), on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - dc_gain_db
+     - pm_az_deg
+     - pm_amplify_deg
+     - rz_gm6
+     - error_g16_pct
+     - error_g4_pct
+     - time_g16_ns
+   * - tt
+     - 87.8
+     - 83.6
+     - 91.3
+     - 4.45
+     - 0.10
+     - 0.07
+     - 402
+   * - ss_hot
+     - 79.9
+     - 86.5
+     - 91.3
+     - 4.78
+     - 0.66
+     - 0.50
+     - 633
+   * - ss_cold
+     - 86.6
+     - 83.3
+     - 83.3
+     - 5.09
+     - 0.15
+     - 0.17
+     - 446
+   * - ff_cold
+     - 90.2
+     - 78.2
+     - 91.2
+     - 4.04
+     - 0.04
+     - 0.00
+     - 304
+
+The loop figures come from ``signoff sim signoff/cutazi.toml loop --corner
+tt,ss_hot,ss_cold,ff_cold -j 2``, the gain errors from ``gain`` and the
+settling times from ``settling`` with the same corners. The gain deck at
+ff_cold now runs to its end, where it used to stop at a clock edge. At tt the
+noise estimate is 109.95 uVrms (sampled 105.1, amplify 32.3) and the supply
+current 193.4 uA (``signoff sim signoff/cutazi.toml noise supply --corner
+tt``). Settling at ss_hot is 633 ns, 24 ns less than before the anchors,
+because the plates' common mode no longer has to follow OUT as far.

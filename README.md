@@ -105,11 +105,11 @@ The runs that no row holds are in `doc/review_runs.rst`.
 | range | circuit/range.spice | range switches and the idle-plate holds |
 | core | circuit/core.spice | ota, caps, range, S3 and S3b with half-size dummies, S4, S5 |
 | tgate | circuit/tgate.spice | transmission gate, split into fingers of 5 um or less |
-| inswitch | circuit/inswitch.spice | S1p, S1n, the calibration short and S2 |
+| inswitch | circuit/inswitch.spice | S1p, S1n, the calibration short, S2 and the plate anchors |
 | clkgen | circuit/clkgen.spice | nonoverlapping phases from sg13g2 cells |
 | dac | circuit/dac.spice | 6-bit steering current DAC with a gm-tracking unit |
 | latch | circuit/latch.spice | input swap, sampling switches, StrongARM and set-reset latch |
-| bias | circuit/bias.spice | cascoded mirror tree, VX, the Rz gate replica and the DAC reference |
+| bias | circuit/bias.spice | cascoded mirror tree, VX with its decoupling, the Rz gate replica and the DAC reference |
 | afe, cutazi | circuit/afe.spice, circuit/cutazi.spice | all analog blocks, and the top level with the logic |
 | logic | circuit/logic.spice, rtl/cal.sv | d_cosim wrapper with kit buffers, and the calibration search |
 
