@@ -429,9 +429,9 @@ We gave VX a stiff node of its own. Code 32 at 27 C in the same scratch deck:
 2 pF of cap_cmim (``xcvx`` in ``bias``, 36.5 um square) was kept. The VX
 resistor and it settle in 2 ns, and the drift run then read 11.5 uV per 100 mV
 and 60.2 uV at most after trim at tt. With the plate anchors of the next
-section the final run reads at most 30.1 uV after trim at either process, with
--1.4 uV per 100 mV and 0.6 uV per 10 C at tt (doc/offset_drift.rst). Offset
-before trim fell from 288 uV to -16 uV at tt, 27 C and 1.2 V, so the trim
+section the final run reads at most 34.5 uV after trim at either process, with
+1.9 uV per 100 mV and 0.7 uV per 10 C at tt (doc/offset_drift.rst). Offset
+before trim fell from 288 uV to -12 uV at tt, 27 C and 1.2 V, so the trim
 range is now left almost whole for mismatch.
 
 Gain error at ss_hot
@@ -601,3 +601,45 @@ noise estimate is 109.95 uVrms (sampled 105.1, amplify 32.3) and the supply
 current 193.4 uA (``signoff sim signoff/cutazi.toml noise supply --corner
 tt``). Settling at ss_hot is 633 ns, 24 ns less than before the anchors,
 because the plates' common mode no longer has to follow OUT as far.
+
+Loop at the sf and fs crossings
+-------------------------------
+
+The loop bench at sf and fs with 105 C and both supply ends (``signoff sim
+benches/review.toml loop --corner sf_hot,fs_hot --at vdd=1.08,1.32 -j 1``,
+schematic, the circuit above):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - dc_gain_db
+     - pm_az_deg
+     - pm_amplify_deg
+     - rz_gm6
+   * - sf, 1.08 V, 105 C
+     - 72.9
+     - 87.8
+     - 95.2
+     - 5.59
+   * - sf, 1.32 V, 105 C
+     - 80.0
+     - 83.9
+     - 99.7
+     - 6.69
+   * - fs, 1.08 V, 105 C
+     - 77.9
+     - 73.2
+     - 87.7
+     - 3.33
+   * - fs, 1.32 V, 105 C
+     - 86.1
+     - 77.0
+     - 89.5
+     - 3.37
+
+Rz gm6 spans 3.33 to 6.69, against 4.04 to 5.09 at the locked corners, about
+as wide as before the cascode (3.25 to 6.42). The zero then sits well off the
+second pole at fs, but the lowest margin there is still 73.2 deg in auto-zero,
+so no change was made. The lowest open-loop gain of all is 72.9 dB, at sf,
+1.08 V and 105 C.

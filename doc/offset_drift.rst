@@ -9,7 +9,9 @@ finite-gain term of 1.06 (VX - VCM) / A0 is zero. What is left is the charge
 that S3 and S3b put on X and Y when phi1e falls, and it cancels between the two
 only if each switch sees the same split between its two sides. VX therefore
 carries 2 pF to ground (``xcvx`` in ``circuit/bias.spice``), so S3b dumps its
-charge into a node about as stiff as OUT, where S3 dumps its own.
+charge into a node about as stiff as OUT, where S3 dumps its own. The input
+plates carry 0.25 pF each to ground (``inswitch``), which the gain error at
+ss_hot asked for.
 
 The run
 -------
@@ -38,53 +40,53 @@ Both processes found code 31.
    * - tt
      - 1.20 V
      - 27 C
-     - -16.5 uV
-     - 20.3 uV
+     - -12.0 uV
+     - 24.8 uV
    * - tt
      - 1.08 V
      - 0 C
-     - -14.1 uV
-     - 19.0 uV
+     - -13.4 uV
+     - 19.7 uV
    * - tt
      - 1.08 V
      - 105 C
-     - -10.1 uV
-     - 27.7 uV
+     - -6.6 uV
+     - 31.1 uV
    * - tt
      - 1.32 V
      - 0 C
-     - -19.9 uV
-     - 18.5 uV
+     - -9.8 uV
+     - 28.6 uV
    * - tt
      - 1.32 V
      - 105 C
-     - -20.3 uV
-     - 21.6 uV
+     - -10.4 uV
+     - 31.5 uV
    * - ff
      - 1.20 V
      - 27 C
-     - -16.0 uV
-     - 19.1 uV
+     - -10.7 uV
+     - 24.4 uV
    * - ff
      - 1.08 V
      - 0 C
-     - -13.9 uV
-     - 18.2 uV
+     - -12.1 uV
+     - 20.0 uV
    * - ff
      - 1.08 V
      - 105 C
-     - -7.2 uV
-     - 30.1 uV
+     - -2.6 uV
+     - 34.5 uV
    * - ff
      - 1.32 V
      - 0 C
-     - -19.3 uV
-     - 17.4 uV
+     - -9.5 uV
+     - 27.3 uV
    * - ff
      - 1.32 V
      - 105 C
-     - -18.1 uV
-     - 22.4 uV
+     - -8.4 uV
+     - 32.1 uV
 
 The drift after trim is the mean over the two temperatures (for supply) or
 the two supplies (for temperature):
@@ -96,17 +98,26 @@ the two supplies (for temperature):
      - Per 100 mV of supply
      - Per 10 C
    * - tt
-     - -1.4 uV
-     - 0.6 uV
+     - 1.9 uV
+     - 0.7 uV
    * - ff
-     - -1.8 uV
-     - 0.8 uV
+     - 1.0 uV
+     - 0.9 uV
 
-The largest figure after trim is 30.1 uV (ff, 1.08 V, 105 C), against the
+The largest figure after trim is 34.5 uV (ff, 1.08 V, 105 C), against the
 specification's 250 uV. The rest of the budget is left for mismatch, the
 latch residue and the quantization of the search. Note that the code lands
-one step from the best one here (31 where 32 reads -16 uV), which is within the
-search's half-step quantization and its latch residue.
+one step from the best one here (31 where 32 reads -12 uV), which is within the
+search's quantization and its latch residue.
+
+The offset bench with its 16 mismatch samples at tt (``signoff sim
+signoff/cutazi.toml offset --corner tt -j 2``, schematic, the same circuit)
+found codes 30 to 33 and read at most 32.7 uV after trim at gain 16
+(offset_g16_mismatch), at most 41.3 uV at gain 4 (offset_g4_mismatch) and at
+most 67.8 uV before trim, with sigmas of 11.8, 15.2 and 26.4 uV on the signed
+figures. Without mismatch the bench reads 24.8 uV after trim, 28.5 uV at
+gain 4 and -12.0 uV before trim. The largest figure of the drift run and the
+largest of the mismatch run add to about 70 uV, well inside 250 uV.
 
 Before the VX decoupling
 ------------------------
