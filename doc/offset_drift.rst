@@ -122,7 +122,7 @@ largest of the mismatch run add to about 70 uV, well inside 250 uV.
 Before the VX decoupling
 ------------------------
 
-The same run on the circuit without ``xcvx`` (VX already at VCM) found code 39
+The same run on the circuit without ``xcvx`` and the plate anchors (VX already at VCM) found code 39
 at tt and 42 at ff. After trim it read from -165.1 uV (tt, 1.08 V, 0 C) to
 245.1 uV (tt, 1.32 V, 0 C), a drift of 140.1 uV per 100 mV at tt and 128.7 uV
 per 100 mV at ff, with 0.2 and -3.8 uV per 10 C. The figure at 1.32 V and 0 C
