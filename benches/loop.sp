@@ -61,6 +61,10 @@ Ezg mzg 0 xafe.vrz 0 1
 Ezs mzs 0 xafe.xcore.xota_nz 0 1
 xmzcopy mzd mzg mzs 0 sg13_lv_nmos w=64u l=0.25u ng=8
 
+* The anchor capacitors on the input plates left gmin and source stepping without a start at tt and
+* ff_cold, so the nodes of the auto-zero loop get their expected levels as a start.
+.nodeset v(xafe.botp)={vin_cm} v(xafe.botn)={vin_cm} v(vcm)=0.6 v(xafe.xcore.x)=0.6 v(xafe.xcore.y)=0.6 v(out)=0.6
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -1,0 +1,130 @@
+Offset drift over supply and temperature
+========================================
+
+The trim code is found once, at 27 C and 1.2 V, and then held while the
+supply and the junction temperature move over their whole range. What auto-zero
+leaves must therefore not follow the supply or the temperature. VX is VCM
+behind about 1 kOhm, so OUT starts both phases from the same level and the
+finite-gain term of 1.06 (VX - VCM) / A0 is zero. What is left is the charge
+that S3 and S3b put on X and Y when phi1e falls, and it cancels between the two
+only if each switch sees the same split between its two sides. VX therefore
+carries 2 pF to ground (``xcvx`` in ``circuit/bias.spice``), so S3b dumps its
+charge into a node about as stiff as OUT, where S3 dumps its own. The input
+plates carry 0.25 pF each to ground (``inswitch``), which the gain error at
+ss_hot asked for.
+
+The run
+-------
+
+``make offset-drift`` runs ``signoff sim benches/review.toml offset_drift
+--corner tt,ff_cold -j 1`` (``measure/review.py``). Each process runs the
+whole circuit on the schematic with the input shorted at gain 16. The search
+runs at 27 C and 1.2 V with one vote a bit, because a transient has no device
+noise. The code it finds is then held through TRIM_LOAD at 1.08 and 1.32 V with
+0 and 105 C, and once more at 27 C and 1.2 V. Each figure is the mean of two
+amplify phases with code 32 (before trim) and two with the held code (after
+trim), referred to the input. Every run is one draw without mismatch. With
+the ff_cold corner the process is ff and the supply and temperature are
+those of the held point.
+
+Both processes found code 31.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - Supply
+     - Temperature
+     - Before trim
+     - After trim
+   * - tt
+     - 1.20 V
+     - 27 C
+     - -12.0 uV
+     - 24.8 uV
+   * - tt
+     - 1.08 V
+     - 0 C
+     - -13.4 uV
+     - 19.7 uV
+   * - tt
+     - 1.08 V
+     - 105 C
+     - -6.6 uV
+     - 31.1 uV
+   * - tt
+     - 1.32 V
+     - 0 C
+     - -9.8 uV
+     - 28.6 uV
+   * - tt
+     - 1.32 V
+     - 105 C
+     - -10.4 uV
+     - 31.5 uV
+   * - ff
+     - 1.20 V
+     - 27 C
+     - -10.7 uV
+     - 24.4 uV
+   * - ff
+     - 1.08 V
+     - 0 C
+     - -12.1 uV
+     - 20.0 uV
+   * - ff
+     - 1.08 V
+     - 105 C
+     - -2.6 uV
+     - 34.5 uV
+   * - ff
+     - 1.32 V
+     - 0 C
+     - -9.5 uV
+     - 27.3 uV
+   * - ff
+     - 1.32 V
+     - 105 C
+     - -8.4 uV
+     - 32.1 uV
+
+The drift after trim is the mean over the two temperatures (for supply) or
+the two supplies (for temperature):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - Per 100 mV of supply
+     - Per 10 C
+   * - tt
+     - 1.9 uV
+     - 0.7 uV
+   * - ff
+     - 1.0 uV
+     - 0.9 uV
+
+The largest figure after trim is 34.5 uV (ff, 1.08 V, 105 C), against the
+specification's 250 uV. The rest of the budget is left for mismatch, the
+latch residue and the quantization of the search. Note that the code lands
+one step from the best one here (31 where 32 reads -12 uV), which is within the
+search's quantization and its latch residue.
+
+The offset bench with its 16 mismatch samples at tt (``signoff sim
+signoff/cutazi.toml offset --corner tt -j 2``, schematic, the same circuit)
+found codes 30 to 33 and read at most 32.7 uV after trim at gain 16
+(offset_g16_mismatch), at most 41.3 uV at gain 4 (offset_g4_mismatch) and at
+most 67.8 uV before trim, with sigmas of 11.8, 15.2 and 26.4 uV on the signed
+figures. Without mismatch the bench reads 24.8 uV after trim, 28.5 uV at
+gain 4 and -12.0 uV before trim. The largest figure of the drift run and the
+largest of the mismatch run add to about 70 uV, well inside 250 uV.
+
+Before the VX decoupling
+------------------------
+
+The same run on the circuit without ``xcvx`` and the plate anchors (VX already at VCM) found code 39
+at tt and 42 at ff. After trim it read from -165.1 uV (tt, 1.08 V, 0 C) to
+245.1 uV (tt, 1.32 V, 0 C), a drift of 140.1 uV per 100 mV at tt and 128.7 uV
+per 100 mV at ff, with 0.2 and -3.8 uV per 10 C. The figure at 1.32 V and 0 C
+left no room for mismatch. "Offset that follows the supply after trim" in
+doc/design_notes.rst gives the cause and the fix.
