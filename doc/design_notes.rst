@@ -1173,3 +1173,34 @@ as wide as before the cascode (3.25 to 6.42). The zero then sits well off the
 second pole at fs, but the lowest margin there is still 73.2 deg in auto-zero,
 so no change was made. The lowest open-loop gain of all is 72.9 dB, at sf,
 1.08 V and 105 C.
+
+Loop bench operating point on the schematic at slow and cold
+------------------------------------------------------------
+
+After the plate anchors and the VX decoupling went in, the loop bench found no
+operating point on the schematic at ss, 1.08 V, 0 C with wcs passives: gmin and
+source stepping failed, and the transient start stopped with the time step too
+small (``make crossings``, crossing slow_cold, and ``signoff sim
+signoff/cutazi.toml loop --corner ss_cold --schematic``, which is the same
+point). The same bench on the extracted core converges there and reads
+86.6 dB, 75.2 deg in auto-zero and 78.7 deg in the amplify phase (``signoff sim
+signoff/cutazi.toml loop --corner ss_cold``, extracted core), so the circuit is
+not at fault, and the extracted core is the view that signs off. Raising
+``itl1`` to 1000 and the gmin and source steps to 100 did not help (same
+schematic run, scratch copy, not kept). The cause is not found yet, and the
+crossing stays listed in signoff/pending.
+
+Rz gm6 of the loop bench on the schematic
+-----------------------------------------
+
+The loop bench reads Rz gm6 from copies of xm6 and xmz whose terminals follow
+the nodes of the extracted core (``xafe.xcore.xota_n1`` and
+``xafe.xcore.xota_nz``). On the schematic those nodes are named
+``xafe.xcore.xota.n1`` and ``xafe.xcore.xota.nz``, so ngspice makes new,
+unconnected nodes for the copies and the bench prints a meaningless Rz gm6
+(0.12 to 0.15 in ``make crossings``, which runs the schematic) without an
+error. The figure is valid only on the extracted core (4.45 at tt, ``signoff
+sim signoff/cutazi.toml loop --corner tt``). The Rz gm6 figures of R17 (3.33
+to 6.69) were read from the devices themselves before the copies were added,
+and stand. The column in doc/crossings.rst is not valid, and the bench must
+fail where the copies find no node before the crossings are run again.
