@@ -1204,3 +1204,19 @@ sim signoff/cutazi.toml loop --corner tt``). The Rz gm6 figures of R17 (3.33
 to 6.69) were read from the devices themselves before the copies were added,
 and stand. The column in doc/crossings.rst is not valid, and the bench must
 fail where the copies find no node before the crossings are run again.
+
+X-to-OUT coupling against the plan's 0.3 fF
+-------------------------------------------
+
+The project's stretch row ``x_out_coupling`` in signoff/core.toml holds the
+wiring capacitance from X to OUT and ``fb`` of the extracted core to the plan's
+0.3 fF. Three layout attempts are recorded above, each read by the core_xout
+bench of ``signoff run signoff/core.toml`` (extracted core): grounded tracks
+beside every plate net (4.95 fF, from 4.80 fF on the first layout), the ``fb``
+track moved next to the devices (4.29 fF), and short drain metal in S3 and S3b
+(2.07 fF, kept). About 1.4 fF of the rest lies between the interleaved source
+and drain strips inside S3 and about 0.7 fF where X risers cross the ``fb``
+track, so the budget needs a smaller S3, which the auto-zero loop sets. The best
+figure is 2.07 fF (the CI run of a2cc8c5), and the row stays in
+signoff/pending. The gain rows that this coupling moves are met with margin on
+the extracted core (0.22 % at gain 16 and 0.60 % at gain 4 at worst).

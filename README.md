@@ -6,9 +6,11 @@ gain 16 (±18 mV) or gain 4 (±75 mV) and drives a single-ended output about VCM
 valid in every amplify phase of a 500 kHz clock. A 6-bit trim DAC, set by an on-chip
 successive-approximation search, removes the offset that auto-zero leaves.
 
-This is the first cut: every analog block is transistors, the calibration logic runs in
-ngspice through d_cosim, and the whole circuit does its job at typical. Nothing is drawn yet,
-so every figure below is from the schematic.
+Every analog block is transistors, the calibration logic runs in ngspice through d_cosim,
+and the amplifier core (OTA, compensation, range switches, S3 to S5 and the capacitor array) is
+drawn, checked and extracted. The benches of the whole circuit simulate the extracted core with
+the other blocks from their schematics, and every transistor row of the specification is met
+at the four locked corners and over the mismatch run.
 
 ## How it works
 
@@ -49,40 +51,45 @@ and stored outside the IP, and TRIM_LOAD writes it back after power-up.
 
 ## Results
 
-Every figure is from the schematic with estimated wire loads, in the run named beside it.
-"Limit" is the specification's. The configuration is `signoff/cutazi.toml`.
+Figures from the CI run of a2cc8c5 on 2026-12-25 (`.ci/run` on a clean clone, which runs
+`signoff run` on `signoff/cutazi.toml` and `signoff/core.toml`; corners tt, ss_hot, ss_cold and
+ff_cold, and the 16-sample mismatch run at tt). "Limit" is the specification's, "Worst" the
+worst corner or sample. The view column says what was simulated: "extracted core" is the drawn
+core extracted by Magic (capacitance only) with the blocks around it from their schematics,
+and "schematic" is every block from its schematic. signoff prints each row of
+`signoff/cutazi.toml` as "on the schematic", because the blocks outside the core are not drawn;
+the core in those runs is the extracted one (the runs' `cells.spice` reads "core, extracted by
+Magic").
 
-Figures from the CI run of this revision on 2026-12-25 (`.ci/run` on a clean clone, which
-runs `signoff run signoff/cutazi.toml`; schematic; corners tt, ss_hot, ss_cold and ff_cold,
-and the 16-sample mismatch run at tt). "Worst" is the worst corner that gave a value.
-
-| Row | Limit | Worst figure | Where | Status |
+| Row | Limit | Worst | Where | View |
 |---|---|---|---|---|
-| gain_error_g16 | at most 2.0 % | 2.05 % | ss_hot | missed (0.73 % at tt); not measured at ff_cold; pending |
-| gain_error_g4 | at most 2.0 % | 0.59 % | ss_hot | met where measured; not measured at ff_cold; pending |
-| offset_g16 | at most 250 uV | 170 uV | ff_cold | met (6 uV at tt) |
-| offset_g16_mismatch | at most 250 uV | 35.7 uV | tt, 16 samples | met |
-| offset_g16_untrimmed | reported | 556 uV | ff_cold | 273 uV at tt |
-| offset_g4 | reported | 234 uV | ff_cold | 16 uV at tt |
-| dc_gain | at least 64 dB | 60.8 dB | ss_hot | missed (64.2 dB at tt); pending |
-| phase_margin_az | at least 55 deg | 79.7 deg | ff_cold | met |
-| phase_margin_amplify | at least 55 deg | 91.5 deg | ff_cold | met |
-| settling_g16 | at most 800 ns | 584 ns | ss_hot | met |
-| noise_g16 | at most 120 uVrms | 116.7 uVrms | tt | met, a .noise estimate (sampled 112.6, amplify 30.8) |
-| supply_current | at most 240 uA | 203.7 uA | tt | met |
-| startup | 0 failures | 0 | every corner | met |
-| function_tt | 0 misses | 0 | tt | met: code 40, worst amplify phase 1.35 mV from G Vin |
-| function | 0 misses | 0 | tt, ss_hot, ss_cold | worst phase 4.66 mV at ss_hot; not measured at ff_cold; pending |
+| gain_error_g16 | at most 2.0 % | 0.22 % | ss_cold | extracted core |
+| gain_error_g4 | at most 2.0 % | 0.60 % | ff_cold | extracted core |
+| offset_g16 | at most 250 uV | 39.2 uV | ss_hot | extracted core |
+| offset_g16_mismatch | at most 250 uV | 31.2 uV | tt, sample 11 of 16 | extracted core, mismatch run |
+| offset_g16_untrimmed | reported | 80.6 to 179 uV | 4 corners | extracted core (129 uV at tt) |
+| offset_g4 | reported | 33.1 to 74.3 uV | 4 corners | extracted core (69.6 uV at tt) |
+| dc_gain | at least 64 dB | 80.0 dB | ss_hot | extracted core |
+| phase_margin_az | at least 55 deg | 70.5 deg | ff_cold | extracted core |
+| phase_margin_amplify | at least 55 deg | 78.7 deg | ss_cold | extracted core |
+| settling_g16 | at most 800 ns | 672 ns | ss_hot | extracted core |
+| noise_g16 | at most 120 uVrms | 109.9 uVrms | tt | extracted core, a .noise estimate |
+| supply_current | at most 240 uA | 193.4 uA | tt | extracted core |
+| startup | 0 failures | 0 | every corner | extracted core |
+| function_tt, function | 0 misses | 0 | every corner | extracted core |
+| dac_reference_stability | at least 55 deg | 67.9 deg | ff_cold | schematic (the DAC is not drawn) |
+| core_phase_margin_az | at least 55 deg | 71.2 deg | ff_cold | extracted core alone (`signoff/core.toml`) |
 
-In that run the gain and system decks stopped at ff_cold inside a falling CLK edge. The
-table predates the cascoded OTA, the 0.1 ns PWL clock and the DAC loop bench. Single-bench
-runs since then (`signoff sim`, schematic, in `doc/design_notes.rst`) give a DC gain of
-79.9 dB or more, gain errors of 0.93 % (gain 16) and 0.69 % (gain 4) at worst, 109.3 uVrms
-of noise at tt, a DAC loop margin of 67.9 deg or more, and no miss in the system deck at any
-of the four corners.
-The loop bench also prints Rz gm6 (3.74 at ff_cold to 4.92 at ss_cold, 4.27 at tt) and the
-amplify-phase slow pole at gain 16 (35 kHz at ss_cold to 217 kHz at ff_cold).
-The runs that no row holds are in `doc/review_runs.rst`.
+The drawn core passes the kit's DRC with no error and LVS against `circuit/core.spice` in the
+same run, and it covers 0.170 mm2. The wiring capacitance from X to OUT and `fb` is 2.07 fF
+against the plan's 0.3 fF (a stretch row of `signoff/core.toml`, listed in `signoff/pending`).
+The rows of the model, the logic bench, the reset test and the OpenROAD flow are not built
+yet and stand in `signoff/pending`.
+
+Offset drift with the code held from 27 C and 1.2 V is in `doc/offset_drift.rst` (schematic,
+`make offset-drift`): 34.5 uV at worst over 1.08 to 1.32 V and 0 to 105 C at tt and ff. The
+crossings of process, supply, temperature and passives are in `doc/crossings.rst`
+(schematic, `make crossings`), and the runs that no row holds in `doc/review_runs.rst`.
 
 ## Ports
 
@@ -125,7 +132,10 @@ them).
 
 Each bench feeds the IP through 1 kOhm with 1 ns edges, loads OUT with 1 pF and the latch,
 takes IBIAS from a current source and VCM through 100 Ohm with 10 pF of decoupling, and follows the corner through
-`{vdd}` and `{vin_cm}`. The whole-circuit benches start from zero with a 100 ns supply ramp.
+`{vdd}` and `{vin_cm}`. The whole-circuit benches start from zero with a 100 ns supply ramp, and take CLK from
+`benches/include/clock.spice`, which `clock_gen.py` types out period by period with each
+1 ns edge cut into ten 0.1 ns segments, because a step across a plain linear edge could run
+the Newton iterate to NaN (`doc/design_notes.rst`, "Stops inside the falling clock edges").
 The loop, DAC loop and noise benches hold CLK static and run the front end with its own
 clock generator. `benches/include/static_phases.spice` starts each stage at the level that
 the held CLK gives it and pins the range latch, and each operating point is checked for the
@@ -151,22 +161,22 @@ the offset and start-up benches run one process a transient.
 
 ### Time of each bench
 
-The wall time of each bench's runs in the CI run of this revision (`.ci/run` on a clean clone,
-2026-12-25), read from the times of the files in each run folder. ngspice runs one thread and
-up to eight runs shared the 8 cores, so each figure is close to the CPU time of its runs. The
-whole CI run took 37 minutes, over the 30 that CI aims at (listed as `ci_time` in
-signoff/pending).
+The wall time of each bench's runs in the CI run of a2cc8c5, read from the times of the files
+in each run folder. ngspice runs one thread and up to eight runs shared the 8 cores, so each
+figure is close to the CPU time of its runs. The whole CI run took 21 minutes, within the 30
+that CI aims at.
 
 | Bench | Runs | Total | Longest run |
 |---|---|---|---|
-| gain | 4 | 6.3 min | 1.8 min (ss_hot) |
-| loop | 4 | 1.2 min | 0.4 min (ss_cold) |
-| noise | 1 | 0.1 min | 0.1 min |
-| offset | 20 (4 corners, 16 samples at tt) | 98.2 min | 6.3 min (tt sample 8, made twice) |
-| settling | 4 | 5.2 min | 1.4 min (tt) |
-| startup | 4 | 17.8 min | 4.8 min (ff_cold) |
-| supply | 1 | 1.0 min | 1.0 min |
-| system | 4 | 71.8 min | 23.7 min (tt) |
+| dac_loop | 4 | 1.1 min | 0.5 min (ff_cold) |
+| gain | 4 | 4.9 min | 1.3 min (ss_cold) |
+| loop | 4 | 1.9 min | 0.6 min (ss_hot) |
+| noise | 1 | 0.2 min | 0.2 min |
+| offset | 20 (4 corners, 16 samples at tt) | 54.0 min | 2.8 min (tt sample 14) |
+| settling | 4 | 31.5 min | 8.0 min (ff_cold) |
+| startup | 4 | 10.3 min | 2.7 min (ff_cold) |
+| supply | 1 | 8.3 min | 8.3 min |
+| system | 4 | 81.1 min | 20.6 min (ss_cold) |
 
 ## Layout
 
