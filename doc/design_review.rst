@@ -182,15 +182,18 @@ at corners that the lock does not pair. R11 to R17 are the cases it found.
      - the ff_cold rows gave no figure
      - Clock edges written as a PWL of 0.1 ns segments in every bench, typed
        out period by period with no repeat, and the retry removed
-     - every bench at every corner without a stop (the CI run)
+     - every bench at every corner without a stop (the CI run of a2cc8c5)
    * - R14
      - The loop and noise benches drove the switch phases from ideal
        E-sources in place of the clock generator, an ideal source between
        the IP's blocks.
      - breaks the rule on ideal sources
-     - The real clock generator with CLK held static, and nodesets for the
-       operating point
-     - loop and noise benches
+     - The real clock generator with CLK held static, nodesets for the
+       operating point, and the range latch pinned by a DC-only inductor;
+       each operating point is checked for the intended phase
+     - loop and noise benches at every corner in the CI run of a2cc8c5; the
+       schematic loop bench still finds no operating point at ss, 1.08 V,
+       0 C (doc/design_notes.rst), the extracted core does
    * - R15
      - g16 was registered on the rising CLK edge, while phi2 falls only after
        the clock generator's delay cells, so the range switches moved as S5
@@ -208,8 +211,12 @@ at corners that the lock does not pair. R11 to R17 are the cases it found.
      - The trim DAC's reference loop once relaxed into oscillation, and no
        row showed its stability.
      - stability of a feedback amplifier
-     - The locked row dac_reference_stability (55 deg)
-     - dac_loop bench at every corner
+     - An AC bench of the loop for the locked row dac_reference_stability
+       (55 deg). It read 51.8 deg at ff_cold with 2 pF on ``diff``, so the
+       gate capacitor there is now about 4 pF
+     - dac_loop bench at every corner: 67.9 deg at worst (ff_cold), schematic,
+       in the CI run of a2cc8c5; a planted fault with that capacitor typed
+       one tenth as wide is caught by the row
    * - R17
      - Rz gm6 spanned 3.25 (fs, 1.08 V, 105 C) to 6.42 (sf, 1.32 V, 105 C),
        wider than at the locked corners (3.74 to 4.92). The margins still
