@@ -53,6 +53,9 @@ Ldcn xafe.botn vcm 1e12
 * Rz gm6 probes. The extracted core renumbers its devices and splits them into fingers, so the
 * operating point is read from copies of xm6 and xmz (sizes as in circuit/ota.spice) whose
 * terminals follow the core's own nodes. They sit outside the circuit and carry none of its current.
+* Node 1 is xota_n1 in the extracted core and xota.n1 in the schematic. ngspice makes an unknown
+* node without a word, so each view has its own pair and measure.post takes the one pair whose
+* node 1 sits a Vsg below VDD with no drop across Rz.
 E6g m6g 0 xafe.xcore.xota_n1 0 1
 E6d m6d 0 out 0 1
 xm6copy m6d m6g vdd vdd sg13_lv_pmos w=90u l=0.5u ng=10
@@ -60,6 +63,13 @@ Ezd mzd 0 xafe.xcore.xota_n1 0 1
 Ezg mzg 0 xafe.vrz 0 1
 Ezs mzs 0 xafe.xcore.xota_nz 0 1
 xmzcopy mzd mzg mzs 0 sg13_lv_nmos w=64u l=0.25u ng=8
+
+* the same pair on the schematic's node names
+E6gs m6gs 0 xafe.xcore.xota.n1 0 1
+xm6copys m6d m6gs vdd vdd sg13_lv_pmos w=90u l=0.5u ng=10
+Ezds mzds 0 xafe.xcore.xota.n1 0 1
+Ezss mzss 0 xafe.xcore.xota.nz 0 1
+xmzcopys mzds mzg mzss 0 sg13_lv_nmos w=64u l=0.25u ng=8
 
 * The anchor capacitors on the input plates left gmin and source stepping without a start at tt and
 * ff_cold, so the nodes of the auto-zero loop get their expected levels as a start.
@@ -77,7 +87,14 @@ reset
 op
 let gm6 = @n.xm6copy.nsg13_lv_pmos[gm]
 let gds_z = @n.xmzcopy.nsg13_lv_nmos[gds]
-print gm6 gds_z > loop_op.txt
+let gm6_s = @n.xm6copys.nsg13_lv_pmos[gm]
+let gds_z_s = @n.xmzcopys.nsg13_lv_nmos[gds]
+let vdd_op = v(vdd)
+let n1 = v(m6g)
+let nz = v(mzs)
+let n1_s = v(m6gs)
+let nz_s = v(mzss)
+print gm6 gds_z gm6_s gds_z_s vdd_op n1 nz n1_s nz_s > loop_op.txt
 print v(vdd) v(xafe.phi1) v(xafe.phi1e) v(xafe.phi2) v(xafe.hold) v(xafe.rjoin) v(xafe.rhold) > loop_az_phases.txt
 alter vprobe acmag=1
 alter iprobe acmag=0

@@ -177,11 +177,25 @@ def core_loop_figures(voltage_table, current_table):
 
 
 # operating point of the OTA: gm of the second-stage device and gds of the triode Rz
-OP_VALUES = ("gm6", "gds_z")
+# Each view has its own pair of probe copies: gm, gds, node 1 and node z as the pair saw them.
+PROBE_PAIRS = {"extracted": ("gm6", "gds_z", "n1", "nz"), "schematic": ("gm6_s", "gds_z_s", "n1_s", "nz_s")}
+OP_VALUES = ("vdd_op",) + tuple(name for names in PROBE_PAIRS.values() for name in names)
+
+# node 1 sits a Vsg of M6 below VDD, and Rz carries no DC current
+VSG6_RANGE = (0.15, 0.9)
+RZ_DROP_MAX = 0.01
+
+
+def probe_on_node_1(vdd, n1, nz):
+    return VSG6_RANGE[0] < vdd - n1 < VSG6_RANGE[1] and abs(n1 - nz) < RZ_DROP_MAX
 
 
 def op_figures(values):
-    return {"rz_gm6": loop.rz_gm6(values["gm6"], values["gds_z"])}
+    found = [names for names in PROBE_PAIRS.values() if probe_on_node_1(values["vdd_op"], values[names[2]], values[names[3]])]
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} of the Rz gm6 probe pairs sit on node 1, where exactly one must")
+    gm6, gds_z = found[0][:2]
+    return {"rz_gm6": loop.rz_gm6(values[gm6], values[gds_z])}
 
 
 # Phase and range lines at each operating point of the AC benches: the level that each line
@@ -226,7 +240,7 @@ def main(argv):
         tables = {name: (read_table(folder / f"loop_{name}_v.txt"), read_table(folder / f"loop_{name}_i.txt"))
                   for name in LOOP_CONFIGURATIONS}
         figures = loop_figures(tables)
-        figures.update(op_figures(loop.read_values(folder / "loop_op.txt", OP_VALUES)))
+        figures.update(op_figures(loop.read_values(folder / "loop_op.txt", OP_VALUES, positive=False)))
         for name, (phase1, gain16) in LOOP_STATES.items():
             read_phase_lines(folder / f"loop_{name}_phases.txt", phase1, gain16)
     elif bench == "dac_loop":
