@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from .waveform import MeasureError, emit
-from .xout import spice_value, subcircuit_lines
+from .xout import capacitors, subcircuit_lines
 
 UNIT = 200e-15
 
@@ -24,15 +24,7 @@ FLOATING = ("x", "y", "plates")
 
 def wiring(text, cell="core"):
     """Capacitors of one subcircuit, summed by unordered net pair: {(a, b): farads}."""
-    lines = subcircuit_lines(text, cell)
-    found = collections.defaultdict(float)
-    for line in lines[1:]:
-        words = line.split()
-        if words[0][0] not in "cC":
-            continue
-        if len(words) < 4:
-            raise MeasureError(f"capacitor line without a value: {line}")
-        found[tuple(sorted(words[1:3]))] += spice_value(words[3])
+    found = capacitors(subcircuit_lines(text, cell))
     nets = {net for pair in found for net in pair}
     for net in ("x", "y"):
         if net not in nets:

@@ -1,5 +1,6 @@
 """Wiring capacitance from X to OUT in the extracted core, read from $SIGNOFF_NETLIST."""
 
+import collections
 import os
 import re
 import sys
@@ -50,18 +51,21 @@ def coupling(text, cell, net, others):
     for name in (net, *others):
         if name not in nets:
             raise MeasureError(f"net {name} is not in {cell}")
-    found = {other: 0.0 for other in others}
+    pairs = capacitors(lines)
+    return {other: pairs.get(tuple(sorted((net, other))), 0.0) for other in others}
+
+
+def capacitors(lines):
+    """Capacitors of a subcircuit's lines, summed by unordered net pair: {(a, b): farads}."""
+    found = collections.defaultdict(float)
     for line in lines[1:]:
         words = line.split()
         if words[0][0] not in "cC":
             continue
         if len(words) < 4:
             raise MeasureError(f"capacitor line without a value: {line}")
-        pair = {words[1], words[2]}
-        for other in others:
-            if pair == {net, other}:
-                found[other] += spice_value(words[3])
-    return found
+        found[tuple(sorted(words[1:3]))] += spice_value(words[3])
+    return dict(found)
 
 
 def main():
