@@ -1202,8 +1202,13 @@ unconnected nodes for the copies and the bench prints a meaningless Rz gm6
 error. The figure is valid only on the extracted core (4.45 at tt, ``signoff
 sim signoff/cutazi.toml loop --corner tt``). The Rz gm6 figures of R17 (3.33
 to 6.69) were read from the devices themselves before the copies were added,
-and stand. The column in doc/crossings.rst is not valid, and the bench must
-fail where the copies find no node before the crossings are run again.
+and stand. The bench now holds a second pair of copies on the schematic's
+node names, prints node 1 and node z as each pair sees them, and
+``measure/post.py`` takes the one pair whose node 1 sits a Vsg below VDD with
+no drop across Rz, and fails if none or both do. It reads 4.45 at tt on the
+extracted core and 4.78 at ss_hot on the schematic (``signoff sim
+signoff/cutazi.toml loop --corner tt`` and ``--corner ss_hot --schematic``),
+and the crossings were run again with it.
 
 X-to-OUT coupling against the plan's 0.3 fF
 -------------------------------------------
