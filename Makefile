@@ -74,10 +74,10 @@ review: all
 	$(REVIEW) range_edge --corner ss_cold,ff_cold | tee build/review/range_edge.txt
 
 # trimmed offset over supply and temperature with the code found at 27 C and 1.2 V, at the
-# tt and ff processes; about 3 minutes a process on two cores
+# tt, ff, ss, sf and fs processes; about 3 minutes a process on two cores
 offset-drift: all
 	mkdir -p build/review
-	$(REVIEW) offset_drift --corner tt,ff_cold -j 1 | tee build/review/offset_drift.txt
+	$(REVIEW) offset_drift --corner tt,ff_cold,ss_cold,sf_hot,fs_hot -j 1 | tee build/review/offset_drift.txt
 
 clean:
 	rm -rf build

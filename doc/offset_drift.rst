@@ -119,6 +119,48 @@ figures. Without mismatch the bench reads 24.8 uV after trim, 28.5 uV at
 gain 4 and -12.0 uV before trim. The largest figure of the drift run and the
 largest of the mismatch run add to about 70 uV, well inside 250 uV.
 
+At the ss, sf and fs processes
+-----------------------------
+
+The trim step drifts by more than the plan's 5 % over temperature at low supply
+(8.7 % at ss, 1.08 V, 0 C and 8.9 % at ff, 1.08 V, 105 C in ``make
+crossings``). The same run was therefore made at the other processes as well,
+``signoff sim benches/review.toml offset_drift --corner ss_cold,sf_hot,fs_hot
+-j 1`` (schematic, wcs passives at ss and typical at sf and fs). Every process
+found code 31 again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - Largest after trim
+     - Where
+     - Per 100 mV
+     - Per 10 C
+   * - ss
+     - 31.4 uV
+     - 1.32 V, 105 C
+     - 2.3 uV
+     - 0.7 uV
+   * - sf
+     - 44.9 uV
+     - 1.08 V, 105 C
+     - -1.3 uV
+     - 1.4 uV
+   * - fs
+     - 30.2 uV
+     - 1.32 V, 105 C
+     - 2.9 uV
+     - 0.4 uV
+
+The drift of the step matters only in proportion to the trim that is applied.
+With code 31 the trim is one step, so 9 % of it is about 3 uV. A part with
+the largest offset before trim at the locked corners (179 uV on the extracted
+core in CI, about 5 steps) would move by about 17 uV more, and a part
+at the end of the DAC range (32 steps, 1.2 mV) by about 108 uV, which still
+leaves room under 250 uV for the 45 uV above. The make target now runs all
+five processes.
+
 Before the VX decoupling
 ------------------------
 
