@@ -54,6 +54,8 @@ Bheld held 0 v=1.125*(v(xafe.xcore.x)-v(xafe.xcore.y))-(v(xafe.botp)-v(xafe.botn
 * to 10 GHz, and the terms add in power.
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
 * auto-zero phase: OTA, S3, S3b and the sampling switches, as held when phi1 ends
 alterparam phase1=1
@@ -65,6 +67,9 @@ let ok = v(xafe.phi1) gt 0.9*vdd_op and v(xafe.phi1e) gt 0.9*vdd_op and v(xafe.p
 set sampled_ok = $&ok
 noise v(held) vinn dec 20 50k 10g
 set sampled = $&onoise_total
+setplot previous
+wrdata noise_sampled.txt onoise_spectrum
+setplot next
 
 * amplify phase: OTA noise at OUT, held by the next stage at the end of phi2
 alterparam phase1=0
@@ -76,6 +81,9 @@ let ok = v(xafe.phi1) lt 0.1*vdd_op and v(xafe.phi1e) lt 0.1*vdd_op and v(xafe.p
 set amplify_ok = $&ok
 noise v(out, vcm) vinn dec 20 50k 10g
 set amplify_out = $&onoise_total
+setplot previous
+wrdata noise_amplify.txt onoise_spectrum
+setplot next
 
 * A phase line that is not where the held CLK puts it leaves the figure unprinted, so the row
 * fails rather than reading another phase.
