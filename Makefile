@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL_OUT := build/rtl
 VVP := $(RTL_OUT)/cal.vvp $(RTL_OUT)/cal_votes1.vvp
 
-.PHONY: all setup rtl gmid sizing layout test signoff check system review offset-drift crossings clean
+.PHONY: all setup rtl gmid sizing layout test signoff check system review offset-drift crossings plots clean
 
 all: rtl gmid sizing layout
 
@@ -81,6 +81,14 @@ offset-drift: all
 
 clean:
 	rm -rf build
+
+# datasheet curves in doc/plots from the run folders of signoff run and make offset-drift, outside
+# CI; needs matplotlib (pip install matplotlib). PLOT_RUNS are searched in order for each run, and
+# PLOTS picks some of the curves.
+PLOT_RUNS ?= build/signoff/cutazi build/signoff/review.sim.offset_drift
+PLOTS ?= settling,loop_az,loop_amplify,noise,drift,trim_transfer
+plots:
+	$(PYTHON) -m measure.plots --out doc/plots --only $(PLOTS) $(PLOT_RUNS)
 
 # each block's shortest bench at the crossings that the specification's ranges allow, outside
 # CI; doc/crossings.rst is generated from the results

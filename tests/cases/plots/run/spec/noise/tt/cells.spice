@@ -1,0 +1,4 @@
+* The cells of bench noise
+* core, extracted by Magic
+.subckt core vdd vss
+.ends core
