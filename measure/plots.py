@@ -277,13 +277,14 @@ def draw_drift(folders, out):
     plt = pyplot()
     runs = [find_run(folders, "offset_drift", corner) for corner in DRIFT_CORNERS]
     figure, axes = plt.subplots(figsize=(WIDTH, HEIGHT))
-    markers = {1.08: "v", 1.32: "^"}
+    styles = {1.08: ("v", "-"), 1.32: ("^", "--")}
     for (corner, process), run in zip(DRIFT_CORNERS.items(), runs):
         offsets, code = read_drift(run)
         color = None
         for vdd in (1.08, 1.32):
             temps = (0, 105)
-            line, = axes.plot(temps, [offsets[(vdd, temp)] for temp in temps], marker=markers[vdd],
+            marker, style = styles[vdd]
+            line, = axes.plot(temps, [offsets[(vdd, temp)] for temp in temps], marker=marker, linestyle=style,
                               color=color, label=f"{process}, {vdd:.2f} V, code {code}")
             color = line.get_color()
         axes.plot([27], [offsets[(1.2, 27)]], marker="o", color=color, linestyle="none",

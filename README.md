@@ -6,6 +6,9 @@ gain 16 (±18 mV) or gain 4 (±75 mV) and drives a single-ended output about VCM
 valid in every amplify phase of a 500 kHz clock. A 6-bit trim DAC, set by an on-chip
 successive-approximation search, removes the offset that auto-zero leaves.
 
+The datasheet, with the pins, the electrical characteristics, the timing and the production
+trim procedure, is `doc/datasheet.rst`.
+
 Every analog block is transistors, the calibration logic runs in ngspice through d_cosim,
 and the amplifier core (OTA, compensation, range switches, S3 to S5 and the capacitor array) is
 drawn, checked and extracted. The benches of the whole circuit simulate the extracted core with
@@ -223,3 +226,6 @@ On a fresh machine with the kit under PDK_ROOT, ngspice, Icarus and signoff:
 the way in `doc/design_notes.rst`. `make crossings` runs each block's shortest bench at the
 crossings of process, supply, temperature and passives in `benches/crossings.toml` (about a
 quarter of an hour on two cores, outside CI) and writes `doc/crossings.rst` from the results.
+
+`make plots` draws the datasheet's curves into `doc/plots/` from the run folders of a signoff
+run and of `make offset-drift`. It needs matplotlib, which CI does not install.
