@@ -252,7 +252,7 @@ def draw_loop(folders, out, phase):
     title = "Auto-zero loop (phi1, unity feedback through S3)" if phase == "az" else "Amplify loop (phi2)"
     magnitude.set_title(f"{title}, 1 pF on OUT")
     angle.set_ylabel("phase (deg)")
-    angle.set_ylim(-270, 30)
+    angle.set_ylim(-270, 45)
     angle.set_xlabel("frequency (Hz)")
     angle.set_xlim(10, 1e9)
     save(plt, figure, out / f"loop_{phase}.png", runs)

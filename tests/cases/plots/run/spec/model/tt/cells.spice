@@ -1,0 +1,4 @@
+* The cells of bench model
+* ota
+.subckt ota vdd vss
+.ends ota
