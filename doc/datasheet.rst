@@ -3,10 +3,10 @@ Cutazi datasheet
 
 Cutazi is an auto-zeroed switched-capacitor amplifier for current sensing. It
 reads the small voltage across a shunt, or the droop across a supply rail, and
-gives it to an ADC or comparator as a single-ended voltage about VCM. It was
-built for per-core power telemetry on an accelerator die, where one Cutazi sits
-beside each core's shunt and a shared converter reads the outputs in turn. It
-is made in IHP SG13G2 with sg13_lv MOS and runs from 1.2 V.
+gives it to an ADC or comparator as a single-ended voltage about VCM. It is
+meant for per-core power telemetry on an accelerator die, with one Cutazi on
+each core's shunt or supply. It is made in IHP SG13G2 with sg13_lv MOS and
+runs from 1.2 V.
 
 The gain is 16 (input range +-18 mV) or 4 (+-75 mV), chosen by RANGE. The
 output is valid in every amplify phase of a 500 kHz clock and drives 1 pF.
@@ -37,7 +37,8 @@ not appear at OUT.
 
 The trim DAC adds a current to one side of the OTA's first-stage load in phi2
 only, so auto-zero cannot cancel it. It moves the input-referred offset by
-about 33 uV a code, which gives about +-1.07 mV around mid-scale (code 32).
+about 33 uV a code, which gives about +-1.07 mV around mid-scale (code 32)
+(``make review``, trim_step at tt, schematic, doc/review_runs.rst).
 
 Block diagram
 -------------
@@ -469,8 +470,10 @@ corner). Calibration forces gain 16 whatever RANGE is.
      - trim register 32 (mid-scale), CAL_DONE and CAL_CLIP low, gain 4 until
        the first rising CLK edge registers RANGE
    * - After the supply ramp
-     - bias within 10 % of its value and OUT equal to VCM + G (INP - INN)
-       within 1 mV by 10 us (start-up bench, ramps of 1 and 10 us)
+     - supply current and VX in their working ranges 10 us after the ramp,
+       and from the fifth amplify phase after RST_N rises OUT is within the
+       output window and within 1 mV of the tenth phase (start-up bench,
+       ramps of 1 and 10 us, every corner)
 
 During calibration OUT does not follow the input, because the IP shorts its
 input and applies trial codes. The calibration search takes seven latch
@@ -489,8 +492,8 @@ At test:
 1. Power the part at VDD = 1.2 V and 27 C with CLK at 500 kHz, IBIAS and VCM
    applied, and INP and INN inside the common-mode range. The input level does
    not matter, because calibration shorts the input inside the IP.
-2. Hold RST_N low until the supply has settled, then release it and wait at
-   least 10 us.
+2. Hold RST_N low until the supply has settled, then release it and wait
+   five clock periods (10 us).
 3. Raise CAL and keep it high across at least one falling CLK edge.
 4. Wait until CAL_DONE is high (178 us at 500 kHz is always enough).
 5. Read TRIM[5:0] and CAL_CLIP.
@@ -502,9 +505,9 @@ After every power-up:
 1. Hold RST_N low while the supply ramps, then release it.
 2. Set TRIM_IN[5:0] to the stored code.
 3. Raise TRIM_LOAD across at least one falling CLK edge, then lower it.
-4. Read TRIM[5:0] back and compare it with the stored code. The outputs are
-   valid from the first amplify phase that uses the code, and at least 10 us
-   after the supply ramp.
+4. Read TRIM[5:0] back and compare it with the stored code. OUT is valid
+   from the first amplify phase that uses the code, but not before the fifth
+   amplify phase after RST_N rises.
 
 CAL_CLIP high means that at least one of the two searches ended at code 0 or
 63, so the offset before trim lies at or beyond the edge of the trim range and
