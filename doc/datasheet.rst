@@ -462,7 +462,7 @@ corner). Calibration forces gain 16 whatever RANGE is.
      - ignored
    * - TRIM_LOAD
      - high across at least one falling CLK edge, with TRIM_IN steady around
-       that edge; ignored while calibration runs
+       that edge. It is ignored while calibration runs.
    * - Code from TRIM_LOAD to the DAC
      - from the falling CLK edge that loads it, so the phi2 that begins there
        uses the new code
