@@ -160,8 +160,8 @@ at corners that the lock does not pair. R11 to R17 are the cases it found.
        ss_hot (R12). VX then carries 2 pF, because S3b's charge split against
        a soft VX still moved the offset by 140 uV per 100 mV after trim.
      - ``make offset-drift``: the code found at 27 C and 1.2 V and held at
-       1.08 and 1.32 V with 0 and 105 C, at tt and ff. At most 34.5 uV after
-       trim, 1.9 uV per 100 mV and 0.7 uV per 10 C at tt, on the schematic
+       1.08 and 1.32 V with 0 and 105 C, at tt and ff. At most 32.8 uV after
+       trim, 1.8 uV per 100 mV and 0.6 uV per 10 C at tt, on the schematic
        (doc/offset_drift.rst)
    * - R12
      - A0 read 60.8 dB at ss_hot, 62.6 dB at ss_cold and 60.1 dB at fs,

@@ -27,6 +27,7 @@ trim), referred to the input. Every run is one draw without mismatch. With
 the ff_cold corner the process is ff and the supply and temperature are
 those of the held point.
 
+The figures below come from ``make offset-drift`` on the circuit of a2cc8c5.
 Both processes found code 31.
 
 .. list-table::
@@ -40,53 +41,53 @@ Both processes found code 31.
    * - tt
      - 1.20 V
      - 27 C
-     - -12.0 uV
-     - 24.8 uV
+     - -11.5 uV
+     - 24.4 uV
    * - tt
      - 1.08 V
      - 0 C
-     - -13.4 uV
-     - 19.7 uV
+     - -12.9 uV
+     - 19.4 uV
    * - tt
      - 1.08 V
      - 105 C
-     - -6.6 uV
-     - 31.1 uV
+     - -2.4 uV
+     - 30.2 uV
    * - tt
      - 1.32 V
      - 0 C
-     - -9.8 uV
-     - 28.6 uV
+     - -10.0 uV
+     - 27.9 uV
    * - tt
      - 1.32 V
      - 105 C
-     - -10.4 uV
-     - 31.5 uV
+     - -6.8 uV
+     - 30.5 uV
    * - ff
      - 1.20 V
      - 27 C
-     - -10.7 uV
-     - 24.4 uV
+     - -10.3 uV
+     - 23.6 uV
    * - ff
      - 1.08 V
      - 0 C
-     - -12.1 uV
-     - 20.0 uV
+     - -11.7 uV
+     - 19.5 uV
    * - ff
      - 1.08 V
      - 105 C
-     - -2.6 uV
-     - 34.5 uV
+     - -0.5 uV
+     - 32.8 uV
    * - ff
      - 1.32 V
      - 0 C
-     - -9.5 uV
-     - 27.3 uV
+     - -9.7 uV
+     - 26.1 uV
    * - ff
      - 1.32 V
      - 105 C
-     - -8.4 uV
-     - 32.1 uV
+     - -6.4 uV
+     - 30.3 uV
 
 The drift after trim is the mean over the two temperatures (for supply) or
 the two supplies (for temperature):
@@ -98,20 +99,22 @@ the two supplies (for temperature):
      - Per 100 mV of supply
      - Per 10 C
    * - tt
-     - 1.9 uV
-     - 0.7 uV
+     - 1.8 uV
+     - 0.6 uV
    * - ff
-     - 1.0 uV
      - 0.9 uV
+     - 0.8 uV
 
-The largest figure after trim is 34.5 uV (ff, 1.08 V, 105 C), against the
+The largest figure after trim is 32.8 uV (ff, 1.08 V, 105 C), against the
 specification's 250 uV. The rest of the budget is left for mismatch, the
 latch residue and the quantization of the search. Note that the code lands
-one step from the best one here (31 where 32 reads -12 uV), which is within the
-search's quantization and its latch residue.
+one step from the best one here (31 where 32 reads -11.5 uV), which is within
+the search's quantization and its latch residue. An earlier run, before the
+DAC reference loop got its 4 pF and the bench clock was typed out period by
+period, read at most 34.5 uV.
 
 The offset bench with its 16 mismatch samples at tt (``signoff sim
-signoff/cutazi.toml offset --corner tt -j 2``, schematic, the same circuit)
+signoff/cutazi.toml offset --corner tt -j 2``, schematic, in that earlier run)
 found codes 30 to 33 and read at most 32.7 uV after trim at gain 16
 (offset_g16_mismatch), at most 41.3 uV at gain 4 (offset_g4_mismatch) and at
 most 67.8 uV before trim, with sigmas of 11.8, 15.2 and 26.4 uV on the signed

@@ -90,7 +90,7 @@ The rows of the model, the logic bench, the reset test and the OpenROAD flow are
 yet and stand in `signoff/pending`.
 
 Offset drift with the code held from 27 C and 1.2 V is in `doc/offset_drift.rst` (schematic,
-`make offset-drift`): 34.5 uV at worst over 1.08 to 1.32 V and 0 to 105 C at tt and ff. The
+`make offset-drift`): 32.8 uV at worst over 1.08 to 1.32 V and 0 to 105 C at tt and ff. The
 crossings of process, supply, temperature and passives are in `doc/crossings.rst`
 (schematic, `make crossings`), and the runs that no row holds in `doc/review_runs.rst`.
 
