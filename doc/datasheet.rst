@@ -559,8 +559,8 @@ circuit of a2cc8c5, the same benches and corners as CI.
 
    Input-referred offset at gain 16 against the trim code, from the block run
    of the OTA with the DAC at tt that the model bench writes
-   (trim_transfer.txt in its run folder, model). Pending until the model
-   bench is in CI.
+   (trim_transfer.txt in its run folder). ``make plots`` draws it once the
+   model bench has run, and the small print gives its view.
 
 .. figure:: core_layout.png
 
@@ -571,7 +571,7 @@ circuit of a2cc8c5, the same benches and corners as CI.
 Limitations
 -----------
 
-These points are known and listed in signoff/pending:
+These points are known, and the first three stand in signoff/pending:
 
 * The trim step drifts by 8.7 % (slow and cold) and 8.9 % (fast and hot at
   1.08 V) over 0 to 105 C against the design's 5 %, so a trim of 32 codes can
@@ -580,7 +580,8 @@ These points are known and listed in signoff/pending:
   processes only.
 * The wiring capacitance from X to OUT in the drawn core is 2.07 fF against
   the plan's 0.3 fF. The gain rows are met with margin all the same.
-* The spread of the calibrated code from latch noise is not yet shown. It
-  will be, by the calibration bench around the model.
+* The spread of the calibrated code from latch noise is not shown yet. The
+  calibration bench around the model (the pending logic row) is meant to
+  show it.
 * Only the amplifier core is drawn. The clock generator, bias, DAC, latch,
   input switches and logic are simulated from their schematics.
