@@ -114,8 +114,9 @@ let im_i = imag(i(vprobe))
 wrdata loop_az_i.txt re_v im_v re_i im_i
 
 * amplify phase, gain 16
-alterparam phase1=0
-reset
+* Reached from the auto-zero operating point with alter and no reset, as in dac_loop.sp: from
+* scratch the schematic's phi2 point failed at ss_cold in gmin and source stepping.
+alter vclk dc=0
 op
 print v(vdd) v(xafe.phi1) v(xafe.phi1e) v(xafe.phi2) v(xafe.hold) v(xafe.rjoin) v(xafe.rhold) > loop_amplify_g16_phases.txt
 alter vprobe acmag=1

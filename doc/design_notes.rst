@@ -1056,10 +1056,14 @@ The trim step drifts by more than its 5 % budget over temperature at low
 supply. ``dac_step`` reads 8.7 % at slow_cold, 8.9 % at fast_hot_low,
 5.1 % at sf_low and 6.2 % at fs_low, against 3.6 % at tt. The code is found at
 27 C, so a trim of 32 codes (about 0.9 mV) moves by up to 80 uV at 0 or 105 C
-where the budget allowed about 45 uV. This is listed and not mended yet. The
-offset bench holds the code over the locked corners only, and ``make
-offset-drift`` shows the trimmed offset over supply and temperature at tt and
-ff, so the next step is to run it at ss and at the low-supply crossings.
+where the budget allowed about 45 uV. We ran ``make offset-drift`` at the
+ss, sf and fs processes as well (doc/offset_drift.rst, schematic), and the
+trimmed offset stays at 44.9 uV or less at every supply and temperature of
+every process, because the code the search finds is 31 and the trim is a
+single step. Only a part that needs most of the DAC range would feel the
+drift, by up to about 108 uV at full scale, which still fits under 250 uV.
+The DAC was therefore left as it is, and the miss of the plan's 5 % stays
+recorded here and in doc/crossings.rst.
 
 The gain error at gain 16 is 1.17 % at fast and hot with 1.08 V (``gain`` at
 fast_hot_low), which meets the specification's 2 % and misses the 1 % stretch
@@ -1187,8 +1191,20 @@ point). The same bench on the extracted core converges there and reads
 signoff/cutazi.toml loop --corner ss_cold``, extracted core), so the circuit is
 not at fault, and the extracted core is the view that signs off. Raising
 ``itl1`` to 1000 and the gmin and source steps to 100 did not help (same
-schematic run, scratch copy, not kept). The cause is not found yet, and the
-crossing stays listed in signoff/pending.
+schematic run, scratch copy, not kept).
+
+The failing point was the amplify phase alone: a scratch copy that ran only the
+phi2 operating point failed the same way, with X tied to OUT or to ``fb``. The
+DAC's reference loop, which runs only in phi2, had needed the same help in
+``dac_loop.sp`` once its compensation grew to 4 pF. The loop bench now reaches
+phi2 from the auto-zero operating point with ``alter vclk dc=0`` and no
+``reset``, as that bench does. The schematic run at ss_cold then converges in
+18 s and reads 86.6 dB, 83.7 deg in auto-zero and 83.4 deg in the amplify
+phase, and each phase check reads the intended phase (``signoff sim
+signoff/cutazi.toml loop --corner ss_cold --schematic``). On the extracted core
+the figures at tt and ss_cold are the same as before to the last digit
+(``--corner tt,ss_cold``). ``make crossings`` was run again afterwards, and the
+loop bench now gives every figure at all eight crossings.
 
 Rz gm6 of the loop bench on the schematic
 -----------------------------------------
@@ -1222,6 +1238,7 @@ track moved next to the devices (4.29 fF), and short drain metal in S3 and S3b
 (2.07 fF, kept). About 1.4 fF of the rest lies between the interleaved source
 and drain strips inside S3 and about 0.7 fF where X risers cross the ``fb``
 track, so the budget needs a smaller S3, which the auto-zero loop sets. The best
-figure is 2.07 fF (the CI run of a2cc8c5), and the row stays in
-signoff/pending. The gain rows that this coupling moves are met with margin on
+figure is 2.07 fF (the CI run of a2cc8c5). A stretch row gates nothing, so
+signoff prints it as missed, with its figure, in every run of
+signoff/core.toml, and it takes no row in signoff/pending. The gain rows that this coupling moves are met with margin on
 the extracted core (0.22 % at gain 16 and 0.60 % at gain 4 at worst).
