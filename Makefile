@@ -8,9 +8,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL_OUT := build/rtl
 VVP := $(RTL_OUT)/cal.vvp $(RTL_OUT)/cal_votes1.vvp
 
-.PHONY: all setup rtl gmid sizing layout test signoff check system review offset-drift crossings clean
+.PHONY: all setup rtl model gmid sizing layout test signoff check system review offset-drift crossings clean
 
-all: rtl gmid sizing layout
+all: rtl model gmid sizing layout
 
 setup:
 	bash .ci/install
@@ -25,6 +25,14 @@ $(RTL_OUT)/cal.vvp: rtl/cal.sv
 $(RTL_OUT)/cal_votes1.vvp: rtl/cal.sv
 	mkdir -p $(RTL_OUT)
 	iverilog -g2012 -Pcal.VOTES=1 -o $@ $<
+
+# real-number model and the ramp bench that the model bench replays on it
+MODEL_OUT := build/model
+model: $(MODEL_OUT)/ramp_tb.vvp
+
+$(MODEL_OUT)/ramp_tb.vvp: model/cutazi.sv model/ramp_tb.sv
+	mkdir -p $(MODEL_OUT)
+	iverilog -g2012 -o $@ model/cutazi.sv model/ramp_tb.sv
 
 # gm/ID, gm/gds, fT and current-density tables of sg13_lv_nmos and sg13_lv_pmos
 gmid: build/gmid/nmos_tt_l0.75_vds0.6.txt

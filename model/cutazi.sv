@@ -1,0 +1,108 @@
+// Real-number model of the Cutazi front end. In phi1 (CLK high) OUT is pulled to the OTA's own
+// input level VX, and the input plates take INP - INN at the end of the phase, or zero while the
+// calibration short is asserted. In phi2 OUT moves to VCM + G (Vin + offset + trim), slew-limited
+// and then with one settling pole, where G is Cs/Cf of the range reduced by the finite open-loop
+// gain through the feedback factor Cf / (Cs + Cf + Cp).
+//
+// Plusargs, read at time 0 (units as named):
+//   a0=%f          open-loop DC gain, V/V
+//   cp_ff=%f       parasitic capacitance on X, fF
+//   cu_ff=%f       unit capacitor, fF
+//   vx=%f          OUT level in the auto-zero phase, V
+//   vos16_uv=%f    input-referred offset at gain 16 and code 32, uV
+//   vos4_uv=%f     input-referred offset at gain 4 and code 32, uV
+//   vtrim_uv=%f    trim step at the OTA input, uV per code (negative: a higher code lowers OUT)
+//   tau16_ns=%f    settling time constant in phi2 at gain 16, ns
+//   tau4_ns=%f     settling time constant in phi2 at gain 4, ns
+//   tau_az_ns=%f   settling time constant in phi1, ns
+//   slew=%f        slew rate, V/us
+
+`timescale 1ns / 1ps
+
+module cutazi_model (
+    input  logic       clk,
+    input  real        vinp,
+    input  real        vinn,
+    input  real        vcm,
+    input  logic       g16,
+    input  logic       short_in,
+    input  logic [5:0] trim,
+    output real        out
+);
+
+    // typical values at tt, 1.2 V and 27 C
+    real a0        = 10000.0;
+    real cp_ff     = 200.0;
+    real cu_ff     = 200.0;
+    real vx        = 0.8;
+    real vos16_uv  = 130.0;
+    real vos4_uv   = 70.0;
+    real vtrim_uv  = -33.0;
+    real tau16_ns  = 80.0;
+    real tau4_ns   = 30.0;
+    real tau_az_ns = 20.0;
+    real slew      = 20.0;
+
+    real vin_held;
+
+    // Cs and Cf in units, and the gain and input referral of the range in use
+    function automatic real cf_units(input logic gain16);
+        return gain16 ? 1.0 : 4.0;
+    endfunction
+
+    function automatic real closed_gain(input logic gain16);
+        real cs, cf, cx;
+        cs = 16.0 * cu_ff;
+        cf = cf_units(gain16) * cu_ff;
+        cx = cs + cf + cp_ff;
+        return (cs / cf) / (1.0 + cx / (cf * a0));
+    endfunction
+
+    // An OTA input voltage reaches the input as (Cs + Cf + Cp) / Cs of itself
+    function automatic real input_referral(input logic gain16);
+        real cs;
+        cs = 16.0 * cu_ff;
+        return (cs + cf_units(gain16) * cu_ff + cp_ff) / cs;
+    endfunction
+
+    initial begin
+        void'($value$plusargs("a0=%f", a0));
+        void'($value$plusargs("cp_ff=%f", cp_ff));
+        void'($value$plusargs("cu_ff=%f", cu_ff));
+        void'($value$plusargs("vx=%f", vx));
+        void'($value$plusargs("vos16_uv=%f", vos16_uv));
+        void'($value$plusargs("vos4_uv=%f", vos4_uv));
+        void'($value$plusargs("vtrim_uv=%f", vtrim_uv));
+        void'($value$plusargs("tau16_ns=%f", tau16_ns));
+        void'($value$plusargs("tau4_ns=%f", tau4_ns));
+        void'($value$plusargs("tau_az_ns=%f", tau_az_ns));
+        void'($value$plusargs("slew=%f", slew));
+        vin_held = 0.0;
+        out = vx;
+    end
+
+    // input plates sampled as phi1 ends
+    always @(negedge clk)
+        vin_held = short_in ? 0.0 : vinp - vinn;
+
+    // OUT on a 1 ns step toward the target of the phase, slew-limited, then one pole
+    always #1 begin : settle
+        real target, tau, step, limit;
+        if (clk === 1'b0) begin
+            target = vcm + closed_gain(g16) * (vin_held + 1e-6 * (g16 ? vos16_uv : vos4_uv)
+                     + 1e-6 * vtrim_uv * input_referral(g16) * ($itor(trim) - 32.0));
+            tau = g16 ? tau16_ns : tau4_ns;
+        end else begin
+            target = vx;
+            tau = tau_az_ns;
+        end
+        step = (target - out) * (1.0 - $exp(-1.0 / tau));
+        limit = slew * 1e-3;
+        if (step > limit)
+            step = limit;
+        else if (step < -limit)
+            step = -limit;
+        out = out + step;
+    end
+
+endmodule
