@@ -2,12 +2,14 @@
 // input level VX, and the input plates take INP - INN at the end of the phase, or zero while the
 // calibration short is asserted. In phi2 OUT moves to VCM + G (Vin + offset + trim), slew-limited
 // and then with one settling pole, where G is Cs/Cf of the range reduced by the finite open-loop
-// gain through the feedback factor Cf / (Cs + Cf + Cp).
+// gain through the feedback factor beta = Cf / (Cs + Cf + Cp).
 //
 // Plusargs, read at time 0 (units as named):
 //   a0=%f          open-loop DC gain, V/V
-//   cp_ff=%f       parasitic capacitance on X, fF
-//   cu_ff=%f       unit capacitor, fF
+//   ratio16=%f     Cs/Cf at gain 16
+//   ratio4=%f      Cs/Cf at gain 4
+//   beta16=%f      feedback factor at gain 16
+//   beta4=%f       feedback factor at gain 4
 //   vx=%f          OUT level in the auto-zero phase, V
 //   vos16_uv=%f    input-referred offset at gain 16 and code 32, uV
 //   vos4_uv=%f     input-referred offset at gain 4 and code 32, uV
@@ -31,44 +33,41 @@ module cutazi_model (
 );
 
     // typical values at tt, 1.2 V and 27 C
-    real a0        = 10000.0;
-    real cp_ff     = 200.0;
-    real cu_ff     = 200.0;
-    real vx        = 0.8;
-    real vos16_uv  = 130.0;
-    real vos4_uv   = 70.0;
-    real vtrim_uv  = -33.0;
-    real tau16_ns  = 80.0;
-    real tau4_ns   = 30.0;
-    real tau_az_ns = 20.0;
+    real a0        = 24000.0;
+    real ratio16   = 16.0;
+    real ratio4    = 4.0;
+    real beta16    = 0.051;
+    real beta4     = 0.171;
+    real vx        = 0.6;
+    real vos16_uv  = -130.0;
+    real vos4_uv   = -120.0;
+    real vtrim_uv  = -32.0;
+    real tau16_ns  = 78.0;
+    real tau4_ns   = 23.0;
+    real tau_az_ns = 9.0;
     real slew      = 20.0;
 
     real vin_held;
 
-    // Cs and Cf in units, and the gain and input referral of the range in use
-    function automatic real cf_units(input logic gain16);
-        return gain16 ? 1.0 : 4.0;
-    endfunction
-
+    // gain of the range in use, and the factor from the OTA input to the amplifier input
     function automatic real closed_gain(input logic gain16);
-        real cs, cf, cx;
-        cs = 16.0 * cu_ff;
-        cf = cf_units(gain16) * cu_ff;
-        cx = cs + cf + cp_ff;
-        return (cs / cf) / (1.0 + cx / (cf * a0));
+        real ratio, beta;
+        ratio = gain16 ? ratio16 : ratio4;
+        beta = gain16 ? beta16 : beta4;
+        return ratio / (1.0 + 1.0 / (beta * a0));
     endfunction
 
-    // An OTA input voltage reaches the input as (Cs + Cf + Cp) / Cs of itself
+    // (Cs + Cf + Cp) / Cs, which is 1 / (beta Cs/Cf)
     function automatic real input_referral(input logic gain16);
-        real cs;
-        cs = 16.0 * cu_ff;
-        return (cs + cf_units(gain16) * cu_ff + cp_ff) / cs;
+        return gain16 ? 1.0 / (beta16 * ratio16) : 1.0 / (beta4 * ratio4);
     endfunction
 
     initial begin
         void'($value$plusargs("a0=%f", a0));
-        void'($value$plusargs("cp_ff=%f", cp_ff));
-        void'($value$plusargs("cu_ff=%f", cu_ff));
+        void'($value$plusargs("ratio16=%f", ratio16));
+        void'($value$plusargs("ratio4=%f", ratio4));
+        void'($value$plusargs("beta16=%f", beta16));
+        void'($value$plusargs("beta4=%f", beta4));
         void'($value$plusargs("vx=%f", vx));
         void'($value$plusargs("vos16_uv=%f", vos16_uv));
         void'($value$plusargs("vos4_uv=%f", vos4_uv));

@@ -1,0 +1,669 @@
+"""Model bench: the model's parameters from block runs, then one ramp on transistors and on the model.
+
+Run by signoff as a command bench at tt. Every ngspice run is its own process on the same cells
+and seed, at most two at a time.
+"""
+
+import math
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from .runner import ROOT, corner, logic_file, run_ngspice, subcircuits_of
+from .waveform import MeasureError, emit, falling_edges, read_table, rising_edges, sample
+
+SAMPLE_LEAD = 20e-9
+PROCESSES = 2
+
+FULL_SCALE = {16: 0.018, 4: 0.075}
+
+# ramp: level k is sampled as the phi1 ending at 5.5 + 2k us ends and read before 6.5 + 2k us
+STEPS = 32
+RAMP_CODE = 12
+FIRST_SAMPLED_EDGE = 2
+CHANGE_AFTER_FALL = 0.5e-6
+RAMP_STOP = 68.6e-6
+
+# switched block runs: phi2 phases counted from the first falling CLK edge, gain 4 from 8.51 us
+SWITCHED_STOP = 14.6e-6
+GAIN4_FROM = 8.51e-6
+GAIN16_PHASES = (2, 3)
+GAIN4_PHASES = (5, 6)
+# The step run alternates -FS and +FS from phase 1 on, each level set in the phi2 before the phase
+# that samples it. The negative phase of each pair is the step read for slew and time constant.
+STEP_LEVELS = (-0.018, 0.018, -0.018, 0.018, 0.075, -0.075, 0.075)
+
+# one settling pole from the time the error falls from 10 % to 1 % of the step
+TAU_LEVELS = (0.1, 0.01)
+
+HEAD = """{title}
+.include {header}
+.include {netlist}
+{logic}{core}.include {root}/circuit/afe.spice
+"""
+
+REFERENCES = """Vcm vcm_source 0 0.6
+Rcm vcm_source vcm 100
+Cvcm vcm 0 10p ; VCM decoupling beside the 100 Ohm source, as on the die and board
+Ibias 0 ibias 10u
+Rinp inp_source inp 1k
+Rinn inn_source inn 1k
+Cload out 0 1p
+"""
+
+STATIC = """.include {root}/benches/include/static_phases.spice
+.param phase1={phase1}
+.param gain16=1
+
+Vdd vdd 0 {{vdd}}
+{references}Vinp inp_source 0 {{vin_cm}}
+Vinn inn_source 0 {{vin_cm}}
+
+* static controls
+Vclk clk 0 {{vdd*phase1}}
+Vg16 g16 0 {{vdd*gain16}}
+Vshort short 0 0
+Vswap swap 0 0
+Ven en 0 0
+{trim}
+
+Vprobe fb out dc 0 ac {probe}
+Xafe vdd 0 inp inn vcm ibias out fb clk g16 short swap en t0 t1 t2 t3 t4 t5 q afe
+
+* X, Y and the input plates have no DC path in the amplify phase. These inductors give them the
+* levels that auto-zero leaves, and are open at every frequency used here.
+.option rshunt=1e12
+Ldcx xafe.xcore.x fb 1e12
+Ldcy xafe.xcore.y xafe.vx 1e12
+Ldcp xafe.botp vcm 1e12
+Ldcn xafe.botn vcm 1e12
+.nodeset v(xafe.botp)={{vin_cm}} v(xafe.botn)={{vin_cm}} v(vcm)=0.6 v(xafe.xcore.x)=0.6 v(xafe.xcore.y)=0.6 v(out)=0.6
+{probes}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{control}
+.endc
+.end
+"""
+
+# open-loop gain in auto-zero, then the feedback factor of each range in the amplify phase
+GAIN_CONTROL = """op
+let vx_static = v(xafe.vx)
+print vx_static > gain.txt
+ac lin 1 1 1
+let a0 = mag(v(out) / (v(xafe.xcore.x) - v(xafe.xcore.y)))
+print a0 >> gain.txt
+alterparam phase1=0
+reset
+op
+ac lin 1 100k 100k
+let beta16 = mag((v(xafe.xcore.x) - v(xafe.xcore.y)) / v(fb))
+print beta16 >> gain.txt
+alter vg16 dc=0
+alter vlatch dc=0
+op
+ac lin 1 100k 100k
+let beta4 = mag((v(xafe.xcore.x) - v(xafe.xcore.y)) / v(fb))
+print beta4 >> gain.txt"""
+
+# Capacitances onto X in the amplify phase: X and Y are held at AC ground through 1 F, and the
+# current into X is read while the joined input plates, then OUT, are driven through 1 F. Both
+# capacitors are open at DC, so the operating point is the gain run's.
+CAPS_PROBES = """Cxhold xafe.xcore.x xsense 1
+Vxsense xsense 0 dc 0 ac 0
+Cyhold xafe.xcore.y 0 1
+Cplate plate_drive xafe.botp 1
+Vplate plate_drive 0 dc 0 ac 0
+Cout out_drive out 1
+Vout out_drive 0 dc 0 ac 0
+"""
+
+CAPS_CONTROL = """op
+alter vplate acmag=1
+ac lin 1 100k 100k
+let cs_ff = mag(i(vxsense)) / (2 * pi * 1e5) * 1e15
+print cs_ff > caps.txt
+alter vplate acmag=0
+alter vout acmag=1
+ac lin 1 100k 100k
+let cf16_ff = mag(i(vxsense)) / (2 * pi * 1e5) * 1e15
+print cf16_ff >> caps.txt
+alter vg16 dc=0
+alter vlatch dc=0
+op
+ac lin 1 100k 100k
+let cf4_ff = mag(i(vxsense)) / (2 * pi * 1e5) * 1e15
+print cf4_ff >> caps.txt"""
+
+SWITCHED = """.include {root}/benches/include/clock.spice
+
+* supply ramps from zero, because the operating point of the switched network is ill-posed
+Vdd vdd 0 pwl(0 0 0.1u {{vdd}})
+{references}Xclk clk 0 clock high={{vdd}}
+Vinp inp_source 0 pwl({inp})
+Vinn inn_source 0 pwl({inn})
+
+* gain 16, then gain 4 just after a rising CLK edge, as the logic registers it
+Vg16 g16 0 pwl(0 {{vdd}} {gain4_from} {{vdd}} {gain4_edge} 0)
+Vshort short 0 0
+Vswap swap 0 0
+Ven en 0 0
+Vt0 t0 0 0
+Vt1 t1 0 0
+Vt2 t2 0 0
+Vt3 t3 0 0
+Vt4 t4 0 0
+Vt5 t5 0 {{vdd}}
+
+Xafe vdd 0 inp inn vcm ibias out out clk g16 short swap en t0 t1 t2 t3 t4 t5 q afe
+
+.control
+set num_threads=1
+set xtrtol=7
+set wr_singlescale
+set wr_vecnames
+tran 1n {stop} 0 {max_step} uic
+wrdata {name}.txt v(clk) v(out) v(vcm)
+.endc
+.end
+"""
+
+RAMP = """.include {root}/circuit/cutazi.spice
+.include {root}/benches/include/clock.spice
+
+* supply ramps from zero, because the operating point of the switched network is ill-posed
+Vdd vdd 0 pwl(0 0 0.1u {{vdd}})
+{references}Xclk clk 0 clock high={{vdd}}
+Vcal cal 0 0
+Vrange range 0 {{vdd*{gain16}}}
+
+* reset, then the trim code loaded through TRIM_IN
+Vrst rst_n 0 pwl(0 0 0.2u 0 0.201u {{vdd}})
+Vtload trim_load 0 pwl(0 0 0.3u 0 0.301u {{vdd}} 2.8u {{vdd}} 2.801u 0)
+{trim_sources}
+
+* ramp, each level set in the middle of a phi2 while the input switches are open
+Vinp inp_source 0 pwl({inp})
+Vinn inn_source 0 pwl({inn})
+
+Xdut vdd 0 inp inn vcm ibias out clk range cal rst_n
++ trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 trim_in5 trim_load
++ trim0 trim1 trim2 trim3 trim4 trim5 cal_done cal_clip cutazi
+
+.control
+set num_threads=1
+set xtrtol=7
+set wr_singlescale
+set wr_vecnames
+tran 20n {stop} uic
+wrdata {name}.txt v(clk) v(out) v(vcm) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
+.endc
+.end
+"""
+
+
+def bit(code, index):
+    return (code >> index) & 1
+
+
+MIDSCALE_BITS = """Vt0 t0 0 0
+Vt1 t1 0 0
+Vt2 t2 0 0
+Vt3 t3 0 0
+Vt4 t4 0 0
+Vt5 t5 0 {vdd}"""
+
+# An operating point of the front end a code needs gmin stepping (about 4 s each, and one failed),
+# so the bits are ramped in a DC sweep that Newton can follow from point to point. The whole
+# transfer of a binary DAC comes from code 0 and each bit alone, with 63 read as a check.
+TRIM_CODES = (0, 1, 2, 4, 8, 16, 32, 63)
+TRIM_CONTROL = """alterparam phase1=0
+reset
+dc vindex 0 7 0.05
+let trim_level = v(out) - v(xafe.vx)
+wrdata trim.txt trim_level"""
+
+
+def trim_bits():
+    """DAC bits from the sweep index: 0 is code 0, k + 1 sets bit k alone, 7 sets them all.
+
+    Each bit ramps over half an index step, so every whole index has its bits fully on or off.
+    """
+    lines = ["Vindex index 0 0"]
+    for index in range(6):
+        centre = index + 1
+        lines.append(f"Bt{index} t{index} 0 V={{vdd}}*min(1, max(0, min(2*(v(index)-{centre - 0.75:g}), "
+                     f"2*({centre + 0.75:g}-v(index)))) + max(0, min(1, 2*(v(index)-6.25))))")
+    return "\n".join(lines)
+
+
+def trim_transfer(table):
+    """OTA input level for every code from the sweep, by adding the bit weights to code 0.
+
+    Returns the 64 levels and the sum at code 63 less its own point.
+    """
+    try:
+        index, level = table["v-sweep"], table["trim_level"]
+    except KeyError as error:
+        raise MeasureError(f"trim sweep has no column {error}") from error
+    points = []
+    for whole in range(len(TRIM_CODES)):
+        found = np.nonzero(np.abs(index - whole) < 1e-3)[0]
+        if found.size != 1:
+            raise MeasureError(f"trim sweep has {found.size} points at index {whole}, one expected")
+        points.append(level[found[0]])
+    weights = [points[bit + 1] - points[0] for bit in range(6)]
+    levels = np.array([points[0] + sum(weights[bit] for bit in range(6) if (code >> bit) & 1)
+                       for code in range(64)])
+    return levels, float(levels[63] - points[7])
+
+
+def read_values(path, names):
+    """Values printed by ngspice as 'name = number', each name exactly once."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    values = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip():
+            continue
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if not match:
+            raise MeasureError(f"{path}:{number}: not a 'name = value' line")
+        name, field = match.groups()
+        try:
+            value = float(field)
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from error
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}:{number}: {name} is not finite")
+        if name in values:
+            raise MeasureError(f"{path}:{number}: {name} printed twice")
+        values[name] = value
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"{path}: no value for {', '.join(missing)}")
+    return values
+
+
+def parasitic_ff(beta, cs_ff, cf_ff):
+    """X capacitance beyond Cs and Cf, from the feedback factor Cf / (Cs + Cf + Cp)."""
+    if not 0 < beta < 1:
+        raise MeasureError(f"feedback factor {beta} is outside 0 to 1")
+    return cf_ff / beta - cs_ff - cf_ff
+
+
+def closed_gain(a0, ratio, beta):
+    """Cs/Cf of the range reduced by the finite open-loop gain, as the model computes it."""
+    return ratio / (1 + 1 / (beta * a0))
+
+
+def input_referral(ratio, beta):
+    """(Cs + Cf + Cp) / Cs, the factor from the OTA input to the amplifier input."""
+    return 1 / (beta * ratio)
+
+
+def trim_step(levels):
+    """Least-squares slope of the OTA input level against the code, over every code."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.size != 64:
+        raise MeasureError(f"trim transfer holds {levels.size} codes, 64 expected")
+    return float(np.polyfit(np.arange(64), levels, 1)[0])
+
+
+def write_transfer(path, codes, offsets):
+    lines = ["code offset_uv"] + [f"{code} {offset * 1e6:.3f}" for code, offset in zip(codes, offsets)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def step_figures(time, out, start, end):
+    """Slew (V/s) and single-pole time constant (s) of the move of OUT from start to end.
+
+    Slew is the largest rate on a 1 ns grid. The time constant comes from the error falling
+    from 10 % to 1 % of the step, which leaves the slewing part out.
+    """
+    time = np.asarray(time, dtype=float)
+    out = np.asarray(out, dtype=float)
+    grid = np.arange(start, end, 1e-9)
+    if grid.size < 20:
+        raise MeasureError("step window is too short")
+    level = sample(time, out, grid)
+    final = level[-1]
+    step = final - level[0]
+    if abs(step) < 0.05:
+        raise MeasureError(f"step of {step * 1e3:.1f} mV is too small to measure")
+    slew = float(np.max(np.abs(np.diff(level))) / 1e-9)
+    error = np.abs(level - final) / abs(step)
+    crossings = []
+    for fraction in TAU_LEVELS:
+        above = np.nonzero(error > fraction)[0]
+        if above.size == 0 or above[-1] + 1 >= grid.size:
+            raise MeasureError(f"OUT does not settle to {fraction:.0%} of the step")
+        index = above[-1]
+        e0, e1 = error[index], error[index + 1]
+        crossings.append(grid[index] + (e0 - fraction) / (e0 - e1) * 1e-9)
+    # the level at the window's end stands for the final value only if OUT was still well before it
+    if crossings[1] > start + 0.75 * (end - start):
+        raise MeasureError("OUT settles too late in the window to read its final value")
+    tau = (crossings[1] - crossings[0]) / math.log(TAU_LEVELS[0] / TAU_LEVELS[1])
+    return slew, tau
+
+
+def phase_ends(table):
+    vdd = float(np.max(table["v(clk)"]))
+    return rising_edges(table["time"], table["v(clk)"], vdd / 2), falling_edges(table["time"], table["v(clk)"], vdd / 2)
+
+
+def amplify_levels(table, phases):
+    """OUT - VCM before each listed phi2 ends, phases counted from the first falling CLK edge."""
+    rises, falls = phase_ends(table)
+    ends = [rise for rise in rises if rise > falls[0]] if falls.size else []
+    if not ends or max(phases) >= len(ends):
+        raise MeasureError("record is too short for the phases asked")
+    times = np.array([ends[phase] for phase in phases]) - SAMPLE_LEAD
+    return sample(table["time"], table["v(out)"] - table["v(vcm)"], times)
+
+
+def amplify_window(table, phase):
+    """Start and end of phi2 number `phase`, from its falling CLK edge to SAMPLE_LEAD before it ends."""
+    rises, falls = phase_ends(table)
+    if phase >= falls.size:
+        raise MeasureError("record is too short for the phase asked")
+    start = falls[phase]
+    later = rises[rises > start]
+    if later.size == 0:
+        raise MeasureError("record ends inside the phase asked")
+    return start, later[0] - SAMPLE_LEAD
+
+
+def autozero_window(table, phase):
+    """Rising CLK edge that ends phi2 number `phase`, to SAMPLE_LEAD before the next falling edge."""
+    start = amplify_window(table, phase)[1] + SAMPLE_LEAD
+    rises, falls = phase_ends(table)
+    later = falls[falls > start]
+    if later.size == 0:
+        raise MeasureError("record ends inside the auto-zero phase asked")
+    return start, later[0] - SAMPLE_LEAD
+
+
+def ramp_levels(gain):
+    full_scale = FULL_SCALE[gain]
+    return [-full_scale + 2 * full_scale * step / (STEPS - 1) for step in range(STEPS)]
+
+
+def ramp_changes(gain):
+    """(time, differential level) for each change, the first at time 0."""
+    changes = [(0.0, ramp_levels(gain)[0])]
+    for step, level in enumerate(ramp_levels(gain)[1:], start=1):
+        fall = 1.5e-6 + 2e-6 * (FIRST_SAMPLED_EDGE + step - 1)
+        changes.append((fall + CHANGE_AFTER_FALL, level))
+    return changes
+
+
+def sample_times(gain):
+    """Nominal reading instants, SAMPLE_LEAD before each rising CLK edge that ends a ramp phi2."""
+    return [0.5005e-6 + 2e-6 * (FIRST_SAMPLED_EDGE + 1 + step) - SAMPLE_LEAD for step in range(STEPS)]
+
+
+def pwl(changes, sign):
+    """PWL points of one input about vin_cm, each change a 1 ns edge; sign +1 for INP, -1 for INN."""
+    def level(difference):
+        return f"{{vin_cm{sign * difference / 2:+.6g}}}"
+
+    points = [f"0 {level(changes[0][1])}"]
+    for (_, before), (time, after) in zip(changes, changes[1:]):
+        points.append(f"{(time - 1e-9) * 1e6:.4f}u {level(before)}")
+        points.append(f"{time * 1e6:.4f}u {level(after)}")
+    return " ".join(points)
+
+
+def trim_sources(code):
+    return "\n".join(f"Vti{index} trim_in{index} 0 {{vdd*{bit(code, index)}}}" for index in range(6))
+
+
+def read_samples(path):
+    """Model OUT samples written by the ramp testbench: a header line, then time in ns and OUT."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if not lines or lines[0].split() != ["time_ns", "out"]:
+        raise MeasureError(f"{path}: no 'time_ns out' header")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != 2:
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, 2 expected")
+        try:
+            rows.append((float(fields[0]) * 1e-9, float(fields[1])))
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from error
+    if not rows:
+        raise MeasureError(f"{path}: no samples")
+    return np.array(rows)
+
+
+def match_samples(times, samples, tolerance=5e-9):
+    """Model OUT at each of `times`, from the sample written nearest to it."""
+    values = []
+    for time in times:
+        nearest = int(np.argmin(np.abs(samples[:, 0] - time)))
+        if abs(samples[nearest, 0] - time) > tolerance:
+            raise MeasureError(f"no model sample within {tolerance * 1e9:g} ns of {time * 1e6:.4f} us")
+        values.append(samples[nearest, 1])
+    return np.array(values)
+
+
+def worst_error(errors):
+    """Largest absolute difference over every range, and the range it is in."""
+    if not errors:
+        raise MeasureError("no range was compared")
+    worst = None
+    for gain, difference in errors.items():
+        difference = np.asarray(difference, dtype=float)
+        if difference.size == 0:
+            raise MeasureError(f"no step was compared at gain {gain}")
+        largest = float(np.max(np.abs(difference)))
+        if worst is None or largest > worst[0]:
+            worst = (largest, gain)
+    return worst
+
+
+def head(setting, title, logic=None):
+    try:
+        drawn = "core" in subcircuits_of(Path(setting["netlist"]).read_text())
+    except OSError as error:
+        raise MeasureError(f"cannot read the cells {setting['netlist']}: {error}") from error
+    core = "" if drawn else f".include {ROOT}/circuit/core.spice\n"
+    logic_line = f".include {logic}\n" if logic else ""
+    return HEAD.format(title=title, header=setting["header"], netlist=setting["netlist"], logic=logic_line,
+                       core=core, root=ROOT)
+
+
+def decks(setting, logic):
+    runs = {}
+    for gain in (16, 4):
+        changes = ramp_changes(gain)
+        runs[f"ramp_g{gain}"] = head(setting, f"Cutazi model bench, 32-step ramp at gain {gain}", logic) + RAMP.format(
+            root=ROOT, references=REFERENCES, gain16=int(gain == 16), trim_sources=trim_sources(RAMP_CODE),
+            inp=pwl(changes, 1), inn=pwl(changes, -1),
+            stop=f"{RAMP_STOP * 1e6:g}u", name=f"ramp_g{gain}")
+    runs["gain"] = head(setting, "Cutazi model bench, open-loop gain and feedback factors") + STATIC.format(
+        root=ROOT, references=REFERENCES, phase1=1, probe=1, trim=MIDSCALE_BITS, probes="", control=GAIN_CONTROL)
+    runs["caps"] = head(setting, "Cutazi model bench, capacitance onto X in the amplify phase") + STATIC.format(
+        root=ROOT, references=REFERENCES, phase1=0, probe=0, trim=MIDSCALE_BITS, probes=CAPS_PROBES,
+        control=CAPS_CONTROL)
+    runs["trim"] = head(setting, "Cutazi model bench, OTA input level against the trim code") + STATIC.format(
+        root=ROOT, references=REFERENCES, phase1=0, probe=0, trim=trim_bits(), probes="", control=TRIM_CONTROL)
+    # The offset that auto-zero leaves comes mostly from S3's charge and from VX - VCM through the
+    # finite gain, so it is read from the switched front end with the input shorted at the bench.
+    shorted = [(0.0, 0.0)]
+    full_scale = [(2e-6 * phase, level) for phase, level in enumerate(STEP_LEVELS)]
+    for name, changes, max_step in (("offset", shorted, "20n"), ("step", full_scale, "1n")):
+        runs[name] = head(setting, f"Cutazi model bench, switched front end ({name})") + SWITCHED.format(
+            root=ROOT, references=REFERENCES, inp=pwl(changes, 1), inn=pwl(changes, -1),
+            gain4_from=f"{GAIN4_FROM * 1e6:.4f}u", gain4_edge=f"{(GAIN4_FROM + 1e-9) * 1e6:.4f}u",
+            stop=f"{SWITCHED_STOP * 1e6:g}u", max_step=max_step, name=name)
+    return runs
+
+
+def run_all(folder, runs, order):
+    with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
+        jobs = {name: pool.submit(run_ngspice, folder, f"{name}.sp", runs[name]) for name in order}
+        for job in jobs.values():
+            job.result()
+
+
+def main():
+    setting = corner()
+    folder = setting["folder"]
+    vvp = ROOT / "build" / "model" / "ramp_tb.vvp"
+    if not vvp.is_file():
+        raise MeasureError(f"{vvp} is missing: run make model")
+
+    logic = logic_file(folder)
+    runs = decks(setting, logic)
+    run_all(folder, runs, ["ramp_g16", "gain", "caps", "trim", "offset", "step", "ramp_g4"])
+    evaluate(setting, vvp)
+
+
+def evaluate(setting, vvp):
+    folder = setting["folder"]
+
+    # open-loop gain and feedback factors
+    gain = read_values(folder / "gain.txt", ["vx_static", "a0", "beta16", "beta4"])
+    a0, beta = gain["a0"], {16: gain["beta16"], 4: gain["beta4"]}
+
+    # capacitance onto X, printed beside the switched gain
+    caps = read_values(folder / "caps.txt", ["cs_ff", "cf16_ff", "cf4_ff"])
+    cf_ff = {16: caps["cf16_ff"], 4: caps["cf4_ff"]}
+
+    # closed-loop gain of each range from the switched steps
+    step_run = read_table(folder / "step.txt")
+    closed = {}
+    for gain_value, (negative, positive) in ((16, GAIN16_PHASES), (4, GAIN4_PHASES)):
+        if STEP_LEVELS[negative] >= 0 or STEP_LEVELS[positive] <= 0:
+            raise MeasureError("step phases do not hold -FS and +FS")
+        low, high = amplify_levels(step_run, [negative, positive])
+        closed[gain_value] = (high - low) / (STEP_LEVELS[positive] - STEP_LEVELS[negative])
+    ratio = {gain_value: closed[gain_value] * (1 + 1 / (beta[gain_value] * a0)) for gain_value in closed}
+
+    # trim transfer, at the OTA input and referred to the input at gain 16
+    ota_levels, superposition = trim_transfer(read_table(folder / "trim.txt"))
+    codes = list(range(64))
+    vtrim = trim_step(ota_levels)
+    referral = input_referral(ratio[16], beta[16])
+    write_transfer(folder / "trim_transfer.txt", codes, [level * referral for level in ota_levels])
+
+    # offset after auto-zero at code 32, and VX, from the switched run with the input shorted
+    offset_run = read_table(folder / "offset.txt")
+    vos = {gain_value: float(np.mean(amplify_levels(offset_run, phases))) / closed[gain_value]
+           for gain_value, phases in ((16, GAIN16_PHASES), (4, GAIN4_PHASES))}
+    vx_time = autozero_window(offset_run, GAIN16_PHASES[-1])[1]
+    vx = float(sample(offset_run["time"], offset_run["v(out)"], vx_time)[0])
+
+    # slew and time constants from the -FS steps
+    slew16, tau16 = step_figures(step_run["time"], step_run["v(out)"], *amplify_window(step_run, GAIN16_PHASES[0]))
+    slew4, tau4 = step_figures(step_run["time"], step_run["v(out)"], *amplify_window(step_run, GAIN4_PHASES[0]))
+    slew_az, tau_az = step_figures(step_run["time"], step_run["v(out)"],
+                                   *autozero_window(step_run, GAIN16_PHASES[0]))
+    slew = max(slew16, slew4)
+
+    parameters = {"a0": a0, "ratio16": ratio[16], "ratio4": ratio[4], "beta16": beta[16], "beta4": beta[4],
+                  "vx": vx, "vos16_uv": vos[16] * 1e6, "vos4_uv": vos[4] * 1e6, "vtrim_uv": vtrim * 1e6,
+                  "tau16_ns": tau16 * 1e9, "tau4_ns": tau4 * 1e9, "tau_az_ns": tau_az * 1e9,
+                  "slew": slew * 1e-6}
+
+    # ramp on transistors and on the model
+    errors = {}
+    for gain_value in (16, 4):
+        name = f"ramp_g{gain_value}"
+        table = read_table(folder / f"{name}.txt")
+        times = sample_times(gain_value)
+        rises, _ = phase_ends(table)
+        measured_times = []
+        for time in times:
+            nearest = rises[np.argmin(np.abs(rises - (time + SAMPLE_LEAD)))]
+            if abs(nearest - (time + SAMPLE_LEAD)) > 5e-9:
+                raise MeasureError(f"{name}: no rising CLK edge near {(time + SAMPLE_LEAD) * 1e6:.4f} us")
+            measured_times.append(nearest - SAMPLE_LEAD)
+        transistors = sample(table["time"], table["v(out)"], measured_times)
+        held = sum(int(sample(table["time"], table[f"v(trim{index})"], measured_times[0])[0] > setting["vdd"] / 2)
+                   << index for index in range(6))
+        if held != RAMP_CODE:
+            raise MeasureError(f"{name} ran with code {held}, not {RAMP_CODE}")
+
+        ramp_file = folder / f"{name}_levels.txt"
+        ramp_file.write_text("".join(f"{time * 1e9:.3f} {setting['vin_cm'] + level / 2:.9f} "
+                                     f"{setting['vin_cm'] - level / 2:.9f}\n"
+                                     for time, level in ramp_changes(gain_value)))
+        samples_file = folder / f"{name}_model.txt"
+        arguments = [f"+{key}={value:.9g}" for key, value in parameters.items()]
+        arguments += [f"+ramp={ramp_file}", f"+samples={samples_file}", f"+stop_ns={RAMP_STOP * 1e9:g}",
+                      f"+code={RAMP_CODE}", f"+g16={int(gain_value == 16)}", "+vcm=0.6"]
+        result = subprocess.run(["vvp", "-n", str(vvp)] + arguments, cwd=folder, capture_output=True, text=True)
+        (folder / f"{name}_model.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0:
+            raise MeasureError(f"the model run {name} failed, see {name}_model.log")
+        model = match_samples(times, read_samples(samples_file))
+        errors[gain_value] = transistors - model
+        with open(folder / f"{name}_compare.txt", "w") as handle:
+            handle.write("step vin_mv transistors_v model_v difference_mv\n")
+            for step, (level, high, low) in enumerate(zip(ramp_levels(gain_value), transistors, model)):
+                handle.write(f"{step} {level * 1e3:.4f} {high:.6f} {low:.6f} {(high - low) * 1e3:.4f}\n")
+
+    worst, worst_gain = worst_error(errors)
+
+    print("gain.sp, static phases, AC: open-loop gain in auto-zero at 1 Hz, feedback factors at 100 kHz")
+    emit("a0", a0)
+    emit("a0_db", 20 * math.log10(a0))
+    emit("beta_g16", beta[16])
+    emit("beta_g4", beta[4])
+    print("caps.sp, static amplify phase, AC at 100 kHz: capacitance onto X (not used by the model)")
+    emit("cs_ff", caps["cs_ff"])
+    emit("cf_g16_ff", cf_ff[16])
+    emit("cf_g4_ff", cf_ff[4])
+    emit("cap_ratio_g16", caps["cs_ff"] / cf_ff[16])
+    emit("cap_ratio_g4", caps["cs_ff"] / cf_ff[4])
+    emit("cp_g16_ff", parasitic_ff(beta[16], caps["cs_ff"], cf_ff[16]))
+    emit("cp_g4_ff", parasitic_ff(beta[4], caps["cs_ff"], cf_ff[4]))
+    print("step.sp, switched front end at -FS and +FS: closed-loop gain, Cs/Cf with the finite-gain term")
+    print("taken out, and slew and time constant of the step from VX to -FS")
+    emit("gain_g16", closed[16])
+    emit("gain_g4", closed[4])
+    emit("ratio_g16", ratio[16])
+    emit("ratio_g4", ratio[4])
+    emit("tau_g16_ns", tau16 * 1e9)
+    emit("tau_g4_ns", tau4 * 1e9)
+    emit("tau_az_ns", tau_az * 1e9)
+    emit("slew_g16_v_per_us", slew16 * 1e-6)
+    emit("slew_g4_v_per_us", slew4 * 1e-6)
+    emit("slew_az_v_per_us", slew_az * 1e-6)
+    print("trim.sp, static amplify phase with the OTA closed at DC, code 0 and each bit: trim_transfer.txt")
+    emit("vtrim_ota_uv", vtrim * 1e6)
+    emit("trim_superposition_uv", superposition * 1e6)
+    emit("trim_step_g16_uv", vtrim * referral * 1e6)
+    print("offset.sp, switched front end with the input shorted, code 32")
+    emit("offset_g16_uv", vos[16] * 1e6)
+    emit("offset_g4_uv", vos[4] * 1e6)
+    emit("vx", vx)
+    print(f"ramp_g16.sp and ramp_g4.sp against the model, code {RAMP_CODE}")
+    for gain_value, difference in errors.items():
+        emit(f"error_g{gain_value}_mv", float(np.max(np.abs(difference))) * 1e3)
+    emit("worst_gain", worst_gain)
+    emit("error_mv", worst * 1e3)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        print(f"measure error: {error}", file=sys.stderr)
+        sys.exit(1)
