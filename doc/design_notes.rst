@@ -1225,3 +1225,110 @@ track, so the budget needs a smaller S3, which the auto-zero loop sets. The best
 figure is 2.07 fF (the CI run of a2cc8c5), and the row stays in
 signoff/pending. The gain rows that this coupling moves are met with margin on
 the extracted core (0.22 % at gain 16 and 0.60 % at gain 4 at worst).
+
+Behavioural model
+-----------------
+
+model/cutazi.sv is the real-number model (``cutazi_model``). In phi1 OUT moves
+to VX, and the input plates take INP - INN as phi1 ends (zero while the
+calibration short is asserted). In phi2 OUT moves to
+
+    VCM + G (Vin + Vos + (code - 32) Vtrim / (beta Cs/Cf))
+
+with G = (Cs/Cf) / (1 + 1 / (beta A0)), first at the slew limit and then with
+one settling pole, on a fixed 1 ns step. Vtrim is the trim step at the OTA
+input, so the model refers it to the input itself with (Cs + Cf + Cp) / Cs,
+which is 1 / (beta Cs/Cf). Every parameter is a plusarg with a typical default.
+
+The model bench (``signoff sim signoff/cutazi.toml model --corner tt``,
+``measure/model.py``) makes the parameters from block runs of the front end
+(``afe``, extracted core, no logic), each its own ngspice process on the same
+cells and seed. It then runs a 32-step ramp from -FS to +FS in each range on
+the whole circuit with the logic, with code 12 loaded through TRIM_LOAD, and
+the same ramp and code on the model in Icarus. Each level is set in the middle
+of a phi2, while the input switches are open, and OUT is read 20 ns before the
+phi2 that amplifies it ends. At tt it gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - Block run
+   * - A0
+     - 24430 (87.8 dB)
+     - gain.sp: CLK held high, AC at 1 Hz, OUT over X - Y
+   * - beta at gain 16 and 4
+     - 0.0508 and 0.171
+     - gain.sp: CLK held low, AC at 100 kHz, (X - Y) over OUT
+   * - closed-loop gain at gain 16 and 4
+     - 16.033 and 4.021
+     - step.sp: switched, -FS and +FS
+   * - tau at gain 16 and 4, in phi1
+     - 77.8, 23.4 and 7.5 ns
+     - step.sp: error from 10 % to 1 % of each step
+   * - slew
+     - 20.5 V/us
+     - step.sp: largest rate of the amplify steps
+   * - Vtrim at the OTA input
+     - -32.4 uV a code (-39.8 uV at the input)
+     - trim.sp: CLK held low, OTA closed at DC, code 0 and each bit
+   * - offset at code 32, gain 16 and 4
+     - -128.8 and -118.8 uV
+     - offset.sp: switched, input shorted at the bench
+   * - OUT in phi1
+     - 0.59999 V
+     - offset.sp
+
+The offset is read from the switched run because it comes from S3's charge and
+the VX - VCM term that auto-zero leaves, which no static run shows. The trim
+transfer of every code (trim_transfer.txt in the run folder) is the sum of the
+bit weights at code 0, and the sum at code 63 lies 0.2 uV from its own point.
+The model agrees with the transistors within 0.094 mV at gain 16 and 0.43 mV
+at gain 4 (model.error_mv 0.43 mV against the specification's 2 mV). The rest
+at gain 4 is a bow that grows to +FS, which a linear model does not carry. The
+bench takes about 10 CPU-minutes and 7 minutes on two processes.
+
+Model gain from the capacitor ratio
+-----------------------------------
+
+The first model took G from Cs/Cf = 16 and 4 reduced by A0. The ramp missed
+by a slope: 0.91 mV at +FS at gain 16 and 2.18 mV at gain 4, against the
+specification's 2 mV (the bench's decks run by hand on the cells of ``signoff
+sim signoff/cutazi.toml model --corner tt``, extracted core). The difference
+was zero in mid-range, so offset and trim were right. The switched front end
+gains 16.033 and 4.021, about 0.2 and 0.5 % above 16 and 4. The
+capacitances onto X that an AC run reads in the amplify phase (caps.sp, X and
+Y held at AC ground) give 15.81 and 3.97, which is short the other way, so
+the excess comes from the switched circuit and not from the array. We have not
+traced it (the input switches' charge is the likely source). The fix is to
+take Cs/Cf of each range from the switched step run at -FS and +FS, with the
+finite-gain term taken out, so G in the model is the gain of the switched
+circuit. The error fell to 0.43 mV. The caps.sp figures are still printed
+beside the switched gain.
+
+Trim sweep by operating points
+------------------------------
+
+The trim sweep first ran one operating point a code on the front end with CLK
+held low. Each point needed gmin stepping and took about 4.6 s, the 64 points
+took 4.9 minutes, and one point failed with the time step too small (``trouble
+with node xafe.xrctl.xlat.qint``). A DC sweep over the codes with the bits as
+step functions did the same at every point (3.5 minutes). The bench now
+ramps the bits in a DC sweep of an index in steps of 0.05, so Newton follows
+from point to point, and reads code 0, each bit alone and code 63 at the whole
+indexes. That takes 25 s, and the sum of the bit weights meets code 63 within
+0.2 uV.
+
+Circuit fault of the model
+--------------------------
+
+tests/faults/circuit_dac_phase.patch swaps phi2 and phi2b on the DAC instance
+in circuit/afe.spice. The DAC then steers its current in the auto-zero phase
+and dumps it in the amplify phase, so auto-zero takes the trim in and the
+amplify phase shows it reversed, while the static trim run (CLK held low) sees
+the DAC dumped. model_agreement catches it at tt.
+With the patch applied to a copy, ``signoff sim signoff/cutazi.toml model
+--corner tt`` (extracted core) read a trim step of -0.0003 uV at the OTA input
+and model.error_mv of 12.9 mV at gain 16 (3.9 mV at gain 4), against 0.43 mV
+without it.

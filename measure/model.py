@@ -28,14 +28,21 @@ FIRST_SAMPLED_EDGE = 2
 CHANGE_AFTER_FALL = 0.5e-6
 RAMP_STOP = 68.6e-6
 
-# switched block runs: phi2 phases counted from the first falling CLK edge, gain 4 from 8.51 us
+# switched block runs, phi2 phases counted from the first falling CLK edge
+# The offset run takes gain 4 from 8.51 us, just after a rising CLK edge as the logic registers it.
 SWITCHED_STOP = 14.6e-6
 GAIN4_FROM = 8.51e-6
 GAIN16_PHASES = (2, 3)
 GAIN4_PHASES = (5, 6)
-# The step run alternates -FS and +FS from phase 1 on, each level set in the phi2 before the phase
-# that samples it. The negative phase of each pair is the step read for slew and time constant.
-STEP_LEVELS = (-0.018, 0.018, -0.018, 0.018, 0.075, -0.075, 0.075)
+
+# The step run alternates -FS and +FS, each level set in the phi2 before the phase that samples it,
+# and takes gain 4 from 6.51 us. Each range is read from a (-FS, +FS) pair of phases, the -FS one
+# stepping from VX for slew and time constant, and the auto-zero step after phase 1.
+STEP_STOP = 10.6e-6
+STEP_GAIN4_FROM = 6.51e-6
+STEP_LEVELS = (-0.018, 0.018, -0.018, 0.075, -0.075)
+STEP_PAIRS = {16: (2, 1), 4: (4, 3)}
+STEP_AUTOZERO = 1
 
 # one settling pole from the time the error falls from 10 % to 1 % of the step
 TAU_LEVELS = (0.1, 0.01)
@@ -506,11 +513,12 @@ def decks(setting, logic):
     # finite gain, so it is read from the switched front end with the input shorted at the bench.
     shorted = [(0.0, 0.0)]
     full_scale = [(2e-6 * phase, level) for phase, level in enumerate(STEP_LEVELS)]
-    for name, changes, max_step in (("offset", shorted, "20n"), ("step", full_scale, "1n")):
+    for name, changes, gain4_from, stop, max_step in (("offset", shorted, GAIN4_FROM, SWITCHED_STOP, "20n"),
+                                                      ("step", full_scale, STEP_GAIN4_FROM, STEP_STOP, "1n")):
         runs[name] = head(setting, f"Cutazi model bench, switched front end ({name})") + SWITCHED.format(
             root=ROOT, references=REFERENCES, inp=pwl(changes, 1), inn=pwl(changes, -1),
-            gain4_from=f"{GAIN4_FROM * 1e6:.4f}u", gain4_edge=f"{(GAIN4_FROM + 1e-9) * 1e6:.4f}u",
-            stop=f"{SWITCHED_STOP * 1e6:g}u", max_step=max_step, name=name)
+            gain4_from=f"{gain4_from * 1e6:.4f}u", gain4_edge=f"{(gain4_from + 1e-9) * 1e6:.4f}u",
+            stop=f"{stop * 1e6:g}u", max_step=max_step, name=name)
     return runs
 
 
@@ -548,7 +556,7 @@ def evaluate(setting, vvp):
     # closed-loop gain of each range from the switched steps
     step_run = read_table(folder / "step.txt")
     closed = {}
-    for gain_value, (negative, positive) in ((16, GAIN16_PHASES), (4, GAIN4_PHASES)):
+    for gain_value, (negative, positive) in STEP_PAIRS.items():
         if STEP_LEVELS[negative] >= 0 or STEP_LEVELS[positive] <= 0:
             raise MeasureError("step phases do not hold -FS and +FS")
         low, high = amplify_levels(step_run, [negative, positive])
@@ -570,10 +578,10 @@ def evaluate(setting, vvp):
     vx = float(sample(offset_run["time"], offset_run["v(out)"], vx_time)[0])
 
     # slew and time constants from the -FS steps
-    slew16, tau16 = step_figures(step_run["time"], step_run["v(out)"], *amplify_window(step_run, GAIN16_PHASES[0]))
-    slew4, tau4 = step_figures(step_run["time"], step_run["v(out)"], *amplify_window(step_run, GAIN4_PHASES[0]))
-    slew_az, tau_az = step_figures(step_run["time"], step_run["v(out)"],
-                                   *autozero_window(step_run, GAIN16_PHASES[0]))
+    window = {gain_value: amplify_window(step_run, pair[0]) for gain_value, pair in STEP_PAIRS.items()}
+    slew16, tau16 = step_figures(step_run["time"], step_run["v(out)"], *window[16])
+    slew4, tau4 = step_figures(step_run["time"], step_run["v(out)"], *window[4])
+    slew_az, tau_az = step_figures(step_run["time"], step_run["v(out)"], *autozero_window(step_run, STEP_AUTOZERO))
     slew = max(slew16, slew4)
 
     parameters = {"a0": a0, "ratio16": ratio[16], "ratio4": ratio[4], "beta16": beta[16], "beta4": beta[4],
@@ -635,7 +643,7 @@ def evaluate(setting, vvp):
     emit("cp_g16_ff", parasitic_ff(beta[16], caps["cs_ff"], cf_ff[16]))
     emit("cp_g4_ff", parasitic_ff(beta[4], caps["cs_ff"], cf_ff[4]))
     print("step.sp, switched front end at -FS and +FS: closed-loop gain, Cs/Cf with the finite-gain term")
-    print("taken out, and slew and time constant of the step from VX to -FS")
+    print("taken out, and slew and time constant of the steps from VX to -FS and from +FS at gain 16 to VX")
     emit("gain_g16", closed[16])
     emit("gain_g4", closed[4])
     emit("ratio_g16", ratio[16])
