@@ -240,7 +240,7 @@ wrdata trim.txt trim_level"""
 def trim_bits():
     """DAC bits from the sweep index: 0 is code 0, k + 1 sets bit k alone, 7 sets them all.
 
-    Each bit ramps over half an index step, so every whole index has its bits fully on or off.
+    Each bit ramps over half an index, so every whole index has its bits fully on or off.
     """
     lines = ["Vindex index 0 0"]
     for index in range(6):
@@ -265,8 +265,8 @@ def trim_transfer(table):
         if found.size != 1:
             raise MeasureError(f"trim sweep has {found.size} points at index {whole}, one expected")
         points.append(level[found[0]])
-    weights = [points[bit + 1] - points[0] for bit in range(6)]
-    levels = np.array([points[0] + sum(weights[bit] for bit in range(6) if (code >> bit) & 1)
+    weights = [points[position + 1] - points[0] for position in range(6)]
+    levels = np.array([points[0] + sum(weights[position] * bit(code, position) for position in range(6))
                        for code in range(64)])
     return levels, float(levels[63] - points[7])
 
