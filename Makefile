@@ -18,13 +18,15 @@ setup:
 # calibration logic for d_cosim, product setting and the single-vote offset search
 rtl: $(VVP)
 
-$(RTL_OUT)/cal.vvp: rtl/cal.sv
-	mkdir -p $(RTL_OUT)
-	iverilog -g2012 -o $@ $<
+RTL := rtl/cal_cosim.sv rtl/cal.sv
 
-$(RTL_OUT)/cal_votes1.vvp: rtl/cal.sv
+$(RTL_OUT)/cal.vvp: $(RTL)
 	mkdir -p $(RTL_OUT)
-	iverilog -g2012 -Pcal.VOTES=1 -o $@ $<
+	iverilog -g2012 -o $@ $(RTL)
+
+$(RTL_OUT)/cal_votes1.vvp: $(RTL)
+	mkdir -p $(RTL_OUT)
+	iverilog -g2012 -Pcal_cosim.VOTES=1 -o $@ $(RTL)
 
 # gm/ID, gm/gds, fT and current-density tables of sg13_lv_nmos and sg13_lv_pmos
 gmid: build/gmid/nmos_tt_l0.75_vds0.6.txt

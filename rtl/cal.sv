@@ -9,26 +9,22 @@
 module cal #(
     parameter int VOTES = 7
 ) (
-    input  logic [0:11] in,
-    output logic [0:17] out
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       cal,
+    input  logic       range,
+    input  logic       q,
+    input  logic [5:0] trim_in,
+    input  logic       trim_load,
+    output logic [5:0] trim,
+    output logic       g16,
+    output logic       short_in,
+    output logic       swap,
+    output logic       en,
+    output logic [5:0] trim_out,
+    output logic       cal_done,
+    output logic       cal_clip
 );
-
-    // The vectors count up from the left, because d_cosim connects its first node to the
-    // leftmost bit. Element i of the instance's node lists is then in[i] or out[i].
-    logic       clk, rst_n, cal_pin, range_pin, q, trim_load;
-    logic [5:0] trim_in;
-    assign clk       = in[0];
-    assign rst_n     = in[1];
-    assign cal_pin   = in[2];
-    assign range_pin = in[3];
-    assign q         = in[4];
-    assign trim_in   = {in[10], in[9], in[8], in[7], in[6], in[5]};
-    assign trim_load = in[11];
-
-    logic [5:0] trim, held;
-    logic       g16, short_in, swap, en, cal_done, cal_clip;
-    assign out = {trim[0], trim[1], trim[2], trim[3], trim[4], trim[5], g16, short_in, swap, en,
-                  held[0], held[1], held[2], held[3], held[4], held[5], cal_done, cal_clip};
 
     localparam int VOTE_BITS = $clog2(VOTES + 1);
     localparam int WAIT_PERIODS = 2;
@@ -44,10 +40,10 @@ module cal #(
     logic [5:0]             code, first_code;
 
     // The DAC sees the trial code while a search runs and the held code otherwise
-    assign trim = (state == SEARCH) ? code : held;
+    assign trim = (state == SEARCH) ? code : trim_out;
 
     // Decision for the current trial, inverted in the swapped search
-    logic high, high_total, above;
+    logic high, high_total;
     assign high = q ^ second;
     assign high_total = (ones + VOTE_BITS'(high)) > VOTE_BITS'(VOTES / 2);
 
@@ -70,7 +66,7 @@ module cal #(
         if (!rst_n)
             cal_sync <= '0;
         else
-            cal_sync <= {cal_sync[1:0], cal_pin};
+            cal_sync <= {cal_sync[1:0], cal};
 
     // Search runs on the falling edge, so a code is applied in phi2 and the latch decision
     // from the phi1 before it is taken while it is still held.
@@ -84,7 +80,7 @@ module cal #(
             ones       <= '0;
             code       <= 6'd32;
             first_code <= 6'd32;
-            held       <= 6'd32;
+            trim_out   <= 6'd32;
             short_in   <= 1'b0;
             swap       <= 1'b0;
             en         <= 1'b0;
@@ -102,7 +98,7 @@ module cal #(
                         cal_done   <= 1'b0;
                         cal_clip   <= 1'b0;
                     end else if (trim_load) begin
-                        held <= trim_in;
+                        trim_out <= trim_in;
                     end
                 end
 
@@ -138,7 +134,7 @@ module cal #(
                         end else begin
                             state    <= IDLE;
                             second   <= 1'b0;
-                            held     <= sum[6:1];
+                            trim_out <= sum[6:1];
                             short_in <= 1'b0;
                             swap     <= 1'b0;
                             en       <= 1'b0;
@@ -158,6 +154,6 @@ module cal #(
         if (!rst_n)
             g16 <= 1'b0;
         else
-            g16 <= range_pin || short_in;
+            g16 <= range || short_in;
 
 endmodule
