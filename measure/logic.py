@@ -1,0 +1,172 @@
+"""Logic bench: the calibration search around the model with a noisy latch, and the reset test."""
+
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from .waveform import MeasureError, emit
+
+ROOT = Path(__file__).resolve().parent.parent
+
+SEARCH_SOURCES = ["tb/cal_tb.sv", "rtl/cal.sv", "model/cutazi.sv"]
+RESET_SOURCES = ["tb/reset_tb.sv", "rtl/cal.sv"]
+
+# model plusarg of the input-referred offset, in the model's own unit
+OFFSET_PLUSARG = "offset"
+# two transfer runs find how the plusarg moves the true code, whatever its unit and sign
+PROBE_OFFSET = 3e-4
+
+# true codes of the cases; the rail cases lie far enough beyond the range that every search clips
+CASES = {"code24": 24.3, "code32": 31.6, "code40": 40.7, "bit5": 32.0,
+         "rail_low": -8.0, "rail_high": 71.0}
+CASE_PLACEMENT = 0.25
+RUNS = 200
+PROCESSES = 2
+TIMEOUT = 900
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+TRANSFER = re.compile(rf"transfer true_code=({NUMBER}) step_uv=({NUMBER})")
+STATISTICS = re.compile(rf"case runs=(\d+) mean_error_uv=({NUMBER}) sigma_lsb=({NUMBER}) "
+                        rf"clip_runs=(\d+)")
+CLIP_ONLY = re.compile(r"case runs=(\d+) clip_runs=(\d+)")
+FAILED = re.compile(r"fail \S.* run=-?\d+ time_ns=" + NUMBER)
+FAILURES = re.compile(r"failures = (\d+)")
+UNKNOWN = re.compile(r"unknown_outputs = (\d+)")
+
+
+def parse_search(text):
+    """Figures of one run of tb/cal_tb.sv; every line must be one that the bench prints."""
+    result = {"failed": []}
+    for line in text.splitlines():
+        line = line.strip()
+        if not line:
+            continue
+        if match := TRANSFER.fullmatch(line):
+            result["true_code"] = float(match.group(1))
+            result["step_uv"] = float(match.group(2))
+        elif match := STATISTICS.fullmatch(line):
+            result["runs"] = int(match.group(1))
+            result["mean_error_uv"] = float(match.group(2))
+            result["sigma_lsb"] = float(match.group(3))
+            result["clip_runs"] = int(match.group(4))
+        elif match := CLIP_ONLY.fullmatch(line):
+            result["runs"] = int(match.group(1))
+            result["clip_runs"] = int(match.group(2))
+        elif FAILED.fullmatch(line):
+            result["failed"].append(line)
+        elif match := FAILURES.fullmatch(line):
+            if "failures" in result:
+                raise MeasureError("two failure counts in one run")
+            result["failures"] = int(match.group(1))
+        else:
+            raise MeasureError(f"unparsed line from the logic bench: {line!r}")
+    for key in ("true_code", "step_uv", "failures"):
+        if key not in result:
+            raise MeasureError(f"the logic bench printed no {key}")
+    if result["failures"] != len(result["failed"]):
+        raise MeasureError(f"the logic bench counted {result['failures']} failures and printed "
+                           f"{len(result['failed'])}")
+    return result
+
+
+def parse_reset(text):
+    """Unknown outputs of tb/reset_tb.sv."""
+    lines = [line.strip() for line in text.splitlines() if line.strip()]
+    if len(lines) != 1:
+        raise MeasureError(f"the reset test printed {len(lines)} lines, not one")
+    match = UNKNOWN.fullmatch(lines[0])
+    if not match:
+        raise MeasureError(f"unparsed line from the reset test: {lines[0]!r}")
+    return int(match.group(1))
+
+
+def offset_for(target, code_at_zero, code_at_probe):
+    """Offset plusarg that puts the true code at target, from two transfer runs."""
+    codes_per_unit = (code_at_probe - code_at_zero) / PROBE_OFFSET
+    if codes_per_unit == 0:
+        raise MeasureError("the model's offset does not move the true code")
+    return (target - code_at_zero) / codes_per_unit
+
+
+def run(command, folder):
+    try:
+        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=TIMEOUT)
+    except subprocess.TimeoutExpired as error:
+        raise MeasureError(f"{command[0]} timed out after {TIMEOUT} s") from error
+    if done.returncode != 0:
+        raise MeasureError(f"{' '.join(command)} exited with {done.returncode}:\n"
+                           f"{done.stdout}{done.stderr}")
+    return done.stdout
+
+
+def compile_bench(folder, name, sources):
+    paths = [str(ROOT / source) for source in sources]
+    for path in paths:
+        if not Path(path).is_file():
+            raise MeasureError(f"missing source {path}")
+    run(["iverilog", "-g2012", "-o", name] + paths, folder)
+    return folder / name
+
+
+def search(folder, bench, offset, runs, seed):
+    text = run(["vvp", "-n", str(bench), f"+{OFFSET_PLUSARG}={offset:.9g}", f"+runs={runs}",
+                f"+seed={seed}"], folder)
+    return parse_search(text)
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    folder = Path(folder)
+
+    bench = compile_bench(folder, "cal_tb.vvp", SEARCH_SOURCES)
+    reset = compile_bench(folder, "reset_tb.vvp", RESET_SOURCES)
+
+    unknown = parse_reset(run(["vvp", "-n", str(reset)], folder))
+
+    # true code against the offset plusarg
+    at_zero = search(folder, bench, 0.0, 0, 1)
+    at_probe = search(folder, bench, PROBE_OFFSET, 0, 1)
+    failures = at_zero["failures"] + at_probe["failures"]
+
+    # cases, two Icarus processes at a time
+    offsets = {name: offset_for(target, at_zero["true_code"], at_probe["true_code"])
+               for name, target in CASES.items()}
+    with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
+        futures = {name: pool.submit(search, folder, bench, offsets[name], RUNS, 1000 * (index + 1))
+                   for index, name in enumerate(CASES)}
+        results = {name: future.result() for name, future in futures.items()}
+
+    for name, result in results.items():
+        target = CASES[name]
+        inside = 0 <= target <= 63
+        if inside and abs(result["true_code"] - target) > CASE_PLACEMENT:
+            raise MeasureError(f"case {name} sits at code {result['true_code']}, not {target}")
+        if result.get("runs") != RUNS:
+            raise MeasureError(f"case {name} printed no statistics of {RUNS} runs")
+        if inside and "sigma_lsb" not in result:
+            raise MeasureError(f"case {name} printed no code statistics")
+        for line in result["failed"][:5]:
+            print(f"{name}: {line}", file=sys.stderr)
+        failures += result["failures"]
+        emit(f"logic.true_code_{name}", result["true_code"])
+        if inside:
+            emit(f"logic.sigma_lsb_{name}", result["sigma_lsb"])
+            emit(f"logic.mean_error_uv_{name}", result["mean_error_uv"])
+        emit(f"logic.clip_runs_{name}", result["clip_runs"])
+
+    emit("logic.step_uv", at_zero["step_uv"])
+    emit("logic.failures", failures)
+    emit("logic.unknown_outputs", unknown)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        print(f"measure error: {error}", file=sys.stderr)
+        sys.exit(1)
