@@ -106,12 +106,12 @@ def main():
         per_corner[corner] = worst_slacks(text)
     setup, hold = worst_over_corners(per_corner)
 
-    print(f"flow.route_violations = {violations}")
+    print(f"route_violations = {violations}")
     for corner, slacks in per_corner.items():
-        print(f"flow.setup_slack_{corner}_ns = {slacks['setup']:.4f}")
-        print(f"flow.hold_slack_{corner}_ns = {slacks['hold']:.4f}")
-    print(f"flow.setup_slack_ns = {setup:.4f}")
-    print(f"flow.hold_slack_ns = {hold:.4f}")
+        print(f"setup_slack_{corner}_ns = {slacks['setup']:.4f}")
+        print(f"hold_slack_{corner}_ns = {slacks['hold']:.4f}")
+    print(f"setup_slack_ns = {setup:.4f}")
+    print(f"hold_slack_ns = {hold:.4f}")
 
 
 if __name__ == "__main__":

@@ -14,10 +14,10 @@ ROOT = Path(__file__).resolve().parent.parent
 SEARCH_SOURCES = ["tb/cal_tb.sv", "rtl/cal.sv", "model/cutazi.sv"]
 RESET_SOURCES = ["tb/reset_tb.sv", "rtl/cal.sv"]
 
-# model plusarg of the input-referred offset, in the model's own unit
-OFFSET_PLUSARG = "offset"
-# two transfer runs find how the plusarg moves the true code, whatever its unit and sign
-PROBE_OFFSET = 3e-4
+# model plusarg of the input-referred offset at gain 16, in uV
+OFFSET_PLUSARG = "vos16_uv"
+# two transfer runs find how the plusarg moves the true code, so its sign and scale are not assumed
+PROBE_OFFSET = 300.0
 
 # true codes of the cases; the rail cases lie far enough beyond the range that every search clips
 CASES = {"code24": 24.3, "code32": 31.6, "code40": 40.7, "bit5": 32.0,
@@ -112,7 +112,7 @@ def compile_bench(folder, name, sources):
 
 
 def search(folder, bench, offset, runs, seed):
-    text = run(["vvp", "-n", str(bench), f"+{OFFSET_PLUSARG}={offset:.9g}", f"+runs={runs}",
+    text = run(["vvp", "-n", str(bench), f"+{OFFSET_PLUSARG}={offset:.6f}", f"+runs={runs}",
                 f"+seed={seed}"], folder)
     return parse_search(text)
 
@@ -153,15 +153,15 @@ def main():
         for line in result["failed"][:5]:
             print(f"{name}: {line}", file=sys.stderr)
         failures += result["failures"]
-        emit(f"logic.true_code_{name}", result["true_code"])
+        emit(f"true_code_{name}", result["true_code"])
         if inside:
-            emit(f"logic.sigma_lsb_{name}", result["sigma_lsb"])
-            emit(f"logic.mean_error_uv_{name}", result["mean_error_uv"])
-        emit(f"logic.clip_runs_{name}", result["clip_runs"])
+            emit(f"sigma_lsb_{name}", result["sigma_lsb"])
+            emit(f"mean_error_uv_{name}", result["mean_error_uv"])
+        emit(f"clip_runs_{name}", result["clip_runs"])
 
-    emit("logic.step_uv", at_zero["step_uv"])
-    emit("logic.failures", failures)
-    emit("logic.unknown_outputs", unknown)
+    emit("step_uv", at_zero["step_uv"])
+    emit("failures", failures)
+    emit("unknown_outputs", unknown)
 
 
 if __name__ == "__main__":
