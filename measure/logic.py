@@ -19,11 +19,11 @@ OFFSET_PLUSARG = "vos16_uv"
 # two transfer runs find how the plusarg moves the true code, so its sign and scale are not assumed
 PROBE_OFFSET = 300.0
 
-# true codes of the cases; the rail cases lie far enough beyond the range that every search clips
-CASES = {"code24": 24.3, "code32": 31.6, "code40": 40.7, "bit5": 32.0,
-         "rail_low": -8.0, "rail_high": 71.0}
+# true code and seeded runs of each case
+# The rail cases lie far enough beyond the range that every search clips, and need no statistics.
+CASES = {"code24": (24.3, 200), "code32": (31.6, 200), "code40": (40.7, 200), "bit5": (32.0, 200),
+         "rail_low": (-8.0, 20), "rail_high": (71.0, 20)}
 CASE_PLACEMENT = 0.25
-RUNS = 200
 PROCESSES = 2
 TIMEOUT = 900
 
@@ -135,19 +135,19 @@ def main():
 
     # cases, two Icarus processes at a time
     offsets = {name: offset_for(target, at_zero["true_code"], at_probe["true_code"])
-               for name, target in CASES.items()}
+               for name, (target, _) in CASES.items()}
     with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
-        futures = {name: pool.submit(search, folder, bench, offsets[name], RUNS, 1000 * (index + 1))
-                   for index, name in enumerate(CASES)}
+        futures = {name: pool.submit(search, folder, bench, offsets[name], runs, 1000 * (index + 1))
+                   for index, (name, (_, runs)) in enumerate(CASES.items())}
         results = {name: future.result() for name, future in futures.items()}
 
     for name, result in results.items():
-        target = CASES[name]
+        target, runs = CASES[name]
         inside = 0 <= target <= 63
         if inside and abs(result["true_code"] - target) > CASE_PLACEMENT:
             raise MeasureError(f"case {name} sits at code {result['true_code']}, not {target}")
-        if result.get("runs") != RUNS:
-            raise MeasureError(f"case {name} printed no statistics of {RUNS} runs")
+        if result.get("runs") != runs:
+            raise MeasureError(f"case {name} printed no statistics of {runs} runs")
         if inside and "sigma_lsb" not in result:
             raise MeasureError(f"case {name} printed no code statistics")
         for line in result["failed"][:5]:

@@ -6,7 +6,6 @@ module cal_tb;
 
     localparam real PERIOD = 2000.0;
     localparam int VOTES = 7;
-    localparam int SEARCH_PERIODS = 6 * VOTES;
     localparam real GAIN = 16.0;
     localparam real VCM = 0.6;
 
