@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL_OUT := build/rtl
 VVP := $(RTL_OUT)/cal.vvp $(RTL_OUT)/cal_votes1.vvp
 
-.PHONY: all setup rtl gmid sizing layout test signoff check system review offset-drift crossings clean
+.PHONY: all setup rtl gmid sizing layout test signoff check system flow review offset-drift crossings clean
 
 all: rtl gmid sizing layout
 
@@ -64,6 +64,10 @@ check: test signoff
 # main job: the whole circuit at typical, printing every amplify phase
 system: all
 	signoff sim signoff/cutazi.toml system --corner tt
+
+# calibration logic through the stock OpenROAD flow into build/flow, with slack at both corners
+flow:
+	$(PYTHON) flow/run.py
 
 # design-review runs that no row holds; doc/review_runs.rst records their results
 REVIEW := signoff sim benches/review.toml

@@ -83,8 +83,9 @@ Magic").
 The drawn core passes the kit's DRC with no error and LVS against `circuit/core.spice` in the
 same run, and it covers 0.170 mm2. The wiring capacitance from X to OUT and `fb` is 2.07 fF
 against the plan's 0.3 fF (a stretch row of `signoff/core.toml`, listed in `signoff/pending`).
-The rows of the model, the logic bench, the reset test and the OpenROAD flow are not built
-yet and stand in `signoff/pending`.
+The rows of the model stand in `signoff/pending`. The calibration logic's reset test and
+its OpenROAD flow meet their rows, and its bench misses the code spread of the offset budget
+(see "Calibration logic" below).
 
 Offset drift with the code held from 27 C and 1.2 V is in `doc/offset_drift.rst` (schematic,
 `make offset-drift`): 34.5 uV at worst over 1.08 to 1.32 V and 0 to 105 C at tt and ff. The
@@ -122,7 +123,7 @@ crossings of process, supply, temperature and passives are in `doc/crossings.rst
 | latch | circuit/latch.spice | input swap, sampling switches, StrongARM and set-reset latch |
 | bias | circuit/bias.spice | cascoded mirror tree, VX with its decoupling, the Rz gate replica and the DAC reference |
 | afe, cutazi | circuit/afe.spice, circuit/cutazi.spice | all analog blocks, and the top level with the logic |
-| logic | circuit/logic.spice, rtl/cal.sv | d_cosim wrapper with kit buffers, and the calibration search |
+| logic | circuit/logic.spice, rtl/cal_cosim.sv, rtl/cal.sv | d_cosim wrapper with kit buffers, the vector wrapper, and the calibration search |
 
 The OTA sizes come from `sizing/ota_sizing.py`, which reads gm/ID, gm/gds, fT and current
 density tables that `benches/gmid.sp` sweeps at tt and the corners (`make sizing` prints
@@ -153,6 +154,8 @@ method=gear rshunt=1e12`; `doc/design_notes.rst` says why.
 | startup | supply ramps of 1 and 10 us against the design ranges and VCM + G Vin | `measure.startup` |
 | system | calibration at the corner, four levels in each range, RANGE moved inside a phi2, common mode moved between phases | deck, post |
 | offset | offset before trim, both search codes, offset after trim at gain 16 and gain 4 | `measure.offset` |
+| logic | failed checks of the calibration around the model, unknown outputs after reset | `measure.logic`, Icarus, no corner |
+| flow | routing violations, worst setup and hold slack at the slow and fast corners | `flow/run.py`, OpenROAD, no corner |
 
 The offset bench searches at 27 C and 1.2 V and then holds the code at the corner. Its
 search logic is elaborated with VOTES = 1, because a transient has no device noise and seven
@@ -177,6 +180,83 @@ that CI aims at.
 | startup | 4 | 10.3 min | 2.7 min (ff_cold) |
 | supply | 1 | 8.3 min | 8.3 min |
 | system | 4 | 81.1 min | 20.6 min (ss_cold) |
+
+## Calibration logic
+
+`rtl/cal.sv` is the calibration search with named ports. d_cosim needs one input and one
+output vector, so `rtl/cal_cosim.sv` packs the ports in the node order of
+`circuit/logic.spice`, and `make rtl` compiles the two into `build/rtl/cal.vvp` and, with one
+vote a bit, `build/rtl/cal_votes1.vvp`.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | CLK, high in phi1 |
+| rst_n | in | asynchronous reset |
+| cal | in | a rising edge starts calibration, through a synchroniser on the falling edge |
+| range | in | RANGE pin |
+| q | in | latch decision, valid in phi1 |
+| trim_in[5:0], trim_load | in | production code, taken on a falling edge while idle |
+| trim[5:0] | out | code on the DAC: the trial code during a search, the held code otherwise |
+| g16 | out | registered range on the rising edge, 1 during calibration |
+| short_in, swap, en | out | input short, latch inputs swapped (second search), latch clock enable |
+| trim_out[5:0] | out | held code, to the TRIM pins |
+| cal_done, cal_clip | out | calibration ended, a search ended at 0 or 63 |
+
+### Logic bench and reset test
+
+`measure/logic.py` compiles `tb/cal_tb.sv` with `rtl/cal.sv` and the model `model/cutazi.sv`
+in Icarus. The testbench first sets the code itself, with gain 16 and the short, to find the
+true code of the case where OUT crosses VCM, and then runs seeded calibrations. Its latch
+samples OUT against VCM 2 ns before phi2 ends (inputs swapped while swap is high), adds 2 mV of
+offset and Gaussian noise of 109.9 uVrms referred to the input (the noise bench's sampled
+figure at tt, from `$dist_normal` with a seed a run), and drives q 30 ns into phi1. q is
+unknown in phi2 while the latch is clocked, so a decision read at the wrong edge shows up. A
+reference search in the testbench takes the same decisions and checks every trial code, the
+CAL synchroniser, the short, the latch clock and gain 16, both searches and the swap, CAL_DONE,
+CAL_CLIP, the held code, TRIM_LOAD (ignored during calibration), RANGE during and after
+calibration, and an asynchronous reset. Each failed check counts one in `logic.failures`.
+
+The cases are 200 runs each at true codes 24.3, 31.6, 40.7 and 32.0 (the bit-5 threshold),
+whose held codes must scatter by 0.5 LSB or less with a mean error of 19 uV or less (design
+review R3 and C2), and 20 runs each at -8 and 71, where CAL_CLIP must rise and the code sit
+at the rail. `tb/reset_tb.sv` asserts RST_N with every other input unknown while the clock
+runs, and `logic.unknown_outputs` counts the outputs that are not 0 or 1.
+
+### OpenROAD flow
+
+`flow/run.py` runs the stock flow on `rtl/cal.sv` with `flow/config.mk` and `flow/cal.sdc`
+(platform ihp-sg13g2 under `$FLOW_HOME`, slang front end, slow and fast corners repaired, two
+cores), in the run folder or in `build/flow` when run by hand (`make flow`). It then times the
+routed netlist in OpenSTA one corner at a time, with the flow's SPEF and a 5 % derate, and
+prints the worst of the two.
+
+| Port | Constraint | Why |
+|---|---|---|
+| clk | 2000 ns, high first | 500 kHz, phi1 high |
+| q | 2 to 50 ns after the rising edge, read on the falling edge | the latch resolves early in phi1 and holds until the next rising edge |
+| range | 0 to 500 ns after the falling edge, read on the rising edge | RANGE moves inside phi2 |
+| trim_in, trim_load | 0 to 200 ns after the rising edge | loaded from outside |
+| rst_n, cal | 20 ns from the pin, no hold check | asynchronous |
+| g16 | at the pin 20 ns before the falling edge | the range latch takes it while phi1 is high |
+| trim, short_in, swap, en | at the pin 850 ns before the rising edge | the DAC, the short and OUT settle in phi2 before the latch samples |
+| trim_out, cal_done, cal_clip | at the pin 400 ns before the rising edge | pins |
+
+### Results
+
+From `signoff sim signoff/cutazi.toml logic` and `signoff sim signoff/cutazi.toml flow` (the
+logic bench on the model, the flow on the kit's standard cells).
+
+| Row | Limit | Figure |
+|---|---|---|
+| logic_bench | 0 failures | 4: code sigma 0.82 to 0.91 LSB against 0.5, every sequence check passed |
+| logic_reset | 0 unknown outputs | 0 |
+| flow_routing | 0 violations | 0 |
+| flow_setup | at least 0 ns | 18.53 ns (slow, the reset's 20 ns bound) |
+| flow_hold | at least 0 ns | 0.100 ns (fast) |
+
+Synthesis gives 287 cells with 41 flip-flops, and the flow takes about 1.5 minutes. The code
+spread is a design failure of the search, not of the bench, and `doc/design_notes.rst`
+("Calibration noise in the logic bench") gives its cause and the attempts.
 
 ## Layout
 
@@ -223,3 +303,5 @@ On a fresh machine with the kit under PDK_ROOT, ngspice, Icarus and signoff:
 the way in `doc/design_notes.rst`. `make crossings` runs each block's shortest bench at the
 crossings of process, supply, temperature and passives in `benches/crossings.toml` (about a
 quarter of an hour on two cores, outside CI) and writes `doc/crossings.rst` from the results.
+`make flow` takes the calibration logic through the OpenROAD flow into `build/flow` and prints
+its routing violations and slacks.
