@@ -1225,3 +1225,80 @@ track, so the budget needs a smaller S3, which the auto-zero loop sets. The best
 figure is 2.07 fF (the CI run of a2cc8c5), and the row stays in
 signoff/pending. The gain rows that this coupling moves are met with margin on
 the extracted core (0.22 % at gain 16 and 0.60 % at gain 4 at worst).
+
+Calibration noise in the logic bench
+------------------------------------
+
+The logic bench runs the search of ``rtl/cal.sv`` around the real-number model,
+with a latch whose every decision carries 109.9 uVrms of input-referred noise
+(the noise bench's sampled figure at tt) and 2 mV of offset at OUT. With the
+product setting of seven votes a bit, every sequence check passed, but the held
+code scattered by much more than the 0.5 LSB that the design review allows (R3
+and C2). Model trim step 39.18 uV, 200 seeded runs a case (``signoff sim
+signoff/cutazi.toml logic``, model):
+
+.. list-table::
+   :header-rows: 1
+
+   * - True code
+     - Code sigma
+     - Mean code error
+   * - 24.3
+     - 0.844 LSB
+     - -10.2 uV
+   * - 31.6
+     - 0.838 LSB
+     - -8.0 uV
+   * - 40.7
+     - 0.816 LSB
+     - -11.4 uV
+   * - 32.0 (bit 5)
+     - 0.840 LSB
+     - -12.0 uV
+
+The mean error stays inside the 19 uV of quantization in the offset budget. The
+spread does not. One decision carries 2.8 LSB of noise, and a majority of seven
+narrows it only to about 1.3 LSB, because a vote keeps the sign of each
+decision and drops its size. The search thresholds sit on the integer codes, so
+the bits decided within an LSB or two of the true code are close to coin
+flips. By our estimate each search then scatters by about 1.1 LSB, and the
+bench shows the mean of the two at about 0.8 LSB. R3 and C2 had counted the seven votes as an average, which is
+where 0.5 LSB came from.
+
+More votes on every bit were tried in the same bench, with ``VOTES`` of the
+testbench and of the logic raised together (scratch copies, not kept):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Votes a bit
+     - Periods to CAL_DONE
+     - Code sigma, worst case
+   * - 7 (product)
+     - 88
+     - 0.844 LSB
+   * - 15
+     - 184
+     - 0.668 LSB
+   * - 31
+     - 376
+     - VOTES31_SIGMA
+
+A decision within two LSB of the true code carries about as much information
+as one right at it, so we can bound any search by the decisions it spends near
+the true code: about (3.5 / s)^2 of them for an estimate of spread s in LSB. A
+held code rounded from an ideal estimate at the true code 31.6 stays at 0.5 LSB
+only for s of 0.35 or less, which takes some 100 decisions used as an average,
+and about 140 with a little margin. The present search spends 42 decisions
+within that reach (bits 2 to 0 in both searches), and uses them as votes. A
+search that meets the target therefore needs about three times as many
+decisions near the true code and an estimate that keeps their count, which
+roughly doubles the calibration. The system bench simulates the whole
+calibration on transistors at every corner (176 us of its 233 us, and 20.6
+minutes at ss_cold in the CI run of a2cc8c5), so that would take it well past
+the CI time. The product keeps seven votes, and the row logic_bench stays in
+signoff/pending with its best figure.
+
+For the silicon offset the spread costs less than the review feared. 0.84 LSB
+is 33 uV, and its 99 uV at 3 sigma added in quadrature to the 197 uV of the
+offset budget gives 221 uV of 250.

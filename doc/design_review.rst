@@ -41,7 +41,11 @@ architecture, so the changed switch network was read again (C4).
        decisions scatter the mean code by about 60 uV.
      - silicon offset margin
      - Majority votes per bit (VOTES), see C2.
-     - model bench with per-decision noise (not built yet, listed as pending)
+     - ``signoff sim signoff/cutazi.toml logic``: the search around the
+       model with 109.9 uVrms on each latch decision, 200 seeded runs a
+       case. The held code scatters by 0.82 to 0.84 LSB against the 0.5 LSB
+       of this line, with a mean error of -8.0 to -12.0 uV (model). Missed,
+       see doc/design_notes.rst
    * - R4
      - Every phi2 starts from VX, so the step at gain 16 is 0.49 V, and the
        1 kOhm source sat inside the amplify loop. Settling took 850 to 963 ns
@@ -116,7 +120,11 @@ architecture, so the changed switch network was read again (C4).
      - silicon offset
      - Every bit takes a majority of VOTES decisions, so calibration takes
        88 periods (CAL_DONE 176.5 us after CAL in the system run at tt).
-     - logic bench with noise and true codes near 24, 32 and 40 (pending)
+     - ``signoff sim signoff/cutazi.toml logic`` with true codes 24.3, 31.6,
+       40.7 and 32.0 (the bit-5 threshold): every sequence check passed, and
+       the code sigma of 0.82 to 0.84 LSB misses R3's 0.5 LSB, because a
+       majority of seven keeps only the signs of the decisions (model;
+       doc/design_notes.rst, "Calibration noise in the logic bench")
    * - C3
      - The startup bench compared each branch with its own settled value, so
        a branch that never starts compares zero with zero and passes.

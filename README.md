@@ -222,6 +222,11 @@ review R3 and C2), and 20 runs each at -8 and 71, where CAL_CLIP must rise and t
 at the rail. `tb/reset_tb.sv` asserts RST_N with every other input unknown while the clock
 runs, and `logic.unknown_outputs` counts the outputs that are not 0 or 1.
 
+The planted logic fault `tests/faults/logic_clip_reset.patch` leaves CAL_CLIP out of the
+reset, and the reset test counts it as one unknown output (`signoff sim signoff/cutazi.toml
+logic` on a patched copy). The slip of a second search whose decision is not inverted is caught
+by the sequence checks too (125 failures in three runs of one case, Icarus on a patched copy).
+
 ### OpenROAD flow
 
 `flow/run.py` runs the stock flow on `rtl/cal.sv` with `flow/config.mk` and `flow/cal.sdc`
