@@ -1282,7 +1282,7 @@ testbench and of the logic raised together (scratch copies, not kept):
      - 0.668 LSB
    * - 31
      - 376
-     - VOTES31_SIGMA
+     - 0.545 LSB (0.459 at 24.3, which alone passes)
 
 A decision within two LSB of the true code carries about as much information
 as one right at it, so we can bound any search by the decisions it spends near
