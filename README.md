@@ -253,7 +253,7 @@ logic bench on the model, the flow on the kit's standard cells).
 
 | Row | Limit | Figure |
 |---|---|---|
-| logic_bench | 0 failures | 4: code sigma 0.82 to 0.91 LSB against 0.5, every sequence check passed |
+| logic_bench | 0 failures | 4: code sigma 0.82 to 0.84 LSB against 0.5, every sequence check passed |
 | logic_reset | 0 unknown outputs | 0 |
 | flow_routing | 0 violations | 0 |
 | flow_setup | at least 0 ns | 18.53 ns (slow, the reset's 20 ns bound) |
