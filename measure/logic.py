@@ -20,10 +20,13 @@ OFFSET_PLUSARG = "vos16_uv"
 PROBE_OFFSET = 300.0
 
 # true code and seeded runs of each case
-# The rail cases lie far enough beyond the range that every search clips, and need no statistics.
+# Beyond a rail every search clips, and near one the latch offset takes one search to the rail.
+# Neither needs statistics.
 CASES = {"code24": (24.3, 200), "code32": (31.6, 200), "code40": (40.7, 200), "bit5": (32.0, 200),
-         "rail_low": (-8.0, 20), "rail_high": (71.0, 20)}
+         "rail_low": (-8.0, 20), "rail_high": (71.0, 20), "near_low": (0.5, 20),
+         "near_high": (62.5, 20)}
 CASE_PLACEMENT = 0.25
+STATISTICS_RANGE = (4.0, 59.0)
 PROCESSES = 2
 TIMEOUT = 900
 
@@ -143,8 +146,8 @@ def main():
 
     for name, result in results.items():
         target, runs = CASES[name]
-        inside = 0 <= target <= 63
-        if inside and abs(result["true_code"] - target) > CASE_PLACEMENT:
+        inside = STATISTICS_RANGE[0] <= target <= STATISTICS_RANGE[1]
+        if 0 <= target <= 63 and abs(result["true_code"] - target) > CASE_PLACEMENT:
             raise MeasureError(f"case {name} sits at code {result['true_code']}, not {target}")
         if result.get("runs") != runs:
             raise MeasureError(f"case {name} printed no statistics of {runs} runs")

@@ -109,7 +109,7 @@ module cal_tb;
 
     // Reference search, fed with the latch's own decisions
     int first_code, second_code, mean_code;
-    bit clipped;
+    bit clipped, one_clipped;
 
     task automatic search(input int run, input bit swapped, output int found);
         int code = 32;
@@ -176,6 +176,7 @@ module cal_tb;
         search(run, 1'b1, second_code);
         mean_code = (first_code + second_code + 1) >> 1;
         clipped = first_code == 0 || first_code == 63 || second_code == 0 || second_code == 63;
+        one_clipped = (first_code == 0 || first_code == 63) != (second_code == 0 || second_code == 63);
 
         #1;
         check(cal_done, "CAL_DONE after the second search", run);
@@ -227,7 +228,7 @@ module cal_tb;
 
     // Case statistics
     real error_sum = 0.0, error_square = 0.0, error, mean_error, sigma;
-    int  clip_runs = 0, counted = 0;
+    int  clip_runs = 0, one_clip_runs = 0, counted = 0;
     bit  beyond_low, beyond_high, within_range;
 
     initial begin
@@ -243,11 +244,11 @@ module cal_tb;
         sweeping = 1'b0;
         $display("transfer true_code=%0.4f step_uv=%0.3f", true_code, step_uv);
         check(step_out < 0.0, "OUT falls as the code rises", -1);
+        // Between the two, near a rail, the latch offset moves one search to the rail and not
+        // the other, so CAL_CLIP must take either search's clip.
         beyond_low = true_code < -4.0;
         beyond_high = true_code > 67.0;
         within_range = true_code >= 4.0 && true_code <= 59.0;
-        if (runs > 0)
-            check(beyond_low || beyond_high || within_range, "case placed inside or beyond the trim range", -1);
 
         // reset, asynchronous
         #(PERIOD / 3);
@@ -272,11 +273,12 @@ module cal_tb;
                 error_square += error * error;
                 counted++;
                 check(!cal_clip, "no clip inside the trim range", run);
-            end else begin
+            end else if (beyond_low || beyond_high) begin
                 check(cal_clip, "CAL_CLIP beyond the trim range", run);
                 check(mean_code == (beyond_low ? 0 : 63), "code at the rail beyond the trim range", run);
             end
             clip_runs += cal_clip;
+            one_clip_runs += one_clipped;
 
             idle_checks(run);
         end
@@ -291,6 +293,8 @@ module cal_tb;
                   "mean code error within the quantization budget", -1);
         end else begin
             $display("case runs=%0d clip_runs=%0d", runs, clip_runs);
+            if (!beyond_low && !beyond_high && runs > 0)
+                check(one_clip_runs > 0, "one search alone clipped near the rail", -1);
         end
         $display("failures = %0d", failures);
         $finish(0);
