@@ -218,9 +218,11 @@ calibration, and an asynchronous reset. Each failed check counts one in `logic.f
 
 The cases are 200 runs each at true codes 24.3, 31.6, 40.7 and 32.0 (the bit-5 threshold),
 whose held codes must scatter by 0.5 LSB or less with a mean error of 19 uV or less (design
-review R3 and C2), and 20 runs each at -8 and 71, where CAL_CLIP must rise and the code sit
-at the rail. `tb/reset_tb.sv` asserts RST_N with every other input unknown while the clock
-runs, and `logic.unknown_outputs` counts the outputs that are not 0 or 1.
+review R3 and C2). Twenty runs each at -8 and 71 must end with CAL_CLIP and the code at the
+rail, and twenty each at 0.5 and 62.5, where the latch offset takes one search alone to the
+rail, must show CAL_CLIP following that search. `tb/reset_tb.sv` asserts RST_N with every
+other input unknown while the clock runs, and `logic.unknown_outputs` counts the outputs that
+are not 0 or 1.
 
 The planted logic fault `tests/faults/logic_clip_reset.patch` leaves CAL_CLIP out of the
 reset, and the reset test counts it as one unknown output (`signoff sim signoff/cutazi.toml
@@ -259,7 +261,8 @@ logic bench on the model, the flow on the kit's standard cells).
 | flow_setup | at least 0 ns | 18.53 ns (slow, the reset's 20 ns bound) |
 | flow_hold | at least 0 ns | 0.100 ns (fast) |
 
-Synthesis gives 287 cells with 41 flip-flops, and the flow takes about 1.5 minutes. The code
+Synthesis gives 287 cells with 41 flip-flops. The flow takes about 1.5 minutes and the logic
+bench about 4.5 minutes, each on two cores. The code
 spread is a design failure of the search, not of the bench, and `doc/design_notes.rst`
 ("Calibration noise in the logic bench") gives its cause and the attempts.
 
