@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL_OUT := build/rtl
 VVP := $(RTL_OUT)/cal.vvp $(RTL_OUT)/cal_votes1.vvp
 
-.PHONY: all setup rtl model gmid sizing layout test signoff check system review offset-drift crossings plots clean
+.PHONY: all setup rtl model gmid sizing layout test signoff check system flow review offset-drift crossings plots clean
 
 all: rtl model gmid sizing layout
 
@@ -18,13 +18,15 @@ setup:
 # calibration logic for d_cosim, product setting and the single-vote offset search
 rtl: $(VVP)
 
-$(RTL_OUT)/cal.vvp: rtl/cal.sv
-	mkdir -p $(RTL_OUT)
-	iverilog -g2012 -o $@ $<
+RTL := rtl/cal_cosim.sv rtl/cal.sv
 
-$(RTL_OUT)/cal_votes1.vvp: rtl/cal.sv
+$(RTL_OUT)/cal.vvp: $(RTL)
 	mkdir -p $(RTL_OUT)
-	iverilog -g2012 -Pcal.VOTES=1 -o $@ $<
+	iverilog -g2012 -o $@ $(RTL)
+
+$(RTL_OUT)/cal_votes1.vvp: $(RTL)
+	mkdir -p $(RTL_OUT)
+	iverilog -g2012 -Pcal_cosim.VOTES=1 -o $@ $(RTL)
 
 # real-number model and the ramp bench that the model bench replays on it
 MODEL_OUT := build/model
@@ -70,6 +72,10 @@ check: test signoff
 # main job: the whole circuit at typical, printing every amplify phase
 system: all
 	signoff sim signoff/cutazi.toml system --corner tt
+
+# calibration logic through the stock OpenROAD flow into build/flow, with slack at both corners
+flow:
+	$(PYTHON) flow/run.py
 
 # design-review runs that no row holds; doc/review_runs.rst records their results
 REVIEW := signoff sim benches/review.toml
