@@ -37,8 +37,9 @@ not appear at OUT.
 
 The trim DAC adds a current to one side of the OTA's first-stage load in phi2
 only, so auto-zero cannot cancel it. It moves the input-referred offset by
-about 33 uV a code, which gives about +-1.07 mV around mid-scale (code 32)
-(``make review``, trim_step at tt, schematic, doc/review_runs.rst).
+39.8 uV a code at gain 16, which gives about +-1.27 mV around mid-scale
+(code 32), and a higher code lowers OUT (the model bench's trim run at tt,
+extracted core, CI run of ccc23c3).
 
 Block diagram
 -------------
@@ -222,14 +223,12 @@ real-number model of model/cutazi.sv. The limits are the specification's.
 
 The runs are:
 
-* CI: the CI run of a2cc8c5 on 2026-12-25 (``.ci/run`` on a clean clone, which
-  runs ``signoff run`` on signoff/cutazi.toml and signoff/core.toml) at tt,
-  ss_hot, ss_cold and ff_cold, with the 16-sample mismatch run at tt.
-* TT: ``signoff sim signoff/cutazi.toml BENCH --corner tt``, one run of the
-  bench at tt on the circuit of a2cc8c5 (``signoff sim signoff/core.toml
-  core_loop --corner tt`` for the core alone).
+* CI: the CI run of ccc23c3 on 2026-12-26 (``.ci/run`` on a clean clone,
+  which runs ``signoff run`` on signoff/cutazi.toml and signoff/core.toml) at
+  tt, ss_hot, ss_cold and ff_cold, with the 16-sample mismatch run at tt. Its
+  tt runs give the typical column.
 * Drift: ``make offset-drift``, the code found at 27 C and 1.2 V and held at
-  1.08 and 1.32 V with 0 and 105 C, at the tt and ff processes.
+  1.08 and 1.32 V with 0 and 105 C, at the tt, ff, ss, sf and fs processes.
 
 .. list-table::
    :header-rows: 1
@@ -248,21 +247,21 @@ The runs are:
      - ss_cold
      - 0.21 %
      - extracted core
-     - CI, TT (gain)
+     - CI
    * - Gain error, gain 4, before gain calibration
      - at most 2.0 %
      - 0.60 %
      - ff_cold
      - 0.53 %
      - extracted core
-     - CI, TT (gain)
+     - CI
    * - Input offset at gain 16 after auto-zero and trim
      - at most 250 uV
      - 39.2 uV
      - ss_hot
      - 30.1 uV
      - extracted core
-     - CI, TT (offset)
+     - CI
    * - The same over the mismatch run
      - at most 250 uV
      - 31.2 uV
@@ -276,18 +275,18 @@ The runs are:
      - four corners
      - 129 uV
      - extracted core
-     - CI, TT (offset)
+     - CI
    * - Input offset at gain 4 with the gain-16 code
      - reported
      - 33.1 to 74.3 uV
      - four corners
      - 69.6 uV
      - extracted core
-     - CI, TT (offset)
+     - CI
    * - Offset after trim over supply and temperature
      - at most 250 uV
-     - 32.8 uV
-     - ff, 1.08 V, 105 C
+     - 44.9 uV
+     - sf, 1.08 V, 105 C
      - 24.4 uV
      - schematic
      - Drift
@@ -297,42 +296,42 @@ The runs are:
      - ss_hot
      - 87.8 dB
      - extracted core
-     - CI, TT (loop)
+     - CI
    * - Phase margin, auto-zero phase, 1 pF
      - at least 55 deg
      - 70.5 deg
      - ff_cold
      - 75.9 deg
      - extracted core
-     - CI, TT (loop)
+     - CI
    * - Phase margin, amplify phase, worse range, 1 pF
      - at least 55 deg
      - 78.7 deg
      - ss_cold
      - 88.9 deg
      - extracted core
-     - CI, TT (loop)
+     - CI
    * - Phase margin of the core alone, auto-zero, 1 pF
      - at least 55 deg
      - 71.2 deg
      - ff_cold
      - 75.9 deg
      - extracted core
-     - CI, TT (core_loop)
+     - CI
    * - Settling of a full-scale step at gain 16 to 1 mV
      - at most 800 ns
      - 672 ns
      - ss_hot
      - 436 ns
      - extracted core
-     - CI, TT (settling)
+     - CI
    * - Input-referred noise at gain 16, a .noise estimate
      - at most 120 uVrms
      - 109.9 uVrms
      - tt only
      - 109.9 uVrms
      - extracted core
-     - CI, TT (noise)
+     - CI
    * - Supply current
      - at most 240 uA
      - 193.4 uA
@@ -360,50 +359,58 @@ The runs are:
      - ff_cold
      - 70.4 deg
      - schematic (the DAC is not drawn)
-     - CI, TT (dac_loop)
+     - CI
    * - Model against transistors, settled output on a 32-step ramp in each
        range
      - at most 2.0 mV
-     - pending
-     - tt only
-     - pending
-     - model
-     - pending
+     - 0.43 mV
+     - tt only, gain 4
+     - 0.43 mV
+     - model against the extracted core
+     - CI (model)
    * - Failed checks of the calibration bench around the model
      - 0
-     - pending
-     - tt only
-     - pending
-     - model
-     - pending
+     - 4, missed
+     - no corner
+     - 4
+     - model and RTL in Icarus
+     - CI (logic)
    * - Unknown logic outputs after reset (Icarus)
      - 0
-     - pending
-     - tt only
-     - pending
+     - 0
+     - no corner
+     - 0
      - RTL
-     - pending
+     - CI (logic)
    * - Routing violations of the logic, stock OpenROAD flow
      - 0
-     - pending
-     - flow corners
-     - pending
-     - logic layout
-     - pending
+     - 0
+     - slow and fast
+     - 0
+     - routed logic
+     - CI (flow)
    * - Setup slack of the logic, slow and fast corners, 5 % derate
      - at least 0 ns
-     - pending
-     - flow corners
-     - pending
-     - logic layout
-     - pending
+     - 18.53 ns
+     - slow
+     -
+     - routed logic
+     - CI (flow)
    * - Hold slack of the logic, slow and fast corners, 5 % derate
      - at least 0 ns
-     - pending
-     - flow corners
-     - pending
-     - logic layout
-     - pending
+     - 0.100 ns
+     - fast
+     -
+     - routed logic
+     - CI (flow)
+
+The calibration bench misses its row. Every check of the sequence passes,
+but with 109.9 uVrms of noise on each latch decision the held code scatters
+by 0.82 to 0.84 LSB over 200 seeded calibrations, against the 0.5 LSB that the
+offset budget allows for it. That is 33 uV, or 99 uV at 3 sigma, which added
+in quadrature to the rest of the offset budget (197 uV) gives 221 uV of the
+250 uV limit. A transient has no device noise, so the offset rows above do
+not contain this spread.
 
 The specification's stretch rows are met at every corner: gain error at most
 1.0 % in both ranges and offset after trim at most 100 uV, also over the
@@ -513,7 +520,7 @@ CAL_CLIP high means that at least one of the two searches ended at code 0 or
 63, so the offset before trim lies at or beyond the edge of the trim range and
 the stored code may leave more than 250 uV. Repeat steps 3 to 5 once. If
 CAL_CLIP is high again, reject the part. The largest offset before trim in
-the CI run was 179 uV against a trim range of about +-1.07 mV, so a clip
+the CI run was 179 uV against a trim range of about +-1.27 mV, so a clip
 points to a defect rather than to normal spread.
 
 Curves
@@ -521,46 +528,47 @@ Curves
 
 The curves are drawn by ``measure/plots.py`` (``make plots``) from the tables
 that the benches write into their run folders, and the small print under each
-names the run folder and its view. The curves here come from runs made on the
-circuit of a2cc8c5, the same benches and corners as CI.
+names the run folder and its view. Every curve but the drift comes from the run
+folders of the CI run of ccc23c3 (build/ci-ccc23c3 is a copy of that run's
+build/signoff folder).
 
 .. figure:: plots/settling_ss_hot.png
 
    Full-scale steps at gain 16 at ss_hot, from OUT near VCM to +FS and to
-   -FS, and the error against the final value with the 1 mV band (``signoff
-   sim signoff/cutazi.toml settling --corner ss_hot``, extracted core).
+   -FS, and the error against the final value with the 1 mV band (settling
+   bench, CI, extracted core).
 
 .. figure:: plots/loop_az.png
 
    Loop gain of the auto-zero phase at tt and at ff_cold, the corner with
-   the least margin (``signoff sim signoff/cutazi.toml loop --corner
-   tt,ss_hot,ss_cold,ff_cold -j 1``, extracted core).
+   the least margin (loop bench, CI, extracted core).
 
 .. figure:: plots/loop_amplify.png
 
    Loop gain of the amplify phase in both ranges at tt and at ss_cold, the
-   corner with the least margin (the same run).
+   corner with the least margin (the same runs).
 
 .. figure:: plots/noise_tt.png
 
    Input-referred noise density at gain 16 at tt, each term from a .noise
    run with its phase held static, and their sum in power. The terms
-   integrate to the 104.7 and 33.4 uVrms of the noise row (``signoff sim
-   signoff/cutazi.toml noise --corner tt``, extracted core).
+   integrate to the 104.7 and 33.4 uVrms of the noise row (noise bench, CI,
+   extracted core).
 
 .. figure:: plots/offset_drift.png
 
    Offset after trim at gain 16 with the code found at 27 C and 1.2 V and
-   held at each end of the supply and temperature range, at the tt and ff
-   processes (``make offset-drift``, a make target outside CI, schematic).
-   Both processes found code 31, and the largest figure is 32.8 uV.
+   held at each end of the supply and temperature range, at the tt, ff, ss,
+   sf and fs processes (``make offset-drift``, a make target outside CI,
+   schematic). Every process found code 31, and the largest figure is
+   44.9 uV (sf, 1.08 V, 105 C).
 
 .. figure:: plots/trim_transfer.png
 
-   Input-referred offset at gain 16 against the trim code, from the block run
-   of the OTA with the DAC at tt that the model bench writes
-   (trim_transfer.txt in its run folder). ``make plots`` draws it once the
-   model bench has run, and the small print gives its view.
+   Input-referred offset at gain 16 against the trim code at tt, from the
+   model bench's static run of the front end with the DAC (code 0 and each
+   bit alone, summed), which gives the model its trim step of -39.8 uV a code
+   (model bench, CI, extracted core).
 
 .. figure:: core_layout.png
 
@@ -571,17 +579,22 @@ circuit of a2cc8c5, the same benches and corners as CI.
 Limitations
 -----------
 
-These points are known, and the first three stand in signoff/pending:
+These points are known. Only the first stands in signoff/pending, because it
+is the only one that misses a row of the specification.
 
+* The calibration search misses its own bench. With the noise of a real part
+  on each latch decision the held code scatters by 0.82 to 0.84 LSB (33 uV)
+  against the 0.5 LSB of the offset budget. A search that meets it would
+  spend about twice as many decisions near the final code and take about
+  twice as long (doc/design_notes.rst, "Calibration noise in the logic
+  bench").
 * The trim step drifts by 8.7 % (slow and cold) and 8.9 % (fast and hot at
-  1.08 V) over 0 to 105 C against the design's 5 %, so a trim of 32 codes can
-  move by up to 80 uV at the temperature ends there (``make crossings``,
-  doc/crossings.rst, schematic). The drift run above covers the tt and ff
-  processes only.
+  1.08 V) over 0 to 105 C against the design's 5 % (``make crossings``,
+  doc/crossings.rst, schematic). The codes found are close to mid-scale, so
+  the offset after trim stays within 44.9 uV at every supply and temperature
+  of the five processes (the drift run above). A part that needs the whole
+  trim range would move by up to about 108 uV.
 * The wiring capacitance from X to OUT in the drawn core is 2.07 fF against
   the plan's 0.3 fF. The gain rows are met with margin all the same.
-* The spread of the calibrated code from latch noise is not shown yet. The
-  calibration bench around the model (the pending logic row) is meant to
-  show it.
 * Only the amplifier core is drawn. The clock generator, bias, DAC, latch,
   input switches and logic are simulated from their schematics.

@@ -412,31 +412,6 @@ operating point at ss_cold failed again, until its nodes were set as well.
 ``signoff run signoff/core.toml`` (extracted core, shielded layout of the next
 section) then gave:
 
-Open-loop gain below 64 dB at the slow corners, continued
----------------------------------------------------------
-
-The input pair now has a cascode of its own (xm1c and xm2c, 32 um by 0.5 um,
-their gates on the new bias net ``vbcn``), so the first stage's output
-resistance is a cascoded input device against the cascoded PMOS load. The
-sizing script computes A0 from the swept gm/gds of every device in the signal
-path (``make sizing``) and gives 87.2 dB at ss_hot. It takes the input device's
-gm/gds at 0.3 V, which is an upper bound, because under its cascode the device
-runs at 0.09 to 0.18 V.
-
-The cascode costs headroom. Node 1 sits at VDD - Vsg6, which is 0.56 V at
-ss_cold and 0.63 V at fs, 1.08 V and 105 C, and the tail sits at VX - Vgs1. The
-input device and its cascode run in weak inversion and want about 4 kT/q each,
-so the stack between the tail and node 1 needs about 0.19 V at 0 C and 0.26 V
-at 105 C.
-
-First attempt: VX from a follower pair near 0.8 V. VX was taken as VCM less
-the Vgs of an NMOS follower, plus a small rppd drop, plus the Vsg of a PMOS
-follower, with ``vbcn`` 0.07 V above VX through a second, matched follower.
-VX came out at 0.77 to 0.79 V at the four corners and held over supply, but it
-left the cascoded pair no room. The operating point (``benches/unit/ota_op.sp``
-with the cascode nodes printed, through a scratch configuration, schematic)
-read:
-
 .. list-table::
    :header-rows: 1
 
@@ -482,34 +457,35 @@ gain-16 feedback factor (0.056 times the 38 MHz of the auto-zero loop), while
 by ``gain16``, and needs the latch state set for each range. The settling bench at tt on the extracted core read
 430 ns (``signoff sim signoff/cutazi.toml settling --corner tt``).
 
-X-to-OUT coupling
------------------
+Open-loop gain below 64 dB at the slow corners, continued
+---------------------------------------------------------
 
-The plan holds the coupling between X and OUT to 0.3 fF, because each fF adds
-to Cf and costs 0.5 % of gain at gain 16 (R9). ``core_xout.c_x_out_ff`` reads
-it from the extracted netlist as the capacitance from X to ``out`` and ``fb``
-together, and ``signoff run signoff/core.toml`` prints it as the stretch row
-``x_out_coupling``.
+The input pair now has a cascode of its own (xm1c and xm2c, 32 um by 0.5 um,
+their gates on the new bias net ``vbcn``), so the first stage's output
+resistance is a cascoded input device against the cascoded PMOS load. The
+sizing script computes A0 from the swept gm/gds of every device in the signal
+path (``make sizing``) and gives 87.2 dB at ss_hot. It takes the input device's
+gm/gds at 0.3 V, which is an upper bound, because under its cascode the device
+runs at 0.09 to 0.18 V.
 
-The first extraction had 4.8 fF between X and ``fb``, none between X and
-``out``, and 1.5 fF between X and the feedback plate ``cfo``. The gain bench at
-tt then read 0.68 % of gain error at gain 16 and 1.37 % at gain 4 (``signoff
-sim signoff/cutazi.toml gain --corner tt``, extracted core), against 0.12 % and
-0.10 % on the schematic with no wire loads (the same run with
-``--schematic``). Gain 4 missed the 1.0 % stretch row.
+The cascode costs headroom. Node 1 sits at VDD - Vsg6, which is 0.56 V at
+ss_cold and 0.63 V at fs, 1.08 V and 105 C, and the tail sits at VX - Vgs1. The
+input device and its cascode run in weak inversion and want about 4 kT/q each,
+so the stack between the tail and node 1 needs about 0.19 V at 0 C and 0.26 V
+at 105 C.
 
-The largest couplings were between neighbours that ran side by side over a
-long way. On the bus, the Metal4 tracks of ``xe`` and ``cfoe`` lay next to each
-other for the bus's whole length (21.7 fF), as did ``cfo`` and ``cfoe``
-(21.1 fF) and ``xe`` and ``ye`` (17.7 fF). At gain 4 ``xe`` is part of X and
-``cfoe`` part of OUT, so X to OUT came to 28 fF in that range. In the array
-channels the Metal3 plate lines of X, ``xe``, Y and ``ye`` lay next to each
-other at 1 um pitch over the array's height, which gave 38 fF between X and Y
-and 17 fF between X and ``xe``. Every plate net of the array now has grounded
-tracks on both sides on the bus, and a grounded line runs between every two
-plate lines in the array channels, whose widths are now equal so that the
-columns keep one pitch. After the change (same runs, extracted core):
+First attempt: VX from a follower pair near 0.8 V. VX was taken as VCM less
+the Vgs of an NMOS follower, plus a small rppd drop, plus the Vsg of a PMOS
+follower, with ``vbcn`` 0.07 V above VX through a second, matched follower.
+VX came out at 0.77 to 0.79 V at the four corners and held over supply, but it
+left the cascoded pair no room. The operating point (``benches/unit/ota_op.sp``
+with the cascode nodes printed, through a scratch configuration, schematic)
+read:
 
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
      - VX
      - Node 1
      - Tail
@@ -603,25 +579,6 @@ circuit (schematic):
 .. list-table::
    :header-rows: 1
 
-   * - Coupling
-     - Before
-     - After
-   * - X to OUT and ``fb``
-     - 4.80 fF
-     - 4.95 fF
-   * - X and ``xe`` to OUT, ``fb``, ``cfo`` and ``cfoe`` (gain 4)
-     - 28.0 fF
-     - 12.9 fF
-   * - ``xe`` to ``cfoe``
-     - 21.7 fF
-     - 3.6 fF
-   * - X to Y
-     - 38.2 fF
-     - 14.4 fF
-   * - X to ground
-     - 177 fF
-     - 250 fF
-
    * - Corner
      - dc_gain_db
      - pm_az_deg
@@ -683,25 +640,55 @@ The input pair's current density is unchanged (27 uA in 32 um), so the trim
 DAC's replica keeps its size, and M6 is unchanged, so the Rz gate replica
 keeps its own.
 
-Offset that follows the supply after trim
------------------------------------------
+X-to-OUT coupling
+-----------------
 
-With VX at VCM the finite-gain term is gone, but the first drift run still
-moved by 140 uV per 100 mV of supply after trim at tt, and read 245.1 uV at
-1.32 V and 0 C (``make offset-drift``, schematic, doc/offset_drift.rst). Code 32
-held at 27 C gave 90 uV at 1.08 V and 514 uV at 1.32 V, and a scratch copy of
-the hold deck that also wrote X, Y, VX and the input plates showed where it
-comes from. X and Y sit within 30 uV of each other in phi2 at both supplies,
-and the plates' common mode steps by the same -12.7 mV at both, so neither the
-OTA nor the input switches make the difference. The charge that S3 and S3b
-leave when phi1e falls does. The NMOS half of each switch carries channel
-charge in proportion to VDD - VX - Vth, and the half-size dummy takes back half
-of it. That cancels only when the charge splits evenly, and S3 splits it
-between X and OUT, which holds 1 pF and the OTA's output, while S3b split it
-between Y and VX, which was 1 kOhm with little capacitance (VX dipped by 15 mV
-on the edge at 1.08 V). The difference grows with VDD.
+The plan holds the coupling between X and OUT to 0.3 fF, because each fF adds
+to Cf and costs 0.5 % of gain at gain 16 (R9). ``core_xout.c_x_out_ff`` reads
+it from the extracted netlist as the capacitance from X to ``out`` and ``fb``
+together, and ``signoff run signoff/core.toml`` prints it as the stretch row
+``x_out_coupling``.
 
-We gave VX a stiff node of its own. Code 32 at 27 C in the same scratch deck:
+The first extraction had 4.8 fF between X and ``fb``, none between X and
+``out``, and 1.5 fF between X and the feedback plate ``cfo``. The gain bench at
+tt then read 0.68 % of gain error at gain 16 and 1.37 % at gain 4 (``signoff
+sim signoff/cutazi.toml gain --corner tt``, extracted core), against 0.12 % and
+0.10 % on the schematic with no wire loads (the same run with
+``--schematic``). Gain 4 missed the 1.0 % stretch row.
+
+The largest couplings were between neighbours that ran side by side over a
+long way. On the bus, the Metal4 tracks of ``xe`` and ``cfoe`` lay next to each
+other for the bus's whole length (21.7 fF), as did ``cfo`` and ``cfoe``
+(21.1 fF) and ``xe`` and ``ye`` (17.7 fF). At gain 4 ``xe`` is part of X and
+``cfoe`` part of OUT, so X to OUT came to 28 fF in that range. In the array
+channels the Metal3 plate lines of X, ``xe``, Y and ``ye`` lay next to each
+other at 1 um pitch over the array's height, which gave 38 fF between X and Y
+and 17 fF between X and ``xe``. Every plate net of the array now has grounded
+tracks on both sides on the bus, and a grounded line runs between every two
+plate lines in the array channels, whose widths are now equal so that the
+columns keep one pitch. After the change (same runs, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Coupling
+     - Before
+     - After
+   * - X to OUT and ``fb``
+     - 4.80 fF
+     - 4.95 fF
+   * - X and ``xe`` to OUT, ``fb``, ``cfo`` and ``cfoe`` (gain 4)
+     - 28.0 fF
+     - 12.9 fF
+   * - ``xe`` to ``cfoe``
+     - 21.7 fF
+     - 3.6 fF
+   * - X to Y
+     - 38.2 fF
+     - 14.4 fF
+   * - X to ground
+     - 177 fF
+     - 250 fF
 
 .. list-table::
    :header-rows: 1
@@ -754,25 +741,28 @@ as missed. What is left is about 1.4 fF inside S3, between the source strips
 and the drain diffusion and contacts, and about 0.7 fF where the X risers
 cross the ``fb`` track.
 
-Gain error of the extracted core
---------------------------------
+Offset that follows the supply after trim
+-----------------------------------------
 
-In phi2 the two sampling plates are joined and float, so the charge on X, on Y
-and on the joined plates is conserved. With an ideal OTA the solution moves X
-and Y together by about half of the output step (8 Vin at gain 16). Any
-capacitance from X to ground then draws charge through Cf and raises the gain,
-and the same capacitance on Y lowers it. Coupling from X to OUT adds to Cf and
-lowers the gain. So the gain depends on the balance of the two sides as well
-as on X to OUT, and the two effects can cancel.
+With VX at VCM the finite-gain term is gone, but the first drift run still
+moved by 140 uV per 100 mV of supply after trim at tt, and read 245.1 uV at
+1.32 V and 0 C (``make offset-drift``, schematic, doc/offset_drift.rst). Code 32
+held at 27 C gave 90 uV at 1.08 V and 514 uV at 1.32 V, and a scratch copy of
+the hold deck that also wrote X, Y, VX and the input plates showed where it
+comes from. X and Y sit within 30 uV of each other in phi2 at both supplies,
+and the plates' common mode steps by the same -12.7 mV at both, so neither the
+OTA nor the input switches make the difference. The charge that S3 and S3b
+leave when phi1e falls does. The NMOS half of each switch carries channel
+charge in proportion to VDD - VX - Vth, and the half-size dummy takes back half
+of it. That cancels only when the charge splits evenly, and S3 splits it
+between X and OUT, which holds 1 pF and the OTA's output, while S3b split it
+between Y and VX, which was 1 kOhm with little capacitance (VX dipped by 15 mV
+on the edge at 1.08 V). The difference grows with VDD.
 
-``python3 -m measure.balance build/extracted/core.spice`` solves these charge
-equations with the array's plates, every wiring capacitor of the extracted
-netlist and 240 fF of device capacitance on each OTA input (gates and
-junctions, which the wiring netlist does not carry). It prints the gain error
-that the wiring adds. The 240 fF is fitted to the first run below. We checked the estimate with two
-dev runs of the gain deck at tt on the extracted core, the deck written by
-``signoff sim signoff/cutazi.toml gain --corner tt`` with one capacitor added
-on the core's nodes:
+We gave VX a stiff node of its own. Code 32 at 27 C in the same scratch deck:
+
+.. list-table::
+   :header-rows: 1
 
    * - Capacitor on VX
      - 1.08 V
@@ -798,14 +788,25 @@ section the final run reads at most 34.5 uV after trim at either process, with
 before trim fell from 288 uV to -12 uV at tt, 27 C and 1.2 V, so the trim
 range is now left almost whole for mismatch.
 
-Gain error at ss_hot
---------------------
+Gain error of the extracted core
+--------------------------------
 
-At ss_hot the gain error read 0.93 % at gain 16 and 0.69 % at gain 4
-(``signoff sim signoff/cutazi.toml gain --corner ss_hot``, schematic, with
-``xcvx``), against 0.10 and 0.05 % at tt. The 18 / A0 term at 79.9 dB is only
-0.18 %, and at gain 4 the like term is 0.05 %. A copy of the gain deck that
-also wrote X, Y and the input plates split the rest:
+In phi2 the two sampling plates are joined and float, so the charge on X, on Y
+and on the joined plates is conserved. With an ideal OTA the solution moves X
+and Y together by about half of the output step (8 Vin at gain 16). Any
+capacitance from X to ground then draws charge through Cf and raises the gain,
+and the same capacitance on Y lowers it. Coupling from X to OUT adds to Cf and
+lowers the gain. So the gain depends on the balance of the two sides as well
+as on X to OUT, and the two effects can cancel.
+
+``python3 -m measure.balance build/extracted/core.spice`` solves these charge
+equations with the array's plates, every wiring capacitor of the extracted
+netlist and 240 fF of device capacitance on each OTA input (gates and
+junctions, which the wiring netlist does not carry). It prints the gain error
+that the wiring adds. The 240 fF is fitted to the first run below. We checked the estimate with two
+dev runs of the gain deck at tt on the extracted core, the deck written by
+``signoff sim signoff/cutazi.toml gain --corner tt`` with one capacitor added
+on the core's nodes:
 
 .. list-table::
    :header-rows: 1
@@ -832,41 +833,6 @@ each fF more to ground on X than on Y gives +0.06 % and +0.03 %. A fF from
 
 The shielded layout had these capacitances (extracted, ``signoff extract
 signoff/core.toml core``, in fF):
-
-   * - Part at gain 16, ss_hot
-     - Share
-     - How it was found
-   * - X and Y following OUT
-     - 0.73 %
-     - X - Y at the end of each phi2, less the A0 part
-   * - 18 / A0
-     - 0.18 %
-     - A0 of 79.9 dB from the loop bench; X - Y moved 58 uV of 290
-   * - charge injection and parasitic at X
-     - 0.01 %
-     - the remainder (0.926 % measured, 0.913 % from X - Y)
-   * - capacitor ratio
-     - 0
-     - equal units on the schematic; 0.09 % a sigma from the kit's matching
-
-The same deck with the input common mode at 0.6 V in place of 0.4 V read
-0.88 %, so the input level, and the switches' injection that goes with it,
-moves the error by only 0.05 %. The parasitic at X enters through C_X in the
-A0 term and is covered there.
-
-The joined input plates float in phi2. With only their own parasitics to
-hold them, X, Y and the plates followed OUT by about a quarter of its step,
-+61 mV at the positive full-scale step and -72 mV at the negative one. Y's
-feedback unit goes to VCM and X's to OUT, so nothing else holds their common
-mode. When the common mode rises, the tail rises under the fixed cascode gate
-``vbcn`` and the input device's Vds (0.131 V at ss_hot) falls toward 0.07 V, so
-its gm drops and X - Y moved by 290 uV between the two steps. At gain 4 the
-feedback capacitor is four times larger and the swing larger still, which is
-why the gain-4 error is nearly as large.
-
-A capacitor from each plate to ground (``XCbp`` and ``XCbn`` in
-``inswitch``) gives the common mode something to hold. The differential
-charge is unchanged, and the common-mode charge cancels between X and Y.
 
 .. list-table::
    :header-rows: 1
@@ -925,6 +891,107 @@ the estimate of -0.57 % and -1.29 % with the schematic's part matches the
 bench's 0.68 % and 1.37 %. The shields added 73 fF on X and 77 fF on Y, so
 X's excess fell from 32 to 27 fF and gain 16 lost 0.3 %, while X to OUT did
 not change. The fix must take X to OUT down first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout
+     - X to ``fb``
+     - Estimate, g16 and g4
+     - Bench, gain 16
+     - Bench, gain 4
+   * - shielded (before)
+     - 4.95 fF
+     - -0.87 %, +0.71 %
+     - -0.96 % tt, 1.31 % ss_hot, 0.82 % ss_cold, 1.10 % ff_cold
+     - +0.65 % tt, 0.26 % ss_hot, 0.57 % ss_cold, 0.72 % ff_cold
+   * - attempt 1, ``fb`` track next to the devices
+     - 4.29 fF
+     - -0.60 %, +0.76 %
+     - -0.70 % tt
+     - +0.70 % tt
+   * - attempt 2, as 1 with short drains in S3 and S3b, main Cfx unit moved
+     - 2.07 fF
+     - +0.57 %, +0.67 %
+     - +0.47 % tt, -0.03 % ss_hot, +0.49 % ss_cold, +0.48 % ff_cold
+     - +0.61 % tt, +0.21 % ss_hot, +0.52 % ss_cold, +0.70 % ff_cold
+
+The bench figures come from ``signoff sim signoff/cutazi.toml gain --corner
+CORNER`` on the extracted core (signs from the printed gains, and magnitudes
+where the earlier runs kept no sign), and the estimates from
+``measure.balance`` on each extraction. Attempt 1 was run at tt
+only, because the estimate already put gain 16 near -1.05 % at ss_hot.
+
+In attempt 1 the ``fb`` track moved from among the plate nets to the bus's
+device side. The X risers had run beside the ``fb`` risers up the whole bus.
+Attempt 2 added the short drains of the previous section, which took 2.2 fF
+out of S3 and 2.1 fF from Y to VX out of S3b. It also moved the main Cfx
+unit from the centre column to the centre row, so the three switched Cfx units
+now fill two columns as the switched Cfy units do, and ``xe`` and ``ye`` have
+112.7 and 112.9 fF. The common centroid is unchanged, because the four Cfx
+units still take the four places beside the centre. Attempt 2 meets the 1 %
+stretch rows in both ranges at all four locked corners. X keeps 27 fF more to
+ground than Y on purpose, because it offsets the 2.07 fF left from X to OUT.
+Equal ground on X and Y would give -1.00 % at gain 16 (estimate).
+
+The core's own checks passed after attempt 2 (``signoff run
+signoff/core.toml``: DRC, LVS, extraction, the layout fault caught), and the
+auto-zero phase margin of the core alone moved by less than 0.3 deg: 76.4 deg
+at tt, 74.4 at ss_hot, 76.4 at ss_cold and 71.9 at ff_cold. The settling bench
+(``signoff sim signoff/cutazi.toml settling --corner tt,ss_hot``, extracted
+core) reads 437 ns at tt and 683 ns at ss_hot, against 674 ns at ss_hot on the
+shielded layout. The 2.9 fF less from X to OUT lowers the feedback factor at
+gain 16 by about 1.4 %, which slows the step by as much.
+
+Gain error at ss_hot
+--------------------
+
+At ss_hot the gain error read 0.93 % at gain 16 and 0.69 % at gain 4
+(``signoff sim signoff/cutazi.toml gain --corner ss_hot``, schematic, with
+``xcvx``), against 0.10 and 0.05 % at tt. The 18 / A0 term at 79.9 dB is only
+0.18 %, and at gain 4 the like term is 0.05 %. A copy of the gain deck that
+also wrote X, Y and the input plates split the rest:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part at gain 16, ss_hot
+     - Share
+     - How it was found
+   * - X and Y following OUT
+     - 0.73 %
+     - X - Y at the end of each phi2, less the A0 part
+   * - 18 / A0
+     - 0.18 %
+     - A0 of 79.9 dB from the loop bench; X - Y moved 58 uV of 290
+   * - charge injection and parasitic at X
+     - 0.01 %
+     - the remainder (0.926 % measured, 0.913 % from X - Y)
+   * - capacitor ratio
+     - 0
+     - equal units on the schematic; 0.09 % a sigma from the kit's matching
+
+The same deck with the input common mode at 0.6 V in place of 0.4 V read
+0.88 %, so the input level, and the switches' injection that goes with it,
+moves the error by only 0.05 %. The parasitic at X enters through C_X in the
+A0 term and is covered there.
+
+The joined input plates float in phi2. With only their own parasitics to
+hold them, X, Y and the plates followed OUT by about a quarter of its step,
++61 mV at the positive full-scale step and -72 mV at the negative one. Y's
+feedback unit goes to VCM and X's to OUT, so nothing else holds their common
+mode. When the common mode rises, the tail rises under the fixed cascode gate
+``vbcn`` and the input device's Vds (0.131 V at ss_hot) falls toward 0.07 V, so
+its gm drops and X - Y moved by 290 uV between the two steps. At gain 4 the
+feedback capacitor is four times larger and the swing larger still, which is
+why the gain-4 error is nearly as large.
+
+A capacitor from each plate to ground (``XCbp`` and ``XCbn`` in
+``inswitch``) gives the common mode something to hold. The differential
+charge is unchanged, and the common-mode charge cancels between X and Y.
+
+.. list-table::
+   :header-rows: 1
 
    * - Plate capacitor
      - X at +FS and -FS

@@ -199,9 +199,9 @@ at corners that the lock does not pair. R11 to R17 are the cases it found.
      - The real clock generator with CLK held static, nodesets for the
        operating point, and the range latch pinned by a DC-only inductor;
        each operating point is checked for the intended phase
-     - loop and noise benches at every corner in the CI run of a2cc8c5; the
-       schematic loop bench still finds no operating point at ss, 1.08 V,
-       0 C (doc/design_notes.rst), the extracted core does
+     - loop and noise benches at every corner in the CI runs since a2cc8c5;
+       on the schematic the loop bench now also converges at ss, 1.08 V, 0 C
+       (D2)
    * - R15
      - g16 was registered on the rising CLK edge, while phi2 falls only after
        the clock generator's delay cells, so the range switches moved as S5
@@ -212,9 +212,9 @@ at corners that the lock does not pair. R11 to R17 are the cases it found.
      - ``signoff sim benches/review.toml range_edge --corner
        ss_cold,ff_cold`` (gain deck across the RANGE edge, schematic): the
        range lines move 1.76 and 0.85 ns after phi2 is low, the pairs break
-       0.10 and 0.04 ns before they make, and OUT moves 5.19 and 6.15 mV
+       0.10 and 0.04 ns before they make, and OUT moves 3.99 and 4.54 mV
        from its sample point to the end of phi2, as in the phase before
-       (5.17 and 6.15 mV); see doc/review_runs.rst
+       (3.99 and 4.54 mV); see doc/review_runs.rst
    * - R16
      - The trim DAC's reference loop once relaxed into oscillation, and no
        row showed its stability.
@@ -235,3 +235,77 @@ at corners that the lock does not pair. R11 to R17 are the cases it found.
        spans 3.33 (fs, 1.08 V) to 6.69 (sf, 1.32 V), pm_az is 73.2 deg at
        least and pm_amplify 87.7 deg at least, on the schematic
        (doc/design_notes.rst)
+
+Review of the model, the logic and the datasheet
+------------------------------------------------
+
+Once the model, the logic's bench and flow and the datasheet were in, the whole
+project was read against the specification again, and the benches of the CI run
+of ccc23c3 and the crossings were run. D1 to D5 are the faults found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - D1
+     - With 109.9 uVrms of noise on every latch decision, the held code
+       scatters by 0.82 to 0.84 LSB over 200 seeded calibrations, against the
+       0.5 LSB of R3 and C2. R3 counted the seven votes of a bit as an average,
+       but a majority keeps only the sign of each decision.
+     - blocks logic_bench; silicon offset 221 uV of 250 when the spread is
+       added in quadrature
+     - None in this release. Seven, 15 and 31 votes a bit gave 0.844, 0.668
+       and 0.545 LSB. A search that keeps the count of about 140 decisions near
+       the final code would meet it, but it roughly doubles the calibration,
+       which the system bench simulates on transistors at every corner.
+       logic_bench stays in signoff/pending.
+     - logic bench (``signoff sim signoff/cutazi.toml logic``, model), 4
+       failures in the CI run of ccc23c3
+   * - D2
+     - The loop bench found no operating point in phi2 on the schematic at
+       ss, 1.08 V, 0 C, because it started the phi2 point from scratch after a
+       ``reset``; the DAC's reference loop runs only in phi2 and failed gmin
+       and source stepping there.
+     - a bench with no figure at one crossing
+     - The bench reaches phi2 from the auto-zero point with ``alter vclk
+       dc=0``, as dac_loop.sp does. The extracted core gives the same figures
+       as before to the last digit.
+     - ``signoff sim signoff/cutazi.toml loop --corner ss_cold --schematic``:
+       86.6 dB, 83.7 and 83.4 deg; ``make crossings``: every loop figure at
+       all eight crossings
+   * - D3
+     - The trim step drifts 8.7 % (ss, 1.08 V, 0 C) and 8.9 % (ff, 1.08 V,
+       105 C) over temperature, and 5.1 and 6.2 % at the sf and fs crossings,
+       against the 5 % of R2.
+     - margin in the offset budget
+     - None needed now: the search finds code 31 at every process, so the trim
+       is one step, and a part at the end of the trim range would move by
+       about 108 uV, which still fits.
+     - ``make offset-drift`` at the tt, ff, ss, sf and fs processes: at most
+       44.9 uV after trim over 1.08 to 1.32 V and 0 to 105 C (schematic,
+       doc/offset_drift.rst)
+   * - D4
+     - The datasheet gave the trim step as 33 uV a code (+-1.07 mV), from the
+       review run of doc/review_runs.rst, which was made on the first
+       circuit. The model bench's trim run on the present circuit reads
+       39.8 uV a code at gain 16 (+-1.27 mV).
+     - a wrong figure in the datasheet
+     - The datasheet takes the step from the model bench of the CI run, and
+       ``make review`` was run again on the present circuit.
+     - model bench (CI run of ccc23c3, extracted core); ``make review``
+       (doc/review_runs.rst)
+   * - D5
+     - An earlier merge had interleaved six sections of doc/design_notes.rst:
+       tables of one section stood in another, two tables lost their headers
+       and some rows were dropped. docutils reported an unterminated block
+       quote and a table with rows of 8 and 3 cells.
+     - the record of design failures unreadable in part
+     - The six sections were rebuilt from the two sides of that merge; no
+       later commit had touched them.
+     - docutils reads every file in doc/ with no warning
+

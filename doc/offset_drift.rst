@@ -123,7 +123,7 @@ gain 4 and -12.0 uV before trim. The largest figure of the drift run and the
 largest of the mismatch run add to about 70 uV, well inside 250 uV.
 
 At the ss, sf and fs processes
------------------------------
+------------------------------
 
 The trim step drifts by more than the plan's 5 % over temperature at low supply
 (8.7 % at ss, 1.08 V, 0 C and 8.9 % at ff, 1.08 V, 105 C in ``make

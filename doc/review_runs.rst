@@ -5,7 +5,8 @@ Runs that the design review asked for and that no row of the specification
 holds. ``make review`` runs them (``signoff sim benches/review.toml ...``) and
 writes their output to ``build/review/``. The figures below were read from
 that output, with ``reltol=1e-4 method=gear rshunt=1e12``, on the schematic.
-Each run was made once; nothing below is a mismatch run.
+Each run was made once, on the circuit of ccc23c3, and nothing below is a
+mismatch run.
 
 Trim step over temperature (R2)
 -------------------------------
@@ -23,23 +24,24 @@ temp=0,27,105``).
      - Offset at code 48
      - Step
    * - 0 C
-     - 766.1 uV
-     - -273.1 uV
-     - 32.5 uV a code
+     - 557.7 uV
+     - -580.7 uV
+     - 35.6 uV a code
    * - 27 C
-     - 805.4 uV
-     - -261.1 uV
-     - 33.3 uV a code
+     - 553.8 uV
+     - -594.2 uV
+     - 35.9 uV a code
    * - 105 C
-     - 923.1 uV
-     - -220.5 uV
-     - 35.7 uV a code
+     - 436.5 uV
+     - -642.3 uV
+     - 33.7 uV a code
 
-The step moves by -2.5 % from 27 to 0 C and by +7.2 % from 27 to 105 C, where
+The step moves by -0.8 % from 27 to 0 C and by -6.0 % from 27 to 105 C, where
 a unit copied from the flat IBIAS would have grown 22 to 26 % against gm1. A
-code 8 steps from mid-scale, found at 27 C, is then about 19 uV off at 105 C.
-The offset at a fixed code moves by about 118 uV from 27 to 105 C, and that part
-is not a trim-step error: it is the drift of the untrimmed offset itself.
+code 8 steps from mid-scale, found at 27 C, is then about 17 uV off at 105 C.
+The step here is the schematic's. The model bench reads 39.8 uV a code on the
+extracted core at tt (CI run of ccc23c3), because the extracted X carries more
+capacitance to ground, and the input-referred step grows with (Cs + Cf + Cp) / Cs.
 
 Offset at mid-scale over supply (R1)
 ------------------------------------
@@ -54,18 +56,16 @@ vdd=1.08,1.2,1.32``).
    * - VDD
      - Offset before trim
    * - 1.08 V
-     - 165.8 uV
+     - -10.9 uV
    * - 1.20 V
-     - 272.6 uV
+     - -11.6 uV
    * - 1.32 V
-     - 421.6 uV
+     - -10.7 uV
 
-The offset that auto-zero leaves moves by -107 and +149 uV over the supply
-range. The code is found at 1.2 V, so this movement stays after trim: it is
-likely the main part of the 170 uV after trim at ff_cold (1.32 V) in the
-offset bench (``signoff sim signoff/cutazi.toml offset --corner ff_cold``),
-although this run was made at tt only. It is within the specification's
-250 uV, and it is the largest term seen against the 100 uV stretch row.
+The offset that auto-zero leaves moves by less than 1 uV over the supply range
+on the schematic, since VX is VCM and carries its own decoupling (R11,
+doc/offset_drift.rst). The extracted core leaves more before trim (129 uV at tt
+in the offset bench of the CI run), which the trim removes.
 
 Latch at ss_cold with +-0.3 mV (R5)
 -----------------------------------
@@ -125,11 +125,11 @@ the sample point 20 ns before the edge to phi2 at 10 % of VDD.
      - 0.10 ns
      - 0.04 ns
    * - OUT move, phase with the range change
-     - 5.19 mV
-     - 6.15 mV
+     - 3.99 mV
+     - 4.54 mV
    * - OUT move, the phase before
-     - 5.17 mV
-     - 6.15 mV
+     - 3.99 mV
+     - 4.54 mV
 
 The range lines move only after phi2 is low and the pairs break before they
 make at both corners. The OUT move is the same with and without the range

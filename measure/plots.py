@@ -16,7 +16,7 @@ from .waveform import MeasureError, falling_edges, read_table, rising_edges
 SETTLING_CORNER = "ss_hot"
 LOOP_CORNERS = {"az": ("tt", "ff_cold"), "amplify": ("tt", "ss_cold")}
 NOISE_CORNER = "tt"
-DRIFT_CORNERS = {"tt": "tt", "ff_cold": "ff"}
+DRIFT_CORNERS = {"tt": "tt", "ff_cold": "ff", "ss_cold": "ss", "sf_hot": "sf", "fs_hot": "fs"}
 MODEL_CORNER = "tt"
 
 TRIM_CODES = 64
@@ -202,8 +202,8 @@ def source_line(runs):
     return "; ".join(f"{run} ({view_of(run)})" for run in runs)
 
 
-def save(plt, figure, path, runs):
-    figure.text(0.01, 0.005, source_line(runs), fontsize=6, color="0.35", va="bottom")
+def save(plt, figure, path, runs, source=None):
+    figure.text(0.01, 0.005, source or source_line(runs), fontsize=6, color="0.35", va="bottom")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=DPI, metadata={"Software": "measure/plots.py"})
@@ -284,17 +284,21 @@ def draw_drift(folders, out):
         for vdd in (1.08, 1.32):
             temps = (0, 105)
             marker, style = styles[vdd]
+            label = f"{process}, code {code}" if color is None else None
             line, = axes.plot(temps, [offsets[(vdd, temp)] for temp in temps], marker=marker, linestyle=style,
-                              color=color, label=f"{process}, {vdd:.2f} V, code {code}")
+                              color=color, label=label)
             color = line.get_color()
-        axes.plot([27], [offsets[(1.2, 27)]], marker="o", color=color, linestyle="none",
-                  label=f"{process}, 1.20 V, 27 C (where the code is found)")
+        axes.plot([27], [offsets[(1.2, 27)]], marker="o", color=color, linestyle="none")
+    axes.text(0.01, 0.02, "solid, down: 1.08 V   dashed, up: 1.32 V   dot: 1.20 V and 27 C, where the code is found",
+              transform=axes.transAxes, fontsize=7)
     axes.axhline(0, color="k", linewidth=0.8)
     axes.set_xlabel("junction temperature (C)")
     axes.set_ylabel("offset after trim at gain 16 (uV)")
     axes.set_title("Trimmed offset with the code held from 27 C and 1.2 V (limit 250 uV)")
     axes.legend(fontsize=7)
-    save(plt, figure, out / "offset_drift.png", runs)
+    views = sorted({view_of(run) for run in runs})
+    source = f"{runs[0].parent} at {', '.join(DRIFT_CORNERS)} ({', '.join(views)})"
+    save(plt, figure, out / "offset_drift.png", runs, source)
 
 
 def draw_trim_transfer(folders, out):

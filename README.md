@@ -54,15 +54,15 @@ and stored outside the IP, and TRIM_LOAD writes it back after power-up.
 
 ## Results
 
-Figures from the CI run of a2cc8c5 on 2026-12-25 (`.ci/run` on a clean clone, which runs
-`signoff run` on `signoff/cutazi.toml` and `signoff/core.toml`; corners tt, ss_hot, ss_cold and
-ff_cold, and the 16-sample mismatch run at tt). "Limit" is the specification's, "Worst" the
-worst corner or sample. The view column says what was simulated: "extracted core" is the drawn
-core extracted by Magic (capacitance only) with the blocks around it from their schematics,
-and "schematic" is every block from its schematic. signoff prints each row of
-`signoff/cutazi.toml` as "on the schematic", because the blocks outside the core are not drawn;
-the core in those runs is the extracted one (the runs' `cells.spice` reads "core, extracted by
-Magic").
+Figures from the CI run of ccc23c3 on 2026-12-26 (`.ci/run` on a clean clone with an empty HOME,
+which runs `signoff run` on `signoff/core.toml` and `signoff/cutazi.toml`; corners tt, ss_hot,
+ss_cold and ff_cold, and the 16-sample mismatch run at tt). "Limit" is the specification's,
+"Worst" the worst corner or sample. The view column says what was simulated: "extracted core"
+is the drawn core extracted by Magic (capacitance only) with the blocks around it from their
+schematics, "schematic" is every block from its schematic, and "model" the real-number model
+in Icarus. signoff prints each row of `signoff/cutazi.toml` as "on the schematic", because the
+blocks outside the core are not drawn; the core in those runs is the extracted one (the runs'
+`cells.spice` reads "core, extracted by Magic"), and a 'tool:' row in `signoff/pending` says so.
 
 | Row | Limit | Worst | Where | View |
 |---|---|---|---|---|
@@ -81,19 +81,31 @@ Magic").
 | startup | 0 failures | 0 | every corner | extracted core |
 | function_tt, function | 0 misses | 0 | every corner | extracted core |
 | dac_reference_stability | at least 55 deg | 67.9 deg | ff_cold | schematic (the DAC is not drawn) |
+| model_agreement | at most 2.0 mV | 0.43 mV | tt, gain 4 (0.09 mV at gain 16) | model against the extracted core |
+| logic_bench | 0 failures | 4, missed | no corner | model and RTL in Icarus |
+| logic_reset | 0 unknown outputs | 0 | no corner | RTL in Icarus |
+| flow_routing | 0 violations | 0 | flow's slow and fast corners | routed logic |
+| flow_setup | at least 0 ns | 18.53 ns | slow | routed logic, 5 % derate |
+| flow_hold | at least 0 ns | 0.100 ns | fast | routed logic, 5 % derate |
 | core_phase_margin_az | at least 55 deg | 71.2 deg | ff_cold | extracted core alone (`signoff/core.toml`) |
+
+`signoff/core.toml` gives SIGNOFF PASS. `signoff/cutazi.toml` gives SIGNOFF OPEN with 19 of its
+20 rows met, every planted fault caught, and one row open: logic_bench, whose held code scatters
+by 0.82 to 0.84 LSB against the 0.5 LSB of the offset budget (see "Calibration logic" below and
+`doc/design_notes.rst`). It stands in `signoff/pending` with its three recorded attempts.
 
 The drawn core passes the kit's DRC with no error and LVS against `circuit/core.spice` in the
 same run, and it covers 0.170 mm2. The wiring capacitance from X to OUT and `fb` is 2.07 fF
-against the plan's 0.3 fF (a stretch row of `signoff/core.toml`, listed in `signoff/pending`).
-The rows of the model stand in `signoff/pending`. The calibration logic's reset test and
-its OpenROAD flow meet their rows, and its bench misses the code spread of the offset budget
-(see "Calibration logic" below).
+against the plan's 0.3 fF, a stretch row of `signoff/core.toml` that signoff prints as missed
+in every run; the gain rows that it moves are met with margin.
 
 Offset drift with the code held from 27 C and 1.2 V is in `doc/offset_drift.rst` (schematic,
-`make offset-drift`): 32.8 uV at worst over 1.08 to 1.32 V and 0 to 105 C at tt and ff. The
-crossings of process, supply, temperature and passives are in `doc/crossings.rst`
-(schematic, `make crossings`), and the runs that no row holds in `doc/review_runs.rst`.
+`make offset-drift`): at most 44.9 uV over 1.08 to 1.32 V and 0 to 105 C at the tt, ff, ss, sf
+and fs processes. The crossings of process, supply, temperature and passives are in
+`doc/crossings.rst` (schematic, `make crossings`). Every block works at every crossing, and the
+trim step drifts 5.1 to 8.9 % over temperature at four of them, against the plan's 5 %, which
+the drift run shows to cost at most a few uV at the codes found. The runs that no row holds
+are in `doc/review_runs.rst`.
 
 ## Ports
 
@@ -157,6 +169,7 @@ method=gear rshunt=1e12`; `doc/design_notes.rst` says why.
 | startup | supply ramps of 1 and 10 us against the design ranges and VCM + G Vin | `measure.startup` |
 | system | calibration at the corner, four levels in each range, RANGE moved inside a phi2, common mode moved between phases | deck, post |
 | offset | offset before trim, both search codes, offset after trim at gain 16 and gain 4 | `measure.offset` |
+| model | the model's parameters from block runs, and the largest settled-output difference between the whole circuit and the model on a 32-step ramp in each range | `measure.model`, tt only |
 | logic | failed checks of the calibration around the model, unknown outputs after reset | `measure.logic`, Icarus, no corner |
 | flow | routing violations, worst setup and hold slack at the slow and fast corners | `flow/run.py`, OpenROAD, no corner |
 
@@ -167,22 +180,61 @@ the offset and start-up benches run one process a transient.
 
 ### Time of each bench
 
-The wall time of each bench's runs in the CI run of a2cc8c5, read from the times of the files
+The wall time of each bench's runs in the CI run of ccc23c3, read from the times of the files
 in each run folder. ngspice runs one thread and up to eight runs shared the 8 cores, so each
-figure is close to the CPU time of its runs. The whole CI run took 21 minutes, within the 30
-that CI aims at.
+figure is close to the CPU time of its runs (the model and logic benches run two processes at
+once). The whole CI run took 29.5 minutes, within the 30 that CI aims at, and signoff's
+faults line gives 388 s for the three planted faults of `signoff/cutazi.toml`.
 
 | Bench | Runs | Total | Longest run |
 |---|---|---|---|
 | dac_loop | 4 | 1.1 min | 0.5 min (ff_cold) |
-| gain | 4 | 4.9 min | 1.3 min (ss_cold) |
-| loop | 4 | 1.9 min | 0.6 min (ss_hot) |
+| flow | 1 | 2.1 min | 2.1 min |
+| gain | 4 | 6.2 min | 1.7 min (ss_cold) |
+| logic | 1 | 4.3 min | 4.3 min |
+| loop | 4 | 2.3 min | 0.7 min (ss_cold) |
+| model | 1 | 7.0 min | 7.0 min |
 | noise | 1 | 0.2 min | 0.2 min |
-| offset | 20 (4 corners, 16 samples at tt) | 54.0 min | 2.8 min (tt sample 14) |
-| settling | 4 | 31.5 min | 8.0 min (ff_cold) |
-| startup | 4 | 10.3 min | 2.7 min (ff_cold) |
-| supply | 1 | 8.3 min | 8.3 min |
-| system | 4 | 81.1 min | 20.6 min (ss_cold) |
+| offset | 20 (4 corners, 16 samples at tt) | 64.1 min | 3.4 min (tt sample 5) |
+| settling | 4 | 37.9 min | 9.7 min (ff_cold) |
+| startup | 4 | 11.5 min | 3.0 min (ff_cold) |
+| supply | 1 | 9.8 min | 9.8 min |
+| system | 4 | 90.7 min | 22.9 min (ss_cold) |
+
+## Model
+
+`model/cutazi.sv` (`cutazi_model`) is a real-number model of the front end for Icarus. In phi1
+OUT moves to VX, and the input plates take INP - INN as phi1 ends (zero while the calibration
+short is asserted). In phi2 OUT moves to
+
+    OUT = VCM + G (Vin + Vos + (code - 32) Vtrim / (beta Cs/Cf)),   G = (Cs/Cf) / (1 + 1 / (beta A0))
+
+first at the slew limit and then with one settling pole, on a 1 ns step. Every parameter is a
+plusarg with a typical default. The model bench (`measure/model.py`, tt only) makes them from
+block runs of the front end on the extracted core, each its own ngspice process on the same
+cells and seed, and then runs a 32-step ramp from -FS to +FS in each range on the whole circuit
+with the logic (code 12 loaded through TRIM_LOAD) and the same ramp and code on the model. Each
+level is set while the input switches are open, and OUT is compared 20 ns before each phi2
+ends. In the CI run of ccc23c3:
+
+| Parameter | Value | Block run |
+|---|---|---|
+| A0 | 24430 (87.8 dB) | `gain.sp`, static auto-zero phase, AC at 1 Hz |
+| beta, gain 16 and 4 | 0.0508, 0.171 | `gain.sp`, static amplify phase, AC at 100 kHz |
+| Cs/Cf, gain 16 and 4 | 16.046, 4.022 | `step.sp`, switched front end at -FS and +FS, finite-gain term taken out |
+| tau, gain 16 and 4 | 77.8 ns, 23.4 ns | `step.sp` |
+| tau in phi1 | 7.5 ns | `step.sp` |
+| slew | 20.5 V/us, the larger of the steps at gain 16 (7.1) and gain 4 (20.5) | `step.sp` |
+| Vtrim at the OTA input | -32.44 uV a code (-39.8 uV at the input at gain 16) | `trim.sp`, static amplify phase, code 0 and each bit |
+| Vos at code 32, gain 16 and 4 | -128.8 uV, -118.8 uV | `offset.sp`, switched front end, input shorted |
+| VX | 0.59999 V | `offset.sp` |
+
+The model agrees with the transistors within 0.09 mV at gain 16 and 0.43 mV at gain 4
+(`model.error_mv` 0.43 against 2.0). What is left at gain 4 is a bow toward +FS that a linear
+model does not carry. The planted fault `tests/faults/circuit_dac_phase.patch` swaps phi2 and
+phi2b on the DAC, so auto-zero takes the trim in and the amplify phase shows it reversed; the
+static trim run then reads no step, and model_agreement catches the fault at 12.9 mV. The trim
+transfer of the block run is plotted in the datasheet.
 
 ## Calibration logic
 
@@ -253,8 +305,8 @@ prints the worst of the two.
 
 ### Results
 
-From `signoff sim signoff/cutazi.toml logic` and `signoff sim signoff/cutazi.toml flow` (the
-logic bench on the model, the flow on the kit's standard cells).
+From the CI run of ccc23c3 (the logic bench on the model, the flow on the kit's standard cells);
+`signoff sim signoff/cutazi.toml logic flow` gives the same figures.
 
 | Row | Limit | Figure |
 |---|---|---|
@@ -264,9 +316,8 @@ logic bench on the model, the flow on the kit's standard cells).
 | flow_setup | at least 0 ns | 18.53 ns (slow, the reset's 20 ns bound) |
 | flow_hold | at least 0 ns | 0.100 ns (fast) |
 
-Synthesis gives 287 cells with 41 flip-flops. The flow takes about 1.5 minutes and the logic
-bench about 4.5 minutes, each on two cores. The code
-spread is a design failure of the search, not of the bench, and `doc/design_notes.rst`
+Synthesis gives 287 cells with 41 flip-flops. The flow takes about 2 minutes and the logic
+bench about 4.5 minutes, each on two cores. The code spread is a design failure of the search, not of the bench, and `doc/design_notes.rst`
 ("Calibration noise in the logic bench") gives its cause and the attempts.
 
 ## Layout
