@@ -183,8 +183,10 @@ the offset and start-up benches run one process a transient.
 The wall time of each bench's runs in the CI run of ccc23c3, read from the times of the files
 in each run folder. ngspice runs one thread and up to eight runs shared the 8 cores, so each
 figure is close to the CPU time of its runs (the model and logic benches run two processes at
-once). The whole CI run took 29.5 minutes, within the 30 that CI aims at, and signoff's
-faults line gives 388 s for the three planted faults of `signoff/cutazi.toml`.
+once). The whole CI run took 29.5 minutes, and signoff's faults line gives 388 s for the three
+planted faults of `signoff/cutazi.toml`. The next CI run, of eb8cf53 (documents and the plot
+script only), gave the same figures in 31.5 minutes, so the run now sits at the 30 minutes that
+CI aims at, give or take the load of the machine.
 
 | Bench | Runs | Total | Longest run |
 |---|---|---|---|
