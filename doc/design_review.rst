@@ -53,7 +53,8 @@ architecture, so the changed switch network was read again (C4).
      - blocks settling_g16
      - GBW of 35 MHz at ss_hot, the budget written from VX. Since C1 the input
        is disconnected in phi2, so the source is no longer in the amplify loop.
-     - settling bench from VX to both full-scale levels at every corner
+     - settling bench from VX to both full-scale levels at every corner:
+       672 ns at worst (ss_hot, CI run of ccc23c3, extracted core)
    * - R5
      - A StrongARM strobed near the phase edges races S3 closing, and the
        charge sharing moves OUT by about 150 mV before a slow latch resolves.
@@ -67,17 +68,20 @@ architecture, so the changed switch network was read again (C4).
        threshold difference, which leaves about 50 deg at the sf crossing.
      - erodes phase_margin_az
      - Rz's gate comes from a replica bias, so Rz gm6 is set by ratios.
-     - loop bench at every corner, which prints Rz gm6 (4.27 at tt) and the
-       amplify-phase slow pole beside the margins; sf and fs crossings
-       (pending)
+     - loop bench at every corner, which prints Rz gm6 and the amplify-phase
+       slow pole beside the margins: Rz gm6 4.45 at tt and 4.04 to 5.09 at
+       the corners, margins 70.5 deg or more (CI run of ccc23c3, extracted
+       core); sf and fs crossings in R17
    * - R7
      - Idle Cf units floated at gain 16 and leaked into X at ff, 105 C; a
        RANGE change inside phi2 dumps about 170 fC onto X.
      - gain error at fast and hot; function
      - Idle plates are held at VX and VCM, and RANGE is registered on the
        rising CLK edge.
-     - system bench toggles RANGE 300 ns into a phi2; fast-and-hot gain run
-       (pending)
+     - system bench toggles RANGE 300 ns into a phi2, with no missed phase at
+       any corner (CI run of ccc23c3, extracted core); gain deck at ff,
+       1.08 V, 105 C: 0.95 % at gain 16 and 0.60 % at gain 4 (``make
+       crossings``, fast_hot_low, schematic)
    * - R8
      - The plan's time budget per run was broken by the long model and
        calibration runs.
@@ -91,14 +95,17 @@ architecture, so the changed switch network was read again (C4).
      - gain error margin
      - 70 dB is the design target at every corner, and X is shielded from
        OUT in the core.
-     - loop bench; X-to-OUT capacitance from the extracted core
-       (``core_xout.c_x_out_ff`` in signoff/core.toml)
+     - loop bench: 80.0 dB at worst (ss_hot); X-to-OUT capacitance from the
+       extracted core (``core_xout.c_x_out_ff`` in signoff/core.toml):
+       2.07 fF, which misses the 0.3 fF stretch row, while the gain rows read
+       0.22 % and 0.60 % at worst (CI run of ccc23c3)
    * - R10
      - The noise estimate without the mirror factor, S3 and the amplify-phase
        terms read 85 uVrms, about 100 uVrms with them.
      - margin only
      - Budget updated.
-     - noise bench prints each term
+     - noise bench prints each term: 109.9 uVrms at tt, 104.7 sampled and
+       33.4 from the amplify phase (CI run of ccc23c3, extracted core)
    * - C1
      - INP was sampled at the end of phi1 and INN during phi2, so OUT was
        VCM + G (INP(phi1) - INN(phi2)). Both pins falling from 0.605 to
@@ -111,8 +118,8 @@ architecture, so the changed switch network was read again (C4).
        bottom plates are joined, so only the difference reaches OUT.
      - system bench moves both inputs by 20 mV inside the phi2 of every odd
        phase from 101. At tt phases 100 and 101 read 0.83865 and 0.83873 V
-       (the CI run of 2026-12-25, schematic), and no phase missed at tt,
-       ss_hot or ss_cold.
+       (the CI run of 2026-12-25, schematic). In the CI run of ccc23c3
+       (extracted core) no phase missed at any corner.
    * - C2
      - With single decisions on bits 5 to 3, a true code of 36 gives a wrong
        bit 5 in 6.7 % of searches, which later votes cannot mend. The mean
@@ -131,14 +138,16 @@ architecture, so the changed switch network was read again (C4).
      - startup row blind to a dead state
      - Branch figures are compared with their design values for 10 uA of
        IBIAS, and the fifth and tenth amplify phases with VCM + G Vin.
-     - startup bench
+     - startup bench: 0 failures at every corner (CI run of ccc23c3,
+       extracted core)
    * - C4
      - The Y network must match X, or a common-mode step leaks through. A
        Cfy that differs from Cfx by dC leaves (dC/Cf) times the move of Y.
      - gain and common-mode rejection
      - Cfy is switched by RANGE exactly as Cfx, with the same idle-plate
        treatment on Y.
-     - system bench with common-mode steps, as for C1
+     - system bench with common-mode steps, as for C1: no missed phase at
+       any corner (CI run of ccc23c3, extracted core)
 
 Review of the first circuit
 ---------------------------
@@ -168,8 +177,9 @@ at corners that the lock does not pair. R11 to R17 are the cases it found.
        ss_hot (R12). VX then carries 2 pF, because S3b's charge split against
        a soft VX still moved the offset by 140 uV per 100 mV after trim.
      - ``make offset-drift``: the code found at 27 C and 1.2 V and held at
-       1.08 and 1.32 V with 0 and 105 C, at tt and ff. At most 32.8 uV after
-       trim, 1.8 uV per 100 mV and 0.6 uV per 10 C at tt, on the schematic
+       1.08 and 1.32 V with 0 and 105 C, at the tt, ff, ss, sf and fs
+       processes. At most 44.9 uV after trim (sf, 1.08 V, 105 C), 1.8 uV per
+       100 mV and 0.6 uV per 10 C at tt, on the schematic
        (doc/offset_drift.rst)
    * - R12
      - A0 read 60.8 dB at ss_hot, 62.6 dB at ss_cold and 60.1 dB at fs,
@@ -190,7 +200,8 @@ at corners that the lock does not pair. R11 to R17 are the cases it found.
      - the ff_cold rows gave no figure
      - Clock edges written as a PWL of 0.1 ns segments in every bench, typed
        out period by period with no repeat, and the retry removed
-     - every bench at every corner without a stop (the CI run of a2cc8c5)
+     - every bench at every corner without a stop (the CI runs of a2cc8c5,
+       ccc23c3 and eb8cf53)
    * - R14
      - The loop and noise benches drove the switch phases from ideal
        E-sources in place of the clock generator, an ideal source between
@@ -223,7 +234,7 @@ at corners that the lock does not pair. R11 to R17 are the cases it found.
        (55 deg). It read 51.8 deg at ff_cold with 2 pF on ``diff``, so the
        gate capacitor there is now about 4 pF
      - dac_loop bench at every corner: 67.9 deg at worst (ff_cold), schematic,
-       in the CI run of a2cc8c5; a planted fault with that capacitor typed
+       in the CI runs of a2cc8c5 and ccc23c3; a planted fault with that capacitor typed
        one tenth as wide is caught by the row
    * - R17
      - Rz gm6 spanned 3.25 (fs, 1.08 V, 105 C) to 6.42 (sf, 1.32 V, 105 C),
@@ -234,7 +245,9 @@ at corners that the lock does not pair. R11 to R17 are the cases it found.
      - loop bench at the sf and fs crossings. With the cascoded pair Rz gm6
        spans 3.33 (fs, 1.08 V) to 6.69 (sf, 1.32 V), pm_az is 73.2 deg at
        least and pm_amplify 87.7 deg at least, on the schematic
-       (doc/design_notes.rst)
+       (doc/design_notes.rst). ``make crossings`` run again after D2: Rz gm6
+       3.34 (fs, 1.32 V) to 6.63 (sf, 1.32 V) and pm_az 73.4 deg at least
+       (doc/crossings.rst)
 
 Review of the model, the logic and the datasheet
 ------------------------------------------------
