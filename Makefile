@@ -46,8 +46,10 @@ build/gmid/nmos_tt_l0.75_vds0.6.txt: benches/gmid.sp sizing/gmid_run.py
 sizing: gmid
 	$(PYTHON) sizing/ota_sizing.py | tee build/gmid/ota_sizing.txt
 
-# drawn core: the kit's PCells need KLayout's Python module, then the project's own rule check
-LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+# drawn core: the kit's PCells, then the project's own rule check
+# The layout runs in the same Python as everything else, whatever PYTHON_EXE says, because signoff
+# sets PYTHON_EXE to its own interpreter when it rebuilds the layout of a fault.
+LAYOUT_PYTHON ?= $(PYTHON)
 layout: build/gds/core.gds
 
 build/gds/core.gds: layout/core.py layout/rules.py circuit/core.spice circuit/ota.spice circuit/caps.spice circuit/range.spice circuit/tgate.spice

@@ -18,6 +18,7 @@
 //   tau4_ns=%f     settling time constant in phi2 at gain 4, ns
 //   tau_az_ns=%f   settling time constant in phi1, ns
 //   slew=%f        slew rate, V/us
+//   step_ns=%f     time step of OUT, ns (1 by default; a settled phase reads the same at any step)
 
 `timescale 1ns / 1ps
 
@@ -46,6 +47,7 @@ module cutazi_model (
     real tau4_ns   = 23.0;
     real tau_az_ns = 9.0;
     real slew      = 20.0;
+    real step_ns   = 1.0;
 
     real vin_held;
 
@@ -76,6 +78,11 @@ module cutazi_model (
         void'($value$plusargs("tau4_ns=%f", tau4_ns));
         void'($value$plusargs("tau_az_ns=%f", tau_az_ns));
         void'($value$plusargs("slew=%f", slew));
+        void'($value$plusargs("step_ns=%f", step_ns));
+        if (step_ns <= 0.0) begin
+            $display("cutazi_model: step_ns must be positive");
+            $fatal(1);
+        end
         vin_held = 0.0;
         out = vx;
     end
@@ -84,9 +91,10 @@ module cutazi_model (
     always @(negedge clk)
         vin_held = short_in ? 0.0 : vinp - vinn;
 
-    // OUT on a 1 ns step toward the target of the phase, slew-limited, then one pole
-    always #1 begin : settle
+    // OUT on a fixed time step toward the target of the phase, slew-limited, then one pole
+    always begin : settle
         real target, tau, step, limit;
+        #(step_ns);
         if (clk === 1'b0) begin
             target = vcm + closed_gain(g16) * (vin_held + 1e-6 * (g16 ? vos16_uv : vos4_uv)
                      + 1e-6 * vtrim_uv * input_referral(g16) * ($itor(trim) - 32.0));
@@ -95,8 +103,8 @@ module cutazi_model (
             target = vx;
             tau = tau_az_ns;
         end
-        step = (target - out) * (1.0 - $exp(-1.0 / tau));
-        limit = slew * 1e-3;
+        step = (target - out) * (1.0 - $exp(-step_ns / tau));
+        limit = slew * 1e-3 * step_ns;
         if (step > limit)
             step = limit;
         else if (step < -limit)
