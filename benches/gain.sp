@@ -25,6 +25,8 @@ Vinn inn_source 0 pwl(0 {vin_cm-9m} 4u {vin_cm-9m} 4.001u {vin_cm+9m}
 .control
 set num_threads=1
 set xtrtol=7
+option klu
+save v(out) v(vcm) v(clk)
 tran 20n 16.6u uic
 set wr_singlescale
 set wr_vecnames

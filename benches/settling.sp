@@ -23,6 +23,8 @@ Vinn inn_source 0 pwl(0 {vin_cm-9m} 2u {vin_cm-9m} 2.001u {vin_cm+9m} 4u {vin_cm
 .control
 set num_threads=1
 set xtrtol=7
+option klu
+save v(out) v(clk)
 tran 1n 8.6u 0 2n uic
 set wr_singlescale
 set wr_vecnames

@@ -19,6 +19,8 @@ Vinn inn_source 0 {vin_cm-5m}
 .control
 set num_threads=1
 set xtrtol=7
+option klu
+save i(vdd)
 tran 20n 6.6u uic
 meas tran idd_avg avg i(vdd) from=4.5u to=6.5u
 let idd_ua = -idd_avg*1e6
