@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from .runner import ROOT, corner, logic_file, run_ngspice, subcircuits_of
-from .waveform import MeasureError, emit, falling_edges, read_table, rising_edges, sample
+from .waveform import MeasureError, emit, falling_edges, read_table, rising_edges, sample, settling_time
 
 SAMPLE_LEAD = 20e-9
 PROCESSES = 2
@@ -36,13 +36,24 @@ GAIN16_PHASES = (2, 3)
 GAIN4_PHASES = (5, 6)
 
 # The step run alternates -FS and +FS, each level set in the phi2 before the phase that samples it,
-# and takes gain 4 from 6.51 us. Each range is read from a (-FS, +FS) pair of phases, the -FS one
-# stepping from VX for slew and time constant, and the auto-zero step after phase 1.
+# and takes gain 4 from 6.51 us. Slew and time constant of each range come from a -FS phase, which
+# steps from VX, and those of auto-zero from the step back to VX after phase 1.
 STEP_STOP = 10.6e-6
 STEP_GAIN4_FROM = 6.51e-6
 STEP_LEVELS = (-0.018, 0.018, -0.018, 0.075, -0.075)
-STEP_PAIRS = {16: (2, 1), 4: (4, 3)}
+STEP_PHASES = {16: 2, 4: 4}
 STEP_AUTOZERO = 1
+
+# plusargs of cutazi_model that the bench sets, all but its time step
+MODEL_PARAMETERS = ("a0", "beta16", "beta4", "cs_ff", "csn_ff", "cb_ff", "cs_sample_ff", "csn_sample_ff",
+                    "cf16_ff", "cyo16_ff", "cx16_ff", "cy16_ff", "cf4_ff", "cyo4_ff", "cx4_ff", "cy4_ff", "vx",
+                    "vos16_uv", "vos4_uv", "vtrim_uv", "tau16_ns", "tau4_ns", "tau_az_ns", "slew16", "slew4",
+                    "slew_az")
+
+# The full-scale step compared as a waveform is the last phase of the gain-16 ramp (+FS from VX),
+# which gives the model no parameter. The model writes OUT every nanosecond from 10 ns before it.
+SETTLE_BAND = 1e-3
+STEP_WAVE = "ramp_g16_step_model.txt"
 
 # one settling pole from the time the error falls from 10 % to 1 % of the step
 TAU_LEVELS = (0.1, 0.01)
@@ -86,8 +97,9 @@ Xafe vdd 0 inp inn vcm ibias out fb clk g16 short swap en t0 t1 t2 t3 t4 t5 q af
 .option rshunt=1e12
 Ldcx xafe.xcore.x fb 1e12
 Ldcy xafe.xcore.y xafe.vx 1e12
-Ldcp xafe.botp vcm 1e12
-Ldcn xafe.botn vcm 1e12
+Ldcp xafe.botp plates 1e12
+Ldcn xafe.botn plates 1e12
+Vplates plates 0 {{vin_cm}}
 .nodeset v(xafe.botp)={{vin_cm}} v(xafe.botn)={{vin_cm}} v(vcm)=0.6 v(xafe.xcore.x)=0.6 v(xafe.xcore.y)=0.6 v(out)=0.6
 {probes}
 .control
@@ -119,34 +131,77 @@ ac lin 1 100k 100k
 let beta4 = mag((v(xafe.xcore.x) - v(xafe.xcore.y)) / v(fb))
 print beta4 >> gain.txt"""
 
-# Capacitances onto X in the amplify phase: X and Y are held at AC ground through 1 F, and the
-# current into X is read while the joined input plates, then OUT, are driven through 1 F. Both
-# capacitors are open at DC, so the operating point is the gain run's.
+# Capacitances of X, Y and the input plates, at 1 kHz where the OTA's inner nodes keep still as in
+# a settled phase (above about 100 kHz the first stage's output follows OUT through Cc). Each node
+# is held at AC ground through 1 F and a source that reads its current, or driven through it, so
+# the operating point is the gain run's. In phi1 INP and then INN are driven with the plate
+# capacitor taken down to 1e-18 F, which leaves the INP plate free. In phi2, each range in turn,
+# the joined plates, then OUT, then X and Y together are driven.
 CAPS_PROBES = """Cxhold xafe.xcore.x xsense 1
 Vxsense xsense 0 dc 0 ac 0
-Cyhold xafe.xcore.y 0 1
+Cyhold xafe.xcore.y ysense 1
+Vysense ysense 0 dc 0 ac 0
 Cplate plate_drive xafe.botp 1
 Vplate plate_drive 0 dc 0 ac 0
 Cout out_drive out 1
 Vout out_drive 0 dc 0 ac 0
 """
 
-CAPS_CONTROL = """op
+CAPS_FREQUENCY = 1e3
+
+CAPS_AMPLIFY = """op
 alter vplate acmag=1
-ac lin 1 100k 100k
-let cs_ff = mag(i(vxsense)) / (2 * pi * 1e5) * 1e15
-print cs_ff > caps.txt
+ac lin 1 {frequency:g} {frequency:g}
+let xb{gain}_ff = imag(i(vxsense)) * {scale:.9g}
+let yb{gain}_ff = imag(i(vysense)) * {scale:.9g}
+let bb{gain}_ff = -imag(i(vplate)) * {scale:.9g}
+print xb{gain}_ff yb{gain}_ff bb{gain}_ff >> caps.txt
 alter vplate acmag=0
 alter vout acmag=1
-ac lin 1 100k 100k
-let cf16_ff = mag(i(vxsense)) / (2 * pi * 1e5) * 1e15
-print cf16_ff >> caps.txt
-alter vg16 dc=0
-alter vlatch dc=0
+ac lin 1 {frequency:g} {frequency:g}
+let xo{gain}_ff = imag(i(vxsense)) * {scale:.9g}
+let yo{gain}_ff = imag(i(vysense)) * {scale:.9g}
+print xo{gain}_ff yo{gain}_ff >> caps.txt
+alter vout acmag=0
+alter vxsense acmag=1
+alter vysense acmag=1
+ac lin 1 {frequency:g} {frequency:g}
+let xx{gain}_ff = -imag(i(vxsense)) * {scale:.9g}
+let yy{gain}_ff = -imag(i(vysense)) * {scale:.9g}
+print xx{gain}_ff yy{gain}_ff >> caps.txt
+alter vxsense acmag=0
+alter vysense acmag=0"""
+
+
+def caps_control():
+    scale = 1e15 / (2 * math.pi * CAPS_FREQUENCY)
+    frequency = CAPS_FREQUENCY
+    sampling = f"""alter cplate 1e-18
 op
-ac lin 1 100k 100k
-let cf4_ff = mag(i(vxsense)) / (2 * pi * 1e5) * 1e15
-print cf4_ff >> caps.txt"""
+alter vinp acmag=1
+ac lin 1 {frequency:g} {frequency:g}
+let xp_ff = imag(i(vxsense)) * {scale:.9g}
+let yp_ff = imag(i(vysense)) * {scale:.9g}
+print xp_ff yp_ff > caps.txt
+alter vinp acmag=0
+alter vinn acmag=1
+ac lin 1 {frequency:g} {frequency:g}
+let xn_ff = imag(i(vxsense)) * {scale:.9g}
+let yn_ff = imag(i(vysense)) * {scale:.9g}
+print xn_ff yn_ff >> caps.txt
+alter vinn acmag=0
+alterparam phase1=0
+reset
+alter cplate 1"""
+    gain4 = """alter vg16 dc=0
+alter vlatch dc=0"""
+    return "\n".join([sampling, CAPS_AMPLIFY.format(gain=16, frequency=frequency, scale=scale), gain4,
+                      CAPS_AMPLIFY.format(gain=4, frequency=frequency, scale=scale)])
+
+
+CAPS_NAMES = ["xp_ff", "yp_ff", "xn_ff", "yn_ff"] + [f"{name}{gain}_ff" for gain in (16, 4)
+                                                     for name in ("xb", "yb", "bb", "xo", "yo", "xx", "yy")]
+
 
 SWITCHED = """.include {root}/benches/include/clock.spice
 
@@ -300,21 +355,52 @@ def read_values(path, names):
     return values
 
 
-def parasitic_ff(beta, cs_ff, cf_ff):
-    """X capacitance beyond Cs and Cf, from the feedback factor Cf / (Cs + Cf + Cp)."""
-    if not 0 < beta < 1:
-        raise MeasureError(f"feedback factor {beta} is outside 0 to 1")
-    return cf_ff / beta - cs_ff - cf_ff
+def network(caps):
+    """The model's capacitances in fF from the currents of the capacitor run.
+
+    The plate terms come from gain 16. At gain 4 the plates' coupling to the joined Cfx and Cfy
+    units, under 2 fF, is counted in cx4 and cy4.
+    """
+    terms = {"cs_ff": caps["xb16_ff"], "csn_ff": caps["yb16_ff"],
+             "cb_ff": caps["bb16_ff"] - caps["xb16_ff"] - caps["yb16_ff"],
+             "cs_sample_ff": caps["xp_ff"] - caps["xn_ff"], "csn_sample_ff": caps["yn_ff"] - caps["yp_ff"]}
+    for gain in (16, 4):
+        terms[f"cf{gain}_ff"] = caps[f"xo{gain}_ff"]
+        terms[f"cyo{gain}_ff"] = caps[f"yo{gain}_ff"]
+        terms[f"cx{gain}_ff"] = caps[f"xx{gain}_ff"] - terms["cs_ff"] - caps[f"xo{gain}_ff"]
+        terms[f"cy{gain}_ff"] = caps[f"yy{gain}_ff"] - terms["csn_ff"] - caps[f"yo{gain}_ff"]
+    # Y to OUT is a few fF of wiring and may be near zero; every other term is a real capacitance.
+    wrong = [name for name, value in terms.items() if not name.startswith("cyo") and not value > 0]
+    if wrong:
+        raise MeasureError(f"capacitor run gives no positive {', '.join(wrong)}")
+    return terms
 
 
-def closed_gain(a0, ratio, beta):
-    """Cs/Cf of the range reduced by the finite open-loop gain, as the model computes it."""
-    return ratio / (1 + 1 / (beta * a0))
+def ideal_gain(terms, gain):
+    """Gain of a range with infinite A0, from the charge on X, Y and the joined plates.
+
+    The same equations as cutazi_model: X and Y move together by u, the plates by b and OUT by g.
+    """
+    cs, csn, cb = terms["cs_ff"], terms["csn_ff"], terms["cb_ff"]
+    sample_x, sample_y = terms["cs_sample_ff"], terms["csn_sample_ff"]
+    cf, cyo = terms[f"cf{gain}_ff"], terms[f"cyo{gain}_ff"]
+    cx, cy = terms[f"cx{gain}_ff"], terms[f"cy{gain}_ff"]
+    share = 1 / (cs + csn + cb)
+    x_u = cs + cf + cx - cs * (cs + csn) * share
+    x_q = -sample_x / 2 + cs * share * (sample_x - sample_y) / 2
+    y_u = csn + cyo + cy - csn * (cs + csn) * share
+    y_q = sample_y / 2 + csn * share * (sample_x - sample_y) / 2
+    denominator = y_u * cf - x_u * cyo
+    if denominator == 0:
+        raise MeasureError(f"the charge equations at gain {gain} have no solution")
+    return (x_u * y_q - y_u * x_q) / denominator
 
 
-def input_referral(ratio, beta):
-    """(Cs + Cf + Cp) / Cs, the factor from the OTA input to the amplifier input."""
-    return 1 / (beta * ratio)
+def loop_factor(a0, beta):
+    """Finite-gain factor 1 / (1 + 1 / (beta A0)) of a range."""
+    if not 0 < beta < 1 or not a0 > 0:
+        raise MeasureError(f"feedback factor {beta} or open-loop gain {a0} is out of range")
+    return 1 / (1 + 1 / (beta * a0))
 
 
 def trim_step(levels):
@@ -504,9 +590,9 @@ def decks(setting, logic):
             stop=f"{RAMP_STOP * 1e6:g}u", name=f"ramp_g{gain}")
     runs["gain"] = head(setting, "Cutazi model bench, open-loop gain and feedback factors") + STATIC.format(
         root=ROOT, references=REFERENCES, phase1=1, probe=1, trim=MIDSCALE_BITS, probes="", control=GAIN_CONTROL)
-    runs["caps"] = head(setting, "Cutazi model bench, capacitance onto X in the amplify phase") + STATIC.format(
-        root=ROOT, references=REFERENCES, phase1=0, probe=0, trim=MIDSCALE_BITS, probes=CAPS_PROBES,
-        control=CAPS_CONTROL)
+    runs["caps"] = head(setting, "Cutazi model bench, capacitances of X, Y and the input plates") + STATIC.format(
+        root=ROOT, references=REFERENCES, phase1=1, probe=0, trim=MIDSCALE_BITS, probes=CAPS_PROBES,
+        control=caps_control())
     runs["trim"] = head(setting, "Cutazi model bench, OTA input level against the trim code") + STATIC.format(
         root=ROOT, references=REFERENCES, phase1=0, probe=0, trim=trim_bits(), probes="", control=TRIM_CONTROL)
     # The offset that auto-zero leaves comes mostly from S3's charge and from VX - VCM through the
@@ -542,6 +628,57 @@ def main():
     evaluate(setting, vvp)
 
 
+def ramp_edges(table, name, times):
+    """Measured rising CLK edges nearest to each nominal reading instant plus SAMPLE_LEAD."""
+    rises, _ = phase_ends(table)
+    edges = []
+    for time in times:
+        nearest = rises[np.argmin(np.abs(rises - (time + SAMPLE_LEAD)))]
+        if abs(nearest - (time + SAMPLE_LEAD)) > 5e-9:
+            raise MeasureError(f"{name}: no rising CLK edge near {(time + SAMPLE_LEAD) * 1e6:.4f} us")
+        edges.append(nearest)
+    return np.array(edges)
+
+
+def last_phase(table, name, rise):
+    """Falling CLK edge that starts the phi2 ended by the rising edge `rise`."""
+    _, falls = phase_ends(table)
+    before = falls[(falls < rise) & (falls > rise - 1.5e-6)]
+    if before.size != 1:
+        raise MeasureError(f"{name}: {before.size} falling CLK edges in the period before {rise * 1e6:.4f} us")
+    return float(before[0])
+
+
+def step_comparison(transistors, model, duration):
+    """Time to SETTLE_BAND of the final value on each record, and the largest difference between them.
+
+    Each record is (time, out, start) with start at its phi2 edge, and both are read on a 1 ns grid
+    from there for `duration`. The final value is each record's own level at the grid's end.
+    """
+    grid = np.arange(0, duration, 1e-9)
+    if grid.size < 20:
+        raise MeasureError("step comparison window is too short")
+    settle = []
+    levels = []
+    for time, out, start in (transistors, model):
+        levels.append(sample(time, out, start + grid))
+        settled = settling_time(time, out, start, start + grid[-1], SETTLE_BAND)
+        if settled <= 0:
+            raise MeasureError(f"OUT starts within {SETTLE_BAND * 1e3:g} mV of its final value, so no step was seen")
+        # the level at the window's end stands for the final value only if OUT settled well before it
+        if settled > 0.75 * duration:
+            raise MeasureError("OUT settles too late in the window to read its final value")
+        settle.append(settled)
+    return settle[0], settle[1], float(np.max(np.abs(levels[0] - levels[1])))
+
+
+def run_model(folder, vvp, name, arguments):
+    result = subprocess.run(["vvp", "-n", str(vvp)] + arguments, cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}_model.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise MeasureError(f"the model run {name} failed, see {name}_model.log")
+
+
 def evaluate(setting, vvp):
     folder = setting["folder"]
 
@@ -549,25 +686,17 @@ def evaluate(setting, vvp):
     gain = read_values(folder / "gain.txt", ["vx_static", "a0", "beta16", "beta4"])
     a0, beta = gain["a0"], {16: gain["beta16"], 4: gain["beta4"]}
 
-    # capacitance onto X, printed beside the switched gain
-    caps = read_values(folder / "caps.txt", ["cs_ff", "cf16_ff", "cf4_ff"])
-    cf_ff = {16: caps["cf16_ff"], 4: caps["cf4_ff"]}
+    # gain of each range from the capacitances
+    caps = read_values(folder / "caps.txt", CAPS_NAMES)
+    terms = network(caps)
+    ideal = {gain_value: ideal_gain(terms, gain_value) for gain_value in (16, 4)}
+    closed = {gain_value: ideal[gain_value] * loop_factor(a0, beta[gain_value]) for gain_value in (16, 4)}
 
-    # closed-loop gain of each range from the switched steps
-    step_run = read_table(folder / "step.txt")
-    closed = {}
-    for gain_value, (negative, positive) in STEP_PAIRS.items():
-        if STEP_LEVELS[negative] >= 0 or STEP_LEVELS[positive] <= 0:
-            raise MeasureError("step phases do not hold -FS and +FS")
-        low, high = amplify_levels(step_run, [negative, positive])
-        closed[gain_value] = (high - low) / (STEP_LEVELS[positive] - STEP_LEVELS[negative])
-    ratio = {gain_value: closed[gain_value] * (1 + 1 / (beta[gain_value] * a0)) for gain_value in closed}
-
-    # trim transfer, at the OTA input and referred to the input at gain 16
+    # trim transfer at the OTA input, and referred to the input at gain 16 by 1 / (beta G)
     ota_levels, superposition = trim_transfer(read_table(folder / "trim.txt"))
     codes = list(range(64))
     vtrim = trim_step(ota_levels)
-    referral = input_referral(ratio[16], beta[16])
+    referral = 1 / (beta[16] * ideal[16])
     write_transfer(folder / "trim_transfer.txt", codes, [level * referral for level in ota_levels])
 
     # offset after auto-zero at code 32, and VX, from the switched run with the input shorted
@@ -577,33 +706,33 @@ def evaluate(setting, vvp):
     vx_time = autozero_window(offset_run, GAIN16_PHASES[-1])[1]
     vx = float(sample(offset_run["time"], offset_run["v(out)"], vx_time)[0])
 
-    # slew and time constants from the -FS steps
-    window = {gain_value: amplify_window(step_run, pair[0]) for gain_value, pair in STEP_PAIRS.items()}
-    slew16, tau16 = step_figures(step_run["time"], step_run["v(out)"], *window[16])
-    slew4, tau4 = step_figures(step_run["time"], step_run["v(out)"], *window[4])
+    # slew and time constant of each range and of auto-zero
+    step_run = read_table(folder / "step.txt")
+    slew, tau = {}, {}
+    for gain_value, phase in STEP_PHASES.items():
+        if STEP_LEVELS[phase] >= 0:
+            raise MeasureError(f"step phase {phase} does not hold -FS")
+        slew[gain_value], tau[gain_value] = step_figures(step_run["time"], step_run["v(out)"],
+                                                         *amplify_window(step_run, phase))
     slew_az, tau_az = step_figures(step_run["time"], step_run["v(out)"], *autozero_window(step_run, STEP_AUTOZERO))
-    slew = max(slew16, slew4)
 
-    parameters = {"a0": a0, "ratio16": ratio[16], "ratio4": ratio[4], "beta16": beta[16], "beta4": beta[4],
-                  "vx": vx, "vos16_uv": vos[16] * 1e6, "vos4_uv": vos[4] * 1e6, "vtrim_uv": vtrim * 1e6,
-                  "tau16_ns": tau16 * 1e9, "tau4_ns": tau4 * 1e9, "tau_az_ns": tau_az * 1e9,
-                  "slew": slew * 1e-6}
+    parameters = {"a0": a0, "beta16": beta[16], "beta4": beta[4], **terms, "vx": vx,
+                  "vos16_uv": vos[16] * 1e6, "vos4_uv": vos[4] * 1e6, "vtrim_uv": vtrim * 1e6,
+                  "tau16_ns": tau[16] * 1e9, "tau4_ns": tau[4] * 1e9, "tau_az_ns": tau_az * 1e9,
+                  "slew16": slew[16] * 1e-6, "slew4": slew[4] * 1e-6, "slew_az": slew_az * 1e-6}
+    if set(parameters) != set(MODEL_PARAMETERS):
+        raise MeasureError("the parameters made here are not the model's plusargs")
+    (folder / "model_parameters.txt").write_text("".join(f"{key} = {value:.9g}\n" for key, value in parameters.items()))
 
     # ramp on transistors and on the model
-    errors = {}
+    errors, records = {}, {}
     for gain_value in (16, 4):
         name = f"ramp_g{gain_value}"
         table = read_table(folder / f"{name}.txt")
         times = sample_times(gain_value)
-        rises, _ = phase_ends(table)
-        measured_times = []
-        for time in times:
-            nearest = rises[np.argmin(np.abs(rises - (time + SAMPLE_LEAD)))]
-            if abs(nearest - (time + SAMPLE_LEAD)) > 5e-9:
-                raise MeasureError(f"{name}: no rising CLK edge near {(time + SAMPLE_LEAD) * 1e6:.4f} us")
-            measured_times.append(nearest - SAMPLE_LEAD)
-        transistors = sample(table["time"], table["v(out)"], measured_times)
-        held = sum(int(sample(table["time"], table[f"v(trim{index})"], measured_times[0])[0] > setting["vdd"] / 2)
+        edges = ramp_edges(table, name, times)
+        transistors = sample(table["time"], table["v(out)"], edges - SAMPLE_LEAD)
+        held = sum(int(sample(table["time"], table[f"v(trim{index})"], edges[0] - SAMPLE_LEAD)[0] > setting["vdd"] / 2)
                    << index for index in range(6))
         if held != RAMP_CODE:
             raise MeasureError(f"{name} ran with code {held}, not {RAMP_CODE}")
@@ -616,43 +745,52 @@ def evaluate(setting, vvp):
         arguments = [f"+{key}={value:.9g}" for key, value in parameters.items()]
         arguments += [f"+ramp={ramp_file}", f"+samples={samples_file}", f"+stop_ns={RAMP_STOP * 1e9:g}",
                       f"+code={RAMP_CODE}", f"+g16={int(gain_value == 16)}", "+vcm=0.6"]
-        result = subprocess.run(["vvp", "-n", str(vvp)] + arguments, cwd=folder, capture_output=True, text=True)
-        (folder / f"{name}_model.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0:
-            raise MeasureError(f"the model run {name} failed, see {name}_model.log")
+        if gain_value == 16:
+            arguments += [f"+wave={folder / STEP_WAVE}", f"+wave_from_ns={(times[-1] + SAMPLE_LEAD - 1.01e-6) * 1e9:.3f}",
+                          f"+wave_to_ns={(times[-1] + SAMPLE_LEAD) * 1e9:.3f}"]
+        run_model(folder, vvp, name, arguments)
         model = match_samples(times, read_samples(samples_file))
         errors[gain_value] = transistors - model
         with open(folder / f"{name}_compare.txt", "w") as handle:
             handle.write("step vin_mv transistors_v model_v difference_mv\n")
             for step, (level, high, low) in enumerate(zip(ramp_levels(gain_value), transistors, model)):
                 handle.write(f"{step} {level * 1e3:.4f} {high:.6f} {low:.6f} {(high - low) * 1e3:.4f}\n")
+        records[gain_value] = table, times, edges
 
     worst, worst_gain = worst_error(errors)
+
+    # The model's CLK falls exactly 1 us before the rising edge that ends the phase.
+    table, times, edges = records[16]
+    start = last_phase(table, "ramp_g16", edges[-1])
+    wave = read_samples(folder / STEP_WAVE)
+    settle_transistors, settle_model, step_difference = step_comparison(
+        (table["time"], table["v(out)"], start), (wave[:, 0], wave[:, 1], times[-1] + SAMPLE_LEAD - 1e-6),
+        edges[-1] - SAMPLE_LEAD - start)
 
     print("gain.sp, static phases, AC: open-loop gain in auto-zero at 1 Hz, feedback factors at 100 kHz")
     emit("a0", a0)
     emit("a0_db", 20 * math.log10(a0))
     emit("beta_g16", beta[16])
     emit("beta_g4", beta[4])
-    print("caps.sp, static amplify phase, AC at 100 kHz: capacitance onto X (not used by the model)")
-    emit("cs_ff", caps["cs_ff"])
-    emit("cf_g16_ff", cf_ff[16])
-    emit("cf_g4_ff", cf_ff[4])
-    emit("cap_ratio_g16", caps["cs_ff"] / cf_ff[16])
-    emit("cap_ratio_g4", caps["cs_ff"] / cf_ff[4])
-    emit("cp_g16_ff", parasitic_ff(beta[16], caps["cs_ff"], cf_ff[16]))
-    emit("cp_g4_ff", parasitic_ff(beta[4], caps["cs_ff"], cf_ff[4]))
-    print("step.sp, switched front end at -FS and +FS: closed-loop gain, Cs/Cf with the finite-gain term")
-    print("taken out, and slew and time constant of the steps from VX to -FS and from +FS at gain 16 to VX")
+    print(f"caps.sp, static phases, AC at {CAPS_FREQUENCY:g} Hz: capacitances in fF for the charge equations")
+    for key, value in terms.items():
+        emit(key, value)
+    for gain_value in (16, 4):
+        emit(f"imbalance_g{gain_value}_ff", terms[f"cf{gain_value}_ff"] + terms[f"cx{gain_value}_ff"]
+             - terms[f"cy{gain_value}_ff"])
+    emit("cap_ratio_g16", terms["cs_ff"] / terms["cf16_ff"])
+    emit("cap_ratio_g4", terms["cs_ff"] / terms["cf4_ff"])
+    emit("ideal_gain_g16", ideal[16])
+    emit("ideal_gain_g4", ideal[4])
     emit("gain_g16", closed[16])
     emit("gain_g4", closed[4])
-    emit("ratio_g16", ratio[16])
-    emit("ratio_g4", ratio[4])
-    emit("tau_g16_ns", tau16 * 1e9)
-    emit("tau_g4_ns", tau4 * 1e9)
+    print("step.sp, switched front end: slew and time constant of the steps from VX to -FS in each range")
+    print("and of the auto-zero step from +FS at gain 16 to VX")
+    emit("tau_g16_ns", tau[16] * 1e9)
+    emit("tau_g4_ns", tau[4] * 1e9)
     emit("tau_az_ns", tau_az * 1e9)
-    emit("slew_g16_v_per_us", slew16 * 1e-6)
-    emit("slew_g4_v_per_us", slew4 * 1e-6)
+    emit("slew_g16_v_per_us", slew[16] * 1e-6)
+    emit("slew_g4_v_per_us", slew[4] * 1e-6)
     emit("slew_az_v_per_us", slew_az * 1e-6)
     print("trim.sp, static amplify phase with the OTA closed at DC, code 0 and each bit: trim_transfer.txt")
     emit("vtrim_ota_uv", vtrim * 1e6)
@@ -662,6 +800,11 @@ def evaluate(setting, vvp):
     emit("offset_g16_uv", vos[16] * 1e6)
     emit("offset_g4_uv", vos[4] * 1e6)
     emit("vx", vx)
+    print(f"ramp_g16.sp, last phase (+FS at gain 16 from VX) against the model: time to {SETTLE_BAND * 1e3:g} mV")
+    print("of the final value from the falling CLK edge, and the largest difference in the phase")
+    emit("step_g16_settle_transistors_ns", settle_transistors * 1e9)
+    emit("step_g16_settle_model_ns", settle_model * 1e9)
+    emit("step_g16_difference_mv", step_difference * 1e3)
     print(f"ramp_g16.sp and ramp_g4.sp against the model, code {RAMP_CODE}")
     for gain_value, difference in errors.items():
         emit(f"error_g{gain_value}_mv", float(np.max(np.abs(difference))) * 1e3)

@@ -18,9 +18,9 @@ module ramp_tb;
     cutazi_model dut (.clk(clk), .vinp(vinp), .vinn(vinn), .vcm(vcm), .g16(g16), .short_in(1'b0),
                       .trim(trim), .out(out));
 
-    string ramp_name, samples_name;
-    int    ramp_file, samples_file, code, gain16, count;
-    real   stop_ns, when, level_p, level_n;
+    string ramp_name, samples_name, wave_name;
+    int    ramp_file, samples_file, wave_file, code, gain16, count;
+    real   stop_ns, when, level_p, level_n, wave_from_ns, wave_to_ns;
 
     // clock
     initial begin
@@ -40,6 +40,30 @@ module ramp_tb;
             if (samples_file != 0)
                 $fdisplay(samples_file, "%.3f %.9f", $realtime, out);
             #(HALF_PERIOD * 2.0);
+        end
+    end
+
+    // OUT every nanosecond from wave_from_ns to wave_to_ns, when a wave file is named. A window
+    // that starts half a nanosecond off the model's steps keeps each reading clear of an update.
+    initial begin
+        if ($value$plusargs("wave=%s", wave_name)) begin
+            if (!$value$plusargs("wave_from_ns=%f", wave_from_ns) || !$value$plusargs("wave_to_ns=%f", wave_to_ns)
+                || wave_to_ns <= wave_from_ns) begin
+                $display("ramp_tb: a wave file needs wave_from_ns and a later wave_to_ns");
+                $fatal(1);
+            end
+            wave_file = $fopen(wave_name, "w");
+            if (wave_file == 0) begin
+                $display("ramp_tb: cannot open %s", wave_name);
+                $fatal(1);
+            end
+            $fdisplay(wave_file, "time_ns out");
+            #(wave_from_ns);
+            while ($realtime <= wave_to_ns) begin
+                $fdisplay(wave_file, "%.3f %.9f", $realtime, out);
+                #1.0;
+            end
+            $fclose(wave_file);
         end
     end
 

@@ -1,4 +1,6 @@
 import math
+import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -8,6 +10,7 @@ from measure import model
 from measure.waveform import MeasureError, read_table
 
 CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parent.parent
 
 
 # values printed by ngspice
@@ -26,28 +29,138 @@ def test_read_values_rejects_bad_input(name):
         model.read_values(CASES / name, ["a0", "beta16", "beta4"])
 
 
-# capacitor network
+# capacitor network and gain
 
-def test_parasitic_from_feedback_factor():
-    # Cf / (Cs + Cf + Cp) with Cs = 3200, Cf = 200 and Cp = 500 fF, then with Cf = 800
-    assert model.parasitic_ff(200 / 3900, 3200, 200) == pytest.approx(500.0)
-    assert model.parasitic_ff(800 / 4500, 3200, 800) == pytest.approx(500.0)
+def test_network_from_the_capacitor_run():
+    terms = model.network(model.read_values(CASES / "model_caps.txt", model.CAPS_NAMES))
+    expected = {"cs_ff": 3202, "csn_ff": 3202, "cb_ff": 1000, "cs_sample_ff": 3200, "csn_sample_ff": 3200,
+                "cf16_ff": 200, "cyo16_ff": 0.5, "cx16_ff": 300, "cy16_ff": 480,
+                "cf4_ff": 800, "cyo4_ff": 2, "cx4_ff": 400, "cy4_ff": 1190}
+    assert terms == pytest.approx(expected)
 
 
-@pytest.mark.parametrize("beta", [0.0, 1.0, -0.05, 1.5])
-def test_parasitic_rejects_an_impossible_feedback_factor(beta):
+def test_network_rejects_a_missing_value():
     with pytest.raises(MeasureError):
-        model.parasitic_ff(beta, 3200, 200)
+        model.read_values(CASES / "model_caps_missing.txt", model.CAPS_NAMES)
 
 
-def test_closed_gain_and_referral():
-    assert model.closed_gain(1e12, 16.0, 0.05) == pytest.approx(16.0)
-    assert model.closed_gain(1e12, 4.0, 0.17) == pytest.approx(4.0)
+def test_network_rejects_a_reversed_current():
+    with pytest.raises(MeasureError):
+        model.network(model.read_values(CASES / "model_caps_flipped.txt", model.CAPS_NAMES))
+
+
+def caps_control_lines():
+    return model.caps_control().splitlines()
+
+
+def test_caps_control_prints_every_value_once():
+    lines = caps_control_lines()
+    for name in model.CAPS_NAMES:
+        assert sum(line.startswith(f"let {name} = ") for line in lines) == 1, name
+    printed = [line for line in lines if line.startswith("print ")]
+    assert printed[0].endswith("> caps.txt") and not printed[0].endswith(">> caps.txt")
+    assert all(line.endswith(">> caps.txt") for line in printed[1:])
+    assert sorted(word for line in printed for word in line.split()[1:-2]) == sorted(model.CAPS_NAMES)
+
+
+def network_of(cs=3200.0, csn=3200.0, cb=500.0, cf=200.0, cyo=0.0, cx=0.0, cy=200.0, sample=3200.0):
+    return {"cs_ff": cs, "csn_ff": csn, "cb_ff": cb, "cs_sample_ff": sample, "csn_sample_ff": sample,
+            "cf16_ff": cf, "cyo16_ff": cyo, "cx16_ff": cx, "cy16_ff": cy,
+            "cf4_ff": 4 * cf, "cyo4_ff": cyo, "cx4_ff": cx, "cy4_ff": 4 * cy}
+
+
+def test_matched_networks_give_the_capacitor_ratio():
+    # Cfy matches Cf and nothing else loads X or Y, so each half gives Cs / 2Cf
+    assert model.ideal_gain(network_of(), 16) == pytest.approx(16.0)
+    assert model.ideal_gain(network_of(), 4) == pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("cx, cy, expected", [(0.0, 400.0, 12.0), (200.0, 200.0, 24.0)])
+def test_gain_follows_the_x_and_y_networks(cx, cy, expected):
+    # With no plate anchor b = u, Y gives u = Cs / 2Cy and X then G = Cs/2Cf (1 + (Cf + Cx) / Cy):
+    # more on Y lowers the gain, more on X raises it
+    assert model.ideal_gain(network_of(cb=0.0, cx=cx, cy=cy), 16) == pytest.approx(expected)
+
+
+def test_gain_with_y_coupled_to_out():
+    # as the matched case with 2 fF from Y to OUT and no anchor: Cs (1 + c / 2S) / (Cf - c (1 - Cf / S)),
+    # S = Cf + Cx = Cy = 400 fF
+    expected = 3200 * (1 + 2 / 800) / (200 - 2 * (1 - 200 / 400))
+    assert model.ideal_gain(network_of(cb=0.0, cx=200.0, cy=400.0, cyo=2.0), 16) == pytest.approx(expected)
+
+
+def test_gain_scales_with_the_sampled_charge():
+    terms = network_of(cx=35.0, cy=180.0, cyo=1.0)
+    reference = model.ideal_gain(terms, 16)
+    terms.update(cs_sample_ff=0.99 * 3200, csn_sample_ff=0.99 * 3200)
+    assert model.ideal_gain(terms, 16) == pytest.approx(0.99 * reference)
+
+
+def test_loop_factor():
     # 1 / (beta A0) with beta = 1 / 20 and A0 = 2000 is 1 %
-    assert model.closed_gain(2000.0, 16.0, 0.05) == pytest.approx(16.0 / 1.01)
-    # Cs 3200, Cf 200 and Cp 400 fF give (Cs + Cf + Cp) / Cs = 1.1875
-    assert model.input_referral(16.0, 200 / 3800) == pytest.approx(3800 / 3200)
-    assert model.input_referral(4.0, 800 / 4400) == pytest.approx(4400 / 3200)
+    assert model.loop_factor(2000.0, 0.05) == pytest.approx(1 / 1.01)
+    assert model.loop_factor(1e12, 0.17) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("a0, beta", [(2000.0, 0.0), (2000.0, 1.0), (2000.0, -0.05), (0.0, 0.05)])
+def test_loop_factor_rejects_impossible_values(a0, beta):
+    with pytest.raises(MeasureError):
+        model.loop_factor(a0, beta)
+
+
+# the model itself
+
+def plusargs_of_the_model():
+    text = (ROOT / "model" / "cutazi.sv").read_text()
+    return set(re.findall(r'\$value\$plusargs\("(\w+)=%f"', text))
+
+
+def test_bench_sets_every_plusarg_of_the_model():
+    assert plusargs_of_the_model() == set(model.MODEL_PARAMETERS) | {"step_ns"}
+
+
+def run_ramp(tmp_path, parameters, levels, gain16=1, code=12):
+    vvp = tmp_path / "ramp_tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "model" / "cutazi.sv"),
+                    str(ROOT / "model" / "ramp_tb.sv")], check=True)
+    ramp = tmp_path / "levels.txt"
+    ramp.write_text("".join(f"{time:.3f} {0.6 + level / 2:.9f} {0.6 - level / 2:.9f}\n" for time, level in levels))
+    samples = tmp_path / "samples.txt"
+    arguments = [f"+{key}={value:.9g}" for key, value in parameters.items()]
+    arguments += [f"+ramp={ramp}", f"+samples={samples}", "+stop_ns=8600", f"+code={code}", f"+g16={gain16}"]
+    subprocess.run(["vvp", "-n", str(vvp)] + arguments, check=True, capture_output=True)
+    return model.read_samples(samples)
+
+
+@pytest.mark.parametrize("gain16, gain", [(1, 16), (0, 4)])
+def test_model_output_of_a_known_network(tmp_path, gain16, gain):
+    # Cf + Cx twice Cy without an anchor gives 3 Cs / 2Cf: 24 at gain 16 and 6 at gain 4
+    parameters = {key: value for key, value in network_of(cb=1e-9, cx=200.0, cy=200.0).items()}
+    parameters.update(cx4_ff=800.0, cy4_ff=800.0)
+    parameters.update(a0=1e12, beta16=0.05, beta4=0.2, vos16_uv=100.0, vos4_uv=-50.0, vtrim_uv=-30.0)
+    samples = run_ramp(tmp_path, parameters, [(0.0, 0.01), (4000.0, -0.01)], gain16=gain16)
+    ideal = 24.0 if gain == 16 else 6.0
+    offset = 100e-6 if gain == 16 else -50e-6
+    trim = -30e-6 * (12 - 32) / (0.05 if gain == 16 else 0.2)
+    # phases read before 2.5, 4.5, 6.5 and 8.5 us sample the level of the phi1 before each
+    assert model.match_samples([2.4805e-6, 4.4805e-6], samples) == pytest.approx(
+        [0.6 + ideal * (0.01 + offset) + trim] * 2, abs=1e-6)
+    assert model.match_samples([6.4805e-6, 8.4805e-6], samples) == pytest.approx(
+        [0.6 + ideal * (-0.01 + offset) + trim] * 2, abs=1e-6)
+
+
+def test_model_gain_matches_the_bench():
+    terms = network_of(cx=404.8, cy=584.1, cyo=0.8, cb=1107.0)
+    terms.update(cs_sample_ff=3219.7, csn_sample_ff=3219.5)
+    # the bench's own equations against a direct solve of the three charge equations
+    for gain in (16, 4):
+        cf, cyo = terms[f"cf{gain}_ff"], terms[f"cyo{gain}_ff"]
+        cx, cy = terms[f"cx{gain}_ff"], terms[f"cy{gain}_ff"]
+        cs, csn, cb = terms["cs_ff"], terms["csn_ff"], terms["cb_ff"]
+        kx, ky = terms["cs_sample_ff"], terms["csn_sample_ff"]
+        matrix = np.array([[cs + cf + cx, -cs, -cf], [csn + cyo + cy, -csn, -cyo], [-(cs + csn), cs + csn + cb, 0]])
+        charge = np.array([-kx / 2, ky / 2, (kx - ky) / 2])
+        assert model.ideal_gain(terms, gain) == pytest.approx(np.linalg.solve(matrix, charge)[2])
 
 
 # trim transfer
@@ -140,6 +253,40 @@ def test_step_figures_reject_no_step():
         model.step_figures(time, np.full(time.size, 0.6), 0, 0.9e-6)
 
 
+def pole_record(tau, start, step=0.3, length=1.2e-6):
+    """OUT from 0.6 V by `step` with one pole from `start`, on a 0.1 ns grid."""
+    time = np.arange(0, start + length, 0.1e-9)
+    out = 0.6 + step * (1 - np.exp(-np.clip(time - start, 0, None) / tau))
+    return time, out, start
+
+
+def test_step_comparison_of_two_poles():
+    # 1 mV of 0.3 V is reached after tau ln 300, and two poles differ most at
+    # t = ln(t1 / t2) t1 t2 / (t1 - t2)
+    slow, fast = pole_record(80e-9, 100e-9), pole_record(50e-9, 300e-9)
+    settle_slow, settle_fast, difference = model.step_comparison(slow, fast, 0.98e-6)
+    assert settle_slow == pytest.approx(80e-9 * math.log(300), rel=1e-3)
+    assert settle_fast == pytest.approx(50e-9 * math.log(300), rel=1e-3)
+    peak = math.log(80 / 50) * 80e-9 * 50e-9 / 30e-9
+    assert difference == pytest.approx(0.3 * (math.exp(-peak / 80e-9) - math.exp(-peak / 50e-9)), rel=1e-3)
+    # the other order
+    assert model.step_comparison(fast, slow, 0.98e-6) == pytest.approx((settle_fast, settle_slow, difference))
+
+
+def test_step_comparison_needs_a_step():
+    time = np.arange(0, 1.5e-6, 1e-9)
+    flat = (time, np.full(time.size, 0.6), 100e-9)
+    with pytest.raises(MeasureError):
+        model.step_comparison(pole_record(80e-9, 100e-9), flat, 0.98e-6)
+    with pytest.raises(MeasureError):
+        model.step_comparison(flat, pole_record(80e-9, 100e-9), 0.98e-6)
+
+
+def test_step_comparison_needs_a_settled_end():
+    with pytest.raises(MeasureError):
+        model.step_comparison(pole_record(400e-9, 100e-9), pole_record(80e-9, 100e-9), 0.98e-6)
+
+
 # phases of a switched record
 
 def clock_record(levels, high=1.2):
@@ -173,6 +320,23 @@ def test_amplify_and_autozero_windows():
     start, end = model.autozero_window(table, 0)
     assert start == pytest.approx(2.5e-6, abs=2e-9)
     assert end == pytest.approx(3.5e-6 - 20e-9, abs=2e-9)
+
+
+def test_ramp_edges_and_the_phase_before():
+    table = clock_record([0.01, 0.02, 0.03])
+    edges = model.ramp_edges(table, "ramp", [2.4805e-6, 6.4805e-6])
+    assert edges == pytest.approx([2.5e-6, 6.5e-6], abs=2e-9)
+    assert model.last_phase(table, "ramp", edges[1]) == pytest.approx(5.5e-6, abs=2e-9)
+
+
+def test_ramp_edges_need_an_edge_near_each_reading():
+    with pytest.raises(MeasureError):
+        model.ramp_edges(clock_record([0.01, 0.02]), "ramp", [2.4805e-6, 3.4805e-6])
+
+
+def test_last_phase_needs_its_falling_edge():
+    with pytest.raises(MeasureError):
+        model.last_phase(clock_record([0.01]), "ramp", 0.6e-6)
 
 
 # ramp stimulus
