@@ -746,8 +746,9 @@ def evaluate(setting, vvp):
         arguments += [f"+ramp={ramp_file}", f"+samples={samples_file}", f"+stop_ns={RAMP_STOP * 1e9:g}",
                       f"+code={RAMP_CODE}", f"+g16={int(gain_value == 16)}", "+vcm=0.6"]
         if gain_value == 16:
-            arguments += [f"+wave={folder / STEP_WAVE}", f"+wave_from_ns={(times[-1] + SAMPLE_LEAD - 1.01e-6) * 1e9:.3f}",
-                          f"+wave_to_ns={(times[-1] + SAMPLE_LEAD) * 1e9:.3f}"]
+            rise = times[-1] + SAMPLE_LEAD
+            arguments += [f"+wave={folder / STEP_WAVE}", f"+wave_from_ns={(rise - 1.01e-6) * 1e9:.3f}",
+                          f"+wave_to_ns={rise * 1e9:.3f}"]
         run_model(folder, vvp, name, arguments)
         model = match_samples(times, read_samples(samples_file))
         errors[gain_value] = transistors - model
