@@ -43,7 +43,9 @@ Xdut vdd 0 inp inn vcm ibias out clk range cal rst_n
 + trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 trim_in5 trim_load
 + trim0 trim1 trim2 trim3 trim4 trim5 cal_done cal_clip cutazi
 
-* only what measure.startup reads: the bias nodes, one DAC unit cell's drain current and the output
+* only what measure.startup reads: the bias nodes, one DAC unit cell's drain current and the output.
+* The DAC comes from its schematic and keeps its device names in the runs; only the extracted
+* core's devices are renumbered.
 .save v(out) v(vcm) v(clk) i(vdd)
 + v(xdut.xafe.vbn) v(xdut.xafe.vbnc) v(xdut.xafe.vbpc) v(xdut.xafe.vbcn) v(xdut.xafe.vrz) v(xdut.xafe.vx)
 + @n.xdut.xafe.xdac.xc0.nsg13_lv_nmos[ids]

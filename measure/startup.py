@@ -2,9 +2,9 @@
 
 import sys
 
-from .runner import ROOT, bench_deck, corner, logic_file, run_ngspice
+from .runner import ROOT, bench_deck, corner, environment, logic_file, run_ngspice
 from .waveform import MeasureError, emit, read_table
-from .wholecircuit import STARTUP_RAMPS, startup_figures
+from .wholecircuit import STARTUP_RAMPS, startup_figures, startup_ranges
 
 DECK = ROOT / "benches" / "startup.sp"
 RECORD_AFTER_RAMP = 22e-6
@@ -12,6 +12,8 @@ RECORD_AFTER_RAMP = 22e-6
 
 def main():
     setting = corner()
+    name_of_corner = environment("SIGNOFF_CORNER")
+    startup_ranges(name_of_corner)
     folder = setting["folder"]
     logic = logic_file(folder)
     tables = {}
@@ -23,7 +25,7 @@ def main():
             ("wrdata startup.txt", f"wrdata startup_{name}.txt")])
         run_ngspice(folder, f"startup_{name}.sp", text)
         tables[name] = read_table(folder / f"startup_{name}.txt")
-    for name, value in startup_figures(tables).items():
+    for name, value in startup_figures(tables, name_of_corner).items():
         emit(name, value)
 
 

@@ -1,8 +1,11 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from measure import offset, wholecircuit
-from measure.waveform import MeasureError
+from measure.waveform import MeasureError, read_table
 
 VDD = 1.2
 PERIOD = 2e-6
@@ -79,50 +82,187 @@ def test_system_needs_every_phase():
 
 # start-up
 
-DESIGN = {"idd": (150e-6, 260e-6), "vx": (0.70, 0.90)}
+CASES = Path(__file__).parent / "cases"
+BRANCHES = list(wholecircuit.STARTUP_COLUMNS)
+
+# Operating points of the bias tree and DAC at tt with one branch's feed device at half width
+# and with it off (the vbcn value off is the startup run with the vbcn feed on vbnc).
+HALF_FED_TT = {"vbn": 0.3244, "vbnc": 0.6094, "vbpc": 0.6280, "vbcn": 0.6874, "vrz": 1.0301,
+               "dac_unit": 3.04e-9}
+DEAD_TT = {"idd": 140e-6, "vbn": 0.0056, "vbnc": 0.0557, "vbpc": 1.0592, "vbcn": 0.2539,
+           "vrz": 0.6967, "vx": 0.0, "dac_unit": 0.064e-9}
 
 
-def startup_table(ramp, idd, vx, out_of_phase):
-    phases = int((ramp + 23e-6) / PERIOD)
-    table = clocked_table(phases, out_of_phase)
-    table["i(vdd)"] = np.full(table["time"].size, -idd)
-    table["v(xdut.xafe.vx)"] = np.full(table["time"].size, vx)
-    return table
+def design_values(corner="tt"):
+    index = wholecircuit.STARTUP_CORNERS.index(corner)
+    return {name: values[index] for name, values in wholecircuit.STARTUP_DESIGN.items()}
 
 
 def good_output(k):
     return 0.6 + 16 * 0.010
 
 
-def startup_tables(**overrides):
-    tables = {
-        "ramp1": startup_table(1e-6, 200e-6, 0.8, good_output),
-        "ramp10": startup_table(10e-6, 200e-6, 0.8, good_output),
-    }
+def startup_table(ramp, out_of_phase=good_output, corner="tt", **branches):
+    phases = int((ramp + 23e-6) / PERIOD)
+    table = clocked_table(phases, out_of_phase)
+    values = design_values(corner)
+    values.update(branches)
+    for name, column in wholecircuit.STARTUP_COLUMNS.items():
+        sign = -1.0 if name == "idd" else 1.0
+        table[column] = np.full(table["time"].size, sign * values[name])
+    return table
+
+
+def startup_tables(corner="tt", **overrides):
+    tables = {name: startup_table(ramp, corner=corner) for name, ramp in wholecircuit.STARTUP_RAMPS.items()}
     tables.update(overrides)
     return tables
 
 
-def test_startup_good_circuit_has_no_failure():
-    assert wholecircuit.startup_failures(startup_tables(), DESIGN, report=lambda line: None) == 0
+def startup_count(tables, corner="tt", lines=None):
+    report = (lambda line: None) if lines is None else lines.append
+    return wholecircuit.startup_failures(tables, wholecircuit.startup_ranges(corner), report=report)
+
+
+@pytest.mark.parametrize("corner", wholecircuit.STARTUP_CORNERS)
+def test_startup_design_values_pass_at_every_corner(corner):
+    tables = startup_tables(corner)
+    assert wholecircuit.startup_figures(tables, corner, report=lambda line: None) == {"failures": 0}
+
+
+def test_startup_report_gives_every_branch():
+    lines = []
+    startup_count(startup_tables(), lines=lines)
+    branch_lines = [line for line in lines if "after the ramp" in line]
+    assert len(branch_lines) == 2
+    assert "vbcn 0.7441 V" in branch_lines[0]
+    assert "dac_unit 8.53 nA" in branch_lines[0]
+    assert "idd 193.4 uA" in branch_lines[1]
+
+
+@pytest.mark.parametrize("branch, value", list(HALF_FED_TT.items()) + list(DEAD_TT.items()))
+def test_startup_half_fed_or_dead_branch_fails_and_is_named(branch, value):
+    lines = []
+    tables = startup_tables(ramp10=startup_table(10e-6, **{branch: value}))
+    assert startup_count(tables, lines=lines) == 1
+    named = [line for line in lines if "outside its design range" in line]
+    assert len(named) == 1
+    assert named[0].startswith(f"ramp10: {branch} ")
+
+
+@pytest.mark.parametrize("branch", BRANCHES)
+@pytest.mark.parametrize("factor", [0.5, 2.0])
+def test_startup_branch_off_by_a_factor_of_two_fails(branch, factor):
+    value = design_values()[branch] * factor
+    tables = startup_tables(ramp1=startup_table(1e-6, **{branch: value}))
+    assert startup_count(tables) == 1
+
+
+@pytest.mark.parametrize("corner", wholecircuit.STARTUP_CORNERS)
+@pytest.mark.parametrize("branch", BRANCHES)
+def test_startup_range_edges(corner, branch):
+    low, high = wholecircuit.startup_ranges(corner)[branch]
+    assert low < design_values(corner)[branch] < high
+    inside = [low * 1.0001, high * 0.9999]
+    outside = [low * 0.999, high * 1.001]
+    for value in inside:
+        tables = startup_tables(corner, ramp1=startup_table(1e-6, corner=corner, **{branch: value}))
+        assert startup_count(tables, corner) == 0
+    for value in outside:
+        tables = startup_tables(corner, ramp1=startup_table(1e-6, corner=corner, **{branch: value}))
+        assert startup_count(tables, corner) == 1
+
+
+def test_startup_supply_current_is_read_as_drawn_from_vdd():
+    table = startup_table(1e-6)
+    table["i(vdd)"] = -table["i(vdd)"]
+    assert startup_count(startup_tables(ramp1=table)) == 1
+
+
+def test_startup_ranges_follow_the_corner():
+    # vbpc sits 0.16 V lower at ss_hot than at tt, far outside either range
+    tables = startup_tables("tt", ramp1=startup_table(1e-6, corner="ss_hot"))
+    lines = []
+    assert startup_count(tables, "tt", lines) >= 1
+    assert any(line.startswith("ramp1: vbpc ") for line in lines)
+
+
+@pytest.mark.parametrize("bad", ["ramp1", "ramp10"])
+def test_startup_one_bad_ramp_in_either_order(bad):
+    good = "ramp10" if bad == "ramp1" else "ramp1"
+    ramps = wholecircuit.STARTUP_RAMPS
+    tables = {bad: startup_table(ramps[bad], vrz=DEAD_TT["vrz"]), good: startup_table(ramps[good])}
+    lines = []
+    assert startup_count(tables, lines=lines) == 1
+    assert [line for line in lines if "outside" in line] == [
+        f"{bad}: vrz 0.6967 V outside its design range 1.0513 V to 1.0993 V"]
+
+
+@pytest.mark.parametrize("fifth, tenth", [(0.7612, 0.7588), (0.7588, 0.7612)])
+def test_startup_phases_that_differ_fail_in_either_order(fifth, tenth):
+    first = int(np.searchsorted(FIRST_EDGE + PERIOD * np.arange(40), 1e-6 + 0.3e-6))
+    levels = {first + 4: fifth, first + 9: tenth}
+    table = startup_table(1e-6, lambda k: levels.get(k, good_output(k)))
+    lines = []
+    assert startup_count(startup_tables(ramp1=table), lines=lines) == 1
+    assert any("differ by 2.400 mV" in line for line in lines)
+
+
+def test_startup_check_reads_ten_us_after_each_ramp():
+    # vbcn is dead only for the period that the ramp10 check averages, 20 to 22 us
+    table = startup_table(10e-6)
+    time = table["time"]
+    table["v(xdut.xafe.vbcn)"] = np.where((time > 19.9e-6) & (time < 22.1e-6), 0.25, 0.7441)
+    assert startup_count(startup_tables(ramp10=table)) == 1
+    table["v(xdut.xafe.vbcn)"] = np.where((time < 19.9e-6) | (time > 22.1e-6), 0.25, 0.7441)
+    assert startup_count(startup_tables(ramp10=table)) == 0
 
 
 def test_startup_dead_branch_in_a_stable_wrong_state_fails():
-    dead = lambda k: 0.8
-    tables = startup_tables(ramp1=startup_table(1e-6, 0.0, 0.0, dead))
-    assert wholecircuit.startup_failures(tables, DESIGN, report=lambda line: None) == 4
+    dead = startup_table(1e-6, lambda k: 0.8, **{branch: 0.0 for branch in BRANCHES})
+    assert startup_count(startup_tables(ramp1=dead)) == len(BRANCHES) + 2
 
 
 @pytest.mark.parametrize("name, ramp", [("ramp1", 1e-6), ("ramp10", 10e-6)])
 def test_startup_slow_output_fails_on_either_ramp(name, ramp):
     drifting = lambda k: 0.76 + 0.002 * max(0, 12 - k)
-    tables = startup_tables(**{name: startup_table(ramp, 200e-6, 0.8, drifting)})
-    assert wholecircuit.startup_failures(tables, DESIGN, report=lambda line: None) >= 1
+    tables = startup_tables(**{name: startup_table(ramp, drifting)})
+    assert startup_count(tables) >= 1
 
 
-def test_startup_low_current_after_ramp_fails():
-    tables = startup_tables(ramp10=startup_table(10e-6, 140e-6, 0.8, good_output))
-    assert wholecircuit.startup_failures(tables, DESIGN, report=lambda line: None) == 1
+@pytest.mark.parametrize("branch", BRANCHES)
+def test_startup_missing_column_fails_and_names_it(branch):
+    table = startup_table(1e-6)
+    column = wholecircuit.STARTUP_COLUMNS[branch]
+    del table[column]
+    with pytest.raises(MeasureError, match=re.escape(column)):
+        startup_count(startup_tables(ramp1=table))
+
+
+def test_startup_record_without_the_dac_column_fails():
+    table = read_table(CASES / "startup_no_dac_unit.txt")
+    with pytest.raises(MeasureError, match="dac_unit"):
+        wholecircuit.branch_values(table, 11e-6)
+
+
+def test_startup_missing_ramp_fails():
+    tables = startup_tables()
+    del tables["ramp10"]
+    with pytest.raises(MeasureError):
+        startup_count(tables)
+
+
+def test_startup_record_ending_before_the_check_fails():
+    table = startup_table(10e-6)
+    keep = table["time"] < 21e-6
+    short = {name: values[keep] for name, values in table.items()}
+    with pytest.raises(MeasureError):
+        startup_count(startup_tables(ramp10=short))
+
+
+def test_startup_corner_without_design_values_fails():
+    with pytest.raises(MeasureError, match="fs_hot"):
+        wholecircuit.startup_ranges("fs_hot")
 
 
 # offset bench helpers
