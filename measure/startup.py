@@ -12,8 +12,9 @@ RECORD_AFTER_RAMP = 22e-6
 
 def main():
     setting = corner()
-    name_of_corner = environment("SIGNOFF_CORNER")
-    startup_ranges(name_of_corner)
+    corner_name = environment("SIGNOFF_CORNER")
+    # a corner without design values fails before the runs
+    startup_ranges(corner_name)
     folder = setting["folder"]
     logic = logic_file(folder)
     tables = {}
@@ -25,7 +26,7 @@ def main():
             ("wrdata startup.txt", f"wrdata startup_{name}.txt")])
         run_ngspice(folder, f"startup_{name}.sp", text)
         tables[name] = read_table(folder / f"startup_{name}.txt")
-    for name, value in startup_figures(tables, name_of_corner).items():
+    for name, value in startup_figures(tables, corner_name).items():
         emit(name, value)
 
 

@@ -125,8 +125,8 @@ def startup_ranges(corner):
         "vrz": around("vrz", 0.024),
         # VX sits on VCM through the bias resistor, so only a broken resistor moves it
         "vx": around("vx", 0.010),
-        # the gm-tracking subtraction spreads it by 0.16 in log, so this is about 3.7 sigma either
-        # way; a half-fed reference gives 0.36 of the design value and a dead one under 0.07
+        # sigma 0.16 in natural log, from the gm-tracking subtraction, so 3.7 sigma either way;
+        # half-fed 0.36 of the design value, dead under 0.07
         "dac_unit": (0.55 * design["dac_unit"], 1.9 * design["dac_unit"]),
     }
 
