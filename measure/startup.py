@@ -2,9 +2,9 @@
 
 import sys
 
-from .runner import ROOT, bench_deck, corner, logic_file, run_ngspice
+from .runner import ROOT, bench_deck, corner, environment, logic_file, run_ngspice
 from .waveform import MeasureError, emit, read_table
-from .wholecircuit import STARTUP_RAMPS, startup_figures
+from .wholecircuit import STARTUP_RAMPS, startup_figures, startup_ranges
 
 DECK = ROOT / "benches" / "startup.sp"
 RECORD_AFTER_RAMP = 22e-6
@@ -12,6 +12,9 @@ RECORD_AFTER_RAMP = 22e-6
 
 def main():
     setting = corner()
+    corner_name = environment("SIGNOFF_CORNER")
+    # a corner without design values fails before the runs
+    startup_ranges(corner_name)
     folder = setting["folder"]
     logic = logic_file(folder)
     tables = {}
@@ -23,7 +26,7 @@ def main():
             ("wrdata startup.txt", f"wrdata startup_{name}.txt")])
         run_ngspice(folder, f"startup_{name}.sp", text)
         tables[name] = read_table(folder / f"startup_{name}.txt")
-    for name, value in startup_figures(tables).items():
+    for name, value in startup_figures(tables, corner_name).items():
         emit(name, value)
 
 
