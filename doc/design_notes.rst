@@ -1061,53 +1061,55 @@ anchors on the input plates), on the schematic:
 .. list-table::
    :header-rows: 1
 
-   * - Layout
-     - X to ``fb``
-     - Estimate, g16 and g4
-     - Bench, gain 16
-     - Bench, gain 4
-   * - shielded (before)
-     - 4.95 fF
-     - -0.87 %, +0.71 %
-     - -0.96 % tt, 1.31 % ss_hot, 0.82 % ss_cold, 1.10 % ff_cold
-     - +0.65 % tt, 0.26 % ss_hot, 0.57 % ss_cold, 0.72 % ff_cold
-   * - attempt 1, ``fb`` track next to the devices
-     - 4.29 fF
-     - -0.60 %, +0.76 %
-     - -0.70 % tt
-     - +0.70 % tt
-   * - attempt 2, as 1 with short drains in S3 and S3b, main Cfx unit moved
-     - 2.07 fF
-     - +0.57 %, +0.67 %
-     - +0.47 % tt, -0.03 % ss_hot, +0.49 % ss_cold, +0.48 % ff_cold
-     - +0.61 % tt, +0.21 % ss_hot, +0.52 % ss_cold, +0.70 % ff_cold
+   * - Corner
+     - dc_gain_db
+     - pm_az_deg
+     - pm_amplify_deg
+     - rz_gm6
+     - error_g16_pct
+     - error_g4_pct
+     - time_g16_ns
+   * - tt
+     - 87.8
+     - 83.6
+     - 91.3
+     - 4.45
+     - 0.10
+     - 0.07
+     - 402
+   * - ss_hot
+     - 79.9
+     - 86.5
+     - 91.3
+     - 4.78
+     - 0.66
+     - 0.50
+     - 633
+   * - ss_cold
+     - 86.6
+     - 83.3
+     - 83.3
+     - 5.09
+     - 0.15
+     - 0.17
+     - 446
+   * - ff_cold
+     - 90.2
+     - 78.2
+     - 91.2
+     - 4.04
+     - 0.04
+     - 0.00
+     - 304
 
-The bench figures come from ``signoff sim signoff/cutazi.toml gain --corner
-CORNER`` on the extracted core (signs from the printed gains, and magnitudes
-where the earlier runs kept no sign), and the estimates from
-``measure.balance`` on each extraction. Attempt 1 was run at tt
-only, because the estimate already put gain 16 near -1.05 % at ss_hot.
-
-In attempt 1 the ``fb`` track moved from among the plate nets to the bus's
-device side. The X risers had run beside the ``fb`` risers up the whole bus.
-Attempt 2 added the short drains of the previous section, which took 2.2 fF
-out of S3 and 2.1 fF from Y to VX out of S3b. It also moved the main Cfx
-unit from the centre column to the centre row, so the three switched Cfx units
-now fill two columns as the switched Cfy units do, and ``xe`` and ``ye`` have
-112.7 and 112.9 fF. The common centroid is unchanged, because the four Cfx
-units still take the four places beside the centre. Attempt 2 meets the 1 %
-stretch rows in both ranges at all four locked corners. X keeps 27 fF more to
-ground than Y on purpose, because it offsets the 2.07 fF left from X to OUT.
-Equal ground on X and Y would give -1.00 % at gain 16 (estimate).
-
-The core's own checks passed after attempt 2 (``signoff run
-signoff/core.toml``: DRC, LVS, extraction, the layout fault caught), and the
-auto-zero phase margin of the core alone moved by less than 0.3 deg: 76.4 deg
-at tt, 74.4 at ss_hot, 76.4 at ss_cold and 71.9 at ff_cold. The settling bench
-(``signoff sim signoff/cutazi.toml settling --corner tt,ss_hot``, extracted
-core) reads 437 ns at tt and 683 ns at ss_hot, against 674 ns at ss_hot on the
-shielded layout. The 2.9 fF less from X to OUT lowers the feedback factor at
-gain 16 by about 1.4 %, which slows the step by as much.
+The loop figures come from ``signoff sim signoff/cutazi.toml loop --corner
+tt,ss_hot,ss_cold,ff_cold -j 2``, the gain errors from ``gain`` and the
+settling times from ``settling`` with the same corners. The gain deck at
+ff_cold now runs to its end, where it used to stop at a clock edge. At tt the
+noise estimate is 109.95 uVrms (sampled 105.1, amplify 32.3) and the supply
+current 193.4 uA (``signoff sim signoff/cutazi.toml noise supply --corner
+tt``). Settling at ss_hot is 633 ns, 24 ns less than before the anchors,
+because the plates' common mode no longer has to follow OUT as far.
 
 Crossings
 ---------
