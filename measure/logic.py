@@ -29,12 +29,15 @@ CASE_PLACEMENT = 0.25
 STATISTICS_RANGE = (4.0, 59.0)
 PROCESSES = 2
 TIMEOUT = 900
+# Time step of the model's OUT. The latch reads OUT settled, which reads the same at 1 and 20 ns,
+# and the coarse step keeps the bench's runs to a few minutes.
+STEP_NS = 20
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 TRANSFER = re.compile(rf"transfer true_code=({NUMBER}) step_uv=({NUMBER})")
 STATISTICS = re.compile(rf"case runs=(\d+) mean_error_uv=({NUMBER}) sigma_lsb=({NUMBER}) "
-                        rf"clip_runs=(\d+)")
-CLIP_ONLY = re.compile(r"case runs=(\d+) clip_runs=(\d+)")
+                        rf"clip_runs=(\d+) done_periods=({NUMBER})")
+CLIP_ONLY = re.compile(rf"case runs=(\d+) clip_runs=(\d+) done_periods=({NUMBER})")
 FAILED = re.compile(r"fail \S.* run=-?\d+ time_ns=" + NUMBER)
 FAILURES = re.compile(r"failures = (\d+)")
 UNKNOWN = re.compile(r"unknown_outputs = (\d+)")
@@ -55,9 +58,11 @@ def parse_search(text):
             result["mean_error_uv"] = float(match.group(2))
             result["sigma_lsb"] = float(match.group(3))
             result["clip_runs"] = int(match.group(4))
+            result["done_periods"] = float(match.group(5))
         elif match := CLIP_ONLY.fullmatch(line):
             result["runs"] = int(match.group(1))
             result["clip_runs"] = int(match.group(2))
+            result["done_periods"] = float(match.group(3))
         elif FAILED.fullmatch(line):
             result["failed"].append(line)
         elif match := FAILURES.fullmatch(line):
@@ -116,7 +121,7 @@ def compile_bench(folder, name, sources):
 
 def search(folder, bench, offset, runs, seed):
     text = run(["vvp", "-n", str(bench), f"+{OFFSET_PLUSARG}={offset:.6f}", f"+runs={runs}",
-                f"+seed={seed}"], folder)
+                f"+seed={seed}", f"+step_ns={STEP_NS}"], folder)
     return parse_search(text)
 
 
@@ -161,6 +166,7 @@ def main():
             emit(f"sigma_lsb_{name}", result["sigma_lsb"])
             emit(f"mean_error_uv_{name}", result["mean_error_uv"])
         emit(f"clip_runs_{name}", result["clip_runs"])
+        emit(f"done_periods_{name}", result["done_periods"])
 
     emit("step_uv", at_zero["step_uv"])
     emit("failures", failures)

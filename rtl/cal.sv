@@ -1,13 +1,15 @@
-// Offset calibration for the trim DAC. A rising edge on CAL forces gain 16 and the input
-// short, waits two clock periods, then runs two successive-approximation searches over bits
-// 5 to 0, the second with the latch inputs swapped and its decision inverted. Each bit is the
-// majority of VOTES latch decisions, and the rounded mean of the two codes is loaded into the
-// trim register, which TRIM_LOAD can also write from TRIM_IN.
+// Offset calibration for the trim DAC. A rising edge on CAL forces gain 16 and the input short,
+// waits two clock periods and runs two searches, the second with the latch inputs swapped and its
+// decision inverted. Each search sets bits 5 to 0 by successive approximation, VOTES decisions a
+// bit, and then tracks for TRACK periods, stepping the code by one toward each decision while an
+// accumulator sums it. The rounded mean of the two searches' mean codes is held (TRIM_LOAD can also
+// write it), and CAL_CLIP rises when either mean code rounds to 0 or 63.
 
 `timescale 1ns / 1ps
 
 module cal #(
-    parameter int VOTES = 7
+    parameter int VOTES = 1,
+    parameter int TRACK = 128
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -27,9 +29,15 @@ module cal #(
 );
 
     localparam int VOTE_BITS = $clog2(VOTES + 1);
+    localparam int TRACK_BITS = $clog2(TRACK);
+    localparam int SUM_BITS = TRACK_BITS + 6;
     localparam int WAIT_PERIODS = 2;
 
-    typedef enum logic [1:0] {IDLE, SETTLE, SEARCH} state_t;
+    // The mean code is a shift of the sum only for a power of two
+    if (TRACK < 2 || (TRACK & (TRACK - 1)) != 0)
+        $error("TRACK must be a power of two, at least 2");
+
+    typedef enum logic [1:0] {IDLE, SETTLE, SAR, TRACKING} state_t;
 
     state_t                 state;
     logic [2:0]             cal_sync;
@@ -37,10 +45,12 @@ module cal #(
     logic                   second;
     logic [2:0]             bit_index;
     logic [VOTE_BITS-1:0]   vote_count, ones;
-    logic [5:0]             code, first_code;
+    logic [TRACK_BITS-1:0]  track_count;
+    logic [SUM_BITS-1:0]    sum, first_sum;
+    logic [5:0]             code;
 
     // The DAC sees the trial code while a search runs and the held code otherwise
-    assign trim = (state == SEARCH) ? code : trim_out;
+    assign trim = (state == SAR || state == TRACKING) ? code : trim_out;
 
     // Decision for the current trial, inverted in the swapped search
     logic high, high_total;
@@ -57,9 +67,25 @@ module cal #(
             decided[bit_index] = 1'b0;
     end
 
-    // Rounded mean of the two searches
-    logic [6:0] sum;
-    assign sum = {1'b0, first_code} + {1'b0, decided} + 7'd1;
+    // Tracking step, held at the rails
+    logic [5:0] stepped;
+    always_comb begin
+        if (high)
+            stepped = (code == 6'd63) ? code : code + 6'd1;
+        else
+            stepped = (code == 6'd0) ? code : code - 6'd1;
+    end
+
+    // Sum of the search with the current trial, its rounded mean, and the held code
+    logic [SUM_BITS-1:0] total;
+    logic [5:0]          mean_code, held;
+    logic [SUM_BITS:0]   both;
+    logic                at_rail;
+    assign total = sum + SUM_BITS'(code);
+    assign mean_code = 6'((total + SUM_BITS'(TRACK / 2)) >> TRACK_BITS);
+    assign at_rail = (mean_code == 6'd0) || (mean_code == 6'd63);
+    assign both = {1'b0, first_sum} + {1'b0, total} + (SUM_BITS + 1)'(TRACK);
+    assign held = 6'(both >> (TRACK_BITS + 1));
 
     // CAL synchroniser and edge detect
     always_ff @(negedge clk or negedge rst_n)
@@ -72,20 +98,22 @@ module cal #(
     // from the phi1 before it is taken while it is still held.
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state      <= IDLE;
-            wait_count <= '0;
-            second     <= 1'b0;
-            bit_index  <= 3'd5;
-            vote_count <= '0;
-            ones       <= '0;
-            code       <= 6'd32;
-            first_code <= 6'd32;
-            trim_out   <= 6'd32;
-            short_in   <= 1'b0;
-            swap       <= 1'b0;
-            en         <= 1'b0;
-            cal_done   <= 1'b0;
-            cal_clip   <= 1'b0;
+            state       <= IDLE;
+            wait_count  <= '0;
+            second      <= 1'b0;
+            bit_index   <= 3'd5;
+            vote_count  <= '0;
+            ones        <= '0;
+            track_count <= '0;
+            sum         <= '0;
+            first_sum   <= '0;
+            code        <= 6'd32;
+            trim_out    <= 6'd32;
+            short_in    <= 1'b0;
+            swap        <= 1'b0;
+            en          <= 1'b0;
+            cal_done    <= 1'b0;
+            cal_clip    <= 1'b0;
         end else begin
             case (state)
                 IDLE: begin
@@ -105,7 +133,7 @@ module cal #(
                 SETTLE: begin
                     wait_count <= wait_count + 1'b1;
                     if (wait_count == WAIT_PERIODS - 1) begin
-                        state      <= SEARCH;
+                        state      <= SAR;
                         second     <= 1'b0;
                         bit_index  <= 3'd5;
                         vote_count <= '0;
@@ -114,7 +142,7 @@ module cal #(
                     end
                 end
 
-                SEARCH: begin
+                SAR: begin
                     if (vote_count != VOTE_BITS'(VOTES - 1)) begin
                         vote_count <= vote_count + 1'b1;
                         ones       <= ones + VOTE_BITS'(high);
@@ -124,22 +152,37 @@ module cal #(
                         if (bit_index != 3'd0) begin
                             bit_index <= bit_index - 1'b1;
                             code      <= decided | (6'd1 << (bit_index - 3'd1));
-                        end else if (!second) begin
-                            first_code <= decided;
+                        end else begin
+                            state       <= TRACKING;
+                            code        <= decided;
+                            track_count <= '0;
+                            sum         <= '0;
+                        end
+                    end
+                end
+
+                TRACKING: begin
+                    track_count <= track_count + 1'b1;
+                    sum         <= total;
+                    code        <= stepped;
+                    if (track_count == TRACK_BITS'(TRACK - 1)) begin
+                        if (!second) begin
+                            state      <= SAR;
+                            first_sum  <= total;
                             second     <= 1'b1;
                             swap       <= 1'b1;
                             bit_index  <= 3'd5;
                             code       <= 6'd32;
-                            cal_clip   <= (decided == 6'd0) || (decided == 6'd63);
+                            cal_clip   <= at_rail;
                         end else begin
                             state    <= IDLE;
                             second   <= 1'b0;
-                            trim_out <= sum[6:1];
+                            trim_out <= held;
                             short_in <= 1'b0;
                             swap     <= 1'b0;
                             en       <= 1'b0;
                             cal_done <= 1'b1;
-                            cal_clip <= cal_clip || (decided == 6'd0) || (decided == 6'd63);
+                            cal_clip <= cal_clip || at_rail;
                         end
                     end
                 end

@@ -4,7 +4,8 @@
 `timescale 1ns / 1ps
 
 module cal_cosim #(
-    parameter int VOTES = 7
+    parameter int VOTES = 1,
+    parameter int TRACK = 128
 ) (
     input  logic [0:11] in,
     output logic [0:17] out
@@ -15,7 +16,7 @@ module cal_cosim #(
     logic [5:0] trim, trim_out;
     logic       g16, short_in, swap, en, cal_done, cal_clip;
 
-    cal #(.VOTES(VOTES)) logic_core (
+    cal #(.VOTES(VOTES), .TRACK(TRACK)) logic_core (
         .clk       (in[0]),
         .rst_n     (in[1]),
         .cal       (in[2]),

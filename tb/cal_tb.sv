@@ -5,18 +5,19 @@
 module cal_tb;
 
     localparam real PERIOD = 2000.0;
-    localparam int VOTES = 7;
     localparam real GAIN = 16.0;
     localparam real VCM = 0.6;
 
     // Offset budget of the trimmed amplifier (design review R3 and C2)
     localparam real SIGMA_LIMIT_LSB = 0.5;
     localparam real MEAN_LIMIT_UV = 19.0;
+    localparam real DONE_LIMIT_PERIODS = 300.0;
 
     // Run settings, from plusargs
     int  runs = 200;
     int  seed = 1;
-    real noise_uv = 109.9;
+    // the specification's noise limit at gain 16, so a noisier front end stays inside the case
+    real noise_uv = 120.0;
     real latch_offset_mv = 2.0;
 
     // Design under test
@@ -25,7 +26,7 @@ module cal_tb;
     logic [5:0] trim, trim_out;
     logic       g16, short_in, swap, en, cal_done, cal_clip;
 
-    cal #(.VOTES(VOTES)) dut (
+    cal dut (
         .clk, .rst_n, .cal, .range(range_pin), .q, .trim_in, .trim_load,
         .trim, .g16, .short_in, .swap, .en, .trim_out, .cal_done, .cal_clip
     );
@@ -107,40 +108,66 @@ module cal_tb;
         step_uv = -step_out / GAIN * 1.0e6;
     endtask
 
-    // Reference search, fed with the latch's own decisions
-    int first_code, second_code, mean_code;
-    bit clipped, one_clipped;
+    // Reference search, fed with the latch's own decisions, with the parameters of the design
+    int  held_code, first_sum, second_sum;
+    bit  clipped, one_clipped;
+    real cal_time, done_time, done_periods, done_periods_max = 0.0;
 
-    task automatic search(input int run, input bit swapped, output int found);
+    always @(posedge cal_done)
+        done_time = $realtime;
+
+    task automatic trial(input int run, input bit swapped, input int code);
+        @(posedge clk);
+        #1;
+        check(trim == 6'(code), "trial code in phi2", run);
+        check(swap == swapped, "swap during a search", run);
+        check(short_in && en && g16, "short, latch clock and gain 16 during a search", run);
+        check(trim_out == 6'(held_code), "held code kept during a search", run);
+        @(negedge clk);
+    endtask
+
+    task automatic search(input int run, input bit swapped, output int sum);
         int code = 32;
+
+        // successive approximation
         for (int index = 5; index >= 0; index--) begin
             int ones = 0;
-            for (int vote = 0; vote < VOTES; vote++) begin
-                @(posedge clk);
-                #1;
-                check(trim == 6'(code), "trial code in phi2", run);
-                check(swap == swapped, "swap during a search", run);
-                check(short_in && en && g16, "short, latch clock and gain 16 during a search", run);
-                check(trim_out == 6'(mean_code), "held code kept during a search", run);
-                @(negedge clk);
+            for (int vote = 0; vote < dut.VOTES; vote++) begin
+                trial(run, swapped, code);
                 ones += (decision ^ swapped);
             end
-            if (ones <= VOTES / 2)
+            if (ones <= dut.VOTES / 2)
                 code &= ~(1 << index);
             if (index > 0)
                 code |= 1 << (index - 1);
         end
-        found = code;
+
+        // tracking, held at the rails
+        sum = 0;
+        for (int step = 0; step < dut.TRACK; step++) begin
+            trial(run, swapped, code);
+            sum += code;
+            if (decision ^ swapped)
+                code = (code < 63) ? code + 1 : 63;
+            else
+                code = (code > 0) ? code - 1 : 0;
+        end
     endtask
+
+    function automatic bit at_rail(input int sum);
+        int rounded = (sum + dut.TRACK / 2) / dut.TRACK;
+        return rounded == 0 || rounded == 63;
+    endfunction
 
     // One calibration from the CAL edge to the held code
     task automatic calibrate(input int run, input bit range_level, input bit cal_held);
-        int start_code = mean_code;
+        int start_code = held_code;
 
         range_pin = range_level;
         @(negedge clk);
         #(100.0 + 263.0 * (run % 7));
         cal = 1'b1;
+        cal_time = $realtime;
 
         // synchroniser: two falling edges, then the edge is seen
         repeat (2) begin
@@ -172,16 +199,20 @@ module cal_tb;
         check(trim == 6'd32 && trim_out == 6'(start_code), "search starts at code 32", run);
         trim_load = 1'b0;
 
-        search(run, 1'b0, first_code);
-        search(run, 1'b1, second_code);
-        mean_code = (first_code + second_code + 1) >> 1;
-        clipped = first_code == 0 || first_code == 63 || second_code == 0 || second_code == 63;
-        one_clipped = (first_code == 0 || first_code == 63) != (second_code == 0 || second_code == 63);
+        search(run, 1'b0, first_sum);
+        search(run, 1'b1, second_sum);
+        held_code = (first_sum + second_sum + dut.TRACK) / (2 * dut.TRACK);
+        clipped = at_rail(first_sum) || at_rail(second_sum);
+        one_clipped = at_rail(first_sum) != at_rail(second_sum);
 
         #1;
         check(cal_done, "CAL_DONE after the second search", run);
+        done_periods = (done_time - cal_time) / PERIOD;
+        if (done_periods > done_periods_max)
+            done_periods_max = done_periods;
+        check(done_periods <= DONE_LIMIT_PERIODS, "CAL_DONE within 300 periods of CAL", run);
         check(!short_in && !en && !swap, "short, latch clock and swap released", run);
-        check(trim_out == 6'(mean_code), "rounded mean of both searches held", run);
+        check(trim_out == 6'(held_code), "rounded mean of both searches held", run);
         check(trim == trim_out, "DAC takes the held code", run);
         check(cal_clip == clipped, "CAL_CLIP matches the searches", run);
         check(g16, "gain 16 kept until the rising edge", run);
@@ -194,7 +225,7 @@ module cal_tb;
             @(negedge clk);
             #1;
             check(cal_done && !short_in && !en, "no second calibration from a held CAL", run);
-            check(trim == 6'(mean_code) && trim_out == 6'(mean_code), "code held after calibration", run);
+            check(trim == 6'(held_code) && trim_out == 6'(held_code), "code held after calibration", run);
         end
         cal = 1'b0;
     endtask
@@ -223,7 +254,7 @@ module cal_tb;
         #1;
         check(trim_out == ~trim_in, "held code stays after TRIM_LOAD falls", run);
         check(cal_done, "CAL_DONE stays after TRIM_LOAD", run);
-        mean_code = trim_out;
+        held_code = trim_out;
     endtask
 
     // Case statistics
@@ -261,21 +292,21 @@ module cal_tb;
               && !cal_done && !cal_clip, "asynchronous reset", -1);
         #(PERIOD / 2);
         rst_n = 1'b1;
-        mean_code = 32;
+        held_code = 32;
 
         for (int run = 0; run < runs; run++) begin
             noise_seed = seed + 7919 * run;
             calibrate(run, 1'(run % 2), 1'(run % 3 == 0));
 
             if (within_range) begin
-                error = mean_code - true_code;
+                error = held_code - true_code;
                 error_sum += error;
                 error_square += error * error;
                 counted++;
                 check(!cal_clip, "no clip inside the trim range", run);
             end else if (beyond_low || beyond_high) begin
                 check(cal_clip, "CAL_CLIP beyond the trim range", run);
-                check(mean_code == (beyond_low ? 0 : 63), "code at the rail beyond the trim range", run);
+                check(held_code == (beyond_low ? 0 : 63), "code at the rail beyond the trim range", run);
             end
             clip_runs += cal_clip;
             one_clip_runs += one_clipped;
@@ -286,13 +317,13 @@ module cal_tb;
         if (counted > 1) begin
             mean_error = error_sum / counted;
             sigma = $sqrt((error_square - counted * mean_error * mean_error) / (counted - 1));
-            $display("case runs=%0d mean_error_uv=%0.3f sigma_lsb=%0.4f clip_runs=%0d", counted,
-                     mean_error * step_uv, sigma, clip_runs);
+            $display("case runs=%0d mean_error_uv=%0.3f sigma_lsb=%0.4f clip_runs=%0d done_periods=%0.2f",
+                     counted, mean_error * step_uv, sigma, clip_runs, done_periods_max);
             check(sigma <= SIGMA_LIMIT_LSB, "code sigma within 0.5 LSB", -1);
             check(mean_error * step_uv <= MEAN_LIMIT_UV && mean_error * step_uv >= -MEAN_LIMIT_UV,
                   "mean code error within the quantization budget", -1);
         end else begin
-            $display("case runs=%0d clip_runs=%0d", runs, clip_runs);
+            $display("case runs=%0d clip_runs=%0d done_periods=%0.2f", runs, clip_runs, done_periods_max);
             if (!beyond_low && !beyond_high && runs > 0)
                 check(one_clip_runs > 0, "one search alone clipped near the rail", -1);
         end

@@ -1,5 +1,6 @@
 """Readings of the logic bench's Icarus runs."""
 
+import re
 from pathlib import Path
 
 import pytest
@@ -18,6 +19,7 @@ def test_search_figures():
     assert result["sigma_lsb"] == pytest.approx(0.8266)
     assert result["runs"] == 200
     assert result["clip_runs"] == 3
+    assert result["done_periods"] == pytest.approx(272.95)
     assert result["failures"] == 2
     assert len(result["failed"]) == 2
 
@@ -26,6 +28,7 @@ def test_search_rail_case_has_no_statistics():
     result = logic.parse_search((CASES / "logic_search_rail.txt").read_text())
     assert result["true_code"] == pytest.approx(-8.0)
     assert result["clip_runs"] == 200
+    assert result["done_periods"] == pytest.approx(272.81)
     assert result["failures"] == 0
     assert "sigma_lsb" not in result
 
@@ -38,6 +41,13 @@ def test_search_garbled_number_fails():
 def test_search_cut_short_fails():
     with pytest.raises(MeasureError, match="failures"):
         logic.parse_search((CASES / "logic_search_cut.txt").read_text())
+
+
+@pytest.mark.parametrize("name", ["logic_search.txt", "logic_search_rail.txt"])
+def test_search_without_the_calibration_time_fails(name):
+    text = re.sub(r" done_periods=\S+", "", (CASES / name).read_text())
+    with pytest.raises(MeasureError, match="unparsed"):
+        logic.parse_search(text)
 
 
 def test_search_empty_fails():
