@@ -6,16 +6,17 @@ SHELL := bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 RTL_OUT := build/rtl
-VVP := $(RTL_OUT)/cal.vvp $(RTL_OUT)/cal_votes1.vvp
+VVP := $(RTL_OUT)/cal.vvp $(RTL_OUT)/cal_short.vvp $(RTL_OUT)/logic_short.spice
 
-.PHONY: all setup rtl model gmid sizing layout test signoff check system flow review offset-drift crossings plots clean
+.PHONY: all setup rtl model gmid sizing layout test signoff check system flow review calibration offset-drift crossings plots clean
 
 all: rtl model gmid sizing layout
 
 setup:
 	bash .ci/install
 
-# calibration logic for d_cosim, product setting and the single-vote offset search
+# calibration logic for d_cosim: the product setting, and for the transistor benches a short
+# tracking length with one vote a bit, because a transient has no device noise
 rtl: $(VVP)
 
 RTL := rtl/cal_cosim.sv rtl/cal.sv
@@ -24,9 +25,17 @@ $(RTL_OUT)/cal.vvp: $(RTL)
 	mkdir -p $(RTL_OUT)
 	iverilog -g2012 -o $@ $(RTL)
 
-$(RTL_OUT)/cal_votes1.vvp: $(RTL)
+$(RTL_OUT)/cal_short.vvp: $(RTL)
 	mkdir -p $(RTL_OUT)
-	iverilog -g2012 -Pcal_cosim.VOTES=1 -o $@ $(RTL)
+	iverilog -g2012 -Pcal_cosim.VOTES=1 -Pcal_cosim.TRACK=2 -o $@ $(RTL)
+
+# logic wrapper that loads the short variant, for decks that include it
+$(RTL_OUT)/logic_short.spice: circuit/logic.spice
+	mkdir -p $(RTL_OUT)
+	sed -e '1s/.*/* Calibration logic with a short tracking length, written by make rtl from circuit\/logic.spice/' \
+	    -e 's|/build/rtl/cal\.vvp|/build/rtl/cal_short.vvp|' $< > $@.tmp
+	grep -q /build/rtl/cal_short.vvp $@.tmp
+	mv $@.tmp $@
 
 # real-number model and the ramp bench that the model bench replays on it
 MODEL_OUT := build/model
@@ -88,6 +97,11 @@ review: all
 	$(REVIEW) latch --corner ss_cold | tee build/review/latch.txt
 	$(REVIEW) clkgen_timing --corner tt,ss_cold,ff_cold | tee build/review/clkgen_timing.txt
 	$(REVIEW) range_edge --corner ss_cold,ff_cold | tee build/review/range_edge.txt
+
+# calibration with the product tracking length, one transient on transistors at tt, outside CI
+calibration: all
+	mkdir -p build/review
+	signoff sim benches/calibration.toml calibration --corner tt -j 1 | tee build/review/calibration.txt
 
 # trimmed offset over supply and temperature with the code found at 27 C and 1.2 V, at the
 # tt, ff, ss, sf and fs processes; about 3 minutes a process on two cores

@@ -1,6 +1,9 @@
 Cutazi whole circuit: calibration at the corner, then four levels in each range
 
-.include ../circuit/logic.spice
+* The logic is the short variant that make rtl builds, with two tracking periods and one vote a
+* bit, because a transient has no device noise and longer tracking only dithers between two codes.
+
+.include ../build/rtl/logic_short.spice
 .include ../circuit/core.spice
 .include ../circuit/afe.spice
 .include ../circuit/cutazi.spice
@@ -14,22 +17,22 @@ Cutazi whole circuit: calibration at the corner, then four levels in each range
 Vdd vdd 0 pwl(0 0 0.1u {vdd})
 Vcal cal 0 pwl(0 0 1u 0 1.001u {vdd})
 
-* RANGE falls 300 ns into the phi2 of phase 107
-Vrange range 0 pwl(0 {vdd} 215.8u {vdd} 215.801u 0)
+* RANGE falls 300 ns into the phi2 of phase 31
+Vrange range 0 pwl(0 {vdd} 63.8u {vdd} 63.801u 0)
 
 * differential input: 10 mV during calibration (the IP shorts its input), then two phases a level
-Vdiff diff 0 pwl(0 10m 200u 10m 200.001u 15m 204u 15m 204.001u -15m 208u -15m 208.001u 6m
-+ 212u 6m 212.001u -2m 216u -2m 216.001u 60m 220u 60m 220.001u -60m 224u -60m 224.001u 25m 228u 25m 228.001u -8m)
+Vdiff diff 0 pwl(0 10m 48u 10m 48.001u 15m 52u 15m 52.001u -15m 56u -15m 56.001u 6m
++ 60u 6m 60.001u -2m 64u -2m 64.001u 60m 68u 60m 68.001u -60m 72u -60m 72.001u 25m 76u 25m 76.001u -8m)
 
-* common mode moves in the phi2 of every odd phase from 101 on
-Vcmm cmm 0 pwl(0 0 203.7u 0 203.701u {cm_move} 204.4u {cm_move} 204.401u 0
-+ 207.7u 0 207.701u {cm_move} 208.4u {cm_move} 208.401u 0
-+ 211.7u 0 211.701u {cm_move} 212.4u {cm_move} 212.401u 0
-+ 215.7u 0 215.701u {cm_move} 216.4u {cm_move} 216.401u 0
-+ 219.7u 0 219.701u {cm_move} 220.4u {cm_move} 220.401u 0
-+ 223.7u 0 223.701u {cm_move} 224.4u {cm_move} 224.401u 0
-+ 227.7u 0 227.701u {cm_move} 228.4u {cm_move} 228.401u 0
-+ 231.7u 0 231.701u {cm_move} 232.4u {cm_move} 232.401u 0)
+* common mode moves in the phi2 of every odd phase from 25 on
+Vcmm cmm 0 pwl(0 0 51.7u 0 51.701u {cm_move} 52.4u {cm_move} 52.401u 0
++ 55.7u 0 55.701u {cm_move} 56.4u {cm_move} 56.401u 0
++ 59.7u 0 59.701u {cm_move} 60.4u {cm_move} 60.401u 0
++ 63.7u 0 63.701u {cm_move} 64.4u {cm_move} 64.401u 0
++ 67.7u 0 67.701u {cm_move} 68.4u {cm_move} 68.401u 0
++ 71.7u 0 71.701u {cm_move} 72.4u {cm_move} 72.401u 0
++ 75.7u 0 75.701u {cm_move} 76.4u {cm_move} 76.401u 0
++ 79.7u 0 79.701u {cm_move} 80.4u {cm_move} 80.401u 0)
 
 Binp inp_source 0 v={vin_cm} + v(cmm) + v(diff)/2
 Binn inn_source 0 v={vin_cm} + v(cmm) - v(diff)/2
@@ -38,7 +41,7 @@ Binn inn_source 0 v={vin_cm} + v(cmm) - v(diff)/2
 .control
 set num_threads=1
 set xtrtol=7
-tran 20n 232.6u uic
+tran 20n 80.6u uic
 set wr_singlescale
 set wr_vecnames
 wrdata system.txt v(out) v(vcm) v(clk) v(cal_done) v(cal_clip) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)

@@ -65,15 +65,15 @@ def hold_at(setting, logic, code, vdd, temp):
 def offset_drift():
     setting = corner()
     folder = setting["folder"]
-    logic = logic_file(folder, votes1=True)
+    logic = logic_file(folder, short=True)
 
     control = offset.SEARCH_CONTROL.format(temp=offset.SEARCH_TEMP, stop=f"{offset.SEARCH_STOP * 1e6:g}u")
     run_ngspice(folder, "search.sp", offset.deck(setting, logic, offset.SEARCH_VDD, 1, 32, control))
     search = read_table(folder / "search.txt")
     code = offset.code_at(search, search["time"][-1] - 0.1e-6, "trim")
-    first, second = offset.search_codes(search)
-    if (first + second + 1) >> 1 != code:
-        raise MeasureError(f"search codes {first} and {second} do not give the held code {code}")
+    first, second, held = offset.search_codes(search)
+    if held != code:
+        raise MeasureError(f"search codes {first:g} and {second:g} do not give the held code {code}")
     emit("code", code)
 
     points = [(offset.SEARCH_VDD, offset.SEARCH_TEMP)]

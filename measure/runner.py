@@ -26,16 +26,23 @@ def corner():
             "header": environment("SIGNOFF_HEADER"),
             "netlist": environment("SIGNOFF_NETLIST"),
             "vdd": float(environment("SIGNOFF_VDD")),
+            "temp": float(environment("SIGNOFF_TEMP")),
             "vin_cm": float(environment("SIGNOFF_VIN_CM"))}
 
 
-def logic_file(folder, votes1=False):
-    """The logic wrapper with the project root filled in, optionally with one vote a bit."""
-    text = (ROOT / "circuit" / "logic.spice").read_text()
-    if votes1:
-        text = text.replace("cal.vvp", "cal_votes1.vvp")
+def logic_file(folder, short=False):
+    """The logic wrapper with the project root filled in.
+
+    short picks the wrapper that make rtl writes for the transistor benches, whose logic tracks
+    for a short length with one vote a bit.
+    """
+    source = ROOT / "build" / "rtl" / "logic_short.spice" if short else ROOT / "circuit" / "logic.spice"
+    try:
+        text = source.read_text()
+    except OSError as error:
+        raise MeasureError(f"cannot read the logic wrapper {source} (make rtl): {error}") from error
     text = text.replace("$ROOT", str(ROOT))
-    name = "logic_votes1.spice" if votes1 else "logic.spice"
+    name = "logic_short.spice" if short else "logic.spice"
     (folder / name).write_text(text)
     return folder / name
 

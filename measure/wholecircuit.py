@@ -7,8 +7,9 @@ from .waveform import MeasureError, rising_edges, sample
 
 SAMPLE_LEAD = 20e-9
 
-# System bench schedule, as benches/system.sp drives it: amplify phase, gain, input.
-SYSTEM_FIRST_PHASE = 100
+# System bench schedule, as benches/system.sp drives it: amplify phase, gain, input. The short
+# calibration raises CAL_DONE on falling edge 20, four phases before the first level.
+SYSTEM_FIRST_PHASE = 24
 SYSTEM_LEVELS = [(16, 0.015), (16, -0.015), (16, 0.006), (16, -0.002),
                  (4, 0.060), (4, -0.060), (4, 0.025), (4, -0.008)]
 SYSTEM_PHASES_PER_LEVEL = 2

@@ -1,9 +1,9 @@
 // Offset calibration for the trim DAC. A rising edge on CAL forces gain 16 and the input short,
 // waits two clock periods and runs two searches, the second with the latch inputs swapped and its
-// decision inverted. Each search sets bits 5 to 0 by successive approximation, VOTES decisions a
-// bit, and then tracks for TRACK periods, stepping the code by one toward each decision while an
-// accumulator sums it. The rounded mean of the two searches' mean codes is held (TRIM_LOAD can also
-// write it), and CAL_CLIP rises when either mean code rounds to 0 or 63.
+// decision inverted. Each search sets bits 5 to 0 by successive approximation (VOTES decisions a
+// bit), then tracks for TRACK periods, stepping the code by one toward each decision and summing
+// it, and the rounded mean of the two searches' mean codes is held. CAL_CLIP rises when either
+// mean code rounds to 0 or 63, that is, when a search ended against a rail.
 
 `timescale 1ns / 1ps
 
