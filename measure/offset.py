@@ -6,6 +6,10 @@ code. Elsewhere the search and the hold step are two ngspice processes on the sa
 seed, so both see the same mismatch draw.
 """
 
+import contextlib
+import importlib.util
+import io
+import math
 import sys
 from pathlib import Path
 
@@ -76,7 +80,7 @@ CIRCUIT = """Cutazi offset after auto-zero and trim
 {core}
 .include {root}/circuit/afe.spice
 .include {root}/circuit/cutazi.spice
-.include {root}/benches/include/clock.spice
+.include {clock}
 
 .param vsupply={vsupply}
 .param trim_found={trim_found}
@@ -237,17 +241,34 @@ def phase_offsets(table, phases, gain):
     return float(np.mean(out - vcm) / gain)
 
 
-def circuit(setting, logic, vsupply, trim_found, stimulus, control, first=32):
+# benches/include/clock.spice runs for 250 us
+CLOCK_LENGTH = 250e-6
+
+
+def clock_file(folder, stop):
+    """The bench clock, typed out by its own generator for a run longer than the committed one."""
+    spec = importlib.util.spec_from_file_location("clock_gen", ROOT / "benches" / "include" / "clock_gen.py")
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+    generator.PERIODS = math.ceil(stop / PERIOD) + 1
+    with contextlib.redirect_stdout(io.StringIO()) as text:
+        generator.main()
+    path = folder / "clock.spice"
+    path.write_text(text.getvalue())
+    return path
+
+
+def circuit(setting, logic, vsupply, trim_found, stimulus, control, first=32, clock=None):
     # the drawn core comes extracted with the cells once it is listed
     try:
         drawn = "core" in subcircuits_of(Path(setting["netlist"]).read_text())
     except OSError as error:
         raise MeasureError(f"cannot read the cells {setting['netlist']}: {error}") from error
     core = "" if drawn else f".include {ROOT}/circuit/core.spice"
+    clock = clock or ROOT / "benches" / "include" / "clock.spice"
     return CIRCUIT.format(header=setting["header"], netlist=setting["netlist"], logic=logic, root=ROOT, core=core,
-                          vsupply=vsupply, trim_found=trim_found, vin_cm=setting["vin_cm"],
-                          stimulus=stimulus, trim_sources=trim_sources(first),
-                          control=control)
+                          clock=clock, vsupply=vsupply, trim_found=trim_found, vin_cm=setting["vin_cm"],
+                          stimulus=stimulus, trim_sources=trim_sources(first), control=control)
 
 
 def deck(setting, logic, vsupply, search, trim_found, control, first=32):
@@ -263,7 +284,8 @@ def one_run_deck(setting, logic, track, name):
                                        range=f"{schedule['range'] * 1e6:g}u",
                                        range_edge=f"{schedule['range'] * 1e6 + 0.001:g}u")
     control = ONE_RUN_CONTROL.format(stop=f"{schedule['stop'] * 1e6:g}u", name=name)
-    return circuit(setting, logic, setting["vdd"], 32, stimulus, control)
+    clock = clock_file(setting["folder"], schedule["stop"]) if schedule["stop"] > CLOCK_LENGTH else None
+    return circuit(setting, logic, setting["vdd"], 32, stimulus, control, clock=clock)
 
 
 def searched(table, cal_time, expected_done):

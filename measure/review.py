@@ -65,6 +65,7 @@ def hold_at(setting, logic, code, vdd, temp):
 def offset_drift():
     setting = corner()
     folder = setting["folder"]
+    # A transient has no device noise, so the search runs the short tracking length.
     logic = logic_file(folder, short=True)
 
     control = offset.SEARCH_CONTROL.format(temp=offset.SEARCH_TEMP, stop=f"{offset.SEARCH_STOP * 1e6:g}u")

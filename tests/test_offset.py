@@ -186,3 +186,17 @@ def test_track_lengths_match_the_logic_builds():
     assert f"-Pcal_cosim.TRACK={offset.SHORT_TRACK} " in recipe
     assert "-Pcal_cosim.VOTES=1 " in recipe
     assert re.search(rf"parameter int TRACK = {offset.PRODUCT_TRACK}\b", (ROOT / "rtl" / "cal.sv").read_text())
+
+
+def test_clock_of_a_long_run_extends_the_bench_clock(tmp_path):
+    path = offset.clock_file(tmp_path, offset.one_run_schedule(128)["stop"])
+    text = path.read_text()
+    committed = (ROOT / "benches" / "include" / "clock.spice").read_text().splitlines()
+    assert text.splitlines()[:40] == committed[:40]
+    assert "556.5000u 0 " in text
+    assert text.rstrip().endswith(".ends clock")
+
+
+def test_product_run_needs_the_long_clock_and_the_short_one_does_not():
+    assert offset.one_run_schedule(128)["stop"] > offset.CLOCK_LENGTH
+    assert offset.one_run_schedule(offset.SHORT_TRACK)["stop"] < offset.CLOCK_LENGTH
