@@ -39,15 +39,15 @@ CAL_TO_SEARCH = 4
 SEARCH_CAL_EDGE = 0
 
 # Hold step: amplify phases from the first falling CLK edge. The hold step loads the found code at
-# 7.5 us, and RANGE falls at 9 us inside phase 4, which stays at gain 16 because g16 moves on the
-# next rising edge (10.5 us).
+# 7.5 us, and RANGE falls at 9 us, in the auto-zero phase before phase 4. Phase 4 stays at gain 16
+# because g16 moves on the next rising edge (10.5 us).
 UNTRIMMED_PHASES = (1, 2)
 TRIMMED_PHASES = (3, 4)
 GAIN4_PHASES = (5, 6)
 HOLD_STOP = 14.6e-6
 
 # One transient: code 32 in phases 1 and 2, CAL 0.5 us before falling edge 1, and the held code in
-# the two phases after CAL_DONE. RANGE falls inside the second of them, as in the hold step, and
+# the two phases after CAL_DONE. RANGE falls before the second of them, as in the hold step, and
 # the two phases after it are at gain 4.
 ONE_RUN_CAL_EDGE = 1
 
@@ -61,7 +61,7 @@ def done_edge(cal_edge, track):
     return cal_edge + CAL_TO_SEARCH + 2 * (SAR_DECISIONS + track)
 
 
-SEARCH_STOP = fall_time(done_edge(SEARCH_CAL_EDGE, SHORT_TRACK)) + 1.5e-6
+SEARCH_STOP = fall_time(done_edge(SEARCH_CAL_EDGE, SHORT_TRACK)) + 0.6e-6
 
 
 def one_run_schedule(track):

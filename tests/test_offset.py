@@ -177,7 +177,7 @@ def test_one_run_schedule_of_the_short_logic():
 
 def test_two_run_search_ends_after_cal_done():
     assert offset.done_edge(0, 2) == 20
-    assert offset.SEARCH_STOP == pytest.approx(43.0e-6)
+    assert offset.SEARCH_STOP == pytest.approx(42.1e-6)
 
 
 def test_track_lengths_match_the_logic_builds():
