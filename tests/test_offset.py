@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import offset
+from measure import offset, runner
 from measure.waveform import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -200,3 +200,19 @@ def test_clock_of_a_long_run_extends_the_bench_clock(tmp_path):
 def test_product_run_needs_the_long_clock_and_the_short_one_does_not():
     assert offset.one_run_schedule(128)["stop"] > offset.CLOCK_LENGTH
     assert offset.one_run_schedule(offset.SHORT_TRACK)["stop"] < offset.CLOCK_LENGTH
+
+
+def test_short_logic_wrapper_comes_from_the_build(tmp_path, monkeypatch):
+    root = tmp_path / "root"
+    (root / "build" / "rtl").mkdir(parents=True)
+    (root / "build" / "rtl" / "logic_short.spice").write_text('sim_args=["$ROOT/build/rtl/cal_short.vvp"]\n')
+    monkeypatch.setattr(runner, "ROOT", root)
+    path = runner.logic_file(tmp_path, short=True)
+    assert path.name == "logic_short.spice"
+    assert path.read_text() == f'sim_args=["{root}/build/rtl/cal_short.vvp"]\n'
+
+
+def test_missing_short_logic_wrapper_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(runner, "ROOT", tmp_path)
+    with pytest.raises(MeasureError, match="make rtl"):
+        runner.logic_file(tmp_path, short=True)
