@@ -1319,21 +1319,62 @@ model/cutazi.sv is the real-number model (``cutazi_model``). In phi1 OUT moves
 to VX, and the input plates take INP - INN as phi1 ends (zero while the
 calibration short is asserted). In phi2 OUT moves to
 
-    VCM + G (Vin + Vos + (code - 32) Vtrim / (beta Cs/Cf))
+    VCM + G (Vin + Vos) + (code - 32) Vtrim / (beta (1 + 1 / (beta A0)))
 
-with G = (Cs/Cf) / (1 + 1 / (beta A0)), first at the slew limit and then with
-one settling pole, on a fixed 1 ns step. Vtrim is the trim step at the OTA
-input, so the model refers it to the input itself with (Cs + Cf + Cp) / Cs,
-which is 1 / (beta Cs/Cf). Every parameter is a plusarg with a typical default.
+first at the slew limit of the range and then with one settling pole, on a
+fixed 1 ns step. Vtrim is the trim step at the OTA input, so it reaches OUT
+through 1 / beta and not through G.
+
+G comes from the charge that phi1 leaves on X, on Y and on the two input
+plates. In phi2 the plates are joined and float, X and Y are held only by
+their capacitors, and the loop keeps X - Y near zero, so X and Y move
+together. For each volt of INP - INN let X and Y move by u, the joined plates
+by b and OUT by g. Charge conservation on the three nodes gives
+
+    X:      (cs + cf + cx) u - cs b - cf g     = -cs_sample / 2
+
+    Y:      (csn + cyo + cy) u - csn b - cyo g = csn_sample / 2
+
+    plates: (cs + csn + cb) b - (cs + csn) u   = (cs_sample - csn_sample) / 2
+
+and G = g / (1 + 1 / (beta A0)). The model solves the plate equation for b
+and then the two others for g. The terms are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Meaning
+   * - cs, csn
+     - X and Y to the joined plates in phi2 (Csp and Csn with their wiring)
+   * - cs_sample, csn_sample
+     - in phi1, X to the INP plate less X to the INN plate, and Y to the INN
+       plate less Y to the INP plate
+   * - cf, cyo
+     - X to OUT (Cfx with its wiring) and Y to OUT (wiring) in the range
+   * - cx, cy
+     - X and Y to every fixed node while they move together (the OTA's
+       inputs, S3 and S3b, wiring, and on Y the Cfy units to VCM)
+   * - cb
+     - the joined plates to every fixed node (the anchors XCbp and XCbn, the
+       plates' bottom-plate parasitics, the switches)
+
+With matched X and Y networks (cf + cx = cy, cyo = 0, equal plates) each half
+of the network gives Cs / 2Cf, and G is Cs/Cf whatever cb is. The X/Y
+imbalance cf + cx - cy enters through u, which the anchors and cb keep near
+1.5 at gain 16, so each fF that X has to fixed nodes beyond Y raises the gain
+by 0.05 % there. A fF from Y to OUT raises it by 0.46 %, because it takes
+charge from Y's side of the differential in step with OUT.
 
 The model bench (``signoff sim signoff/cutazi.toml model --corner tt``,
-``measure/model.py``) makes the parameters from block runs of the front end
+``measure/model.py``) makes every parameter from block runs of the front end
 (``afe``, extracted core, no logic), each its own ngspice process on the same
-cells and seed. It then runs a 32-step ramp from -FS to +FS in each range on
-the whole circuit with the logic, with code 12 loaded through TRIM_LOAD, and
-the same ramp and code on the model in Icarus. Each level is set in the middle
-of a phi2, while the input switches are open, and OUT is read 20 ns before the
-phi2 that amplifies it ends. At tt it gave:
+cells and seed, and none from the ramps it compares. It then runs a 32-step
+ramp from -FS to +FS in each range on the whole circuit with the logic, with
+code 12 loaded through TRIM_LOAD, and the same ramp and code on the model in
+Icarus. Each level is set in the middle of a phi2, while the input switches
+are open, and OUT is read 20 ns before the phi2 that amplifies it ends. At tt
+(the run of the model bench on the commit that adds this entry):
 
 .. list-table::
    :header-rows: 1
@@ -1342,22 +1383,41 @@ phi2 that amplifies it ends. At tt it gave:
      - Value
      - Block run
    * - A0
-     - 24430 (87.8 dB)
+     - 24432 (87.8 dB)
      - gain.sp: CLK held high, AC at 1 Hz, OUT over X - Y
    * - beta at gain 16 and 4
-     - 0.0508 and 0.171
+     - 0.05077 and 0.1714
      - gain.sp: CLK held low, AC at 100 kHz, (X - Y) over OUT
-   * - closed-loop gain at gain 16 and 4
-     - 16.033 and 4.021
-     - step.sp: switched, -FS and +FS
+   * - cs_sample and csn_sample
+     - 3219.7 and 3219.5 fF
+     - caps.sp: CLK held high, AC at 1 kHz, INP and then INN driven, current
+       into X and Y
+   * - cs, csn and cb
+     - 3222.2, 3223.5 and 1107.0 fF
+     - caps.sp: CLK held low at gain 16, the joined plates driven, current
+       into X, Y and the plate source
+   * - cf at gain 16 and 4
+     - 203.69 and 810.97 fF
+     - caps.sp: CLK held low, OUT driven, current into X
+   * - cyo at gain 16 and 4
+     - 0.81 and 4.87 fF
+     - caps.sp: CLK held low, OUT driven, current into Y
+   * - cx at gain 16 and 4
+     - 404.8 and 504.9 fF
+     - caps.sp: CLK held low, X and Y driven together, current into X less
+       cs and cf
+   * - cy at gain 16 and 4
+     - 584.1 and 1286.7 fF
+     - caps.sp: as cx, current into Y less csn and cyo
    * - tau at gain 16 and 4, in phi1
      - 77.8, 23.4 and 7.5 ns
-     - step.sp: error from 10 % to 1 % of each step
-   * - slew
-     - 20.5 V/us
-     - step.sp: largest rate of the amplify steps
+     - step.sp: switched, the -FS step of each range from VX and the step
+       back to VX after +FS at gain 16, error from 10 % to 1 %
+   * - slew at gain 16 and 4, in phi1
+     - 7.1, 20.5 and 100 V/us
+     - step.sp: the same steps, largest rate on a 1 ns grid
    * - Vtrim at the OTA input
-     - -32.4 uV a code (-39.8 uV at the input)
+     - -32.44 uV a code (-39.8 uV at the input at gain 16)
      - trim.sp: CLK held low, OTA closed at DC, code 0 and each bit
    * - offset at code 32, gain 16 and 4
      - -128.8 and -118.8 uV
@@ -1366,32 +1426,125 @@ phi2 that amplifies it ends. At tt it gave:
      - 0.59999 V
      - offset.sp
 
+The capacitances give G of 16.034 at gain 16 and 4.0208 at gain 4 (16.047
+and 4.0217 with infinite A0), against the capacitor ratios cs / cf of 15.819
+and 3.973. The X/Y imbalance cf + cx - cy is 24.5 fF at gain 16 and 29.3 fF at
+gain 4. In caps.sp each node is held at AC ground, or driven, through 1 F and
+a source that reads its current, so the operating point is that of gain.sp.
+At gain 4 the plate terms are those of gain 16, and the plates' coupling to
+the joined Cfx and Cfy units (0.7 and 1.2 fF) counts in cx and cy, which moves
+G by 0.01 %.
+
 The offset is read from the switched run because it comes from S3's charge and
 the VX - VCM term that auto-zero leaves, which no static run shows. The trim
 transfer of every code (trim_transfer.txt in the run folder) is the sum of the
 bit weights at code 0, and the sum at code 63 lies 0.2 uV from its own point.
-The model agrees with the transistors within 0.094 mV at gain 16 and 0.43 mV
-at gain 4 (model.error_mv 0.43 mV against the specification's 2 mV). The rest
-at gain 4 is a bow that grows to +FS, which a linear model does not carry. The
-bench takes about 10 CPU-minutes and 7 minutes on two processes.
 
-Model gain from the capacitor ratio
------------------------------------
+The model agrees with the transistors within 0.090 mV at gain 16 and 0.446 mV
+at gain 4 (model.error_mv 0.446 mV against the specification's 2 mV). The rest
+at gain 4 is a bow that grows to +FS (0.45 mV at +FS, -0.08 mV at -FS), which
+a linear model does not carry. The bench took 12.8 CPU-minutes (761 s user and
+4.5 s sys from ``/usr/bin/time``) and 8.2 minutes on two processes, against
+11.3 CPU-minutes before the capacitor run grew.
+
+The model's defaults are the figures above, and the logic bench, which runs
+the model with them, gave the same result as before (``signoff sim
+signoff/cutazi.toml logic``: 4 failures, code sigma 0.79 to 0.85 LSB, no
+sequence check failed, step 39.9 uV).
+
+Model gain from the charge on X, Y and the plates
+-------------------------------------------------
 
 The first model took G from Cs/Cf = 16 and 4 reduced by A0. The ramp missed
-by a slope: 0.91 mV at +FS at gain 16 and 2.18 mV at gain 4, against the
-specification's 2 mV (the bench's decks run by hand on the cells of ``signoff
-sim signoff/cutazi.toml model --corner tt``, extracted core). The difference
-was zero in mid-range, so offset and trim were right. The switched front end
-gains 16.033 and 4.021, about 0.2 and 0.5 % above 16 and 4. The
-capacitances onto X that an AC run reads in the amplify phase (caps.sp, X and
-Y held at AC ground) give 15.81 and 3.97, which is short the other way, so
-the excess comes from the switched circuit and not from the array. We have not
-traced it (the input switches' charge is the likely source). The fix is to
-take Cs/Cf of each range from the switched step run at -FS and +FS, with the
-finite-gain term taken out, so G in the model is the gain of the switched
-circuit. The error fell to 0.43 mV. The caps.sp figures are still printed
-beside the switched gain.
+by a slope: 0.91 mV at +FS at gain 16 and 2.18 mV at gain 4. The switched
+front end gains 16.033 and 4.021, and the capacitances onto X that the AC run
+read at 100 kHz gave the ratios 15.81 and 3.97, short the other way. The next
+model took Cs/Cf of each range from the switched step run at -FS and +FS with
+the finite-gain term taken out (0.43 mV). That made the ramp re-measure its
+own end points, so a missing term could not show (design review, E3).
+
+The model now takes G from the charge equations of the previous section. We
+built them up in four steps, each checked on the transistor ramps of the run
+of the model bench on 96af53e (``signoff sim signoff/cutazi.toml model
+--corner tt``, extracted core; the ramp decks are unchanged since) by running
+the model with each set of parameters. The 100 kHz figures come from a
+hand-run copy of the capacitor deck on the cells of that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - G with infinite A0, gain 16 and 4
+     - error_g16_mv
+     - error_g4_mv
+   * - 1: X, Y and plate network at 100 kHz, Y to OUT left out, the plates
+       sampled as cs and csn
+     - 16.007, 4.0077
+     - 0.78
+     - 1.50
+   * - 2: as 1 with Y to OUT (1.21 and 5.27 fF at 100 kHz)
+     - 16.096, 4.0282
+     - 0.86
+     - 0.40
+   * - 3: as 2 at 1 kHz (Y to OUT 0.81 and 4.87 fF)
+     - 16.063, 4.0258
+     - 0.26
+     - 0.22
+   * - 4: as 3 with the charge that phi1 leaves split between the two plates
+     - 16.047, 4.0217
+     - 0.090
+     - 0.446
+
+In attempt 2 Y to OUT read 1.21 fF at gain 16, while the extracted netlist
+holds 0.81 fF of wiring from Y to ``fb`` and ``cfo``. Swept from 1 kHz to
+1 MHz with X and Y held, it read 0.81, 0.82, 1.21 and 1.84 fF. With OUT
+driven, the first stage's output ``n1`` followed OUT through Cc by 0.006 of
+its swing at 1 kHz, 0.48 at 100 kHz and 0.77 at 1 MHz, and reached Y through
+the cascode of the input pair. In a settled phi2 ``n1`` moves only by OUT over
+the second stage's gain, so the capacitor run is made at 1 kHz.
+
+Attempt 4 adds the phi1 side. X couples 1.22 fF to the INN plate and Y 2.93 fF
+to the INP plate, which take charge of the other sign, so the charge sampled
+on X and Y is 2.4 and 4.0 fF short of cs and csn. That lowers G by 0.10 % in
+both ranges. Attempt 3 reads less at gain 4 than attempt 4 only because a
+slightly higher gain sits closer to the bow, and the complete equation is kept.
+
+The terms of the final gain, at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Gain 16
+     - Gain 4
+   * - (cs + csn) / 2 cf
+     - 15.822
+     - 3.9740
+   * - with cx, cy and cb (X/Y imbalance)
+     - 16.004 (+1.15 %)
+     - 4.0069 (+0.83 %)
+   * - with Y to OUT
+     - 16.063 (+0.37 %)
+     - 4.0258 (+0.47 %)
+   * - with the charge split between the plates in phi1
+     - 16.047 (-0.10 %)
+     - 4.0217 (-0.10 %)
+   * - with A0 through beta
+     - 16.034
+     - 4.0208
+   * - switched step run, -FS to +FS (run of 96af53e)
+     - 16.033
+     - 4.021
+
+So the gap between the capacitor ratio and the switched circuit was the X/Y
+imbalance and Y's coupling to OUT, not the input switches' charge. The charge
+equations reach the switched gain within 0.01 % without a charge term of the
+switches, and the ramp leaves no slope (the gain-16 difference is -0.03 mV at
+-FS and +0.08 mV at +FS). The plates' anchors and the other plate capacitance enter only
+through u: cb moves G by 0.0004 % a fF, and an imbalance between the two
+plates' capacitance in phi1 by 0.0002 % a fF, so the model does not carry the
+latter. X and Y move by 1.53 V a volt of input at gain 16 (28 mV at full
+scale) and 0.92 V at gain 4 (69 mV).
 
 Trim sweep by operating points
 ------------------------------
@@ -1406,6 +1559,35 @@ from point to point, and reads code 0, each bit alone and code 63 at the whole
 indexes. That takes 25 s, and the sum of the bit weights meets code 63 within
 0.2 uV.
 
+Full-scale step at gain 16
+--------------------------
+
+Beside the ramp, the bench compares the last phase of the gain-16 ramp, +FS
+(0.899 V) from VX, on the transistors and on the model. That ramp gives the
+model no parameter. The time is taken from each record's own falling CLK edge,
+the final value is each record's level 20 ns before phi2 ends, and both
+records are read on a 1 ns grid (the transistor record between ngspice's own
+time points, at most 20 ns apart).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Transistors
+     - Model
+   * - time to 1 mV of the final value from the start of phi2
+     - 428.8 ns
+     - 443.5 ns
+   * - largest difference during phi2
+     - 10.8 mV
+     -
+
+The largest difference falls 3 ns into phi2, where the model starts at once
+and the front end waits for the clock generator's nonoverlap and S5. From
+8 ns on the two lie within 2.7 mV. The model settles 15 ns later
+because its time constant (77.8 ns) comes from the -FS step, while the +FS
+step of the step run reads 75.6 ns.
+
 Circuit fault of the model
 --------------------------
 
@@ -1413,85 +1595,581 @@ tests/faults/circuit_dac_phase.patch swaps phi2 and phi2b on the DAC instance
 in circuit/afe.spice. The DAC then steers its current in the auto-zero phase
 and dumps it in the amplify phase, so auto-zero takes the trim in and the
 amplify phase shows it reversed, while the static trim run (CLK held low) sees
-the DAC dumped. model_agreement catches it at tt.
-With the patch applied to a copy, ``signoff sim signoff/cutazi.toml model
---corner tt`` (extracted core) read a trim step of -0.0003 uV at the OTA input
-and model.error_mv of 12.9 mV at gain 16 (3.9 mV at gain 4), against 0.43 mV
-without it.
+the DAC dumped. model_agreement catches it at tt. With the patch applied to a
+copy, ``signoff sim signoff/cutazi.toml model --corner tt`` (extracted core)
+read a trim step of -0.0003 uV at the OTA input and model.error_mv of 12.8 mV at
+gain 16 (3.9 mV at gain 4), against 0.446 mV without it. The capacitances and
+gains of that run lie within 0.01 % of the clean run's, so the fault shows only
+through the trim.
 
 Calibration noise in the logic bench
 ------------------------------------
 
 The logic bench runs the search of ``rtl/cal.sv`` around the real-number model,
-with a latch whose every decision carries 109.9 uVrms of input-referred noise
-(the noise bench's sampled figure at tt) and 2 mV of offset at OUT. With the
-product setting of seven votes a bit, every sequence check passed, but the held
-code scattered by much more than the 0.5 LSB that the design review allows (R3
-and C2). Model trim step 39.18 uV, 200 seeded runs a case (``signoff sim
-signoff/cutazi.toml logic``, model):
+with a latch whose every decision carries input-referred noise and 2 mV of
+offset at OUT. The first search took each bit as a majority of seven decisions.
+With 109.9 uVrms a decision (the noise bench's sampled figure at tt) every
+sequence check passed, but the held code scattered by 0.82 to 0.84 LSB against
+the 0.5 LSB that the design review allows (R3 and C2). A vote keeps the sign of
+each decision and drops its size, and 15 and 31 votes a bit still left 0.668
+and 0.545 LSB (376 periods to CAL_DONE for 31 votes).
+
+The search now keeps the count of its decisions. Each of the two searches sets
+bits 5 to 0 with one decision a bit and then tracks: on each of TRACK decisions
+the code steps up or down by one (held at 0 and 63), and an accumulator sums
+the trial codes. The search's estimate is that sum over TRACK, and the held
+code is the rounded mean of the two estimates, (sum1 + sum2 + TRACK) >> (log2
+TRACK + 1), with a half code rounded up. At one decision's noise of about 3
+LSB the code wanders about 1.5 LSB around the threshold, where a decision
+carries nearly all the information that it can, and the mean keeps the count
+of ups and downs that a vote drops. With 128 tracking decisions a search the
+two estimates average to a spread of about 0.25 LSB, within a few percent of
+the bound for that many decisions.
+
+CAL_CLIP rises when either estimate rounds to 0 or 63, that is, when a search
+ended against a rail. A search whose threshold lies inside the range never
+rounds to a rail, because the walk is held at the rail and its mean sits above
+it: with the threshold at code 0 the estimate is about 0.9, and it rounds to 0
+only from about 1 LSB beyond the rail.
+
+The bench now draws 120 uVrms a decision, the specification's noise limit, so a
+noisier front end stays inside the case (3.06 LSB at the model's 39.18 uV
+step). Its reference search follows the new algorithm and checks every trial
+code, and a check fails a calibration whose CAL_DONE comes more than 300
+periods (600 us) after CAL. The model runs with a 20 ns step of OUT, which
+gave the same output as 1 ns in a six-run check. Tracking lengths and votes
+were tried with ``signoff sim signoff/cutazi.toml logic --corner tt`` (model,
+200 seeded runs at each statistics case, 20 at each rail case), with the other
+lengths in scratch copies of ``rtl/cal.sv``:
 
 .. list-table::
    :header-rows: 1
 
-   * - True code
-     - Code sigma
-     - Mean code error
-   * - 24.3
-     - 0.844 LSB
-     - -10.2 uV
-   * - 31.6
-     - 0.838 LSB
-     - -8.0 uV
-   * - 40.7
-     - 0.816 LSB
-     - -11.4 uV
-   * - 32.0 (bit 5)
-     - 0.840 LSB
-     - -12.0 uV
-
-The mean error stays inside the 19 uV of quantization in the offset budget. The
-spread does not. One decision carries 2.8 LSB of noise, and a majority of seven
-narrows it only to about 1.3 LSB, because a vote keeps the sign of each
-decision and drops its size. The search thresholds sit on the integer codes, so
-the bits decided within an LSB or two of the true code are close to coin
-flips. By our estimate each search then scatters by about 1.1 LSB, and the
-bench shows the mean of the two at about 0.8 LSB. R3 and C2 had counted the seven votes as an average, which is
-where 0.5 LSB came from.
-
-More votes on every bit were tried in the same bench, with ``VOTES`` of the
-testbench and of the logic raised together (scratch copies, not kept):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Votes a bit
+   * - Tracking length
+     - Votes a bit
      - Periods to CAL_DONE
-     - Code sigma, worst case
-   * - 7 (product)
-     - 88
-     - 0.844 LSB
-   * - 15
-     - 184
-     - 0.668 LSB
-   * - 31
-     - 376
-     - 0.545 LSB (0.459 at 24.3, which alone passes)
+     - Code sigma at 24.3, 31.6, 40.7, 32.0 (LSB)
+     - Mean error at the same (uV)
+     - Failures
+   * - 32
+     - 1
+     - 80.95
+     - 0.579, 0.642, 0.585, 0.641
+     - 0.39, -4.31, -2.35, -2.94
+     - 4
+   * - 64
+     - 1
+     - 144.95
+     - 0.461, 0.500, 0.504, 0.431
+     - -0.78, -2.55, -1.37, -0.59
+     - 2
+   * - 128 (product)
+     - 1
+     - 272.95
+     - 0.405, 0.493, 0.425, 0.222
+     - -3.72, -0.39, 2.55, -1.18
+     - 0
+   * - 128
+     - 3
+     - 296.95
+     - 0.397, 0.489, 0.422, 0.187
+     - -4.11, 0.39, 2.74, -0.59
+     - 0
 
-A decision within two LSB of the true code carries about as much information
-as one right at it, so we can bound any search by the decisions it spends near
-the true code: about (3.5 / s)^2 of them for an estimate of spread s in LSB. A
-held code rounded from an ideal estimate at the true code 31.6 stays at 0.5 LSB
-only for s of 0.35 or less, which takes some 100 decisions used as an average,
-and about 140 with a little margin. The present search spends 42 decisions
-within that reach (bits 2 to 0 in both searches), and uses them as votes. A
-search that meets the target therefore needs about three times as many
-decisions near the true code and an estimate that keeps their count, which
-roughly doubles the calibration. The system bench simulates the whole
-calibration on transistors at every corner (176 us of its 233 us, and 20.6
-minutes at ss_cold in the CI run of a2cc8c5), so that would take it well past
-the CI time. The product keeps seven votes, and the row logic_bench stays in
-signoff/pending with its best figure.
+No attempt had a burn-in. The periods to CAL_DONE are the largest over the
+runs, whose CAL edge falls at seven places in the period. At every attempt the
+cases beyond both rails (true codes -8 and 71) ended with CAL_CLIP and the code
+at the rail in 20 of 20 runs, and near the rails (0.5 and 62.5), where the
+latch offset takes one search alone to the rail, CAL_CLIP followed that search
+in 20 of 20 runs (17 of 20 near 0 at 32 tracking decisions, where that
+search's estimate rounded to 1 in the other three).
 
-For the silicon offset the spread costs less than the review feared. 0.84 LSB
-is 33 uV, and its 99 uV at 3 sigma added in quadrature to the 197 uV of the
-offset budget gives 221 uV of 250.
+The product takes 128 tracking decisions and one vote a bit. Three votes on
+the bits gave the same spread within its sampling for 24 more periods, because
+the tracking reaches the threshold from a wrong bit in as many periods as the
+bit was off, and 256 decisions do not fit in 300 periods. A Python Monte Carlo
+of the bench's own noise, step and latch offset (4000 runs a case, not kept in
+the project) put a burn-in of 8 or 16 periods within 0.01 LSB of none.
+
+The case at 31.6 has little margin. The held code is a rounding, so at a true
+code on a half code no estimate stays within 0.5 LSB, and 31.6 is 0.1 LSB from
+one. Its 200 seeds gave 82 runs at 31 and 118 at 32 (0.493 LSB), and the same
+Monte Carlo with 20000 runs expects 0.484 LSB, so a bench with other seeds
+would miss by a little about one time in twenty. The mean errors stay within
+4.3 uV of the 19 uV budget. The bench took 90.5 s of CPU (user 90.47 s, sys
+0.28 s) on two Icarus processes, 47 s of wall time.
+
+Calibration on the transistor benches
+-------------------------------------
+
+A transient has no device noise, so repeated decisions only dither between the
+two codes about the threshold, and any even tracking length gives the same
+estimate, half a code above the lower of them. The offset and system benches
+therefore elaborate the logic with two tracking decisions and one vote a bit:
+``make rtl`` builds ``build/rtl/cal_short.vvp`` and ``build/rtl/logic_short.spice``,
+the wrapper that loads it, which ``benches/system.sp`` includes and
+``measure/runner.py`` hands to the command benches.
+
+Counting the first falling CLK edge after CAL rises as edge 0, the
+synchroniser asserts the short and the latch clock on edge 2, edges 3 and 4
+settle, and edge 4 applies code 32. Each later falling edge takes one latch
+decision:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Logic
+     - First search, bits
+     - First search, tracking
+     - Second search, bits
+     - Second search, tracking
+     - CAL_DONE
+   * - short (transistor benches)
+     - edges 5 to 10
+     - 11 and 12, swap rises on 12
+     - 13 to 18
+     - 19 and 20
+     - edge 20
+   * - product
+     - edges 5 to 10
+     - 11 to 138, swap rises on 138
+     - 139 to 144
+     - 145 to 272
+     - edge 272
+
+CAL_DONE thus rises 20 or 272 periods after edge 0, plus the part of a period
+between CAL and edge 0. In the system bench CAL rises at 1 us and CAL_DONE at
+41.5 us (phase 20), against 177.5 us with seven votes a bit, so the levels
+start at phase 24 instead of 100, RANGE falls in phase 31, and the transient
+is 80.6 us long instead of 232.6 us.
+
+The offset bench's search process now reads both estimates from the trial codes
+and the latch (``measure/offset.py``, ``search_codes``). It rebuilds every
+trial code from the one before and its decision, which catches a latch read
+one edge off or an inverted second search, and it checks the held code on the
+pins against the rounded mean. At tt and its mismatch samples the search
+condition (27 C, 1.2 V) is the corner itself, so one transient there runs code
+32 for the untrimmed phases, CAL at 3 us, the held code in the two phases after
+CAL_DONE and gain 4 in the two after those. The other corners keep a search
+process at 27 C and 1.2 V and a hold process at the corner. In both, RANGE now
+falls in the auto-zero phase before the second trimmed phase, which stays at
+gain 16 because g16 moves on the next rising edge. The gain-4 phases are again
+the first two after the switch, and the hold process is 14.6 us long instead of
+16.6 us.
+
+Offset bench, ``signoff sim signoff/cutazi.toml offset --corner C --samples 0
+-j 1`` (extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Estimates
+     - Code
+     - Untrimmed
+     - Trimmed, gain 16
+     - Trimmed, gain 4
+     - CPU
+   * - tt, before (seven votes elaborated as one)
+     - 28, 28
+     - 28
+     - -128.73 uV
+     - 30.06 uV
+     - 69.57 uV
+     - 202.8 s
+   * - tt, one transient
+     - 28.5, 28.5
+     - 29
+     - -128.72 uV
+     - -9.49 uV
+     - 22.44 uV
+     - 207.1 s
+   * - ss_hot
+     - 29.5, 29.5
+     - 30
+     - -80.64 uV
+     - -2.83 uV
+     - 15.42 uV
+     - 220.9 s
+   * - ss_cold, before
+     - 29, 29
+     - 29
+     - -97.93 uV
+     - 6.50 uV
+     - 33.07 uV
+     - 193.6 s
+   * - ss_cold
+     - 29.5, 29.5
+     - 30
+     - -97.93 uV
+     - -29.06 uV
+     - -9.08 uV
+     - 213.3 s
+   * - ff_cold
+     - 27.5, 27.5
+     - 28
+     - -179.30 uV
+     - -20.95 uV
+     - 27.19 uV
+     - 231.7 s
+
+Each pair of runs (before and after, at tt and at ss_cold) ran at the same
+time on the same machine, because the CPU time of a run moves by up to a
+quarter with the machine's load. The one transient at tt costs what the two
+processes did (2 % more), because the tracking adds four decisions, which is
+about what the hold process's own start and mid-scale phases cost. At the
+other corners the search process is 42.1 us long (35 us before) and the hold
+process 14.6 us (16.6 us before), and ss_cold took 10 % more. The runs at
+ss_hot, ss_cold and ff_cold in the table were made with a search process of
+43 us, which now stops 0.6 us after CAL_DONE; a rerun at ff_cold gave the same
+figures. Over the 20 runs of CI that is about 3 % more CPU in the offset bench.
+
+The whole offset bench at tt with its 16 mismatch samples (``signoff sim
+signoff/cutazi.toml offset --corner tt -j 2``, one transient a run) met every
+row: trimmed offset at gain 16 of 9.49 uV nominal and 0.30 to 19.19 uV over
+the samples (sample 4 the worst), codes 27 to 29, estimates 21.5 to 33.5 and
+24.5 to 36.5, offset before trim 91.7 to 150.7 uV, at gain 4 10.4 to 51.9 uV,
+no clip. The 17 runs took 3163.8 s user and 18.8 s sys (28 minutes on two
+processes).
+
+Each code is a half code up from the old one at tt and ss_cold, because the
+old search held the lower code of the dither and the estimate now sits between
+the two codes, where a tie rounds up. Without noise the searches cannot tell
+where in that code the threshold lies, so at ss_cold code 30 leaves -29.1 uV
+where 29 left 6.5 uV, and at tt 29 leaves -9.5 uV where 28 left 30.1 uV.
+
+System bench, ``signoff sim signoff/cutazi.toml system --corner C -j 1``
+(extracted core), every check as before:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Misses
+     - Code
+     - CAL_CLIP
+     - Worst error
+     - CPU (user and sys)
+   * - tt
+     - 0
+     - 29
+     - low
+     - 1.384 mV
+     - 322.9 s
+   * - ss_hot
+     - 0
+     - 30
+     - low
+     - 1.028 mV
+     - 296.6 s
+   * - ss_cold
+     - 0
+     - 30
+     - low
+     - 1.345 mV
+     - 308.5 s
+   * - ff_cold
+     - 0
+     - 28
+     - low
+     - 1.600 mV
+     - 300.8 s
+
+The same bench at tt with seven votes a bit took 912.4 s (907.3 s user and
+5.1 s sys, the 232.6 us transient; its post failed, because the schedule in
+``measure/wholecircuit.py`` had already moved), so the shorter calibration
+saves about ten CPU-minutes a corner.
+
+Product calibration on transistors
+----------------------------------
+
+``make calibration`` runs the product logic once at tt in one transient
+(``signoff sim benches/calibration.toml calibration --corner tt -j 1``,
+extracted core, outside CI): CAL at 3 us, CAL_DONE on falling edge 273, the
+held code in phases 274 and 275 and gain 4 in phases 276 and 277.
+
+Both searches dithered between codes 28 and 29 for their 128 tracking
+decisions, so each estimate is 28.5, the same as with two tracking decisions,
+and the held code is 29. CAL_DONE rose 272.25 periods (544.5 us) after CAL.
+Code 32 left -128.72 uV, and code 29 leaves -9.50 uV at gain 16 and 22.44 uV
+at gain 4, within 0.01 uV of the offset bench's one transient at tt. CAL_CLIP
+stayed low. The run took 2019.8 s user and 10.9 s sys (34 CPU-minutes, 556.6
+us of transient). The bench clock is typed out for 250 us, so the run writes
+its own clock with the same generator (``benches/include/clock_gen.py``) for
+the length that it needs.
+
+Logic flow and reset
+--------------------
+
+The reset test gives 0 unknown outputs. ``tests/faults/logic_clip_reset.patch``
+now applies to the new ``rtl/cal.sv``, and on a patched copy ``signoff sim
+signoff/cutazi.toml logic --corner tt`` gives 1 unknown output (logic_reset
+missed) and 10 failed checks of the logic bench.
+``signoff sim signoff/cutazi.toml flow --corner tt``: 0 routing violations,
+setup slack 18.131 ns (slow, the reset's 20 ns bound) and 19.218 ns (fast),
+hold slack 0.380 ns (slow) and 0.101 ns (fast), 147.6 s user and 16.8 s sys.
+Synthesis gives 594 cells with 63 flip-flops (287 and 41 before), most of them
+the two 13-bit sums, their adders and the 7-bit tracking count. flow/cal.sdc
+and flow/config.mk needed no change.
+
+Start-up check of every bias branch
+-----------------------------------
+
+The start-up bench ramps VDD from zero in 1 us and in 10 us and judged, 10 us
+after each ramp, the supply current (150 to 260 uA) and VX, and then the fifth
+and tenth amplify phases. Since VX is referred to VCM through the bias
+resistor, it reads 0.6 V whether or not the bias starts, and the supply window
+sees only the OTA's tail and sink. The small branches (vbnc, vbpc, vbcn, the
+Rz replica vrz) and the DAC reference were never read, so a part with a dead
+branch could pass (design review, case E4). The planted fault below shows it.
+With the DAC reference left without its feed, the tt run gave 180.5 uA, VX at
+0.6000 V and both phases at 0.7585 V against 0.7600 V expected, and every one
+of the old checks passed.
+
+What the bench reads
+~~~~~~~~~~~~~~~~~~~~
+
+``benches/startup.sp`` now saves only what ``measure/startup.py`` reads. That
+is OUT, VCM, CLK and the supply current, the six bias nets of the afe level
+(``xdut.xafe.vbn``, ``vbnc``, ``vbpc``, ``vbcn``, ``vrz``, ``vx``) and the
+current of one DAC unit cell. Each value is averaged over the clock period
+that starts 10 us after the ramp.
+
+No resistor carries the DAC unit current, so no node voltage follows it one to
+one. ``gref`` follows it only exponentially and moves with the process. We
+read the drain current of the bit-0 cell instead, ``xc0``, which is one unit,
+through PSP's ``ids`` output
+(``@n.xdut.xafe.xdac.xc0.nsg13_lv_nmos[ids]``). signoff renumbers the devices
+of the extracted core. The DAC is simulated from its schematic, and in these
+runs its devices keep their names. If the DAC is ever drawn and its devices
+renamed, the ``let`` that reads the current fails, ngspice reports an error
+and the bench fails rather than passes. In a hand-run tt start with the 1 us ramp,
+the bit-0 cell read 1.90 nA at 4 us, still rising, and the 69-unit reference
+``xmr`` read 1.89 nA a unit.
+
+Design values
+~~~~~~~~~~~~~
+
+One run of ``signoff sim signoff/cutazi.toml startup --corner CORNER`` a
+corner, with the bench of commit 000e656 (extracted core, bias tree and DAC
+from their schematics). The two ramps agree within 0.1 mV and 0.01 nA, so one
+value stands for both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - supply current (uA)
+     - 193.4
+     - 179.6
+     - 180.6
+     - 211.6
+   * - vbn (V)
+     - 0.3715
+     - 0.3819
+     - 0.4307
+     - 0.3387
+   * - vbnc (V)
+     - 0.7559
+     - 0.8572
+     - 0.7799
+     - 0.6921
+   * - vbpc (V)
+     - 0.5453
+     - 0.3881
+     - 0.3851
+     - 0.7135
+   * - vbcn (V)
+     - 0.7441
+     - 0.7432
+     - 0.7434
+     - 0.7359
+   * - vrz (V)
+     - 1.0753
+     - 0.9218
+     - 0.9523
+     - 1.2185
+   * - VX (V)
+     - 0.6000
+     - 0.6000
+     - 0.6000
+     - 0.6000
+   * - DAC unit current (nA)
+     - 8.53
+     - 6.57
+     - 7.86
+     - 9.95
+
+Ranges
+~~~~~~
+
+To size the ranges we ran a hand-written deck of the bias and DAC blocks alone
+(``.op`` with the kit's corner libraries, 10 uA into IBIAS, code 32 in phi1).
+Its operating point matches the start-up runs within 0.1 mV and 0.01 nA at
+tt. A half-fed branch is that deck with the branch's feed device at half
+width (``xp10``, ``xpnc``, ``xn3``, ``xp11``, ``xp8`` and the DAC's ``xp4``),
+and a dead one has the feed's gate tied to its own source rail. The mismatch
+sigma is the largest over 40 seeds (1 to 40) at each corner with the kit's
+mismatch libraries for MOS and resistors.
+
+A half-fed branch moves its node by less than the corners move it. vbn, for
+example, spans 92 mV over the four corners, but half of its feed lowers it by
+only 44 to 57 mV. One range over all corners would therefore let a half-fed
+branch through, so each range sits about the design value of its own corner.
+``measure/wholecircuit.py`` reads the corner from ``SIGNOFF_CORNER`` and fails
+on a corner that has no design values.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch
+     - Spread over corners
+     - Mismatch sigma
+     - Half-fed shift
+     - Dead
+     - Range about the design value
+   * - vbn
+     - 92 mV
+     - 4.4 mV
+     - 44 to 57 mV low
+     - near 0 V
+     - +-25 mV
+   * - vbnc
+     - 165 mV
+     - 12.7 mV
+     - 131 to 173 mV low
+     - below 0.1 V
+     - +-60 mV
+   * - vbpc
+     - 328 mV
+     - 10.1 mV
+     - 67 to 103 mV high
+     - within 0.15 V of VDD
+     - +-40 mV
+   * - vbcn
+     - 8 mV
+     - 6.3 mV
+     - 53 to 64 mV low
+     - near 0.25 V
+     - +-30 mV
+   * - vrz
+     - 297 mV
+     - 5.6 mV
+     - 40 to 54 mV low
+     - 0.36 to 0.43 V low
+     - +-24 mV
+   * - VX
+     - 0
+     - 0
+     - none
+     - none
+     - +-10 mV
+   * - DAC unit current
+     - 6.57 to 9.95 nA
+     - 0.16 in log
+     - 0.36 of the design value
+     - under 0.07 of it
+     - 0.55 to 1.9 times
+
+Every range holds at least 3.7 sigma of mismatch on each side, and a
+half-fed branch falls outside it by 16 mV or more (vrz at ff_cold is the
+closest). VX only finds a broken resistor, because it carries no DC. The
+supply window keeps its 150 to 260 uA at every corner. A half-fed vbn also
+raises vbcn, since the follower's sink copies vbn, so that fault names both
+nodes.
+
+The DAC unit current spreads widely with mismatch. Its 40 seeds at tt ran from
+6.0 to 12.5 nA about 8.5 nA, with a sigma of 1.32 nA. Most of that comes from
+the reference itself (1.27 nA a unit in ``xmr``), where the gm-tracking
+subtraction of ``xm2`` and ``xm3`` amplifies their mismatch, and the bit-0
+cell adds 4.3 %. The range is set in log terms for that reason.
+
+Planted fault
+~~~~~~~~~~~~~
+
+``tests/faults/circuit_bias_dac_feed.patch`` drops the line of ``xp4``, the
+PMOS copy of vbp that feeds the DAC reference's cascode ``xp4c``, as when a
+line is lost in an edit. The fault entry in ``signoff/cutazi.toml`` expects
+the startup row to fail. The patched copy was run at each corner with
+``signoff sim signoff/cutazi.toml startup --corner CORNER``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DAC unit current, ramp 1 us / 10 us
+     - Its range
+     - Supply current
+     - Fifth and tenth phases
+     - Failures
+   * - tt
+     - 0.067 / 0.066 nA
+     - 4.69 to 16.2 nA
+     - 180.5 uA
+     - 0.7585 V
+     - 2
+   * - ss_hot
+     - 0.428 / 0.431 nA
+     - 3.61 to 12.5 nA
+     - 168.3 uA
+     - 0.7586 V
+     - 2
+   * - ss_cold
+     - 0.0053 / 0.0053 nA
+     - 4.32 to 14.9 nA
+     - 168.8 uA
+     - 0.7590 V
+     - 2
+   * - ff_cold
+     - 0.066 / 0.066 nA
+     - 5.47 to 18.9 nA
+     - 197.4 uA
+     - 0.7577 V
+     - 2
+
+At every corner the only failures are the DAC unit current after each ramp.
+The bias nodes, the supply current, VX and the outputs all stay in range,
+because at code 32 the DAC's two outputs nearly cancel.
+
+We also tried the input pair's cascode gate without its feed, with the drain of
+``xp11`` typed ``vbnc`` for ``vbcn`` (tt). vbcn sat at 0.254 V and vbnc rose to
+0.966 V, and the new check, run on its tables, named both. The dead cascode also pulled OUT to
+0.516 V, so the old output check caught this fault as well. We planted the DAC
+fault instead, because only the branch check can catch it.
+
+Bench time
+~~~~~~~~~~
+
+The bench saves only the vectors above and runs its transient on KLU. In the
+tt tables KLU moved OUT by at most 9 uV, the supply current by 0.12 uA and VX
+by 2 uV over the whole record, with the same number of time points, and every
+printed figure stayed the same.
+
+Open points
+~~~~~~~~~~~
+
+The supply window was not changed. An operating point of the bias tree and
+the OTA alone (tt, 40 seeds) put the supply current at 184.3 uA with a sigma
+of 9.9 uA. 150 uA is therefore only about 3 sigma under the 180 uA of the ss
+corners.
+
+The design values come from one run a corner. Any change to the bias tree, the
+DAC or the core's bias loads needs those four runs again, with the table in
+``measure/wholecircuit.py`` updated.
+
+Layout Python in a fault's build
+--------------------------------
+
+signoff builds the layout fault of ``signoff/core.toml`` in a copy of the
+project with ``make -B layout``, and it sets PYTHON_EXE to its own interpreter
+when the calling shell has none. The Makefile ran the layout script with
+PYTHON_EXE, while ``.ci/install`` put gdstk into that interpreter only when
+CI's shell had the variable. On a machine without it the fault's build stopped
+with "No module named gdstk" and CI failed (design review, E5). The Makefile
+now runs the layout in python3, as it runs every other script, whatever
+PYTHON_EXE says, and ``.ci/install`` installs gdstk into python3 (and klayout,
+where python3 lacks it).
