@@ -322,3 +322,123 @@ of ccc23c3 and the crossings were run. D1 to D5 are the faults found.
        later commit had touched them.
      - docutils reads every file in doc/ with no warning
 
+
+Review of the drawn core, the model and the calibration
+-------------------------------------------------------
+
+With every row but logic_bench met and the core drawn, the core, the model and
+the calibration were read again with the extracted netlist of a clean-clone
+CI run (E1 to E4). That CI run found E5, and a supply-ripple run on the whole
+circuit found E6. E2 to E5 are closed here. E1 and E6 stay open for the next
+work, with the figures that show them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - E1
+     - The core is drawn as one device row under a bus of about 45 Metal4
+       tracks, one a net. The cell is 678 x 250 um (0.170 mm2) and devices
+       fill about 8 % of it. X carries 337 fF of wiring (245 fF to ground),
+       so Cp is about 0.54 pF against the plan's 0.2 pF, and X sits 11.6 and
+       11.9 fF from phi1e and phi1eb. Gain 16 stays near 16 only because X is
+       27 fF heavier to ground than Y. The offset before trim is -12 uV on the
+       schematic and 129 uV on the extracted core at tt. The mirror and
+       cascodes alternate ABAB and the pair is interdigitated in one dimension.
+     - area of a per-core IP, settling and noise margin, a gain that rests on
+       a routing asymmetry
+     - Open. The next work draws the core as a floorplan (the plan's "Changes
+       after the drawn core"), with goals on its area and the wiring of X and
+       Y.
+     - CIRUN_E1
+   * - E2
+     - The search kept only the sign of each decision. With the noise of one
+       decision at 2.8 LSB, seven-vote majorities left the held code scattered
+       by 0.82 to 0.84 LSB against 0.5.
+     - 99 uV at 3 sigma on every part, 40 % of the offset limit
+     - Each search ends with 128 tracking decisions whose codes are summed,
+       and the rounded mean of the two searches' mean codes is held. CAL_DONE
+       comes 272 periods after CAL. The transistor benches elaborate two
+       tracking decisions, because a transient has no device noise.
+     - CIRUN_E2
+   * - E3
+     - The model's Cs/Cf was the closed-loop gain of the front end's own
+       step run with the finite-gain factor put back, so the ramp re-measured
+       its end points, and the capacitor run's ratio (15.81 and 3.97) went
+       unused. The slew was the larger range's.
+     - model_agreement could not see a missing term
+     - The model's gain comes from the charge on X, Y and the joined plates,
+       with every capacitance from an AC run of the static phases at 1 kHz.
+       The X/Y imbalance (+1.15 %) and Y's coupling to OUT (+0.37 %) were the
+       missing terms, not the switches' charge. A0 and beta come from their
+       own AC runs, and slew and tau from step runs of each range.
+     - CIRUN_E3
+   * - E4
+     - VX is referred to VCM through a resistor, so it reads 0.6 V whether or
+       not the bias starts, and the supply window saw only the OTA. A part
+       with its DAC reference left without feed passed every start-up check
+       (180.5 uA, VX 0.6000 V, both phases in their window at tt).
+     - a dead bias branch passes
+     - Every bias node and the DAC unit current are checked against ranges
+       about each corner's design value after each ramp. The planted fault
+       ``tests/faults/circuit_bias_dac_feed.patch`` removes that feed.
+     - CIRUN_E4
+   * - E5
+     - With PYTHON_EXE unset, the layout fault's build ran the layout script
+       in signoff's own Python, which had no gdstk, and CI failed.
+     - CI fails on a clean machine
+     - The Makefile runs the layout in python3 whatever PYTHON_EXE says, and
+       ``.ci/install`` installs gdstk there.
+     - CIRUN_E5
+   * - E6
+     - 10 mV of sine on VDD at 730 kHz, with +5 mV held at the input at gain
+       16 and the calibrated code loaded, moved OUT at the end of phi2 by up
+       to 5.6 mV (0.35 mV input-referred, 29 dB), more than the offset limit.
+       The amplify phase's transfer from VDD to OUT is 0.014 at 10 kHz, 0.048
+       at 100 kHz, 0.32 at 730 kHz and 0.96 at 10 MHz. The second stage is a
+       PMOS whose source is VDD, and above the loop's bandwidth Cc holds its
+       gate to OUT.
+     - a telemetry IP whose output follows its own supply above 100 kHz
+     - Open. The next work lets the supply face only current sources whose
+       gates are referred to VDD, within the two-stage Miller OTA with its
+       triode Rz, and adds a ripple bench at every corner.
+     - the review's ripple run on the whole circuit (ffcbf32, extracted core,
+       tt); the project has no ripple bench yet
+
+The plan for this work was read once more before it began (P1 to P5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 50 46
+
+   * - Case
+     - Failing case
+     - Fix
+   * - P1
+     - A cap of 150 CPU-minutes cannot hold the locked 16 samples, a longer
+       calibration at four corners, a start-up fault and a ripple bench.
+     - a cap of 200 CPU-minutes, with a table by bench in the README and time
+       won where no figure moves
+   * - P2
+     - A cascoded PMOS source on OUT reaches only about 0.84 V at 1.08 V, and
+       a PMOS pair at VX = 0.6 V does not fit under 1.08 V at ss and 0 C.
+     - for E6, a folded first stage on the NMOS pair and a PMOS source on OUT
+       with its gate referred to VDD
+   * - P3
+     - Ripple on a harmonic of the clock is sampled at one phase and can read
+       a quarter of the real move.
+     - ripple at 230 kHz, 730 kHz and 2.23 MHz, in windows of six periods or
+       more
+   * - P4
+     - A logic bench with today's noise (109.9 uVrms) can pass a search that a
+       noisier OTA would fail.
+     - the logic bench draws 120 uVrms a decision, the specification's limit
+   * - P5
+     - A row met now could be parked as pending after a rebuild.
+     - only a row never met may stand pending, with analysis and three
+       attempts
