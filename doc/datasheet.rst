@@ -39,7 +39,7 @@ The trim DAC adds a current to one side of the OTA's first-stage load in phi2
 only, so auto-zero cannot cancel it. It moves the input-referred offset by
 39.8 uV a code at gain 16, which gives about +-1.27 mV around mid-scale
 (code 32), and a higher code lowers OUT (the model bench's trim run at tt,
-extracted core, CI run of ccc23c3).
+extracted core, CI run of 1beea91).
 
 Block diagram
 -------------
@@ -223,7 +223,7 @@ real-number model of model/cutazi.sv. The limits are the specification's.
 
 The runs are:
 
-* CI: the CI run of ccc23c3 on 2026-12-26 (``.ci/run`` on a clean clone,
+* CI: the CI run of 1beea91 on 2026-12-26 (``.ci/run`` on a clean clone,
   which runs ``signoff run`` on signoff/cutazi.toml and signoff/core.toml) at
   tt, ss_hot, ss_cold and ff_cold, with the 16-sample mismatch run at tt. Its
   tt runs give the typical column.
@@ -257,15 +257,15 @@ The runs are:
      - CI
    * - Input offset at gain 16 after auto-zero and trim
      - at most 250 uV
-     - 39.2 uV
-     - ss_hot
-     - 30.1 uV
+     - 29.1 uV
+     - ss_cold
+     - 9.5 uV
      - extracted core
      - CI
    * - The same over the mismatch run
      - at most 250 uV
-     - 31.2 uV
-     - tt, sample 11 of 16
+     - 19.2 uV
+     - tt, sample 4 of 16
      -
      - extracted core
      - CI
@@ -278,9 +278,9 @@ The runs are:
      - CI
    * - Input offset at gain 4 with the gain-16 code
      - reported
-     - 33.1 to 74.3 uV
+     - 9.1 to 27.2 uV
      - four corners
-     - 69.6 uV
+     - 22.4 uV
      - extracted core
      - CI
    * - Offset after trim over supply and temperature
@@ -363,16 +363,16 @@ The runs are:
    * - Model against transistors, settled output on a 32-step ramp in each
        range
      - at most 2.0 mV
-     - 0.43 mV
+     - 0.45 mV
      - tt only, gain 4
-     - 0.43 mV
+     - 0.45 mV
      - model against the extracted core
      - CI (model)
    * - Failed checks of the calibration bench around the model
      - 0
-     - 4, missed
+     - 0
      - no corner
-     - 4
+     - 0
      - model and RTL in Icarus
      - CI (logic)
    * - Unknown logic outputs after reset (Icarus)
@@ -391,31 +391,29 @@ The runs are:
      - CI (flow)
    * - Setup slack of the logic, slow and fast corners, 5 % derate
      - at least 0 ns
-     - 18.53 ns
+     - 18.13 ns
      - slow
      -
      - routed logic
      - CI (flow)
    * - Hold slack of the logic, slow and fast corners, 5 % derate
      - at least 0 ns
-     - 0.100 ns
+     - 0.101 ns
      - fast
      -
      - routed logic
      - CI (flow)
 
-The calibration bench misses its row. Every check of the sequence passes,
-but with 109.9 uVrms of noise on each latch decision the held code scatters
-by 0.82 to 0.84 LSB over 200 seeded calibrations, against the 0.5 LSB that the
-offset budget allows for it. That is 33 uV, or 99 uV at 3 sigma, which added
-in quadrature to the rest of the offset budget (197 uV) gives 221 uV of the
-250 uV limit. A transient has no device noise, so the offset rows above do
-not contain this spread.
+The calibration bench holds the code within half a step. With 120 uVrms of
+noise on each latch decision and 2 mV of latch offset, the held code scatters
+by 0.20 to 0.49 LSB over 200 seeded calibrations at each of four true codes,
+against the 0.5 LSB that the offset budget allows for it. A transient has no
+device noise, so the offset rows above do not contain this spread.
 
 The specification's stretch rows are met at every corner: gain error at most
 1.0 % in both ranges and offset after trim at most 100 uV, also over the
-mismatch run. The offset rows use a search elaborated with one latch decision
-a bit, because a transient has no device noise. The noise figure is the sum in
+mismatch run. The offset rows use a search elaborated with two tracking
+decisions, because a transient has no device noise. The noise figure is the sum in
 power of two .noise runs with each phase held static (ngspice has no periodic
 noise analysis): 104.7 uVrms sampled in phi1 and 33.4 uVrms from the amplify
 phase. The drawn core covers 0.170 mm2 and passes the kit's DRC and LVS.
@@ -463,8 +461,9 @@ corner). Calibration forces gain 16 whatever RANGE is.
        be low at a falling edge before it rises, so a second calibration
        needs CAL low for a period in between.
    * - CAL rising edge to CAL_DONE rising
-     - on the 89th falling CLK edge after CAL rises, 176 to 178 us at
-       500 kHz (176.5 us in the system run at tt)
+     - on the 273rd falling CLK edge after CAL rises, 544 to 546 us at
+       500 kHz (544.5 us in the product calibration run at tt,
+       ``make calibration``)
    * - CAL during calibration
      - ignored
    * - TRIM_LOAD
@@ -483,9 +482,13 @@ corner). Calibration forces gain 16 whatever RANGE is.
        ramps of 1 and 10 us, every corner)
 
 During calibration OUT does not follow the input, because the IP shorts its
-input and applies trial codes. The calibration search takes seven latch
-decisions a bit and runs twice, the second time with the latch inputs swapped,
-and the trim register takes the rounded mean of the two codes.
+input and applies trial codes. The search runs twice, the second time with the
+latch inputs swapped. Each time it sets the six bits with one latch decision a
+bit and then tracks the threshold for 128 periods, stepping the code by one on
+each decision, and its estimate is the mean of the codes it tried. The trim
+register takes the rounded mean of the two estimates. With 120 uVrms of noise
+on each latch decision the held code scatters by at most 0.49 LSB (the logic
+bench, model).
 
 Production trim
 ---------------
@@ -502,7 +505,7 @@ At test:
 2. Hold RST_N low until the supply has settled, then release it and wait
    five clock periods (10 us).
 3. Raise CAL and keep it high across at least one falling CLK edge.
-4. Wait until CAL_DONE is high (178 us at 500 kHz is always enough).
+4. Wait until CAL_DONE is high (546 us at 500 kHz is always enough).
 5. Read TRIM[5:0] and CAL_CLIP.
 6. If CAL_CLIP is low, store the TRIM code in the product's non-volatile
    memory (fuses or OTP outside the IP).
@@ -516,9 +519,9 @@ After every power-up:
    from the first amplify phase that uses the code, but not before the fifth
    amplify phase after RST_N rises.
 
-CAL_CLIP high means that at least one of the two searches ended at code 0 or
-63, so the offset before trim lies at or beyond the edge of the trim range and
-the stored code may leave more than 250 uV. Repeat steps 3 to 5 once. If
+CAL_CLIP high means that the estimate of at least one of the two searches
+rounds to code 0 or 63, so the offset before trim lies at or beyond the edge of
+the trim range and the stored code may leave more than 250 uV. Repeat steps 3 to 5 once. If
 CAL_CLIP is high again, reject the part. The largest offset before trim in
 the CI run was 179 uV against a trim range of about +-1.27 mV, so a clip
 points to a defect rather than to normal spread.
@@ -529,7 +532,7 @@ Curves
 The curves are drawn by ``measure/plots.py`` (``make plots``) from the tables
 that the benches write into their run folders, and the small print under each
 names the run folder and its view. Every curve but the drift comes from the run
-folders of the CI run of ccc23c3 (build/ci-ccc23c3 is a copy of that run's
+folders of the CI run of 1beea91 (build/ci-1beea91 is a copy of that run's
 build/signoff folder).
 
 .. figure:: plots/settling_ss_hot.png
@@ -579,22 +582,25 @@ build/signoff folder).
 Limitations
 -----------
 
-These points are known. Only the first stands in signoff/pending, because it
-is the only one that misses a row of the specification.
+These points are known. None of them misses a row of the specification.
 
-* The calibration search misses its own bench. With the noise of a real part
-  on each latch decision the held code scatters by 0.82 to 0.84 LSB (33 uV)
-  against the 0.5 LSB of the offset budget. A search that meets it would
-  spend about twice as many decisions near the final code and take about
-  twice as long (doc/design_notes.rst, "Calibration noise in the logic
-  bench").
 * The trim step drifts by 8.7 % (slow and cold) and 8.9 % (fast and hot at
   1.08 V) over 0 to 105 C against the design's 5 % (``make crossings``,
   doc/crossings.rst, schematic). The codes found are close to mid-scale, so
   the offset after trim stays within 44.9 uV at every supply and temperature
   of the five processes (the drift run above). A part that needs the whole
   trim range would move by up to about 108 uV.
-* The wiring capacitance from X to OUT in the drawn core is 2.07 fF against
-  the plan's 0.3 fF. The gain rows are met with margin all the same.
+* OUT follows ripple on VDD above about 100 kHz. In a ripple run of the design
+  review (extracted core, tt, +5 mV at the input at gain 16, calibrated code)
+  10 mV of sine on VDD at 730 kHz moved OUT at the end of phi2 by up to
+  5.6 mV, 0.35 mV referred to the input, which is more than the offset limit.
+  The second stage's source is VDD, and above the loop's bandwidth Cc holds
+  its gate to OUT. Until the OTA is changed the supply of the IP must be
+  filtered, and no bench of the IP holds a figure for it yet.
+* The drawn core covers 0.170 mm2, and the summing node X carries 337 fF of
+  wiring, so its parasitic with the OTA's input is about 0.54 pF against the
+  plan's 0.2 pF. X also sits 11.6 and 11.9 fF from phi1e and phi1eb. The wiring capacitance from X to OUT is
+  2.07 fF against the plan's 0.3 fF. The gain, settling and noise rows are
+  met all the same.
 * Only the amplifier core is drawn. The clock generator, bias, DAC, latch,
   input switches and logic are simulated from their schematics.

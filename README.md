@@ -4,7 +4,7 @@ Cutazi is an auto-zeroed switched-capacitor current-sense amplifier for per-core
 telemetry, in IHP SG13G2 with sg13_lv MOS at 1.2 V. It reads a shunt or droop voltage at
 gain 16 (±18 mV) or gain 4 (±75 mV) and drives a single-ended output about VCM into 1 pF,
 valid in every amplify phase of a 500 kHz clock. A 6-bit trim DAC, set by an on-chip
-successive-approximation search, removes the offset that auto-zero leaves.
+search (successive approximation followed by tracking), removes the offset that auto-zero leaves.
 
 The datasheet, with the pins, the electrical characteristics, the timing and the production
 trim procedure, is `doc/datasheet.rst`.
@@ -46,32 +46,36 @@ or 4 Cu (gain 4), with Cs = 16 Cu and Cu = 200 fF; the idle units are held at VX
 ```
 
 After a rising edge on CAL the logic forces gain 16 and the input short, waits two periods,
-and runs two searches over bits 5 to 0, the second with the latch inputs swapped and its
-decision inverted. Each bit is the majority of seven latch decisions (VOTES). The rounded
-mean of the two codes is held, CAL_CLIP rises if a search ended at 0 or 63, and CAL_DONE
-rises after about 88 periods (176 us). The code is found at 27 C and 1.2 V, read from TRIM
-and stored outside the IP, and TRIM_LOAD writes it back after power-up.
+and runs two searches, the second with the latch inputs swapped and its decision inverted.
+Each search sets bits 5 to 0 with one latch decision a bit and then tracks the threshold for
+128 periods: each decision steps the code up or down by one, and the trial codes are summed.
+The mean code of each search is its estimate, and the rounded mean of the two is held. Because
+every tracking decision counts, the held code repeats within half a step when each decision
+carries the noise of a real latch (120 uVrms referred to the input). CAL_CLIP rises if either
+estimate rounds to 0 or 63, and CAL_DONE rises 272 periods (about 545 us) after CAL. The code
+is found at 27 C and 1.2 V, read from TRIM and stored outside the IP, and TRIM_LOAD writes it
+back after power-up.
 
 ## Results
 
-Figures from the CI run of ccc23c3 on 2026-12-26 (`.ci/run` on a clean clone with an empty HOME,
-which runs `signoff run` on `signoff/core.toml` and `signoff/cutazi.toml`; corners tt, ss_hot,
-ss_cold and ff_cold, and the 16-sample mismatch run at tt). "Limit" is the specification's,
-"Worst" the worst corner or sample. The view column says what was simulated: "extracted core"
-is the drawn core extracted by Magic (capacitance only) with the blocks around it from their
-schematics, "schematic" is every block from its schematic, and "model" the real-number model
-in Icarus. signoff prints each row of `signoff/cutazi.toml` as "on the schematic", because the
-blocks outside the core are not drawn; the core in those runs is the extracted one (the runs'
-`cells.spice` reads "core, extracted by Magic"), and a 'tool:' row in `signoff/pending` says so.
+Figures from the CI run of 1beea91 on 2026-12-26 (`.ci/run` on a clean clone with an empty HOME
+and PYTHON_EXE unset, which runs `signoff run` on `signoff/core.toml` and `signoff/cutazi.toml`;
+corners tt, ss_hot, ss_cold and ff_cold, and the 16-sample mismatch run at tt). "Limit" is the
+specification's, "Worst" the worst corner or sample. The view column says what was simulated:
+"extracted core" is the drawn core extracted by Magic (capacitance only) with the blocks around
+it from their schematics, "schematic" is every block from its schematic, and "model" the
+real-number model in Icarus. signoff prints each row of `signoff/cutazi.toml` as "on the
+schematic", because the blocks outside the core are not drawn. The core in those runs is the
+extracted one (each run's `cells.spice` reads "core, extracted by Magic").
 
 | Row | Limit | Worst | Where | View |
 |---|---|---|---|---|
 | gain_error_g16 | at most 2.0 % | 0.22 % | ss_cold | extracted core |
 | gain_error_g4 | at most 2.0 % | 0.60 % | ff_cold | extracted core |
-| offset_g16 | at most 250 uV | 39.2 uV | ss_hot | extracted core |
-| offset_g16_mismatch | at most 250 uV | 31.2 uV | tt, sample 11 of 16 | extracted core, mismatch run |
+| offset_g16 | at most 250 uV | 29.1 uV | ss_cold | extracted core |
+| offset_g16_mismatch | at most 250 uV | 19.2 uV | tt, sample 4 of 16 | extracted core, mismatch run |
 | offset_g16_untrimmed | reported | 80.6 to 179 uV | 4 corners | extracted core (129 uV at tt) |
-| offset_g4 | reported | 33.1 to 74.3 uV | 4 corners | extracted core (69.6 uV at tt) |
+| offset_g4 | reported | 9.1 to 27.2 uV | 4 corners | extracted core (22.4 uV at tt) |
 | dc_gain | at least 64 dB | 80.0 dB | ss_hot | extracted core |
 | phase_margin_az | at least 55 deg | 70.5 deg | ff_cold | extracted core |
 | phase_margin_amplify | at least 55 deg | 78.7 deg | ss_cold | extracted core |
@@ -81,31 +85,35 @@ blocks outside the core are not drawn; the core in those runs is the extracted o
 | startup | 0 failures | 0 | every corner | extracted core |
 | function_tt, function | 0 misses | 0 | every corner | extracted core |
 | dac_reference_stability | at least 55 deg | 67.9 deg | ff_cold | schematic (the DAC is not drawn) |
-| model_agreement | at most 2.0 mV | 0.43 mV | tt, gain 4 (0.09 mV at gain 16) | model against the extracted core |
-| logic_bench | 0 failures | 4, missed | no corner | model and RTL in Icarus |
+| model_agreement | at most 2.0 mV | 0.45 mV | tt, gain 4 (0.09 mV at gain 16) | model against the extracted core |
+| logic_bench | 0 failures | 0 | no corner | model and RTL in Icarus |
 | logic_reset | 0 unknown outputs | 0 | no corner | RTL in Icarus |
 | flow_routing | 0 violations | 0 | flow's slow and fast corners | routed logic |
-| flow_setup | at least 0 ns | 18.53 ns | slow | routed logic, 5 % derate |
-| flow_hold | at least 0 ns | 0.100 ns | fast | routed logic, 5 % derate |
+| flow_setup | at least 0 ns | 18.13 ns | slow | routed logic, 5 % derate |
+| flow_hold | at least 0 ns | 0.101 ns | fast | routed logic, 5 % derate |
 | core_phase_margin_az | at least 55 deg | 71.2 deg | ff_cold | extracted core alone (`signoff/core.toml`) |
 
-`signoff/core.toml` gives SIGNOFF PASS. `signoff/cutazi.toml` gives SIGNOFF OPEN with 19 of its
-20 rows met, every planted fault caught, and one row open: logic_bench, whose held code scatters
-by 0.82 to 0.84 LSB against the 0.5 LSB of the offset budget (see "Calibration logic" below and
-`doc/design_notes.rst`). It stands in `signoff/pending` with its three recorded attempts.
+Both configurations give SIGNOFF PASS. `signoff/cutazi.toml` meets its 20 rows and catches its
+four planted faults, and `signoff/core.toml` its row and its layout fault. The stretch rows of
+the specification (gain error at most 1.0 %, offset after trim at most 100 uV) are met at every
+corner and sample. `signoff/pending` is empty.
+
+The search found code 29 at tt, 30 at ss_hot and ss_cold and 28 at ff_cold, with both estimates
+equal (28.5 at tt), and CAL_CLIP stayed low everywhere. The system bench's largest error was
+1.60 mV at ff_cold against its window. Over the mismatch run the codes were 27 to 29 and the
+offset before trim 91.7 to 150.7 uV.
 
 The drawn core passes the kit's DRC with no error and LVS against `circuit/core.spice` in the
-same run, and it covers 0.170 mm2. The wiring capacitance from X to OUT and `fb` is 2.07 fF
-against the plan's 0.3 fF, a stretch row of `signoff/core.toml` that signoff prints as missed
-in every run; the gain rows that it moves are met with margin.
+same run, and it covers 0.170 mm2 (`core.area_um2` 169,820). The wiring capacitance from X to
+OUT and `fb` is 2.07 fF against the plan's 0.3 fF, a stretch row of `signoff/core.toml` that
+signoff prints as missed in every run. The gain rows that it moves are met with margin.
 
 Offset drift with the code held from 27 C and 1.2 V is in `doc/offset_drift.rst` (schematic,
-`make offset-drift`): at most 44.9 uV over 1.08 to 1.32 V and 0 to 105 C at the tt, ff, ss, sf
-and fs processes. The crossings of process, supply, temperature and passives are in
-`doc/crossings.rst` (schematic, `make crossings`). Every block works at every crossing, and the
-trim step drifts 5.1 to 8.9 % over temperature at four of them, against the plan's 5 %, which
-the drift run shows to cost at most a few uV at the codes found. The runs that no row holds
-are in `doc/review_runs.rst`.
+`make offset-drift`): DRIFT_SENTENCE The crossings of process, supply,
+temperature and passives are in `doc/crossings.rst` (schematic, `make crossings`). Every block
+works at every crossing, and the trim step drifts 5.1 to 8.9 % over temperature at four of
+them, against the plan's 5 %, which the drift run shows to cost at most a few uV at the codes
+found. The runs that no row holds are in `doc/review_runs.rst`.
 
 ## Ports
 
@@ -166,42 +174,54 @@ method=gear rshunt=1e12`; `doc/design_notes.rst` says why.
 | dac_loop | phase margin of the trim DAC's reference loop in phi2 | AC deck, post |
 | noise | the phi1 sampled term and the amplify term, a .noise estimate | deck |
 | supply | average VDD current over two periods | deck |
-| startup | supply ramps of 1 and 10 us against the design ranges and VCM + G Vin | `measure.startup` |
+| startup | supply ramps of 1 and 10 us: every bias node and the DAC unit current against their design ranges, and OUT against VCM + G Vin | `measure.startup` |
 | system | calibration at the corner, four levels in each range, RANGE moved inside a phi2, common mode moved between phases | deck, post |
-| offset | offset before trim, both search codes, offset after trim at gain 16 and gain 4 | `measure.offset` |
-| model | the model's parameters from block runs, and the largest settled-output difference between the whole circuit and the model on a 32-step ramp in each range | `measure.model`, tt only |
+| offset | offset before trim, both search estimates and the held code, offset after trim at gain 16 and gain 4 | `measure.offset` |
+| model | the model's parameters from block runs, the largest settled-output difference between the whole circuit and the model on a 32-step ramp in each range, and the full-scale step at gain 16 on both | `measure.model`, tt only |
 | logic | failed checks of the calibration around the model, unknown outputs after reset | `measure.logic`, Icarus, no corner |
 | flow | routing violations, worst setup and hold slack at the slow and fast corners | `flow/run.py`, OpenROAD, no corner |
 
-The offset bench searches at 27 C and 1.2 V and then holds the code at the corner. Its
-search logic is elaborated with VOTES = 1, because a transient has no device noise and seven
-identical decisions give the same bit as one. d_cosim runs once in an ngspice process, so
-the offset and start-up benches run one process a transient.
+The offset bench searches at 27 C and 1.2 V and holds the code at the corner. At tt and in
+its mismatch samples the search condition is the corner itself, so search and hold run in one
+transient there, and at the other corners they are two processes. The offset and system benches
+elaborate the logic with two tracking decisions and one vote a bit (`build/rtl/cal_short.vvp`,
+which `make rtl` builds), because a transient has no device noise and any even tracking length
+then gives the same estimate, half a code above the lower of the two codes that the search
+dithers between. `make calibration` runs the product length once on transistors at tt, outside
+CI (see "Calibration logic"). d_cosim runs once in an ngspice process, so the offset and
+start-up benches run one process a transient.
 
 ### Time of each bench
 
-The wall time of each bench's runs in the CI run of ccc23c3, read from the times of the files
-in each run folder. ngspice runs one thread and up to eight runs shared the 8 cores, so each
-figure is close to the CPU time of its runs (the model and logic benches run two processes at
-once). The whole CI run took 29.5 minutes, and signoff's faults line gives 388 s for the three
-planted faults of `signoff/cutazi.toml`. The next CI run, of eb8cf53 (documents and the plot
-script only), gave the same figures in 31.5 minutes, so the run now sits at the 30 minutes that
-CI aims at, give or take the load of the machine.
+CPU time (user plus sys) of the CI run of 1beea91, taken by `python3 -m measure.cputime` around
+`.ci/run`, which reads every process of the run from /proc each half second and charges it to
+the run folder that it works in. The whole run took 150.3 CPU-minutes (`time`: 149.2 user and
+1.1 sys) and 27.6 minutes on 8 cores, so a machine with 2 cores needs about 75 minutes if the runs keep
+both cores busy. The
+samples account for 148.7 of the 150.3 CPU-minutes, and the rest is processes shorter than a
+sample and the last half second of each.
 
-| Bench | Runs | Total | Longest run |
+| Configuration | Bench | Runs | CPU-min |
 |---|---|---|---|
-| dac_loop | 4 | 1.1 min | 0.5 min (ff_cold) |
-| flow | 1 | 2.1 min | 2.1 min |
-| gain | 4 | 6.2 min | 1.7 min (ss_cold) |
-| logic | 1 | 4.3 min | 4.3 min |
-| loop | 4 | 2.3 min | 0.7 min (ss_cold) |
-| model | 1 | 7.0 min | 7.0 min |
-| noise | 1 | 0.2 min | 0.2 min |
-| offset | 20 (4 corners, 16 samples at tt) | 64.1 min | 3.4 min (tt sample 5) |
-| settling | 4 | 37.9 min | 9.7 min (ff_cold) |
-| startup | 4 | 11.5 min | 3.0 min (ff_cold) |
-| supply | 1 | 9.8 min | 9.8 min |
-| system | 4 | 90.7 min | 22.9 min (ss_cold) |
+| cutazi | offset | 4 corners, 16 samples at tt | 65.5 |
+| cutazi | planted faults | dac_loop, model, logic and startup again, at their corners | 23.8 |
+| cutazi | system | 4 | 19.5 |
+| cutazi | startup | 4 (two ramps each) | 11.9 |
+| cutazi | model | 1 (seven ngspice runs) | 10.4 |
+| cutazi | gain | 4 | 4.3 |
+| cutazi | settling | 4 | 3.7 |
+| cutazi | loop | 4 | 2.2 |
+| cutazi | logic | 1 (Icarus) | 2.0 |
+| cutazi | dac_loop | 4 | 1.2 |
+| cutazi | supply | 1 | 0.5 |
+| cutazi | noise | 1 | 0.2 |
+| core | core_loop, drc, lvs, pex, core_xout and the layout fault | | 0.9 |
+| | `make all`, pytest, signoff itself and the flow | | 2.4 |
+
+The flow bench runs the OpenROAD flow from `$FLOW_HOME`, so the sampler charges its processes
+to the last row. The offset bench is the largest, because its 16
+mismatch samples are locked and each is a whole-circuit transient of about 52 us with the
+calibration. At tt and in those samples one transient serves both the search and the hold.
 
 ## Model
 
@@ -209,41 +229,79 @@ CI aims at, give or take the load of the machine.
 OUT moves to VX, and the input plates take INP - INN as phi1 ends (zero while the calibration
 short is asserted). In phi2 OUT moves to
 
-    OUT = VCM + G (Vin + Vos + (code - 32) Vtrim / (beta Cs/Cf)),   G = (Cs/Cf) / (1 + 1 / (beta A0))
+    OUT = VCM + G (Vin + Vos) + (code - 32) Vtrim / (beta (1 + 1 / (beta A0)))
 
-first at the slew limit and then with one settling pole, on a 1 ns step. Every parameter is a
-plusarg with a typical default. The model bench (`measure/model.py`, tt only) makes them from
-block runs of the front end on the extracted core, each its own ngspice process on the same
-cells and seed, and then runs a 32-step ramp from -FS to +FS in each range on the whole circuit
-with the logic (code 12 loaded through TRIM_LOAD) and the same ramp and code on the model. Each
-level is set while the input switches are open, and OUT is compared 20 ns before each phi2
-ends. In the CI run of ccc23c3:
+first at the slew limit of the range and then with one settling pole. G comes from the charge
+that phi1 leaves on X, on Y and on the two input plates. In phi2 the plates are joined and
+float, and the loop keeps X - Y near zero, so X and Y move together. For each volt of INP - INN
+let X and Y move by u, the joined plates by b and OUT by g:
+
+    X:      (cs + cf + cx) u - cs b - cf g     = -cs_sample / 2
+    Y:      (csn + cyo + cy) u - csn b - cyo g = csn_sample / 2
+    plates: (cs + csn + cb) b - (cs + csn) u   = (cs_sample - csn_sample) / 2
+    G = g / (1 + 1 / (beta A0))
+
+With matched X and Y networks each half gives Cs / 2Cf and G is Cs/Cf. The X/Y imbalance
+(cf + cx against cy) and the coupling from Y to OUT (cyo) are what lift the gain of the
+switched circuit above the capacitor ratio, by 1.2 % and 0.4 % at gain 16.
+
+Every parameter is a plusarg with the typical value as its default. The model bench
+(`measure/model.py`, tt only) makes them from block runs of the front end on the extracted
+core, each its own ngspice process on the same cells and seed, and takes none from the runs that
+it compares. It then runs a 32-step ramp from -FS to +FS in each range on the whole circuit with
+the logic (code 12 loaded through TRIM_LOAD) and the same ramp and code on the model. Each level
+is set while the input switches are open, and OUT is compared 20 ns before each phi2 ends. In the
+CI run of 1beea91:
 
 | Parameter | Value | Block run |
 |---|---|---|
-| A0 | 24430 (87.8 dB) | `gain.sp`, static auto-zero phase, AC at 1 Hz |
-| beta, gain 16 and 4 | 0.0508, 0.171 | `gain.sp`, static amplify phase, AC at 100 kHz |
-| Cs/Cf, gain 16 and 4 | 16.046, 4.022 | `step.sp`, switched front end at -FS and +FS, finite-gain term taken out |
-| tau, gain 16 and 4 | 77.8 ns, 23.4 ns | `step.sp` |
-| tau in phi1 | 7.5 ns | `step.sp` |
-| slew | 20.5 V/us, the larger of the steps at gain 16 (7.1) and gain 4 (20.5) | `step.sp` |
-| Vtrim at the OTA input | -32.44 uV a code (-39.8 uV at the input at gain 16) | `trim.sp`, static amplify phase, code 0 and each bit |
+| A0 | 24432 (87.8 dB) | `gain.sp`, CLK held high, AC at 1 Hz |
+| beta, gain 16 and 4 | 0.05077, 0.1714 | `gain.sp`, CLK held low, AC at 100 kHz |
+| cs_sample, csn_sample | 3219.7, 3219.5 fF | `caps.sp`, CLK held high, AC at 1 kHz, INP then INN driven |
+| cs, csn, cb | 3222.2, 3223.5, 1107.0 fF | `caps.sp`, CLK held low at gain 16, joined plates driven |
+| cf, gain 16 and 4 | 203.69, 810.97 fF | `caps.sp`, OUT driven, current into X |
+| cyo, gain 16 and 4 | 0.81, 4.87 fF | `caps.sp`, OUT driven, current into Y |
+| cx, gain 16 and 4 | 404.8, 504.9 fF | `caps.sp`, X and Y driven together |
+| cy, gain 16 and 4 | 584.1, 1286.7 fF | `caps.sp`, X and Y driven together |
+| tau, gain 16 and 4, phi1 | 77.8, 23.4, 7.5 ns | `step.sp`, the -FS step of each range and the auto-zero step |
+| slew, gain 16 and 4, phi1 | 7.1, 20.5, 100 V/us | `step.sp`, the same steps |
+| Vtrim at the OTA input | -32.44 uV a code (-39.8 uV at the input at gain 16) | `trim.sp`, CLK held low, code 0 and each bit |
 | Vos at code 32, gain 16 and 4 | -128.8 uV, -118.8 uV | `offset.sp`, switched front end, input shorted |
 | VX | 0.59999 V | `offset.sp` |
 
-The model agrees with the transistors within 0.09 mV at gain 16 and 0.43 mV at gain 4
-(`model.error_mv` 0.43 against 2.0). What is left at gain 4 is a bow toward +FS that a linear
-model does not carry. The planted fault `tests/faults/circuit_dac_phase.patch` swaps phi2 and
-phi2b on the DAC, so auto-zero takes the trim in and the amplify phase shows it reversed; the
-static trim run then reads no step, and model_agreement catches the fault at 12.9 mV. The trim
-transfer of the block run is plotted in the datasheet.
+The capacitor run is made at 1 kHz, because at 100 kHz the first stage's output follows OUT
+through Cc and Y's coupling to OUT reads 1.21 fF instead of 0.81. The capacitances give G of
+16.034 and 4.0208, against capacitor ratios cs / cf of 15.819 and 3.973.
+
+The model agrees with the transistors within 0.09 mV at gain 16 and 0.45 mV at gain 4
+(`model.error_mv` 0.446 against 2.0). What is left at gain 4 is a bow toward +FS that a
+linear model does not carry. Beside the ramp the bench compares the last phase of the gain-16
+ramp, +FS from VX, as a waveform, which gives the model no parameter: the transistors reach
+1 mV of their final value 428.8 ns into phi2 and the model 443.5 ns, and the largest
+difference, 10.8 mV, falls 3 ns into phi2, where the model starts at once and the circuit
+waits for the clock generator. The planted fault `tests/faults/circuit_dac_phase.patch` swaps
+phi2 and phi2b on the DAC, so auto-zero takes the trim in and the amplify phase shows it
+reversed. The static trim run then reads no step, and model_agreement catches the fault (12.8 mV
+at gain 16 on a patched copy). The trim transfer of the block run is plotted in the datasheet.
 
 ## Calibration logic
 
 `rtl/cal.sv` is the calibration search with named ports. d_cosim needs one input and one
 output vector, so `rtl/cal_cosim.sv` packs the ports in the node order of
-`circuit/logic.spice`, and `make rtl` compiles the two into `build/rtl/cal.vvp` and, with one
-vote a bit, `build/rtl/cal_votes1.vvp`.
+`circuit/logic.spice`, and `make rtl` compiles the two into `build/rtl/cal.vvp` (the product)
+and `build/rtl/cal_short.vvp` (two tracking decisions, for the transistor benches), with
+`build/rtl/logic_short.spice`, the wrapper that loads the latter.
+
+| Parameter | Product | Short | Function |
+|---|---|---|---|
+| VOTES | 1 | 1 | latch decisions for each bit of the successive approximation |
+| TRACK | 128 | 2 | tracking decisions after each search, a power of two |
+
+Counting the first falling CLK edge after CAL rises as edge 0, the short and the latch clock
+are asserted on edge 2, edges 3 and 4 settle, and edge 4 applies code 32. Each later falling
+edge takes one decision: bits 5 to 0 of the first search on edges 5 to 10, its tracking on 11
+to 138 (swap rises on 138), the second search's bits on 139 to 144 and its tracking on 145 to
+272, and CAL_DONE rises on edge 272. The short logic ends on edge 20.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -265,13 +323,15 @@ vote a bit, `build/rtl/cal_votes1.vvp`.
 in Icarus. The testbench first sets the code itself, with gain 16 and the short, to find the
 true code of the case where OUT crosses VCM, and then runs seeded calibrations. Its latch
 samples OUT against VCM 2 ns before phi2 ends (inputs swapped while swap is high), adds 2 mV of
-offset and Gaussian noise of 109.9 uVrms referred to the input (the noise bench's sampled
-figure at tt, from `$dist_normal` with a seed a run), and drives q 30 ns into phi1. q is
-unknown in phi2 while the latch is clocked, so a decision read at the wrong edge shows up. A
-reference search in the testbench takes the same decisions and checks every trial code, the
-CAL synchroniser, the short, the latch clock and gain 16, both searches and the swap, CAL_DONE,
-CAL_CLIP, the held code, TRIM_LOAD (ignored during calibration), RANGE during and after
-calibration, and an asynchronous reset. Each failed check counts one in `logic.failures`.
+offset and Gaussian noise of 120 uVrms referred to the input (the specification's noise limit,
+so a noisier front end stays inside the case, from `$dist_normal` with a seed a run), and drives
+q 30 ns into phi1. q is unknown in phi2 while the latch is clocked, so a decision read at the
+wrong edge shows up. A reference search in the testbench takes the same decisions and checks
+every trial code of both searches and their tracking, the CAL synchroniser, the short, the latch
+clock and gain 16, the swap, CAL_DONE within 300 periods of CAL, CAL_CLIP, the held code,
+TRIM_LOAD (ignored during calibration), RANGE during and after calibration, and an asynchronous
+reset. Each failed check counts one in `logic.failures`. The model runs with a 20 ns step of
+OUT, which reads the same settled output as 1 ns and takes a twentieth of the time.
 
 The cases are 200 runs each at true codes 24.3, 31.6, 40.7 and 32.0 (the bit-5 threshold),
 whose held codes must scatter by 0.5 LSB or less with a mean error of 19 uV or less (design
@@ -281,10 +341,22 @@ rail, must show CAL_CLIP following that search. `tb/reset_tb.sv` asserts RST_N w
 other input unknown while the clock runs, and `logic.unknown_outputs` counts the outputs that
 are not 0 or 1.
 
+The tracking length was chosen with this bench (`doc/design_notes.rst`, "Calibration noise in
+the logic bench"). At 32 and 64 decisions a search the spread missed 0.5 LSB, and 128 meets it
+at every case. Three votes a bit gave the same spread for 24 more periods. The case at 31.6 has
+the least margin (0.493 LSB), because a rounded code cannot stay within half a step of a true
+code near a half code.
+
 The planted logic fault `tests/faults/logic_clip_reset.patch` leaves CAL_CLIP out of the
 reset, and the reset test counts it as one unknown output (`signoff sim signoff/cutazi.toml
-logic` on a patched copy). The slip of a second search whose decision is not inverted is caught
-by the sequence checks too (125 failures in three runs of one case, Icarus on a patched copy).
+logic` on a patched copy).
+
+`make calibration` runs the product logic once on transistors at tt, outside CI (`signoff sim
+benches/calibration.toml calibration --corner tt`, extracted core, about 34 CPU-minutes). Both
+searches dithered between codes 28 and 29 for their 128 tracking decisions, so each estimate
+was 28.5 and the held code 29, the same as with the short logic. CAL_DONE rose 272.25 periods
+(544.5 us) after CAL, CAL_CLIP stayed low, and code 29 left -9.50 uV at gain 16 and 22.44 uV
+at gain 4 against -128.72 uV at code 32.
 
 ### OpenROAD flow
 
@@ -307,20 +379,29 @@ prints the worst of the two.
 
 ### Results
 
-From the CI run of ccc23c3 (the logic bench on the model, the flow on the kit's standard cells);
-`signoff sim signoff/cutazi.toml logic flow` gives the same figures.
+From the CI run of 1beea91 (the logic bench on the model, the flow on the kit's standard cells).
 
 | Row | Limit | Figure |
 |---|---|---|
-| logic_bench | 0 failures | 4: code sigma 0.82 to 0.84 LSB against 0.5, every sequence check passed |
+| logic_bench | 0 failures | 0 |
 | logic_reset | 0 unknown outputs | 0 |
 | flow_routing | 0 violations | 0 |
-| flow_setup | at least 0 ns | 18.53 ns (slow, the reset's 20 ns bound) |
-| flow_hold | at least 0 ns | 0.100 ns (fast) |
+| flow_setup | at least 0 ns | 18.13 ns (slow, the reset's 20 ns bound), 19.22 ns (fast) |
+| flow_hold | at least 0 ns | 0.380 ns (slow), 0.101 ns (fast) |
 
-Synthesis gives 287 cells with 41 flip-flops. The flow takes about 2 minutes and the logic
-bench about 4.5 minutes, each on two cores. The code spread is a design failure of the search, not of the bench, and `doc/design_notes.rst`
-("Calibration noise in the logic bench") gives its cause and the attempts.
+| Case | True code | Code sigma | Mean code error | CAL_CLIP |
+|---|---|---|---|---|
+| code24 | 24.3 | 0.408 LSB | -3.6 uV | 0 of 200 |
+| code32 | 31.6 | 0.493 LSB | -0.4 uV | 0 of 200 |
+| code40 | 40.7 | 0.425 LSB | 2.6 uV | 0 of 200 |
+| bit5 | 32.0 | 0.200 LSB | -0.8 uV | 0 of 200 |
+| rail_low, rail_high | -8, 71 | | | 20 of 20 each, code at the rail |
+| near_low, near_high | 0.5, 62.5 | | | 20 of 20 each, after the search that clipped |
+
+The model's trim step in this bench is 39.9 uV a code at the input, and CAL_DONE came 272.95
+periods after CAL at the latest (the CAL edge falls at seven places in the period). Synthesis
+gives 594 cells with 63 flip-flops, most of them the two 13-bit sums and the tracking count
+(287 and 41 with the vote search).
 
 ## Layout
 
@@ -372,4 +453,13 @@ quarter of an hour on two cores, outside CI) and writes `doc/crossings.rst` from
 run and of `make offset-drift`. It needs matplotlib, which CI does not install.
 
 `make flow` takes the calibration logic through the OpenROAD flow into `build/flow` and prints
-its routing violations and slacks.
+its routing violations and slacks. `make calibration` runs the product calibration once on
+transistors at tt (about 34 CPU-minutes, outside CI).
+
+Every script, the layout among them, runs in `python3`, whatever PYTHON_EXE says. signoff sets
+PYTHON_EXE to its own interpreter when it rebuilds the layout of a fault, and that interpreter
+has no gdstk, so `.ci/install` puts gdstk (and klayout where it is missing) into `python3`.
+
+`python3 -m measure.cputime --out FILE -- COMMAND` runs a command and totals the CPU time of its
+processes by the sign-off run folder that each one works in, from /proc every half second. The
+table of CPU time by bench below was made this way around `.ci/run`.
