@@ -355,7 +355,9 @@ work, with the figures that show them.
      - Open. The next work draws the core as a floorplan (the plan's "Changes
        after the drawn core"), with goals on its area and the wiring of X and
        Y.
-     - CIRUN_E1
+     - the failing case is read from the extracted netlist of ffcbf32; the
+       layout is unchanged, and the CI run of 1beea91 gives core.area_um2 of
+       169,820 and 2.07 fF from X to OUT
    * - E2
      - The search kept only the sign of each decision. With the noise of one
        decision at 2.8 LSB, seven-vote majorities left the held code scattered
@@ -365,7 +367,10 @@ work, with the figures that show them.
        and the rounded mean of the two searches' mean codes is held. CAL_DONE
        comes 272 periods after CAL. The transistor benches elaborate two
        tracking decisions, because a transient has no device noise.
-     - CIRUN_E2
+     - logic bench in the CI run of 1beea91 (model): 0 failures, code
+       sigma 0.20 to 0.49 LSB at 120 uVrms a decision, CAL_DONE within 273
+       periods; ``make calibration`` (tt, extracted core): code 29, CAL_DONE
+       544.5 us after CAL
    * - E3
      - The model's Cs/Cf was the closed-loop gain of the front end's own
        step run with the finite-gain factor put back, so the ramp re-measured
@@ -377,7 +382,10 @@ work, with the figures that show them.
        The X/Y imbalance (+1.15 %) and Y's coupling to OUT (+0.37 %) were the
        missing terms, not the switches' charge. A0 and beta come from their
        own AC runs, and slew and tau from step runs of each range.
-     - CIRUN_E3
+     - model bench in the CI run of 1beea91: model.error_mv 0.09 mV at
+       gain 16 and 0.45 mV at gain 4, G of 16.034 and 4.0208 from the charge
+       equations; the full-scale step at gain 16 reaches 1 mV in 428.8 ns on
+       the transistors and 443.5 ns on the model
    * - E4
      - VX is referred to VCM through a resistor, so it reads 0.6 V whether or
        not the bias starts, and the supply window saw only the OTA. A part
@@ -387,14 +395,19 @@ work, with the figures that show them.
      - Every bias node and the DAC unit current are checked against ranges
        about each corner's design value after each ramp. The planted fault
        ``tests/faults/circuit_bias_dac_feed.patch`` removes that feed.
-     - CIRUN_E4
+     - startup row in the CI run of 1beea91: 0 failures at every
+       corner, and the fault caught (faults 4 of 4); on a patched copy the DAC
+       unit current read 0.005 to 0.43 nA against ranges from 3.6 nA up at
+       every corner (``signoff sim``)
    * - E5
      - With PYTHON_EXE unset, the layout fault's build ran the layout script
        in signoff's own Python, which had no gdstk, and CI failed.
      - CI fails on a clean machine
      - The Makefile runs the layout in python3 whatever PYTHON_EXE says, and
        ``.ci/install`` installs gdstk there.
-     - CIRUN_E5
+     - the CI run of 1beea91 with PYTHON_EXE unset and gdstk first
+       removed from python3: the layout fault was built and caught, and
+       signoff/core.toml gave SIGNOFF PASS
    * - E6
      - 10 mV of sine on VDD at 730 kHz, with +5 mV held at the input at gain
        16 and the calibrated code loaded, moved OUT at the end of phi2 by up
