@@ -276,7 +276,7 @@ of ccc23c3 and the crossings were run. D1 to D5 are the faults found.
        and 0.545 LSB. A search that keeps the count of about 140 decisions near
        the final code would meet it, but it roughly doubles the calibration,
        which the system bench simulates on transistors at every corner.
-       logic_bench stays in signoff/pending.
+       logic_bench stayed in signoff/pending until E2 below closed it.
      - logic bench (``signoff sim signoff/cutazi.toml logic``, model), 4
        failures in the CI run of ccc23c3
    * - D2
