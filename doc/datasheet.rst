@@ -227,8 +227,9 @@ The runs are:
   which runs ``signoff run`` on signoff/cutazi.toml and signoff/core.toml) at
   tt, ss_hot, ss_cold and ff_cold, with the 16-sample mismatch run at tt. Its
   tt runs give the typical column.
-* Drift: ``make offset-drift``, the code found at 27 C and 1.2 V and held at
-  1.08 and 1.32 V with 0 and 105 C, at the tt, ff, ss, sf and fs processes.
+* Drift: ``make offset-drift`` on the circuit of 1beea91, the code found at
+  27 C and 1.2 V and held at 1.08 and 1.32 V with 0 and 105 C, at the tt, ff,
+  ss, sf and fs processes.
 
 .. list-table::
    :header-rows: 1
@@ -285,9 +286,9 @@ The runs are:
      - CI
    * - Offset after trim over supply and temperature
      - at most 250 uV
-     - 44.9 uV
-     - sf, 1.08 V, 105 C
-     - 24.4 uV
+     - 13.7 uV
+     - ss, 1.08 V, 0 C
+     - 11.9 uV
      - schematic
      - Drift
    * - OTA open-loop DC gain
@@ -563,8 +564,8 @@ build/signoff folder).
    Offset after trim at gain 16 with the code found at 27 C and 1.2 V and
    held at each end of the supply and temperature range, at the tt, ff, ss,
    sf and fs processes (``make offset-drift``, a make target outside CI,
-   schematic). Every process found code 31, and the largest figure is
-   44.9 uV (sf, 1.08 V, 105 C).
+   schematic, circuit of 1beea91). Every process found code 32, and the
+   largest figure is 13.7 uV (ss, 1.08 V, 0 C).
 
 .. figure:: plots/trim_transfer.png
 
@@ -587,7 +588,7 @@ These points are known. None of them misses a row of the specification.
 * The trim step drifts by 8.7 % (slow and cold) and 8.9 % (fast and hot at
   1.08 V) over 0 to 105 C against the design's 5 % (``make crossings``,
   doc/crossings.rst, schematic). The codes found are close to mid-scale, so
-  the offset after trim stays within 44.9 uV at every supply and temperature
+  the offset after trim stays within 13.7 uV at every supply and temperature
   of the five processes (the drift run above). A part that needs the whole
   trim range would move by up to about 108 uV.
 * OUT follows ripple on VDD above about 100 kHz. In a ripple run of the design

@@ -17,18 +17,20 @@ The run
 -------
 
 ``make offset-drift`` runs ``signoff sim benches/review.toml offset_drift
---corner tt,ff_cold -j 1`` (``measure/review.py``). Each process runs the
-whole circuit on the schematic with the input shorted at gain 16. The search
-runs at 27 C and 1.2 V with one vote a bit, because a transient has no device
-noise. The code it finds is then held through TRIM_LOAD at 1.08 and 1.32 V with
-0 and 105 C, and once more at 27 C and 1.2 V. Each figure is the mean of two
-amplify phases with code 32 (before trim) and two with the held code (after
-trim), referred to the input. Every run is one draw without mismatch. With
-the ff_cold corner the process is ff and the supply and temperature are
-those of the held point.
+--corner tt,ff_cold,ss_cold,sf_hot,fs_hot -j 1`` (``measure/review.py``). Each
+process runs the whole circuit on the schematic with the input shorted at gain
+16. The search runs at 27 C and 1.2 V with the short logic (two tracking
+decisions and one vote a bit), because a transient has no device noise. The
+code it finds is then held through TRIM_LOAD at 1.08 and 1.32 V with 0 and
+105 C, and once more at 27 C and 1.2 V. Each figure is the mean of two amplify
+phases with code 32 (before trim) and two with the held code (after trim),
+referred to the input. Every run is one draw without mismatch. With the
+ff_cold corner the process is ff, and the supply and temperature are those of
+the held point. The passives are wcs at ss and typical at sf and fs.
 
-The figures below come from ``make offset-drift`` on the circuit of a2cc8c5.
-Both processes found code 31.
+The figures below come from ``make offset-drift`` on the circuit of 1beea91.
+Every process found code 32, the best code on the schematic, where the offset
+before trim is about -11 uV.
 
 .. list-table::
    :header-rows: 1
@@ -41,96 +43,57 @@ Both processes found code 31.
    * - tt
      - 1.20 V
      - 27 C
-     - -11.5 uV
-     - 24.4 uV
+     - -11.6 uV
+     - -11.9 uV
    * - tt
      - 1.08 V
      - 0 C
      - -12.9 uV
-     - 19.4 uV
+     - -13.2 uV
    * - tt
      - 1.08 V
      - 105 C
      - -2.4 uV
-     - 30.2 uV
+     - -6.4 uV
    * - tt
      - 1.32 V
      - 0 C
      - -10.0 uV
-     - 27.9 uV
+     - -10.0 uV
    * - tt
      - 1.32 V
      - 105 C
      - -6.8 uV
-     - 30.5 uV
+     - -10.7 uV
    * - ff
      - 1.20 V
      - 27 C
      - -10.3 uV
-     - 23.6 uV
+     - -10.5 uV
    * - ff
      - 1.08 V
      - 0 C
      - -11.7 uV
-     - 19.5 uV
+     - -11.8 uV
    * - ff
      - 1.08 V
      - 105 C
      - -0.5 uV
-     - 32.8 uV
+     - -2.4 uV
    * - ff
      - 1.32 V
      - 0 C
      - -9.7 uV
-     - 26.1 uV
+     - -9.7 uV
    * - ff
      - 1.32 V
      - 105 C
      - -6.4 uV
-     - 30.3 uV
+     - -8.8 uV
 
-The drift after trim is the mean over the two temperatures (for supply) or
-the two supplies (for temperature):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Process
-     - Per 100 mV of supply
-     - Per 10 C
-   * - tt
-     - 1.8 uV
-     - 0.6 uV
-   * - ff
-     - 0.9 uV
-     - 0.8 uV
-
-The largest figure after trim is 32.8 uV (ff, 1.08 V, 105 C), against the
-specification's 250 uV. The rest of the budget is left for mismatch, the
-latch residue and the quantization of the search. Note that the code lands
-one step from the best one here (31 where 32 reads -11.5 uV), which is within
-the search's quantization and its latch residue. An earlier run, before the
-DAC reference loop got its 4 pF and the bench clock was typed out period by
-period, read at most 34.5 uV.
-
-The offset bench with its 16 mismatch samples at tt (``signoff sim
-signoff/cutazi.toml offset --corner tt -j 2``, schematic, in that earlier run)
-found codes 30 to 33 and read at most 32.7 uV after trim at gain 16
-(offset_g16_mismatch), at most 41.3 uV at gain 4 (offset_g4_mismatch) and at
-most 67.8 uV before trim, with sigmas of 11.8, 15.2 and 26.4 uV on the signed
-figures. Without mismatch the bench reads 24.8 uV after trim, 28.5 uV at
-gain 4 and -12.0 uV before trim. The largest figure of the drift run and the
-largest of the mismatch run add to about 70 uV, well inside 250 uV.
-
-At the ss, sf and fs processes
-------------------------------
-
-The trim step drifts by more than the plan's 5 % over temperature at low supply
-(8.7 % at ss, 1.08 V, 0 C and 8.9 % at ff, 1.08 V, 105 C in ``make
-crossings``). The same run was therefore made at the other processes as well,
-``signoff sim benches/review.toml offset_drift --corner ss_cold,sf_hot,fs_hot
--j 1`` (schematic, wcs passives at ss and typical at sf and fs). Every process
-found code 31 again.
+The largest figure after trim at each process, and the drift after trim as the
+mean over the two temperatures (for supply) or the two supplies (for
+temperature):
 
 .. list-table::
    :header-rows: 1
@@ -138,31 +101,54 @@ found code 31 again.
    * - Process
      - Largest after trim
      - Where
-     - Per 100 mV
+     - Per 100 mV of supply
      - Per 10 C
+   * - tt
+     - 13.2 uV
+     - 1.08 V, 0 C
+     - -0.2 uV
+     - 0.3 uV
+   * - ff
+     - 11.8 uV
+     - 1.08 V, 0 C
+     - -0.9 uV
+     - 0.5 uV
    * - ss
-     - 31.4 uV
-     - 1.32 V, 105 C
-     - 2.3 uV
-     - 0.7 uV
+     - 13.7 uV
+     - 1.08 V, 0 C
+     - -0.1 uV
+     - 0.2 uV
    * - sf
-     - 44.9 uV
-     - 1.08 V, 105 C
-     - -1.3 uV
-     - 1.4 uV
+     - 12.1 uV
+     - 1.32 V, 0 C
+     - -2.9 uV
+     - 0.8 uV
    * - fs
-     - 30.2 uV
-     - 1.32 V, 105 C
-     - 2.9 uV
-     - 0.4 uV
+     - 12.8 uV
+     - 1.08 V, 0 C
+     - 0.6 uV
+     - 0.1 uV
 
-The drift of the step matters only in proportion to the trim that is applied.
-With code 31 the trim is one step, so 9 % of it is about 3 uV. A part with
+The largest figure after trim is 13.7 uV (ss, 1.08 V, 0 C), against the
+specification's 250 uV. The rest of the budget is left for mismatch, the latch
+residue and the quantization of the search. With the vote search that the
+logic had before (circuit of a2cc8c5), every process found code 31, one step
+from the best, and the largest figure was 44.9 uV (sf, 1.08 V, 105 C). The
+tracking search now takes the mean of the two codes that it dithers between,
+which lands on 32 here.
+
+The trim step drifts by more than the plan's 5 % over temperature at low supply
+(8.7 % at ss, 1.08 V, 0 C and 8.9 % at ff, 1.08 V, 105 C in ``make
+crossings``). The drift of the step matters only in proportion to the trim
+that is applied. With code 32 no trim is applied on the schematic. A part with
 the largest offset before trim at the locked corners (179 uV on the extracted
-core in CI, about 5 steps) would move by about 17 uV more, and a part
-at the end of the DAC range (32 steps, 1.2 mV) by about 108 uV, which still
-leaves room under 250 uV for the 45 uV above. The make target now runs all
-five processes.
+core in CI, about 5 steps) would move by about 17 uV, and a part at the end of
+the DAC range (32 steps, 1.2 mV) by about 108 uV, which still leaves room under
+250 uV.
+
+The offset bench with its 16 mismatch samples at tt, on the extracted core in
+the CI run of 1beea91, found codes 27 to 29 and read at most 19.2 uV after trim
+at gain 16, at most 51.9 uV at gain 4 and 91.7 to 150.7 uV before trim.
 
 Before the VX decoupling
 ------------------------

@@ -109,11 +109,13 @@ OUT and `fb` is 2.07 fF against the plan's 0.3 fF, a stretch row of `signoff/cor
 signoff prints as missed in every run. The gain rows that it moves are met with margin.
 
 Offset drift with the code held from 27 C and 1.2 V is in `doc/offset_drift.rst` (schematic,
-`make offset-drift`): DRIFT_SENTENCE The crossings of process, supply,
-temperature and passives are in `doc/crossings.rst` (schematic, `make crossings`). Every block
-works at every crossing, and the trim step drifts 5.1 to 8.9 % over temperature at four of
-them, against the plan's 5 %, which the drift run shows to cost at most a few uV at the codes
-found. The runs that no row holds are in `doc/review_runs.rst`.
+`make offset-drift`, circuit of 1beea91): every process found code 32, and the offset after trim
+stays within 13.7 uV over 1.08 to 1.32 V and 0 to 105 C at the tt, ff, ss, sf and fs
+processes. The crossings of process, supply, temperature and passives are in
+`doc/crossings.rst` (schematic, `make crossings`). Every block works at every crossing, and the
+trim step drifts 5.1 to 8.9 % over temperature at four of them, against the plan's 5 %, which
+costs a part only in proportion to its trim (about 17 uV for the largest offset before trim
+at the locked corners). The runs that no row holds are in `doc/review_runs.rst`.
 
 ## Ports
 
