@@ -1374,7 +1374,8 @@ ramp from -FS to +FS in each range on the whole circuit with the logic, with
 code 12 loaded through TRIM_LOAD, and the same ramp and code on the model in
 Icarus. Each level is set in the middle of a phi2, while the input switches
 are open, and OUT is read 20 ns before the phi2 that amplifies it ends. At tt
-(the run of the model bench on the commit that adds this entry):
+(the CI run of 1beea91, whose model bench gave the same figures as the
+hand runs that built the model):
 
 .. list-table::
    :header-rows: 1
@@ -1695,8 +1696,11 @@ The case at 31.6 has little margin. The held code is a rounding, so at a true
 code on a half code no estimate stays within 0.5 LSB, and 31.6 is 0.1 LSB from
 one. Its 200 seeds gave 82 runs at 31 and 118 at 32 (0.493 LSB), and the same
 Monte Carlo with 20000 runs expects 0.484 LSB, so a bench with other seeds
-would miss by a little about one time in twenty. The mean errors stay within
-4.3 uV of the 19 uV budget. The bench took 90.5 s of CPU (user 90.47 s, sys
+would miss by a little about one time in twenty. The mean errors are at most
+4.3 uV against the 19 uV budget. These attempts ran with the model's earlier
+defaults (a step of 39.18 uV). The CI run of 1beea91, with the defaults of the
+present model (39.9 uV), gave 0.408, 0.493, 0.425 and 0.200 LSB and no
+failure. The bench took 90.5 s of CPU (user 90.47 s, sys
 0.28 s) on two Icarus processes, 47 s of wall time.
 
 Calibration on the transistor benches

@@ -354,7 +354,9 @@ reset, and the reset test counts it as one unknown output (`signoff sim signoff/
 logic` on a patched copy).
 
 `make calibration` runs the product logic once on transistors at tt, outside CI (`signoff sim
-benches/calibration.toml calibration --corner tt`, extracted core, about 34 CPU-minutes). Both
+benches/calibration.toml calibration --corner tt`, extracted core, about 34 CPU-minutes). Its
+run was made on 5c833e3, whose circuits, logic and calibration configuration are those of
+1beea91. Both
 searches dithered between codes 28 and 29 for their 128 tracking decisions, so each estimate
 was 28.5 and the held code 29, the same as with the short logic. CAL_DONE rose 272.25 periods
 (544.5 us) after CAL, CAL_CLIP stayed low, and code 29 left -9.50 uV at gain 16 and 22.44 uV
