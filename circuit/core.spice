@@ -1,9 +1,9 @@
 * Cutazi amplifier core: OTA, capacitor array, range switches and the loop switches
 .subckt core vdd vss botp botn out fb vcm vx phi1 phi1b phi1e phi1eb phi2 phi2b rjoin rjoinb rhold rholdb
-+ trima trimb vbn vbnc vbpc vrz vbcn
++ trima trimb vbn vbcn vbp vbpf vbpc vrz
 
 * amplifier, X on the inverting input
-Xota y x out trima trimb vbn vbnc vbpc vrz vbcn vdd vss ota
+Xota y x out trima trimb vbn vbcn vbp vbpf vbpc vrz vdd vss ota
 
 Xcaps botp x cfo xe cfoe botn y ye vcm vss caps
 Xrange rjoin rjoinb rhold rholdb x xe cfo cfoe y ye vx vcm vdd vss range

@@ -1,25 +1,28 @@
-* Two-stage Miller OTA, cascoded NMOS input pair, cascoded PMOS load, triode-MOS nulling resistor
-.subckt ota inp inn out trima trimb vbn vbnc vbpc vrz vbcn vdd vss
+* Two-stage Miller OTA: NMOS pair folded into a cascoded NMOS mirror, NMOS second stage, triode-MOS nulling resistor
+.subckt ota inp inn out trima trimb vbn vbcn vbp vbpf vbpc vrz vdd vss
 
-* input pair, its cascodes and tail
-xm1 c1 inn tail vss sg13_lv_nmos w=32u l=0.75u ng=4 ; gm1 0.55 mS at gm/ID 20, 27 uA a side
-xm2 c2 inp tail vss sg13_lv_nmos w=32u l=0.75u ng=4 ; matches xm1
-xm1c d1 vbcn c1 vss sg13_lv_nmos w=32u l=0.5u ng=4 ; cascode for A0, weak inversion to need little headroom
-xm2c n1 vbcn c2 vss sg13_lv_nmos w=32u l=0.5u ng=4 ; matches xm1c
+* input pair and tail
+xm1 trima inn tail vss sg13_lv_nmos w=32u l=0.75u ng=4 ; gm1 0.55 mS at gm/ID 20, 27 uA a side
+xm2 trimb inp tail vss sg13_lv_nmos w=32u l=0.75u ng=4 ; matches xm1
 xm5 tail vbn vss vss sg13_lv_nmos w=20u l=1u ng=20 ; 54 uA tail, long for output resistance
 
-* cascoded PMOS mirror load, trim nodes at the cascode sources
-xm3 trima d1 vdd vdd sg13_lv_pmos w=27u l=0.5u ng=3 ; mirror load
-xm4 trimb d1 vdd vdd sg13_lv_pmos w=27u l=0.5u ng=3 ; matches xm3
-xm3c d1 vbpc trima vdd sg13_lv_pmos w=27u l=0.5u ng=3 ; cascode for A0, source is the trim node
-xm4c n1 vbpc trimb vdd sg13_lv_pmos w=27u l=0.5u ng=3 ; matches xm3c
+* folding sources, gates referred to VDD, trim nodes at their drains
+xm3 trima vbpf vdd vdd sg13_lv_pmos w=45u l=2u ng=9 ; 45 uA at gm/ID 8, low gm for noise
+xm4 trimb vbpf vdd vdd sg13_lv_pmos w=45u l=2u ng=9 ; matches xm3
+xm3c d1 vbpc trima vdd sg13_lv_pmos w=16u l=0.5u ng=4 ; folding cascode, 18 uA
+xm4c n1 vbpc trimb vdd sg13_lv_pmos w=16u l=0.5u ng=4 ; matches xm3c
 
-* second stage and cascoded sink
-xm6 out n1 vdd vdd sg13_lv_pmos w=90u l=0.5u ng=10 ; p2 at 38 MHz with 1 pF, gm/ID 14 at tt (sizing script)
-xm7c out vbnc n7 vss sg13_lv_nmos w=20u l=0.5u ng=4 ; cascode for A0
-xm7 n7 vbn vss vss sg13_lv_nmos w=38u l=1u ng=38 ; second-stage sink, from the tail master
+* cascoded NMOS mirror, diode on the X side
+xm9 m9 d1 vss vss sg13_lv_nmos w=4.5u l=1u ng=1 ; 18 uA at gm/ID 11, short so the mirror pole sits far above GBW
+xm10 m10 d1 vss vss sg13_lv_nmos w=4.5u l=1u ng=1 ; matches xm9
+xm9c d1 vbcn m9 vss sg13_lv_nmos w=6u l=0.5u ng=2 ; mirror cascode
+xm10c n1 vbcn m10 vss sg13_lv_nmos w=6u l=0.5u ng=2 ; matches xm9c
+
+* second stage: NMOS driver, PMOS source referred to VDD
+xm6 out n1 vss vss sg13_lv_nmos w=20u l=1u ng=4 ; 90 uA at gm/ID 10, Vgs6 lets the mirror cascode stay saturated
+xm7 out vbp vdd vdd sg13_lv_pmos w=120u l=1u ng=24 ; 90 uA at gm/ID 12, saturated with OUT at 0.9 V and 1.08 V
 
 * compensation
-xmz n1 vrz nz vss sg13_lv_nmos w=64u l=0.25u ng=8 ; triode Rz of 2.5 kOhm, zero at 48 MHz near p2
-xcc nz out cap_cmim w=34.6u l=34.6u ; 1.8 pF, GBW 49 MHz at tt and 39 MHz at ss_hot (sizing script)
+xmz n1 vrz nz vss sg13_lv_nmos w=16u l=0.25u ng=2 ; triode Rz
+xcc nz out cap_cmim w=34.6u l=34.6u ; 1.8 pF, GBW 48 MHz at tt
 .ends ota
