@@ -38,12 +38,12 @@ Vt5 t5 0 {vdd}
 * the blocks around the core
 Xclk clk phi1 phi1b phi1e phi1eb phi2 phi2b hold holdb vdd 0 clkgen
 Xin inp inn botp botn phi1 phi1b phi2 phi2b short vdd 0 inswitch
-Xbias ibias vcm vx idac vbn vbnc vbpc vrz vbcn vdd 0 bias
+Xbias ibias vcm vx idac vbn vbnc vbcn vbp vbpf vbpc vrz vdd 0 bias
 Xdac t0 t1 t2 t3 t4 t5 phi2 phi2b idac trima trimb vdd 0 dac
 Xlatch out vcm hold holdb phi1 en swap q vdd 0 latch
 Xrctl g16 phi1 rjoin rjoinb rhold rholdb vdd 0 rangectl
 Xcore vdd 0 botp botn out fb vcm vx phi1 phi1b phi1e phi1eb phi2 phi2b rjoin rjoinb rhold rholdb
-+ trima trimb vbn vbnc vbpc vrz vbcn core
++ trima trimb vbn vbcn vbp vbpf vbpc vrz core
 
 * loop opened between the OTA output and the feedback switches
 Vprobe fb out dc 0 ac {1-inject}

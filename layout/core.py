@@ -447,8 +447,8 @@ def track_order(ports, nets):
     # ran beside the fb risers for the height of the bus and added 0.7 fF from X to OUT. Every plate
     # net of the array lies between grounded tracks near the array, because xe beside cfoe and cfo
     # beside cfoe coupled by about 21 fF each over the length of the bus.
-    order = ["out", "vss", "fb", "vss", "xota.nz", "xota.n1", "xota.d1", "xota.tail", "xota.c1", "xota.c2", "xota.n7"]
-    order += ["trima", "trimb", "vbn", "vbnc", "vbpc", "vrz", "vbcn", "vdd", "phi1", "phi1b", "phi1e", "phi1eb",
+    order = ["out", "vss", "fb", "vss", "xota.nz", "xota.n1", "xota.d1", "xota.tail", "xota.m9", "xota.m10"]
+    order += ["trima", "trimb", "vbn", "vbcn", "vbp", "vbpf", "vbpc", "vrz", "vdd", "phi1", "phi1b", "phi1e", "phi1eb",
               "phi2", "phi2b", "rjoin", "rjoinb", "rhold", "rholdb", "vx", "vcm", "vss", "cfo",
               "vss", "cfoe", "vss", "botp", "vss", "botn", "vss", "xe", "vss", "ye", "vss", "x", "vss", "y", "vss"]
     order = [net for net in order if net in nets or net == "vss"]
@@ -468,12 +468,14 @@ def build(output):
     xcc = devices["xota.xcc"]
     size = xcc["w"] * 1e6
     x = draw_mim(drawing, size, xcc["nets"][0], xcc["nets"][1], x, -2.0, x + 4.0, x + 8.0, size + 2.0)
-    x, _ = draw_group(drawing, "pmos", whole(devices, "xota.xm6"), x)
-    x, _ = draw_group(drawing, "nmos", whole(devices, "xota.xm7c", "xota.xm7", "xota.xmz", "xota.xm5")
-                      + interleave(devices, "xota.xm1", "xota.xm2", "ABBA")
-                      + interleave(devices, "xota.xm1c", "xota.xm2c", "ABBA"), x)
+    x, _ = draw_group(drawing, "pmos", whole(devices, "xota.xm7"), x)
+    x, _ = draw_group(drawing, "nmos", whole(devices, "xota.xm6")
+                      + interleave(devices, "xota.xm9", "xota.xm10", "AB")
+                      + interleave(devices, "xota.xm9c", "xota.xm10c", "ABBA")
+                      + whole(devices, "xota.xmz", "xota.xm5")
+                      + interleave(devices, "xota.xm1", "xota.xm2", "ABBA"), x)
     x, _ = draw_group(drawing, "pmos", interleave(devices, "xota.xm3", "xota.xm4", "ABABAB")
-                      + interleave(devices, "xota.xm3c", "xota.xm4c", "ABABAB")
+                      + interleave(devices, "xota.xm3c", "xota.xm4c", "ABBA")
                       + whole(devices, *switches("xmp")), x)
     x, _ = draw_group(drawing, "nmos", whole(devices, *switches("xmn")), x)
     row_right = x

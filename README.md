@@ -415,11 +415,12 @@ The core (OTA, compensation, range switches, S3 to S5 and the capacitor array) i
 every part of the layout. `doc/core_layout.png` is rendered from it by `layout/plot.py`.
 
 The script takes every size from the circuit files, so a change of the schematic needs no
-change to the drawing unless a device is added. The input pair, its cascodes and the mirror are
-interdigitated, S3 and S3b sit mirrored about their dummies, and the capacitor units form a
-common-centroid 7 x 7 grid inside a ring of dummies. Every terminal rises on Metal3 to a Metal4
-bus between the device row and the array. Each plate net of the array runs between grounded
-tracks on the bus and between grounded lines in the array, to keep X away from OUT.
+change to the drawing unless a device is added. The input pair, the folding sources, their
+cascodes, the mirror and its cascodes are each interdigitated, S3 and S3b sit mirrored about
+their dummies, and the capacitor units form a common-centroid 7 x 7 grid inside a ring of
+dummies. Every terminal rises on Metal3 to a Metal4 bus between the device row and the array.
+Each plate net of the array runs between grounded tracks on the bus and between grounded lines
+in the array, to keep X away from OUT.
 
 `signoff/core.toml` holds the drawn core to DRC, LVS and extraction, and runs its own row on the
 extracted netlist:
