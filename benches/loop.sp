@@ -55,21 +55,21 @@ Ldcn xafe.botn vcm 1e12
 * terminals follow the core's own nodes. They sit outside the circuit and carry none of its current.
 * Node 1 is xota_n1 in the extracted core and xota.n1 in the schematic. ngspice makes an unknown
 * node without a word, so each view has its own pair and measure.post takes the one pair whose
-* node 1 sits a Vsg below VDD with no drop across Rz.
+* node 1 sits a Vgs above VSS with no drop across Rz.
 E6g m6g 0 xafe.xcore.xota_n1 0 1
 E6d m6d 0 out 0 1
-xm6copy m6d m6g vdd vdd sg13_lv_pmos w=90u l=0.5u ng=10
+xm6copy m6d m6g 0 0 sg13_lv_nmos w=20u l=1u ng=4
 Ezd mzd 0 xafe.xcore.xota_n1 0 1
 Ezg mzg 0 xafe.vrz 0 1
 Ezs mzs 0 xafe.xcore.xota_nz 0 1
-xmzcopy mzd mzg mzs 0 sg13_lv_nmos w=64u l=0.25u ng=8
+xmzcopy mzd mzg mzs 0 sg13_lv_nmos w=16u l=0.25u ng=2
 
 * the same pair on the schematic's node names
 E6gs m6gs 0 xafe.xcore.xota.n1 0 1
-xm6copys m6d m6gs vdd vdd sg13_lv_pmos w=90u l=0.5u ng=10
+xm6copys m6d m6gs 0 0 sg13_lv_nmos w=20u l=1u ng=4
 Ezds mzds 0 xafe.xcore.xota.n1 0 1
 Ezss mzss 0 xafe.xcore.xota.nz 0 1
-xmzcopys mzds mzg mzss 0 sg13_lv_nmos w=64u l=0.25u ng=8
+xmzcopys mzds mzg mzss 0 sg13_lv_nmos w=16u l=0.25u ng=2
 
 * The anchor capacitors on the input plates left gmin and source stepping without a start at tt and
 * ff_cold, so the nodes of the auto-zero loop get their expected levels as a start.
@@ -85,9 +85,9 @@ alterparam phase1=1
 alterparam gain16=1
 reset
 op
-let gm6 = @n.xm6copy.nsg13_lv_pmos[gm]
+let gm6 = @n.xm6copy.nsg13_lv_nmos[gm]
 let gds_z = @n.xmzcopy.nsg13_lv_nmos[gds]
-let gm6_s = @n.xm6copys.nsg13_lv_pmos[gm]
+let gm6_s = @n.xm6copys.nsg13_lv_nmos[gm]
 let gds_z_s = @n.xmzcopys.nsg13_lv_nmos[gds]
 let vdd_op = v(vdd)
 let n1 = v(m6g)

@@ -181,17 +181,17 @@ def core_loop_figures(voltage_table, current_table):
 PROBE_PAIRS = {"extracted": ("gm6", "gds_z", "n1", "nz"), "schematic": ("gm6_s", "gds_z_s", "n1_s", "nz_s")}
 OP_VALUES = ("vdd_op",) + tuple(name for names in PROBE_PAIRS.values() for name in names)
 
-# node 1 sits a Vsg of M6 below VDD, and Rz carries no DC current
-VSG6_RANGE = (0.15, 0.9)
+# node 1 sits a Vgs of M6 above VSS, and Rz carries no DC current
+VGS6_RANGE = (0.15, 0.9)
 RZ_DROP_MAX = 0.01
 
 
-def probe_on_node_1(vdd, n1, nz):
-    return VSG6_RANGE[0] < vdd - n1 < VSG6_RANGE[1] and abs(n1 - nz) < RZ_DROP_MAX
+def probe_on_node_1(n1, nz):
+    return VGS6_RANGE[0] < n1 < VGS6_RANGE[1] and abs(n1 - nz) < RZ_DROP_MAX
 
 
 def op_figures(values):
-    found = [names for names in PROBE_PAIRS.values() if probe_on_node_1(values["vdd_op"], values[names[2]], values[names[3]])]
+    found = [names for names in PROBE_PAIRS.values() if probe_on_node_1(values[names[2]], values[names[3]])]
     if len(found) != 1:
         raise MeasureError(f"{len(found)} of the Rz gm6 probe pairs sit on node 1, where exactly one must")
     gm6, gds_z = found[0][:2]
