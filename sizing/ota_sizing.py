@@ -3,6 +3,7 @@
 
 import argparse
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -17,44 +18,94 @@ GBW_TT = 48e6
 GBW_SS_HOT_MIN = 35e6
 CC = 1.8e-12
 GM_ID_INPUT = 20.0
-I_SECOND = 100e-6
-GM_ID_SECOND = 14.0
-GM_ID_SECOND_MIN = 13.0
+I_CASCODE = 18e-6
+GM_ID_FOLD = 8.0
+GM_ID_FOLD_CASCODE = 13.5
+GM_ID_MIRROR = 11.0
+GM_ID_MIRROR_CASCODE = 15.0
+I_SECOND = 90e-6
+GM_ID_SECOND = 10.0
+GM_ID_SOURCE = 12.0
 L_INPUT = 0.75
-L_SECOND = 0.5
+L_FOLD = 2.0
 L_CASCODE = 0.5
 L_MIRROR = 1.0
-# drain voltages in the circuit; the tables hold 0.3 and 0.6 V. The input device runs at
-# 0.1 to 0.16 V under its cascode, so its 0.3 V gm/gds is an upper bound.
-VDS_INPUT = 0.3
-VSD_SECOND = 0.45
+L_SECOND = 1.0
+# drain voltages in the circuit; the tables hold 0.3 and 0.6 V. The mirror and its cascode run
+# at 0.15 to 0.22 V, so their 0.3 V gm/gds is an upper bound.
+VDS_INPUT = 0.6
+VSD_FOLD = 0.3
+VSD_FOLD_CASCODE = 0.5
+VDS_MIRROR = 0.3
+VDS_SECOND = 0.6
 CL_OUT = 1e-12
 C_X = 3.6e-12
 R_S3 = 400.0
 C1_EXTRA = 0.1e-12
 BETA_G16 = 0.056
-BETA_G4 = 0.19
 STEP = 0.49
 N_TAU = 6.2
 TAU_INPUT = 10e-9
 SETTLE_LIMIT = 800e-9
 A0_TARGET_DB = 70.0
-A0_LIMIT_DB = 64.0
+PM_LIMIT = 55.0
+
+# noise
+GAMMA = 2 / 3
+# X counts (Cs + Cf + Cp) / Cs in the charge that phi1 leaves, and Y mirrors it
+HELD_GAIN = 1.125
+GAIN_G16 = 16
+NOISE_LIMIT = 120e-6
+
+# headroom at the low supply
+VDD_LOW = 1.08
+VCM = 0.6
+OUT_LOW = 0.3
+OUT_HIGH = 0.9
+
+# supply: bias branches of circuit/bias.spice by ratio, the DAC reference and IBIAS itself
+BIAS_SUPPLY = 23.25e-6 + 4.5e-6 + 10e-6
+SUPPLY_LIMIT = 240e-6
 
 # layout units
 CMIM_F_PER_UM2 = 1.5e-15
-# mirror density from the bias tree, 2.5 uA/um by ratio, 2.65 as run in the op bench at tt
-NMOS_MIRROR_A_PER_UM = 2.65e-6
+# tail density as run in the op bench at tt (52.7 uA in 20 um); the bias tree's ratios alone give
+# 2.25 uA/um
+TAIL_A_PER_UM = 2.63e-6
 INPUT_FINGERS = 4
-LOAD_FINGERS = 3
-SECOND_FINGERS = 10
+FOLD_FINGERS = 9
+FOLD_CASCODE_FINGERS = 4
+MIRROR_STEP_UM = 0.5
+MIRROR_CASCODE_FINGERS = 2
+SECOND_FINGERS = 4
+SOURCE_FINGERS = 24
 
-# set from the loop bench, not from an equation
-RZ_DEVICE = "w=64u l=0.25u ng=8"
-SINK_CASCODE_W = 20.0
+# set from the loop bench, not from an equation: two fingers of the replica's Rz-type diode
+RZ_DEVICE = "w=16u l=0.25u ng=2"
+
+# schematic OTA in the loop, settling, noise and supply benches, and what the equations may miss
+# them by (in the figure's unit, or as a fraction)
+SIMULATED = {
+    "a0_db": {"ss_hot": 74.0, "ff_cold": 88.0},
+    "settle_g16": {"ss_hot": 644e-9},
+    "noise_g16": {"tt": 103.6e-6},
+    "supply": {"tt": 220e-6},
+}
+SIMULATED_PM_AZ = (66.0, 77.0)
+COMPARED = (
+    ("a0_db", "A0", 1, "dB", 3.0, False),
+    ("settle_g16", "gain-16 settling", 1e9, "ns", 0.2, True),
+    ("noise_g16", "noise at gain 16", 1e6, "uVrms", 0.1, True),
+    ("supply", "supply", 1e6, "uA", 0.1, True),
+)
+PM_TOLERANCE = 5.0
 
 
 class TableError(Exception):
+    pass
+
+
+class CircuitError(Exception):
     pass
 
 
@@ -85,8 +136,14 @@ def pole_frequency(resistance, capacitance):
     return 1 / (2 * math.pi * resistance * capacitance)
 
 
-def internal_slew(i_tail, cc):
-    return i_tail / cc
+def mirror_pole(ft_mirror):
+    """Diode node of the mirror: gm9 against the gates of xm9 and xm10."""
+    return ft_mirror / 2
+
+
+def internal_slew(i_tail, i_fold, cc):
+    """A folding source that carries less than the tail cuts off first."""
+    return min(i_tail, i_fold) / cc
 
 
 def output_slew(i_second, cl):
@@ -105,6 +162,44 @@ def ktc_noise(capacitance, temp_c):
     return math.sqrt(BOLTZMANN * (temp_c + 273.15) / capacitance)
 
 
+def noise_factor(gm1, gm3, gm9):
+    return 1 + gm3 / gm1 + gm9 / gm1
+
+
+def ota_noise(gamma, factor, cc, temp_c, beta=1.0):
+    """Thermal noise of both halves at OUT of a loop of feedback factor beta, over its noise bandwidth."""
+    return math.sqrt(2 * gamma * factor * BOLTZMANN * (temp_c + 273.15) / (beta * cc))
+
+
+def input_noise_g16(ota_sampled, ktc_y, ota_amplify):
+    """Charge held on X and Y after phi1, and the amplify phase's noise at OUT over the gain."""
+    return math.sqrt((HELD_GAIN * ota_sampled) ** 2 + (HELD_GAIN * ktc_y) ** 2
+                     + (ota_amplify / GAIN_G16) ** 2)
+
+
+def loop_magnitude(frequency, gbw_hz, poles_hz, zeros_hz):
+    magnitude = gbw_hz / frequency
+    for zero in zeros_hz:
+        magnitude *= math.hypot(1, frequency / zero)
+    for pole in poles_hz:
+        magnitude /= math.hypot(1, frequency / pole)
+    return magnitude
+
+
+def crossover(gbw_hz, poles_hz, zeros_hz):
+    """Frequency where the loop gain falls through one, bisected on a log scale."""
+    low, high = gbw_hz / 100, gbw_hz * 100
+    if not loop_magnitude(low, gbw_hz, poles_hz, zeros_hz) > 1 > loop_magnitude(high, gbw_hz, poles_hz, zeros_hz):
+        raise ValueError("loop gain does not cross one within two decades of GBW")
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        if loop_magnitude(middle, gbw_hz, poles_hz, zeros_hz) > 1:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
 def phase_margin(unity_hz, poles_hz, zeros_hz):
     lag = sum(math.degrees(math.atan(unity_hz / pole)) for pole in poles_hz)
     lead = sum(math.degrees(math.atan(unity_hz / zero)) for zero in zeros_hz)
@@ -115,25 +210,58 @@ def parallel(*resistances):
     return 1 / sum(1 / r for r in resistances)
 
 
+def series(*capacitances):
+    return 1 / sum(1 / c for c in capacitances)
+
+
 def cascode_resistance(gm_cascode, gds_cascode, gds_bottom):
     """Resistance looking into the drain of a cascode over a device of conductance gds_bottom."""
     return 1 / gds_bottom + 1 / gds_cascode + gm_cascode / (gds_cascode * gds_bottom)
 
 
-def first_stage_gain(gm1, gds1, gm1c, gds1c, gm3c, gds3c, gds3):
-    """Input device under its cascode against the cascoded PMOS mirror."""
-    down = cascode_resistance(gm1c, gds1c, gds1)
-    up = cascode_resistance(gm3c, gds3c, gds3)
-    return gm1 * parallel(down, up)
+def first_stage_resistance(gds1, gds3, gm3c, gds3c, gds9, gm9c, gds9c):
+    """Node 1: the folding cascode over ro3 || ro1, against the cascoded NMOS mirror."""
+    up = cascode_resistance(gm3c, gds3c, gds3 + gds1)
+    down = cascode_resistance(gm9c, gds9c, gds9)
+    return parallel(up, down)
 
 
-def second_stage_gain(gm6, gds6, gm7c, gds7c, gds7):
-    """PMOS common source against the cascoded NMOS sink."""
-    return gm6 * parallel(1 / gds6, cascode_resistance(gm7c, gds7c, gds7))
+def first_stage_gain(gm1, gds1, gds3, gm3c, gds3c, gds9, gm9c, gds9c):
+    # the mirror returns the X side's signal, so the stage's transconductance is gm1
+    return gm1 * first_stage_resistance(gds1, gds3, gm3c, gds3c, gds9, gm9c, gds9c)
+
+
+def second_stage_gain(gm6, gds6, gds7):
+    """NMOS common source against the PMOS source."""
+    return gm6 / (gds6 + gds7)
 
 
 def gain_db(gain):
     return 20 * math.log10(gain)
+
+
+def disagrees(predicted, simulated, allowed, relative=False):
+    """True where a prediction lies further from the simulated figure than allowed."""
+    difference = abs(predicted - simulated)
+    return difference > (allowed * abs(simulated) if relative else allowed)
+
+
+def vstar(gm_id):
+    """Saturation voltage from gm/ID, 2 ID / gm."""
+    return 2 / gm_id
+
+
+def headroom(vdd, vcm, vgs1, vstar1, vstar5, vstar3, vstar3c, vgs6, vstar9, vstar9c, vstar6, vstar7):
+    """Margin of each stack, in V; a negative margin leaves a device in triode."""
+    tail = vcm - vgs1
+    return {
+        "tail": tail - vstar5,
+        "input": vdd - vstar3 - tail - vstar1,
+        "node1_above": vdd - vstar3 - vstar3c - vgs6,
+        "node1_below": vgs6 - vstar9 - vstar9c,
+        "out_high": vdd - vstar7 - OUT_HIGH,
+        "out_low": OUT_LOW - vstar6,
+    }
 
 
 def worst(values, lowest=True):
@@ -234,131 +362,265 @@ def between_vds(table_low, table_high, vds, id_per_um, column):
     return low + (high - low) * (vds - 0.3) / (0.6 - 0.3)
 
 
+class Device:
+    """One device of the OTA at a current and density in a table: gm, gds, Cgg, Vgs, V*."""
+
+    def __init__(self, table, current, id_per_um, gm_gds=None):
+        self.gm_id = at_density(table, id_per_um, "gm_id")
+        self.gm = self.gm_id * current
+        self.gds = self.gm / (gm_gds if gm_gds is not None else at_density(table, id_per_um, "gm_gds"))
+        self.ft = at_density(table, id_per_um, "ft")
+        self.cgg = self.gm / (2 * math.pi * self.ft)
+        self.vgs = at_density(table, id_per_um, "vgs")
+        self.vstar = vstar(self.gm_id)
+
+
+# circuit
+
+def circuit_sizes(path):
+    """w, l and ng of each device line of a subcircuit file, as {name: {"w": um, ...}}."""
+    path = Path(path)
+    if not path.is_file():
+        raise CircuitError(f"{path}: circuit not found")
+    sizes = {}
+    for line in path.read_text().splitlines():
+        line = line.split(";")[0].strip()
+        if not line.lower().startswith("x"):
+            continue
+        found = dict(re.findall(r"\b(w|l|ng)=(\S+)", line))
+        if not found:
+            continue
+        try:
+            sizes[line.split()[0].lower()] = {key: float(value.rstrip("u")) for key, value in found.items()}
+        except ValueError:
+            raise CircuitError(f"{path}: {line.split()[0]} has a size that is not a number") from None
+    if not sizes:
+        raise CircuitError(f"{path}: no sized devices")
+    return sizes
+
+
+def parse_size(size):
+    return {key: float(value.rstrip("u")) for key, value in re.findall(r"\b(w|l|ng)=(\S+)", size)}
+
+
+def compare_sizes(sizes, drawn):
+    """Devices whose drawn size differs from the chosen one, as {device: what differs}."""
+    differences = {}
+    for group, size in sizes.items():
+        chosen = parse_size(size)
+        for device in group.split():
+            if device not in drawn:
+                differences[device] = "not in the circuit"
+                continue
+            keys = set(chosen) | set(drawn[device])
+            if any(not math.isclose(chosen.get(key, -1), drawn[device].get(key, -1), rel_tol=1e-6)
+                   for key in keys):
+                shown = " ".join(f"{key}={drawn[device][key]:g}" for key in ("w", "l", "ng") if key in drawn[device])
+                differences[device] = f"drawn {shown}, sized {size}"
+    return differences
+
+
 # sizing
 
 def size_ota(folder):
     tables = {}
-    for corner in CORNERS:
-        tables[("nmos", corner, VDS_INPUT)] = read_table(table_path(folder, "nmos", corner, L_INPUT, VDS_INPUT))
-        tables[("cascode", corner)] = read_table(table_path(folder, "nmos", corner, L_CASCODE, 0.3))
-        tables[("mirror", corner)] = read_table(table_path(folder, "nmos", corner, L_MIRROR, 0.3))
-        for vds in (0.3, 0.6):
-            tables[("pmos", corner, vds)] = read_table(table_path(folder, "pmos", corner, L_SECOND, vds))
-    input_tt = tables[("nmos", "tt", VDS_INPUT)]
-    second_tt = tables[("pmos", "tt", 0.6)]
 
+    def table(device, corner, length, vds):
+        key = (device, corner, length, vds)
+        if key not in tables:
+            tables[key] = read_table(table_path(folder, device, corner, length, vds))
+        return tables[key]
+
+    for corner in CORNERS:
+        for device, length, vds in (("nmos", L_INPUT, VDS_INPUT), ("nmos", L_MIRROR, VDS_MIRROR),
+                                    ("nmos", L_CASCODE, VDS_MIRROR), ("nmos", L_SECOND, VDS_SECOND),
+                                    ("pmos", L_FOLD, VSD_FOLD), ("pmos", L_CASCODE, 0.3),
+                                    ("pmos", L_CASCODE, 0.6), ("pmos", L_SECOND, VDS_SECOND)):
+            table(device, corner, length, vds)
+
+    # widths at tt
     gm1 = gm_for_gbw(GBW_TT, CC)
     i_side = gm1 / GM_ID_INPUT
-    density_input = at_gm_id(input_tt, GM_ID_INPUT, "id_w")
+    i_fold = i_side + I_CASCODE
+    density_input = at_gm_id(table("nmos", "tt", L_INPUT, VDS_INPUT), GM_ID_INPUT, "id_w")
     w_input = width_for(i_side, density_input, INPUT_FINGERS)
-
-    density_second = at_gm_id(second_tt, GM_ID_SECOND, "id_w")
+    w_tail = width_nearest(2 * i_side, TAIL_A_PER_UM)
+    w_fold = width_for(i_fold, at_gm_id(table("pmos", "tt", L_FOLD, VSD_FOLD), GM_ID_FOLD, "id_w"),
+                       FOLD_FINGERS)
+    w_fold_cascode = width_for(I_CASCODE, at_gm_id(table("pmos", "tt", L_CASCODE, 0.6), GM_ID_FOLD_CASCODE, "id_w"),
+                               FOLD_CASCODE_FINGERS)
+    w_mirror = width_for(I_CASCODE, at_gm_id(table("nmos", "tt", L_MIRROR, VDS_MIRROR), GM_ID_MIRROR, "id_w"),
+                         1, MIRROR_STEP_UM)
+    w_mirror_cascode = width_for(I_CASCODE, at_gm_id(table("nmos", "tt", L_CASCODE, VDS_MIRROR),
+                                                     GM_ID_MIRROR_CASCODE, "id_w"), MIRROR_CASCODE_FINGERS)
+    density_second = at_gm_id(table("nmos", "tt", L_SECOND, VDS_SECOND), GM_ID_SECOND, "id_w")
     w_second = width_for(I_SECOND, density_second, SECOND_FINGERS)
-    # mirror load at the second stage's density, so node 1 sits at VDD - Vsg6
-    w_load = width_for(i_side, I_SECOND / w_second, LOAD_FINGERS)
-    w_tail = width_nearest(2 * i_side, NMOS_MIRROR_A_PER_UM)
-    w_sink = width_nearest(I_SECOND, NMOS_MIRROR_A_PER_UM)
+    w_source = width_for(I_SECOND, at_gm_id(table("pmos", "tt", L_SECOND, VDS_SECOND), GM_ID_SOURCE, "id_w"),
+                         SOURCE_FINGERS)
 
     # as built: densities follow the rounded widths
     results = {}
     for corner in CORNERS:
-        nmos = tables[("nmos", corner, VDS_INPUT)]
-        pmos = tables[("pmos", corner, 0.6)]
-        gm_id_1 = at_density(nmos, i_side / w_input, "gm_id")
-        gm_id_6 = at_density(pmos, I_SECOND / w_second, "gm_id")
-        gm1_c = gm_id_1 * i_side
-        gm6_c = gm_id_6 * I_SECOND
-        ft6 = at_density(pmos, I_SECOND / w_second, "ft")
-        c1 = gm6_c / (2 * math.pi * ft6) + C1_EXTRA
+        temp = CORNER_TEMP_C[corner]
+        m1 = Device(table("nmos", corner, L_INPUT, VDS_INPUT), i_side, i_side / w_input)
+        m5 = Device(table("nmos", corner, L_MIRROR, VDS_MIRROR), 2 * i_side, 2 * i_side / w_tail)
+        m3 = Device(table("pmos", corner, L_FOLD, VSD_FOLD), i_fold, i_fold / w_fold)
+        cascode_low, cascode_high = table("pmos", corner, L_CASCODE, 0.3), table("pmos", corner, L_CASCODE, 0.6)
+        density_3c = I_CASCODE / w_fold_cascode
+        m3c = Device(cascode_high, I_CASCODE, density_3c,
+                     gm_gds=between_vds(cascode_low, cascode_high, VSD_FOLD_CASCODE, density_3c, "gm_gds"))
+        m9 = Device(table("nmos", corner, L_MIRROR, VDS_MIRROR), I_CASCODE, I_CASCODE / w_mirror)
+        m9c = Device(table("nmos", corner, L_CASCODE, VDS_MIRROR), I_CASCODE, I_CASCODE / w_mirror_cascode)
+        m6 = Device(table("nmos", corner, L_SECOND, VDS_SECOND), I_SECOND, I_SECOND / w_second)
+        m7 = Device(table("pmos", corner, L_SECOND, VDS_SECOND), I_SECOND, I_SECOND / w_source)
+
+        # poles and zeros of the auto-zero loop
+        c1 = m6.cgg + C1_EXTRA
         cl = CL_OUT + C_X
-        rz = nulling_resistor(gm6_c, CC, cl)
-        unity = gbw(gm1_c, CC)
-        p2 = second_pole(gm6_c, c1, cl, CC)
-        z = zero_frequency(gm6_c, CC, rz)
+        rz = nulling_resistor(m6.gm, CC, cl)
+        unity = gbw(m1.gm, CC)
+        p2 = second_pole(m6.gm, c1, cl, CC)
+        z = zero_frequency(m6.gm, CC, rz)
         p3 = pole_frequency(rz, c1)
-        p_s3 = pole_frequency(R_S3, C_X)
-        # small-signal gain from the swept gm/gds of every device in the path
-        cascode = tables[("cascode", corner)]
-        mirror = tables[("mirror", corner)]
-        density_load = i_side / w_load
-        gds1 = gm1_c / at_density(nmos, i_side / w_input, "gm_gds")
-        gm1c = at_density(cascode, i_side / w_input, "gm_id") * i_side
-        gds1c = gm1c / at_density(cascode, i_side / w_input, "gm_gds")
-        gm3 = at_density(pmos, density_load, "gm_id") * i_side
-        gds3 = gm3 / at_density(tables[("pmos", corner, 0.3)], density_load, "gm_gds")
-        gds3c = gm3 / at_density(pmos, density_load, "gm_gds")
-        a1 = first_stage_gain(gm1_c, gds1, gm1c, gds1c, gm3, gds3c, gds3)
-        gds6 = gm6_c / between_vds(tables[("pmos", corner, 0.3)], pmos, VSD_SECOND, I_SECOND / w_second, "gm_gds")
-        gm7c = at_density(cascode, I_SECOND / SINK_CASCODE_W, "gm_id") * I_SECOND
-        gds7c = gm7c / at_density(cascode, I_SECOND / SINK_CASCODE_W, "gm_gds")
-        gm7 = at_density(mirror, I_SECOND / w_sink, "gm_id") * I_SECOND
-        gds7 = gm7 / at_density(mirror, I_SECOND / w_sink, "gm_gds")
-        a2 = second_stage_gain(gm6_c, gds6, gm7c, gds7c, gds7)
-        slew = internal_slew(2 * i_side, CC)
+        # C_X behind S3 gives the load at OUT a zero on the pole of S3 and C_X, which leaves
+        # S3 against CL and C_X in series
+        p_s3 = pole_frequency(R_S3, series(CL_OUT, C_X))
+        # half the signal passes the mirror, so its pole comes with a zero an octave above
+        p_m = mirror_pole(m9.ft)
+        poles, zeros = [p2, p3, p_s3, p_m], [z, 2 * p_m]
+        cross = crossover(unity, poles, zeros)
+
+        a1 = first_stage_gain(m1.gm, m1.gds, m3.gds, m3c.gm, m3c.gds, m9.gds, m9c.gm, m9c.gds)
+        a2 = second_stage_gain(m6.gm, m6.gds, m7.gds)
+        slew = min(internal_slew(2 * i_side, i_fold, CC), output_slew(I_SECOND, cl))
         tau = settling_tau(BETA_G16, unity)
+
+        factor = noise_factor(m1.gm, m3.gm, m9.gm)
+        sampled = ota_noise(GAMMA, factor, CC, temp)
+        amplify = ota_noise(GAMMA, factor, CC, temp, BETA_G16)
+        ktc_y = ktc_noise(C_X, temp)
+
         results[corner] = {
-            "gm1": gm1_c, "gm_id_1": gm_id_1, "gm6": gm6_c, "gm_id_6": gm_id_6, "c1": c1,
-            "gbw": unity, "p2": p2, "rz": rz, "zero": z, "p3": p3, "p_s3": p_s3,
-            "pm_az": phase_margin(unity, [p2, p3, p_s3], [z]),
+            "gm1": m1.gm, "gm_id_1": m1.gm_id, "gm_id_3": m3.gm_id, "gm_id_9": m9.gm_id,
+            "gm6": m6.gm, "gm_id_6": m6.gm_id, "gm_id_7": m7.gm_id, "c1": c1,
+            "gbw": unity, "crossover": cross, "p2": p2, "rz": rz, "rz_gm6": rz * m6.gm, "zero": z,
+            "p3": p3, "p_s3": p_s3, "p_mirror": p_m,
+            "pm_az": phase_margin(cross, poles, zeros),
             "a1_db": gain_db(a1), "a2_db": gain_db(a2), "a0_db": gain_db(a1 * a2),
-            "slew_internal": slew, "slew_output": output_slew(I_SECOND, CL_OUT + C_X),
+            "slew_internal": internal_slew(2 * i_side, i_fold, CC), "slew_output": output_slew(I_SECOND, cl),
             "tau_g16": tau,
             "settle_g16": settling_time(tau, TAU_INPUT, N_TAU, STEP, slew),
-            "ktc_cc": ktc_noise(CC, CORNER_TEMP_C[corner]),
+            "ktc_cc": ktc_noise(CC, temp),
+            "noise_factor": factor, "noise_sampled": sampled, "noise_amplify": amplify,
+            "noise_g16": input_noise_g16(sampled, ktc_y, amplify),
+            "headroom": headroom(VDD_LOW, VCM, m1.vgs, m1.vstar, m5.vstar, m3.vstar, m3c.vstar, m6.vgs,
+                                 m9.vstar, m9c.vstar, m6.vstar, m7.vstar),
+            "supply": 2 * i_fold + I_SECOND + BIAS_SUPPLY,
         }
 
     sizes = {
         "xm1 xm2": f"w={w_input:g}u l={L_INPUT:g}u ng={INPUT_FINGERS}",
-        "xm1c xm2c": f"w={w_input:g}u l={L_CASCODE:g}u ng={INPUT_FINGERS}",
-        "xm3 xm4 xm3c xm4c": f"w={w_load:g}u l={L_SECOND:g}u ng={LOAD_FINGERS}",
-        "xm5": f"w={w_tail:g}u l=1u ng={int(w_tail)}",
+        "xm5": f"w={w_tail:g}u l={L_MIRROR:g}u ng={int(w_tail)}",
+        "xm3 xm4": f"w={w_fold:g}u l={L_FOLD:g}u ng={FOLD_FINGERS}",
+        "xm3c xm4c": f"w={w_fold_cascode:g}u l={L_CASCODE:g}u ng={FOLD_CASCODE_FINGERS}",
+        "xm9 xm10": f"w={w_mirror:g}u l={L_MIRROR:g}u ng=1",
+        "xm9c xm10c": f"w={w_mirror_cascode:g}u l={L_CASCODE:g}u ng={MIRROR_CASCODE_FINGERS}",
         "xm6": f"w={w_second:g}u l={L_SECOND:g}u ng={SECOND_FINGERS}",
-        "xm7": f"w={w_sink:g}u l=1u ng={int(w_sink)}",
-        "xm7c": f"w={SINK_CASCODE_W:g}u l={L_CASCODE:g}u ng=4",
+        "xm7": f"w={w_source:g}u l={L_SECOND:g}u ng={SOURCE_FINGERS}",
         "xmz": RZ_DEVICE,
         "xcc": f"w={cmim_side(CC):g}u l={cmim_side(CC):g}u",
     }
-    design = {"gm1": gm1, "i_side": i_side, "density_input": density_input,
+    design = {"gm1": gm1, "i_side": i_side, "i_fold": i_fold, "density_input": density_input,
               "density_second": density_second}
     return sizes, design, results
 
 
-def report(sizes, design, results):
-    print(f"gm1 target {design['gm1'] * 1e3:.3f} mS, {design['i_side'] * 1e6:.1f} uA a side at gm/ID {GM_ID_INPUT:g}")
+def report(sizes, design, results, drawn=None):
+    print(f"gm1 target {design['gm1'] * 1e3:.3f} mS, {design['i_side'] * 1e6:.1f} uA a side at gm/ID {GM_ID_INPUT:g}, "
+          f"{design['i_fold'] * 1e6:.1f} uA a folding source")
     print(f"input density {design['density_input'] * 1e6:.3f} uA/um, second stage {design['density_second'] * 1e6:.3f} uA/um")
     print()
+    differences = compare_sizes(sizes, drawn) if drawn is not None else {}
     print("sizes")
-    for device, size in sizes.items():
-        print(f"  {device:20s} {size}")
-    print()
-    header = ("corner", "gm1 mS", "gm/ID1", "gm/ID6", "GBW MHz", "p2 MHz", "Rz kOhm", "z MHz",
-              "p3 MHz", "PM az", "A1 dB", "A2 dB", "A0 dB", "settle ns")
-    print(" ".join(f"{name:>9s}" for name in header))
-    for corner, r in results.items():
-        row = (corner, r["gm1"] * 1e3, r["gm_id_1"], r["gm_id_6"], r["gbw"] / 1e6, r["p2"] / 1e6,
-               r["rz"] / 1e3, r["zero"] / 1e6, r["p3"] / 1e6, r["pm_az"], r["a1_db"], r["a2_db"], r["a0_db"],
-               r["settle_g16"] * 1e9)
-        print(f"{row[0]:>9s} " + " ".join(f"{value:9.3g}" for value in row[1:]))
+    for group, size in sizes.items():
+        mark = ""
+        if drawn is not None:
+            mark = "differs" if any(device in differences for device in group.split()) else "as drawn"
+        print(f"  {group:12s} {size:24s} {mark}")
     print()
 
-    problems = []
+    header = ("corner", "gm1 mS", "gm/ID1", "gm/ID3", "gm/ID9", "gm/ID6", "gm/ID7", "A1 dB", "A2 dB", "A0 dB")
+    print(" ".join(f"{name:>9s}" for name in header))
+    for corner, r in results.items():
+        row = (r["gm1"] * 1e3, r["gm_id_1"], r["gm_id_3"], r["gm_id_9"], r["gm_id_6"], r["gm_id_7"],
+               r["a1_db"], r["a2_db"], r["a0_db"])
+        print(f"{corner:>9s} " + " ".join(f"{value:9.3g}" for value in row))
+    print()
+    header = ("corner", "GBW MHz", "fc MHz", "p2 MHz", "z MHz", "p3 MHz", "Rz gm6", "PM az", "SR V/us",
+              "settle ns", "noise uV")
+    print(" ".join(f"{name:>9s}" for name in header))
+    for corner, r in results.items():
+        row = (r["gbw"] / 1e6, r["crossover"] / 1e6, r["p2"] / 1e6, r["zero"] / 1e6, r["p3"] / 1e6, r["rz_gm6"],
+               r["pm_az"], min(r["slew_internal"], r["slew_output"]) / 1e6, r["settle_g16"] * 1e9,
+               r["noise_g16"] * 1e6)
+        print(f"{corner:>9s} " + " ".join(f"{value:9.3g}" for value in row))
+    print()
+
+    print(f"headroom at {VDD_LOW:g} V (mV, V* = 2/(gm/ID), Vgs without body effect)")
+    stacks = list(results["tt"]["headroom"])
+    print(" ".join(f"{name:>11s}" for name in ["corner"] + stacks))
+    for corner, r in results.items():
+        print(f"{corner:>11s} " + " ".join(f"{r['headroom'][name] * 1e3:11.0f}" for name in stacks))
+    print()
+
+    problems = [f"{device} {difference}" for device, difference in differences.items()]
+    print("predicted against the schematic OTA")
+    for figure, label, scale, unit, allowed, relative in COMPARED:
+        for corner, simulated in SIMULATED[figure].items():
+            predicted = results[corner][figure]
+            line = f"{label} at {corner} {predicted * scale:.4g} {unit}, simulated {simulated * scale:.4g} {unit}"
+            print(f"  {line}")
+            if disagrees(predicted, simulated, allowed, relative):
+                problems.append(f"equations and circuit disagree: {line}")
+    pm_low = worst({c: r["pm_az"] for c, r in results.items()})
+    pm_high = worst({c: r["pm_az"] for c, r in results.items()}, lowest=False)
+    line = (f"auto-zero phase margin {pm_low[1]:.1f} ({pm_low[0]}) to {pm_high[1]:.1f} deg ({pm_high[0]}), "
+            f"simulated {SIMULATED_PM_AZ[0]:g} to {SIMULATED_PM_AZ[1]:g} deg")
+    print(f"  {line}")
+    if pm_low[1] < SIMULATED_PM_AZ[0] - PM_TOLERANCE or pm_high[1] > SIMULATED_PM_AZ[1] + PM_TOLERANCE:
+        problems.append(f"equations and circuit disagree: {line}")
+    r = results["tt"]
+    print(f"  noise at tt: OTA sampled {r['noise_sampled'] * 1e6:.1f} uVrms, amplify {r['noise_amplify'] * 1e6:.1f} uVrms "
+          f"at OUT, noise factor {r['noise_factor']:.2f} with gamma {GAMMA:.2f}")
+    print()
+
     corner, value = worst({c: r["gbw"] for c, r in results.items()})
     print(f"lowest GBW {value / 1e6:.1f} MHz at {corner}")
     if results["ss_hot"]["gbw"] < GBW_SS_HOT_MIN:
         problems.append(f"GBW at ss_hot {results['ss_hot']['gbw'] / 1e6:.1f} MHz is under {GBW_SS_HOT_MIN / 1e6:g}")
     corner, value = worst({c: r["a0_db"] for c, r in results.items()})
-    print(f"lowest A0 (input pair at {VDS_INPUT:g} V, second stage at {VSD_SECOND:g} V) {value:.1f} dB at {corner}")
+    print(f"lowest A0 (input pair at {VDS_INPUT:g} V, mirror at {VDS_MIRROR:g} V) {value:.1f} dB at {corner}")
     if value < A0_TARGET_DB:
         problems.append(f"A0 estimate {value:.1f} dB at {corner} is under the {A0_TARGET_DB:g} dB target")
+    if pm_low[1] < PM_LIMIT:
+        problems.append(f"auto-zero phase margin {pm_low[1]:.1f} deg at {pm_low[0]} is under {PM_LIMIT:g} deg")
     corner, value = worst({c: r["settle_g16"] for c, r in results.items()}, lowest=False)
     print(f"longest gain-16 settling {value * 1e9:.0f} ns at {corner}")
     if value > SETTLE_LIMIT:
         problems.append(f"settling {value * 1e9:.0f} ns at {corner} exceeds {SETTLE_LIMIT * 1e9:g} ns")
-    corner, value = worst({c: r["gm_id_6"] for c, r in results.items()})
-    if value < GM_ID_SECOND_MIN:
-        problems.append(f"second-stage gm/ID {value:.1f} at {corner} is under {GM_ID_SECOND_MIN:g}")
+    corner, value = worst({c: r["noise_g16"] for c, r in results.items()}, lowest=False)
+    print(f"highest noise at gain 16 {value * 1e6:.1f} uVrms at {corner}")
+    if value > NOISE_LIMIT:
+        problems.append(f"noise {value * 1e6:.1f} uVrms at {corner} exceeds {NOISE_LIMIT * 1e6:g} uVrms")
     corner, value = worst({c: r["ktc_cc"] for c, r in results.items()}, lowest=False)
     print(f"kT/C on Cc {value * 1e6:.1f} uVrms at {corner}")
+    for corner, r in results.items():
+        for stack, margin in r["headroom"].items():
+            if margin < 0:
+                problems.append(f"headroom {stack} short by {-margin * 1e3:.0f} mV at {corner}")
+    corner, value = worst({c: r["supply"] for c, r in results.items()}, lowest=False)
+    if value > SUPPLY_LIMIT:
+        problems.append(f"supply {value * 1e6:.0f} uA exceeds {SUPPLY_LIMIT * 1e6:g} uA")
     for problem in problems:
         print(f"note: {problem}")
 
@@ -366,13 +628,15 @@ def report(sizes, design, results):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--tables", default=str(ROOT / "build" / "gmid"), help="gm/ID table folder")
+    parser.add_argument("--circuit", default=str(ROOT / "circuit" / "ota.spice"), help="OTA subcircuit to compare")
     args = parser.parse_args(argv)
     try:
         sizes, design, results = size_ota(args.tables)
-    except TableError as error:
+        drawn = circuit_sizes(args.circuit)
+    except (TableError, CircuitError, ValueError) as error:
         print(f"ota_sizing: {error}", file=sys.stderr)
         return 2
-    report(sizes, design, results)
+    report(sizes, design, results, drawn)
     return 0
 
 

@@ -6,9 +6,9 @@ Bias and OTA start-up with VDD ramps of 1 us and 10 us
 vdd vdd 0 pwl 0 0 {tramp} {vdd}
 iref vdd ibias pwl 0 0 {tramp} 10u
 vcm vcm 0 0.6
-xbias ibias vcm vx idac vbn vbnc vbpc vrz vbcn vdd 0 bias
+xbias ibias vcm vx idac vbn vbnc vbcn vbp vbpf vbpc vrz vdd 0 bias
 rdac idac 0 60k
-xota vx inn out trima trimb vbn vbnc vbpc vrz vbcn vdd 0 ota
+xota vx inn out trima trimb vbn vbcn vbp vbpf vbpc vrz vdd 0 ota
 rs3 out inn 400
 cload out 0 1p
 

@@ -22,32 +22,38 @@ vtb2 tb2 0 0
 vtb3 tb3 0 0
 vtb4 tb4 0 {vdd}
 vtb5 tb5 0 {vdd}
-voaa oaa 0 0.5
-voba oba 0 0.5
-voab oab 0 0.5
-vobb obb 0 0.5
+* outputs at the folding nodes, a Vsd of xm3 below VDD
+voaa oaa 0 {vdd-0.3}
+voba oba 0 {vdd-0.3}
+voab oab 0 {vdd-0.3}
+vobb obb 0 {vdd-0.3}
 xdaca ta0 ta1 ta2 ta3 ta4 ta5 phi2 phi2b idac_a oaa oba vdd 0 dac
 xdacb tb0 tb1 tb2 tb3 tb4 tb5 phi2 phi2b idac_b oab obb vdd 0 dac
 
 * a third copy held in phi1 at code 48, whose outputs should see only leakage
 ic vdd idac_c 5u
 vphi1 phi1 0 {vdd}
-voac oac 0 0.5
-vobc obc 0 0.5
+voac oac 0 {vdd-0.3}
+vobc obc 0 {vdd-0.3}
 xdacc tb0 tb1 tb2 tb3 tb4 tb5 0 phi1 idac_c oac obc vdd 0 dac
 
-* OTA input device at 27 uA, source at the tail
+* OTA input device at 27 uA, source at the tail, drain at the folding node
 * gm1 is taken from two copies with their gates 0.5 mV either side of the biased one.
-vtail tail 0 0.25
-ig vdd g 27u
-xgd g g tail 0 sg13_lv_nmos w=36u l=0.75u ng=4
+* The biased device is not a diode, because copies with 0.3 V more drain than a diode read gm1
+* 19 % high. A gate servo holds its drain at the copies'. The servo is clamped to the supply;
+* unclamped, the operating point settled with the gate at -900 V.
+vtail tail 0 0.3
+vfold fold 0 {vdd-0.3}
+ig vdd dg 27u
+xgd dg g tail 0 sg13_lv_nmos w=32u l=0.75u ng=4
+bservo g 0 v = max(0, min({vdd}, 1e3*(v(dg) - v(fold))))
 egp gp 0 g 0 1
 vgp gpp gp 0.5m
 vgn gp gnn 0.5m
-vdp dp 0 0.6
-vdn dn 0 0.6
-xgp dp gpp tail 0 sg13_lv_nmos w=36u l=0.75u ng=4
-xgn dn gnn tail 0 sg13_lv_nmos w=36u l=0.75u ng=4
+vdp dp 0 {vdd-0.3}
+vdn dn 0 {vdd-0.3}
+xgp dp gpp tail 0 sg13_lv_nmos w=32u l=0.75u ng=4
+xgn dn gnn tail 0 sg13_lv_nmos w=32u l=0.75u ng=4
 
 .control
 set num_threads=1

@@ -5,9 +5,9 @@ OTA loop gain in the amplify phase at gain 16
 vdd vdd 0 {vdd}
 iref vdd ibias 10u
 vcm vcm 0 0.6
-xbias ibias vcm vx idac vbn vbnc vbpc vrz vbcn vdd 0 bias
+xbias ibias vcm vx idac vbn vbnc vbcn vbp vbpf vbpc vrz vdd 0 bias
 vdac idac 0 0.6
-xota vx inn out trima trimb vbn vbnc vbpc vrz vbcn vdd 0 ota
+xota vx inn out trima trimb vbn vbcn vbp vbpf vbpc vrz vdd 0 ota
 
 * feedback network: Cf from OUT, Cs and Cp to ground through S2
 cload out 0 1p

@@ -5,9 +5,9 @@ OTA loop gain in the auto-zero phase
 vdd vdd 0 {vdd}
 iref vdd ibias 10u
 vcm vcm 0 0.6
-xbias ibias vcm vx idac vbn vbnc vbpc vrz vbcn vdd 0 bias
+xbias ibias vcm vx idac vbn vbnc vbcn vbp vbpf vbpc vrz vdd 0 bias
 vdac idac 0 0.6
-xota vx inn out trima trimb vbn vbnc vbpc vrz vbcn vdd 0 ota
+xota vx inn out trima trimb vbn vbcn vbp vbpf vbpc vrz vdd 0 ota
 
 * auto-zero load: 1 pF at OUT, C_X behind S3
 cload out 0 1p
@@ -22,12 +22,12 @@ set num_threads=1
 option reltol=1e-4
 op
 let ivdd = -i(vdd)
-let iota = @n.xota.xm5.nsg13_lv_nmos[ids] + @n.xota.xm7.nsg13_lv_nmos[ids]
-let gm6 = @n.xota.xm6.nsg13_lv_pmos[gm]
+let iota = abs(@n.xota.xm3.nsg13_lv_pmos[ids]) + abs(@n.xota.xm4.nsg13_lv_pmos[ids]) + abs(@n.xota.xm7.nsg13_lv_pmos[ids])
+let gm6 = @n.xota.xm6.nsg13_lv_nmos[gm]
 let rz = 1/@n.xota.xmz.nsg13_lv_nmos[gds]
 let rz_gm6 = rz*gm6
 let vx_v = v(vx)
-let idac_ua = -i(vdac)*1e6
+let idac_ua = i(vdac)*1e6
 let ibias_ua = (ivdd - iota - idac_ua*1e-6)*1e6
 let iota_ua = iota*1e6
 let gm1 = @n.xota.xm1.nsg13_lv_nmos[gm]

@@ -5,9 +5,9 @@ OTA trim sensitivity and systematic offset in unity feedback
 vdd vdd 0 {vdd}
 iref vdd ibias 10u
 vcm vcm 0 0.6
-xbias ibias vcm vx idac vbn vbnc vbpc vrz vbcn vdd 0 bias
+xbias ibias vcm vx idac vbn vbnc vbcn vbp vbpf vbpc vrz vdd 0 bias
 vdac idac 0 0.6
-xota vx inn out trima trimb vbn vbnc vbpc vrz vbcn vdd 0 ota
+xota vx inn out trima trimb vbn vbcn vbp vbpf vbpc vrz vdd 0 ota
 rs3 out inn 400
 cload out 0 1p
 
