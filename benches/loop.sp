@@ -58,7 +58,7 @@ Ldcn xafe.botn vcm 1e12
 * node 1 sits a Vgs above VSS with no drop across Rz.
 E6g m6g 0 xafe.xcore.xota_n1 0 1
 E6d m6d 0 out 0 1
-xm6copy m6d m6g 0 0 sg13_lv_nmos w=20u l=1u ng=4
+xm6copy m6d m6g 0 0 sg13_lv_nmos w=16u l=1u ng=4
 Ezd mzd 0 xafe.xcore.xota_n1 0 1
 Ezg mzg 0 xafe.vrz 0 1
 Ezs mzs 0 xafe.xcore.xota_nz 0 1
@@ -66,7 +66,7 @@ xmzcopy mzd mzg mzs 0 sg13_lv_nmos w=16u l=0.25u ng=2
 
 * the same pair on the schematic's node names
 E6gs m6gs 0 xafe.xcore.xota.n1 0 1
-xm6copys m6d m6gs 0 0 sg13_lv_nmos w=20u l=1u ng=4
+xm6copys m6d m6gs 0 0 sg13_lv_nmos w=16u l=1u ng=4
 Ezds mzds 0 xafe.xcore.xota.n1 0 1
 Ezss mzss 0 xafe.xcore.xota.nz 0 1
 xmzcopys mzds mzg mzss 0 sg13_lv_nmos w=16u l=0.25u ng=2

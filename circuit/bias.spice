@@ -25,7 +25,7 @@ xpf vbpf vbpf vdd vdd sg13_lv_pmos w=5u l=2u ng=1 ; one finger of xm3, so the fo
 
 * mirror cascode gate of the OTA
 xpcn vbcn vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=3 ; 2.25 uA into the mirror cascode diode
-xncn vbcn vbcn vss vss sg13_lv_nmos w=0.3u l=3u ng=1 ; long diode, puts the mirror 0.2 V above VSS
+xncn vbcn vbcn vss vss sg13_lv_nmos w=0.5u l=3u ng=1 ; long diode, puts the mirror 0.2 V above VSS
 
 * PMOS cascode gate
 xn3c vbpc vbnc n3s vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ; cascode like xn1c
@@ -43,5 +43,5 @@ xcvx vx vss cap_cmim w=36.5u l=36.5u ; 2 pF, so S3b dumps its charge into a node
 * Rz gate replica: a diode copy of M6 sets the node 1 level, the Rz-type diode sits on it
 xp8 vrz vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=3 ; 2.25 uA into the Rz replica diode
 xnz vrz vrz n1r vss sg13_lv_nmos w=8u l=0.25u ng=1 ; one finger of xmz, so Rz gm6 is set by ratios
-xn9 n1r n1r vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ; diode at M6's density, sets the node 1 level
+xn9 n1r n1r vss vss sg13_lv_nmos w=0.4u l=1u ng=1 ; diode at M6's density, sets the node 1 level
 .ends bias

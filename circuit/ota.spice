@@ -13,13 +13,13 @@ xm3c d1 vbpc trima vdd sg13_lv_pmos w=16u l=0.5u ng=4 ; folding cascode, 18 uA
 xm4c n1 vbpc trimb vdd sg13_lv_pmos w=16u l=0.5u ng=4 ; matches xm3c
 
 * cascoded NMOS mirror, diode on the X side
-xm9 m9 d1 vss vss sg13_lv_nmos w=4.5u l=1u ng=1 ; 18 uA at gm/ID 11, short so the mirror pole sits far above GBW
-xm10 m10 d1 vss vss sg13_lv_nmos w=4.5u l=1u ng=1 ; matches xm9
-xm9c d1 vbcn m9 vss sg13_lv_nmos w=6u l=0.5u ng=2 ; mirror cascode
-xm10c n1 vbcn m10 vss sg13_lv_nmos w=6u l=0.5u ng=2 ; matches xm9c
+xm9 m9 d1 vss vss sg13_lv_nmos w=9u l=1u ng=1 ; 18 uA at gm/ID 14, short so the mirror pole sits far above GBW
+xm10 m10 d1 vss vss sg13_lv_nmos w=9u l=1u ng=1 ; matches xm9
+xm9c d1 vbcn m9 vss sg13_lv_nmos w=12u l=0.5u ng=2 ; mirror cascode at gm/ID 18, low Vdsat under node 1
+xm10c n1 vbcn m10 vss sg13_lv_nmos w=12u l=0.5u ng=2 ; matches xm9c
 
 * second stage: NMOS driver, PMOS source referred to VDD
-xm6 out n1 vss vss sg13_lv_nmos w=20u l=1u ng=4 ; 90 uA at gm/ID 10, Vgs6 lets the mirror cascode stay saturated
+xm6 out n1 vss vss sg13_lv_nmos w=16u l=1u ng=4 ; 90 uA at gm/ID 8.8, Vgs6 lets the mirror cascode stay saturated
 xm7 out vbp vdd vdd sg13_lv_pmos w=120u l=1u ng=24 ; 90 uA at gm/ID 12, saturated with OUT at 0.9 V and 1.08 V
 
 * compensation
