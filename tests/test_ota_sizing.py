@@ -327,7 +327,18 @@ def test_sized_devices_exist_in_the_ota():
 
 # whole sizing on the small tables
 
-def test_size_ota_small_tables():
+# The known answers below were worked by hand for these targets, so the cases hold them whatever
+# the product's targets are.
+SMALL_TABLE_TARGETS = {"GM_ID_MIRROR": 11.0, "GM_ID_MIRROR_CASCODE": 15.0, "GM_ID_SECOND": 10.0}
+
+
+@pytest.fixture
+def small_table_targets(monkeypatch):
+    for name, value in SMALL_TABLE_TARGETS.items():
+        monkeypatch.setattr(sizing, name, value)
+
+
+def test_size_ota_small_tables(small_table_targets):
     sizes, design, results = sizing.size_ota(CASES / "gmid_small")
     assert close(design["i_side"], 27.143e-6)
     assert close(design["i_fold"], 45.143e-6)
@@ -396,7 +407,7 @@ def test_main_fails_on_missing_circuit(tmp_path, capsys):
     assert "circuit not found" in capsys.readouterr().err
 
 
-def test_main_runs_on_small_tables(capsys):
+def test_main_runs_on_small_tables(small_table_targets, capsys):
     circuit = CASES / "ota_small_sizes.spice"
     assert sizing.main(["--tables", str(CASES / "gmid_small"), "--circuit", str(circuit)]) == 0
     out = capsys.readouterr().out
@@ -408,7 +419,7 @@ def test_main_runs_on_small_tables(capsys):
     assert not any("A0 at ff_cold" in note for note in notes)
 
 
-def test_main_reports_a_differing_size(tmp_path, capsys):
+def test_main_reports_a_differing_size(small_table_targets, tmp_path, capsys):
     circuit = tmp_path / "ota.spice"
     circuit.write_text((CASES / "ota_small_sizes.spice").read_text().replace(
         "xm6 out n1 vss vss sg13_lv_nmos w=16u", "xm6 out n1 vss vss sg13_lv_nmos w=20u"))
