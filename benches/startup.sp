@@ -47,7 +47,8 @@ Xdut vdd 0 inp inn vcm ibias out clk range cal rst_n
 * The DAC comes from its schematic and keeps its device names in the runs; only the extracted
 * core's devices are renumbered.
 .save v(out) v(vcm) v(clk) i(vdd)
-+ v(xdut.xafe.vbn) v(xdut.xafe.vbnc) v(xdut.xafe.vbpc) v(xdut.xafe.vbcn) v(xdut.xafe.vrz) v(xdut.xafe.vx)
++ v(xdut.xafe.vbn) v(xdut.xafe.vbnc) v(xdut.xafe.vbcn) v(xdut.xafe.vbp) v(xdut.xafe.vbpf)
++ v(xdut.xafe.vbpc) v(xdut.xafe.vrz) v(xdut.xafe.vx)
 + @n.xdut.xafe.xdac.xc0.nsg13_lv_nmos[ids]
 .options klu
 
@@ -58,6 +59,6 @@ set wr_singlescale
 set wr_vecnames
 tran 20n 23u uic
 let dac_unit = @n.xdut.xafe.xdac.xc0.nsg13_lv_nmos[ids]
-wrdata startup.txt v(out) v(vcm) v(clk) i(vdd) v(xdut.xafe.vbn) v(xdut.xafe.vbnc) v(xdut.xafe.vbpc) v(xdut.xafe.vbcn) v(xdut.xafe.vrz) v(xdut.xafe.vx) dac_unit
+wrdata startup.txt v(out) v(vcm) v(clk) i(vdd) v(xdut.xafe.vbn) v(xdut.xafe.vbnc) v(xdut.xafe.vbcn) v(xdut.xafe.vbp) v(xdut.xafe.vbpf) v(xdut.xafe.vbpc) v(xdut.xafe.vrz) v(xdut.xafe.vx) dac_unit
 .endc
 .end

@@ -71,8 +71,10 @@ STARTUP_COLUMNS = {
     "idd": "i(vdd)",
     "vbn": "v(xdut.xafe.vbn)",
     "vbnc": "v(xdut.xafe.vbnc)",
-    "vbpc": "v(xdut.xafe.vbpc)",
     "vbcn": "v(xdut.xafe.vbcn)",
+    "vbp": "v(xdut.xafe.vbp)",
+    "vbpf": "v(xdut.xafe.vbpf)",
+    "vbpc": "v(xdut.xafe.vbpc)",
     "vrz": "v(xdut.xafe.vrz)",
     "vx": "v(xdut.xafe.vx)",
     "dac_unit": "dac_unit",
@@ -80,28 +82,32 @@ STARTUP_COLUMNS = {
 STARTUP_UNITS = {"idd": ("uA", 1e6), "dac_unit": ("nA", 1e9)}
 
 # Design values at tt, ss_hot, ss_cold and ff_cold, 10 us after either ramp (the two ramps agree
-# to 0.1 mV and 0.01 nA). One run of `signoff sim signoff/cutazi.toml startup --corner CORNER` a
-# corner with the bench of 000e656: extracted core, bias tree and DAC from their schematics.
+# to 0.1 mV, 0.02 uA and 0.01 nA). One run of `signoff sim signoff/cutazi.toml startup --corner
+# CORNER` a corner on the circuit and core layout of f0c1f6a: extracted core, bias tree and DAC
+# from their schematics.
 STARTUP_CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 STARTUP_DESIGN = {
-    "idd": (193.4e-6, 179.6e-6, 180.6e-6, 211.6e-6),
-    "vbn": (0.3715, 0.3819, 0.4307, 0.3387),
-    "vbnc": (0.7559, 0.8572, 0.7799, 0.6921),
-    "vbpc": (0.5453, 0.3881, 0.3851, 0.7135),
-    "vbcn": (0.7441, 0.7432, 0.7434, 0.7359),
-    "vrz": (1.0753, 0.9218, 0.9523, 1.2185),
+    "idd": (220.1e-6, 212.0e-6, 213.1e-6, 228.3e-6),
+    "vbn": (0.3723, 0.3830, 0.4315, 0.3395),
+    "vbnc": (0.7588, 0.8625, 0.7828, 0.6949),
+    "vbcn": (0.6134, 0.6906, 0.6568, 0.5554),
+    "vbp": (0.7271, 0.5995, 0.5517, 0.8856),
+    "vbpf": (0.6395, 0.4919, 0.4678, 0.8051),
+    "vbpc": (0.4036, 0.2392, 0.2606, 0.5756),
+    "vrz": (0.7400, 0.7542, 0.8710, 0.6706),
     "vx": (0.6000, 0.6000, 0.6000, 0.6000),
-    "dac_unit": (8.53e-9, 6.57e-9, 7.86e-9, 9.95e-9),
+    "dac_unit": (9.30e-9, 7.07e-9, 8.44e-9, 10.89e-9),
 }
 
 
 def startup_ranges(corner):
     """Design range of each branch at a corner.
 
-    The corners move vbn, vbnc, vbpc and vrz further than half of a branch's current does, so
-    each range sits about that corner's own design value. Sigma is the largest mismatch over 40
-    seeds of the bias and DAC operating point at each corner; "half-fed" is that operating point
-    with the branch's feed device at half width, and "dead" with the feed off.
+    The corners move every bias node further than half of its branch's current does, so each
+    range sits about that corner's own design value. Sigma is the largest over the corners of the
+    standard deviation over 40 mismatch seeds of the bias, OTA and DAC operating point; "half-fed"
+    is that operating point with the branch's feed device at half width, and "dead" with the feed
+    left out. Both are given as the spread over the four corners.
     """
     if corner not in STARTUP_CORNERS:
         raise MeasureError(f"no startup design values for corner {corner}")
@@ -112,22 +118,29 @@ def startup_ranges(corner):
         return design[name] - distance, design[name] + distance
 
     return {
-        # the OTA's 54 uA tail and its sink, whose loss falls out; mismatch sigma about 10 uA at tt
-        "idd": (150e-6, 260e-6),
-        # sigma 4.4 mV, half-fed 44 to 57 mV low, dead near 0 V
+        # sigma 9.6 uA; second stage xm7 at half width 44 to 48 uA low, off 87 to 94 uA low;
+        # folding sources half-fed 134 to 136 uA low, as the OTA rails; vbp half-fed 56 to 59 uA
+        # low. A dead tail moves it by 4 uA only, because the folding sources fix the current
+        # from VDD whatever the tail takes, so vbn alone catches the tail.
+        "idd": around("idd", 40e-6),
+        # feed xp10: sigma 4.4 mV, half-fed 44 to 57 mV low, dead near 0 V
         "vbn": around("vbn", 0.025),
-        # sigma 12.7 mV, half-fed 131 to 173 mV low, dead below 0.1 V
-        "vbnc": around("vbnc", 0.060),
-        # sigma 10.1 mV, half-fed 67 to 103 mV high, dead within 0.15 V of VDD
-        "vbpc": around("vbpc", 0.040),
-        # sigma 6.3 mV, half-fed 53 to 64 mV low, dead near 0.25 V
-        "vbcn": around("vbcn", 0.030),
-        # sigma 5.6 mV, half-fed 40 to 54 mV low, dead 0.36 to 0.43 V low
-        "vrz": around("vrz", 0.024),
+        # feed xpnc: sigma 14.9 mV, half-fed 119 to 168 mV low, dead below 0.1 V
+        "vbnc": around("vbnc", 0.070),
+        # feed xpcn: sigma 11.9 mV, half-fed 92 to 135 mV low, dead near 0 V
+        "vbcn": around("vbcn", 0.060),
+        # feed xn2: sigma 3.9 mV, half-fed 39 to 53 mV high, dead within 0.11 V of VDD
+        "vbp": around("vbp", 0.022),
+        # feed xnf1: sigma 5.6 mV, half-fed 59 to 84 mV high, dead 0.41 to 0.58 V high
+        "vbpf": around("vbpf", 0.030),
+        # feed xn3: sigma 15.1 mV, half-fed 99 to 138 mV high, dead 0.61 to 0.81 V high
+        "vbpc": around("vbpc", 0.070),
+        # feed xp8: sigma 8.6 mV, half-fed 69 to 100 mV low, dead near 0 V
+        "vrz": around("vrz", 0.040),
         # VX sits on VCM through the bias resistor, so only a broken resistor moves it
         "vx": around("vx", 0.010),
-        # sigma 0.16 in natural log, from the gm-tracking subtraction, so 3.7 sigma either way;
-        # half-fed 0.36 of the design value, dead under 0.07
+        # feed xp4: sigma 0.14 in natural log, from the gm-tracking subtraction, so 4.3 sigma
+        # low and 4.6 high; half-fed 0.35 to 0.36 of the design value, dead under 0.07
         "dac_unit": (0.55 * design["dac_unit"], 1.9 * design["dac_unit"]),
     }
 

@@ -71,12 +71,15 @@ def test_system_needs_every_phase():
 CASES = Path(__file__).parent / "cases"
 BRANCHES = list(wholecircuit.STARTUP_COLUMNS)
 
-# Operating points of the bias tree and DAC at tt with one branch's feed device at half width
-# and with it off (the vbcn value off is the startup run with the vbcn feed on vbnc).
-HALF_FED_TT = {"vbn": 0.3244, "vbnc": 0.6094, "vbpc": 0.6280, "vbcn": 0.6874, "vrz": 1.0301,
-               "dac_unit": 3.04e-9}
-DEAD_TT = {"idd": 140e-6, "vbn": 0.0056, "vbnc": 0.0557, "vbpc": 1.0592, "vbcn": 0.2539,
-           "vrz": 0.6967, "vx": 0.0, "dac_unit": 0.064e-9}
+# Operating points of the bias tree, OTA and DAC with one branch's feed device at half width and
+# with it left out; for idd, the OTA's second-stage source xm7 at half width and left out.
+HALF_FED_TT = {"idd": 173.5e-6, "vbn": 0.3251, "vbnc": 0.6232, "vbcn": 0.5071, "vbp": 0.7708,
+               "vbpf": 0.7082, "vbpc": 0.5237, "vrz": 0.6608, "dac_unit": 3.24e-9}
+DEAD_TT = {"idd": 128.3e-6, "vbn": 0.0046, "vbnc": 0.0548, "vbcn": 0.0038, "vbp": 1.1324,
+           "vbpf": 1.1180, "vbpc": 1.0825, "vrz": 0.0003, "vx": 0.0, "dac_unit": 0.063e-9}
+# ff_cold leaves the least room between mismatch and half a feed on vbp, vbpc and idd
+HALF_FED_FF_COLD = {"idd": 178.4e-6, "vbn": 0.2954, "vbnc": 0.5760, "vbcn": 0.4634, "vbp": 0.9242,
+                    "vbpf": 0.8644, "vbpc": 0.6745, "vrz": 0.6020, "dac_unit": 3.80e-9}
 
 
 def design_values(corner="tt"):
@@ -121,16 +124,19 @@ def test_startup_report_gives_every_branch():
     startup_count(startup_tables(), lines=lines)
     branch_lines = [line for line in lines if "after the ramp" in line]
     assert len(branch_lines) == 2
-    assert "vbcn 0.7441 V" in branch_lines[0]
-    assert "dac_unit 8.53 nA" in branch_lines[0]
-    assert "idd 193.4 uA" in branch_lines[1]
+    assert "vbcn 0.6134 V, vbp 0.7271 V, vbpf 0.6395 V" in branch_lines[0]
+    assert "dac_unit 9.3 nA" in branch_lines[0]
+    assert "idd 220.1 uA" in branch_lines[1]
 
 
-@pytest.mark.parametrize("branch, value", list(HALF_FED_TT.items()) + list(DEAD_TT.items()))
-def test_startup_half_fed_or_dead_branch_fails_and_is_named(branch, value):
+@pytest.mark.parametrize("corner, branch, value",
+                         [("tt", branch, value) for branch, value in HALF_FED_TT.items()]
+                         + [("tt", branch, value) for branch, value in DEAD_TT.items()]
+                         + [("ff_cold", branch, value) for branch, value in HALF_FED_FF_COLD.items()])
+def test_startup_half_fed_or_dead_branch_fails_and_is_named(corner, branch, value):
     lines = []
-    tables = startup_tables(ramp10=startup_table(10e-6, **{branch: value}))
-    assert startup_count(tables, lines=lines) == 1
+    tables = startup_tables(corner, ramp10=startup_table(10e-6, corner=corner, **{branch: value}))
+    assert startup_count(tables, corner, lines) == 1
     named = [line for line in lines if "outside its design range" in line]
     assert len(named) == 1
     assert named[0].startswith(f"ramp10: {branch} ")
@@ -177,11 +183,11 @@ def test_startup_ranges_follow_the_corner():
 def test_startup_one_bad_ramp_in_either_order(bad):
     good = "ramp10" if bad == "ramp1" else "ramp1"
     ramps = wholecircuit.STARTUP_RAMPS
-    tables = {bad: startup_table(ramps[bad], vrz=DEAD_TT["vrz"]), good: startup_table(ramps[good])}
+    tables = {bad: startup_table(ramps[bad], vrz=HALF_FED_TT["vrz"]), good: startup_table(ramps[good])}
     lines = []
     assert startup_count(tables, lines=lines) == 1
     assert [line for line in lines if "outside" in line] == [
-        f"{bad}: vrz 0.6967 V outside its design range 1.0513 V to 1.0993 V"]
+        f"{bad}: vrz 0.6608 V outside its design range 0.7000 V to 0.7800 V"]
 
 
 @pytest.mark.parametrize("fifth, tenth", [(0.7612, 0.7588), (0.7588, 0.7612)])
@@ -198,9 +204,9 @@ def test_startup_check_reads_ten_us_after_each_ramp():
     # vbcn is dead only for the period that the ramp10 check averages, 20 to 22 us
     table = startup_table(10e-6)
     time = table["time"]
-    table["v(xdut.xafe.vbcn)"] = np.where((time > 19.9e-6) & (time < 22.1e-6), 0.25, 0.7441)
+    table["v(xdut.xafe.vbcn)"] = np.where((time > 19.9e-6) & (time < 22.1e-6), 0.0038, 0.6134)
     assert startup_count(startup_tables(ramp10=table)) == 1
-    table["v(xdut.xafe.vbcn)"] = np.where((time < 19.9e-6) | (time > 22.1e-6), 0.25, 0.7441)
+    table["v(xdut.xafe.vbcn)"] = np.where((time < 19.9e-6) | (time > 22.1e-6), 0.0038, 0.6134)
     assert startup_count(startup_tables(ramp10=table)) == 0
 
 
