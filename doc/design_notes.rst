@@ -2177,3 +2177,232 @@ with "No module named gdstk" and CI failed (design review, E5). The Makefile
 now runs the layout in python3, as it runs every other script, whatever
 PYTHON_EXE says, and ``.ci/install`` installs gdstk into python3 (and klayout,
 where python3 lacks it).
+
+Start-up check on the folded OTA's bias tree
+--------------------------------------------
+
+The folded OTA took the pair-cascode branch (``xvf``, ``xva``, ``xp11``,
+``xp12``) out of the bias tree. vbcn is now the gate of the OTA mirror's
+cascodes, vbpf is the new gate of the folding sources, and vbp feeds the
+output source ``xm7`` directly. ``benches/startup.sp`` therefore reads all
+eight bias nets of the afe level (``vbn``, ``vbnc``, ``vbcn``, ``vbp``,
+``vbpf``, ``vbpc``, ``vrz``, ``vx``), the supply current and the bit-0 DAC
+cell, and ``measure/wholecircuit.py`` checks each against a range about its
+corner's design value, as before.
+
+Design values
+~~~~~~~~~~~~~
+
+One run of ``signoff sim signoff/cutazi.toml startup --corner CORNER`` a
+corner, on the circuit and core layout of f0c1f6a. The two ramps agree within
+0.1 mV, 0.02 uA and 0.01 nA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - supply current (uA)
+     - 220.1
+     - 212.0
+     - 213.1
+     - 228.3
+   * - vbn (V)
+     - 0.3723
+     - 0.3830
+     - 0.4315
+     - 0.3395
+   * - vbnc (V)
+     - 0.7588
+     - 0.8625
+     - 0.7828
+     - 0.6949
+   * - vbcn (V)
+     - 0.6134
+     - 0.6906
+     - 0.6568
+     - 0.5554
+   * - vbp (V)
+     - 0.7271
+     - 0.5995
+     - 0.5517
+     - 0.8856
+   * - vbpf (V)
+     - 0.6395
+     - 0.4919
+     - 0.4678
+     - 0.8051
+   * - vbpc (V)
+     - 0.4036
+     - 0.2392
+     - 0.2606
+     - 0.5756
+   * - vrz (V)
+     - 0.7400
+     - 0.7542
+     - 0.8710
+     - 0.6706
+   * - VX (V)
+     - 0.6000
+     - 0.6000
+     - 0.6000
+     - 0.6000
+   * - DAC unit current (nA)
+     - 9.30
+     - 7.07
+     - 8.44
+     - 10.89
+
+Ranges
+~~~~~~
+
+The hand-written operating-point deck now holds the bias tree, the OTA as a
+follower on VX (1 kOhm from OUT to its inverting input) and the DAC at code
+32 in phi2, with the kit's corner libraries and 10 uA into IBIAS. It matches
+the start-up runs within 0.1 mV, 0.4 uA and 0.01 nA at tt. Mismatch is 40
+seeds (1 to 40) at each corner with the kit's mismatch libraries for MOS,
+resistors and capacitors; sigma below is the largest over the corners. A
+half-fed branch has its feed device at half width, with the fingers halved
+where their count is even, and a dead one has the feed's line left out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch
+     - Feed
+     - Mismatch sigma
+     - Half-fed shift
+     - Dead
+     - Range about the design value
+   * - vbn
+     - ``xp10``
+     - 4.4 mV
+     - 44 to 57 mV low
+     - near 0 V
+     - +-25 mV
+   * - vbnc
+     - ``xpnc``
+     - 14.9 mV
+     - 119 to 168 mV low
+     - below 0.1 V
+     - +-70 mV
+   * - vbcn
+     - ``xpcn``
+     - 11.9 mV
+     - 92 to 135 mV low
+     - near 0 V
+     - +-60 mV
+   * - vbp
+     - ``xn2``
+     - 3.9 mV
+     - 39 to 53 mV high
+     - within 0.11 V of VDD
+     - +-22 mV
+   * - vbpf
+     - ``xnf1``
+     - 5.6 mV
+     - 59 to 84 mV high
+     - 0.41 to 0.58 V high
+     - +-30 mV
+   * - vbpc
+     - ``xn3``
+     - 15.1 mV
+     - 99 to 138 mV high
+     - 0.61 to 0.81 V high
+     - +-70 mV
+   * - vrz
+     - ``xp8``
+     - 8.6 mV
+     - 69 to 100 mV low
+     - near 0 V
+     - +-40 mV
+   * - VX
+     - ``xrx``
+     - 0
+     - none
+     - none
+     - +-10 mV
+   * - DAC unit current
+     - ``xp4``
+     - 0.14 in log
+     - 0.35 to 0.36 of the design value
+     - under 0.07 of it
+     - 0.55 to 1.9 times
+   * - supply current
+     - ``xm7`` (second stage)
+     - 9.6 uA
+     - 44 to 48 uA low
+     - 87 to 94 uA low
+     - +-40 uA
+
+Every range holds at least 4.1 sigma of mismatch on each side, and none of
+the 160 seeds left any range. Every half-fed and dead feed falls outside its
+own node's range at every corner; vbpc at ff_cold (99 mV against 70 mV) and
+the supply current at ss_hot (44 uA against 40 uA) leave the least room.
+
+The supply current no longer sees the tail. The folding sources fix the
+current drawn from VDD, and the tail only splits it between the pair and the
+mirror, so a dead tail moves the supply by 4 to 5 uA and only vbn catches it. Its
+window is now set about each corner's design value. It catches the second
+stage at half width or off, the folding sources half-fed (134 to 136 uA low,
+since the OTA then rails) and a half-fed vbp (56 to 59 uA low). A half-fed
+vbp also moves vbn, vbnc, vbcn, vrz and the DAC current, because every
+top-side copy mirrors it.
+
+Planted fault
+~~~~~~~~~~~~~
+
+``tests/faults/circuit_bias_dac_feed.patch`` drops the line of ``xp4`` from
+the new ``circuit/bias.spice``, as before. A copy of the project with the
+patch applied and ``make all`` run gave, with ``signoff sim
+signoff/cutazi.toml startup --corner CORNER``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DAC unit current, ramp 1 us / 10 us
+     - Its range
+     - Supply current
+     - Fifth and tenth phases
+     - Failures
+   * - tt
+     - 0.067 / 0.066 nA
+     - 5.12 to 17.7 nA
+     - 206.7 uA
+     - 0.7585 V
+     - 2
+   * - ss_hot
+     - 0.427 / 0.430 nA
+     - 3.89 to 13.4 nA
+     - 200.2 uA
+     - 0.7588 V
+     - 2
+   * - ss_cold
+     - 0.0053 / 0.0053 nA
+     - 4.64 to 16.0 nA
+     - 200.8 uA
+     - 0.7590 V
+     - 2
+   * - ff_cold
+     - 0.066 / 0.066 nA
+     - 5.99 to 20.7 nA
+     - 213.5 uA
+     - 0.7577 V
+     - 2
+
+Only the DAC unit current fails, after each ramp; every bias node, the supply
+current, VX and the outputs stay in range. The unpatched project gives 0
+failures at every corner, with the phases at 0.7583 V (tt), 0.7586 V
+(ss_hot), 0.7588 V (ss_cold) and 0.7575 V (ff_cold).
+``tests/faults/circuit_dac_phase.patch`` was regenerated for the afe's new
+pin lists with the same swap of phi2 and phi2b; it was not run.
+
+Bench time
+~~~~~~~~~~
+
+Two corners at a time with ``-j 2`` took 8.1 to 9.9 CPU-minutes (user) and 4.4
+to 5.3 minutes of wall time a pair, so about 4 to 5 CPU-minutes a corner.

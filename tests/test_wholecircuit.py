@@ -77,9 +77,12 @@ HALF_FED_TT = {"idd": 173.5e-6, "vbn": 0.3251, "vbnc": 0.6232, "vbcn": 0.5071, "
                "vbpf": 0.7082, "vbpc": 0.5237, "vrz": 0.6608, "dac_unit": 3.24e-9}
 DEAD_TT = {"idd": 128.3e-6, "vbn": 0.0046, "vbnc": 0.0548, "vbcn": 0.0038, "vbp": 1.1324,
            "vbpf": 1.1180, "vbpc": 1.0825, "vrz": 0.0003, "vx": 0.0, "dac_unit": 0.063e-9}
-# ff_cold leaves the least room between mismatch and half a feed on vbp, vbpc and idd
-HALF_FED_FF_COLD = {"idd": 178.4e-6, "vbn": 0.2954, "vbnc": 0.5760, "vbcn": 0.4634, "vbp": 0.9242,
-                    "vbpf": 0.8644, "vbpc": 0.6745, "vrz": 0.6020, "dac_unit": 3.80e-9}
+# the corner that leaves a half-fed branch closest to its range
+HALF_FED_CLOSEST = {
+    "idd": ("ss_hot", 167.9e-6), "vbn": ("ff_cold", 0.2954), "vbnc": ("ff_cold", 0.5760),
+    "vbcn": ("ff_cold", 0.4634), "vbp": ("ff_cold", 0.9242), "vbpf": ("ff_cold", 0.8644),
+    "vbpc": ("ff_cold", 0.6745), "vrz": ("ff_cold", 0.6020), "dac_unit": ("ff_cold", 3.80e-9),
+}
 
 
 def design_values(corner="tt"):
@@ -129,10 +132,13 @@ def test_startup_report_gives_every_branch():
     assert "idd 220.1 uA" in branch_lines[1]
 
 
-@pytest.mark.parametrize("corner, branch, value",
-                         [("tt", branch, value) for branch, value in HALF_FED_TT.items()]
-                         + [("tt", branch, value) for branch, value in DEAD_TT.items()]
-                         + [("ff_cold", branch, value) for branch, value in HALF_FED_FF_COLD.items()])
+HALF_FED_OR_DEAD = ([("tt", branch, value) for branch, value in HALF_FED_TT.items()]
+                    + [("tt", branch, value) for branch, value in DEAD_TT.items()]
+                    + [(corner, branch, value)
+                       for branch, (corner, value) in HALF_FED_CLOSEST.items()])
+
+
+@pytest.mark.parametrize("corner, branch, value", HALF_FED_OR_DEAD)
 def test_startup_half_fed_or_dead_branch_fails_and_is_named(corner, branch, value):
     lines = []
     tables = startup_tables(corner, ramp10=startup_table(10e-6, corner=corner, **{branch: value}))
@@ -183,7 +189,8 @@ def test_startup_ranges_follow_the_corner():
 def test_startup_one_bad_ramp_in_either_order(bad):
     good = "ramp10" if bad == "ramp1" else "ramp1"
     ramps = wholecircuit.STARTUP_RAMPS
-    tables = {bad: startup_table(ramps[bad], vrz=HALF_FED_TT["vrz"]), good: startup_table(ramps[good])}
+    tables = {bad: startup_table(ramps[bad], vrz=HALF_FED_TT["vrz"]),
+              good: startup_table(ramps[good])}
     lines = []
     assert startup_count(tables, lines=lines) == 1
     assert [line for line in lines if "outside" in line] == [
