@@ -2195,7 +2195,9 @@ Design values
 
 One run of ``signoff sim signoff/cutazi.toml startup --corner CORNER`` a
 corner, on the circuit and core layout of f0c1f6a. The two ramps agree within
-0.1 mV, 0.02 uA and 0.01 nA.
+0.1 mV, 0.02 uA and 0.01 nA. vbcn and vrz were run again on the circuit of
+11f41b8, which lowered the mirror cascode gate (a wider ``xncn``) and narrowed
+the node 1 replica ``xn9`` with the driver; no other node moved.
 
 .. list-table::
    :header-rows: 1
@@ -2221,10 +2223,10 @@ corner, on the circuit and core layout of f0c1f6a. The two ramps agree within
      - 0.7828
      - 0.6949
    * - vbcn (V)
-     - 0.6134
-     - 0.6906
-     - 0.6568
-     - 0.5554
+     - 0.5289
+     - 0.5822
+     - 0.5704
+     - 0.4833
    * - vbp (V)
      - 0.7271
      - 0.5995
@@ -2241,10 +2243,10 @@ corner, on the circuit and core layout of f0c1f6a. The two ramps agree within
      - 0.2606
      - 0.5756
    * - vrz (V)
-     - 0.7400
-     - 0.7542
-     - 0.8710
-     - 0.6706
+     - 0.7631
+     - 0.7845
+     - 0.8948
+     - 0.6895
    * - VX (V)
      - 0.6000
      - 0.6000
@@ -2291,8 +2293,8 @@ where their count is even, and a dead one has the feed's line left out.
      - +-70 mV
    * - vbcn
      - ``xpcn``
-     - 11.9 mV
-     - 92 to 135 mV low
+     - 9.0 mV
+     - 72 to 108 mV low
      - near 0 V
      - +-60 mV
    * - vbp
@@ -2315,8 +2317,8 @@ where their count is even, and a dead one has the feed's line left out.
      - +-70 mV
    * - vrz
      - ``xp8``
-     - 8.6 mV
-     - 69 to 100 mV low
+     - 9.3 mV
+     - 73 to 106 mV low
      - near 0 V
      - +-40 mV
    * - VX

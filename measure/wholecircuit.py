@@ -83,18 +83,19 @@ STARTUP_UNITS = {"idd": ("uA", 1e6), "dac_unit": ("nA", 1e9)}
 
 # Design values at tt, ss_hot, ss_cold and ff_cold, 10 us after either ramp (the two ramps agree
 # to 0.1 mV, 0.02 uA and 0.01 nA). One run of `signoff sim signoff/cutazi.toml startup --corner
-# CORNER` a corner on the circuit and core layout of f0c1f6a: extracted core, bias tree and DAC
-# from their schematics.
+# CORNER` a corner on the circuit and core layout of f0c1f6a, and for vbcn and vrz on those of
+# 11f41b8, which lowered the mirror cascode gate and narrowed the node 1 replica: extracted core,
+# bias tree and DAC from their schematics.
 STARTUP_CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 STARTUP_DESIGN = {
     "idd": (220.1e-6, 212.0e-6, 213.1e-6, 228.3e-6),
     "vbn": (0.3723, 0.3830, 0.4315, 0.3395),
     "vbnc": (0.7588, 0.8625, 0.7828, 0.6949),
-    "vbcn": (0.6134, 0.6906, 0.6568, 0.5554),
+    "vbcn": (0.5289, 0.5822, 0.5704, 0.4833),
     "vbp": (0.7271, 0.5995, 0.5517, 0.8856),
     "vbpf": (0.6395, 0.4919, 0.4678, 0.8051),
     "vbpc": (0.4036, 0.2392, 0.2606, 0.5756),
-    "vrz": (0.7400, 0.7542, 0.8710, 0.6706),
+    "vrz": (0.7631, 0.7845, 0.8948, 0.6895),
     "vx": (0.6000, 0.6000, 0.6000, 0.6000),
     "dac_unit": (9.30e-9, 7.07e-9, 8.44e-9, 10.89e-9),
 }
@@ -127,7 +128,7 @@ def startup_ranges(corner):
         "vbn": around("vbn", 0.025),
         # feed xpnc: sigma 14.9 mV, half-fed 119 to 168 mV low, dead below 0.1 V
         "vbnc": around("vbnc", 0.070),
-        # feed xpcn: sigma 11.9 mV, half-fed 92 to 135 mV low, dead near 0 V
+        # feed xpcn: sigma 9.0 mV, half-fed 72 to 108 mV low, dead near 0 V
         "vbcn": around("vbcn", 0.060),
         # feed xn2: sigma 3.9 mV, half-fed 39 to 53 mV high, dead within 0.11 V of VDD
         "vbp": around("vbp", 0.022),
@@ -135,7 +136,7 @@ def startup_ranges(corner):
         "vbpf": around("vbpf", 0.030),
         # feed xn3: sigma 15.1 mV, half-fed 99 to 138 mV high, dead 0.61 to 0.81 V high
         "vbpc": around("vbpc", 0.070),
-        # feed xp8: sigma 8.6 mV, half-fed 69 to 100 mV low, dead near 0 V
+        # feed xp8: sigma 9.3 mV, half-fed 73 to 106 mV low, dead near 0 V
         "vrz": around("vrz", 0.040),
         # VX sits on VCM through the bias resistor, so only a broken resistor moves it
         "vx": around("vx", 0.010),
