@@ -9,9 +9,15 @@ xn1 n1s ibias vss vss sg13_lv_nmos w=2u l=1u ng=2 ; 10 uA reference, L of the ta
 xpnc vbnc vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=3 ; 2.25 uA into the cascode diode
 xnc vbnc vbnc vss vss sg13_lv_nmos w=0.3u l=6u ng=1 ; long diode for the cascode gate
 
-* PMOS mirror gate, uncascoded so that vbnc does not depend on itself at start-up
-xn2 vbp ibias vss vss sg13_lv_nmos w=0.9u l=1u ng=1 ; 4.5 uA into the PMOS diode
-xp2 vbp vbp vdd vdd sg13_lv_pmos w=6u l=1u ng=6 ; master of the top-side copies and the output source, gm/ID 12
+* PMOS mirror gate
+* vbp moves with VDD, so an uncascoded feed changed its current with the supply and vbp missed
+* VDD by 2 %, which the output source xm7 turned into ripple on OUT. xst starts the tree instead.
+xn2c vbp vbnc n2s vss sg13_lv_nmos w=2u l=0.5u ng=2 ; cascode like xn1c
+xn2 n2s ibias vss vss sg13_lv_nmos w=2u l=1u ng=2 ; 10 uA into the PMOS diode, a copy of xn1, for a low diode impedance
+xp2 vbp vbp vdd vdd sg13_lv_pmos w=12u l=1u ng=12 ; master of the top-side copies and the output source, gm/ID 12
+
+* start-up: with the tree off IBIAS rises and lifts vbnc; in operation vbnc sits above IBIAS
+xst vdd ibias vbnc vss sg13_lv_nmos w=0.3u l=1u ng=1 ; off by 0.3 V of Vgs once vbnc is up
 
 * OTA tail gate
 xp10 vbn vbp vdd vdd sg13_lv_pmos w=6u l=1u ng=6 ; feeds the tail master

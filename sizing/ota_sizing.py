@@ -64,7 +64,7 @@ OUT_LOW = 0.3
 OUT_HIGH = 0.9
 
 # supply: bias branches of circuit/bias.spice by ratio, the DAC reference and IBIAS itself
-BIAS_SUPPLY = 23.25e-6 + 4.5e-6 + 10e-6
+BIAS_SUPPLY = 28.75e-6 + 4.5e-6 + 10e-6
 SUPPLY_LIMIT = 240e-6
 
 # layout units

@@ -329,7 +329,8 @@ def test_sized_devices_exist_in_the_ota():
 
 # The known answers below were worked by hand for these targets, so the cases hold them whatever
 # the product's targets are.
-SMALL_TABLE_TARGETS = {"GM_ID_MIRROR": 11.0, "GM_ID_MIRROR_CASCODE": 15.0, "GM_ID_SECOND": 10.0}
+SMALL_TABLE_TARGETS = {"GM_ID_MIRROR": 11.0, "GM_ID_MIRROR_CASCODE": 15.0, "GM_ID_SECOND": 10.0,
+                       "BIAS_SUPPLY": 37.75e-6}
 
 
 @pytest.fixture
