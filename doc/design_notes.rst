@@ -2194,10 +2194,9 @@ Design values
 ~~~~~~~~~~~~~
 
 One run of ``signoff sim signoff/cutazi.toml startup --corner CORNER`` a
-corner, on the circuit and core layout of f0c1f6a. The two ramps agree within
-0.1 mV, 0.02 uA and 0.01 nA. vbcn and vrz were run again on the circuit of
-11f41b8, which lowered the mirror cascode gate (a wider ``xncn``) and narrowed
-the node 1 replica ``xn9`` with the driver; no other node moved.
+corner, on the circuit of fa21c09, whose bias tree has the cascoded vbp feed
+and its start-up device (see "Supply rejection" below). The two ramps agree
+within 0.1 mV, 0.02 uA and 0.01 nA.
 
 .. list-table::
    :header-rows: 1
@@ -2208,55 +2207,55 @@ the node 1 replica ``xn9`` with the driver; no other node moved.
      - ss_cold
      - ff_cold
    * - supply current (uA)
-     - 220.1
-     - 212.0
-     - 213.1
-     - 228.3
+     - 222.1
+     - 222.6
+     - 219.3
+     - 222.8
    * - vbn (V)
-     - 0.3723
-     - 0.3830
-     - 0.4315
-     - 0.3395
+     - 0.3705
+     - 0.3872
+     - 0.4322
+     - 0.3340
    * - vbnc (V)
-     - 0.7588
-     - 0.8625
-     - 0.7828
-     - 0.6949
+     - 0.7521
+     - 0.8763
+     - 0.7853
+     - 0.6741
    * - vbcn (V)
-     - 0.5289
-     - 0.5822
-     - 0.5704
-     - 0.4833
+     - 0.5251
+     - 0.5909
+     - 0.5718
+     - 0.4717
    * - vbp (V)
-     - 0.7271
-     - 0.5995
-     - 0.5517
-     - 0.8856
+     - 0.7290
+     - 0.5952
+     - 0.5509
+     - 0.8918
    * - vbpf (V)
      - 0.6395
      - 0.4919
      - 0.4678
-     - 0.8051
+     - 0.8052
    * - vbpc (V)
-     - 0.4036
-     - 0.2392
-     - 0.2606
-     - 0.5756
+     - 0.4035
+     - 0.2395
+     - 0.2607
+     - 0.5757
    * - vrz (V)
-     - 0.7631
-     - 0.7845
-     - 0.8948
-     - 0.6895
+     - 0.7594
+     - 0.7927
+     - 0.8961
+     - 0.6781
    * - VX (V)
      - 0.6000
      - 0.6000
      - 0.6000
      - 0.6000
    * - DAC unit current (nA)
-     - 9.30
-     - 7.07
-     - 8.44
-     - 10.89
+     - 8.96
+     - 7.53
+     - 8.53
+     - 9.63
 
 Ranges
 ~~~~~~
@@ -2281,44 +2280,44 @@ where their count is even, and a dead one has the feed's line left out.
      - Range about the design value
    * - vbn
      - ``xp10``
-     - 4.4 mV
-     - 44 to 57 mV low
+     - 3.4 mV
+     - 43 to 58 mV low
      - near 0 V
      - +-25 mV
    * - vbnc
      - ``xpnc``
-     - 14.9 mV
-     - 119 to 168 mV low
-     - below 0.1 V
+     - 12.2 mV
+     - 122 to 186 mV low
+     - 0.38 to 0.48 V, held by ``xst``
      - +-70 mV
    * - vbcn
      - ``xpcn``
-     - 9.0 mV
-     - 72 to 108 mV low
+     - 7.5 mV
+     - 70 to 110 mV low
      - near 0 V
      - +-60 mV
    * - vbp
      - ``xn2``
-     - 3.9 mV
-     - 39 to 53 mV high
-     - within 0.11 V of VDD
+     - 2.9 mV
+     - 43 to 55 mV high
+     - within 0.09 V of VDD
      - +-22 mV
    * - vbpf
      - ``xnf1``
-     - 5.6 mV
+     - 5.8 mV
      - 59 to 84 mV high
      - 0.41 to 0.58 V high
      - +-30 mV
    * - vbpc
      - ``xn3``
-     - 15.1 mV
+     - 13.5 mV
      - 99 to 138 mV high
      - 0.61 to 0.81 V high
      - +-70 mV
    * - vrz
      - ``xp8``
-     - 9.3 mV
-     - 73 to 106 mV low
+     - 9.1 mV
+     - 71 to 107 mV low
      - near 0 V
      - +-40 mV
    * - VX
@@ -2329,9 +2328,9 @@ where their count is even, and a dead one has the feed's line left out.
      - +-10 mV
    * - DAC unit current
      - ``xp4``
-     - 0.14 in log
+     - 0.15 in log
      - 0.35 to 0.36 of the design value
-     - under 0.07 of it
+     - under 0.06 of it
      - 0.55 to 1.9 times
    * - supply current
      - ``xm7`` (second stage)
@@ -2340,7 +2339,9 @@ where their count is even, and a dead one has the feed's line left out.
      - 87 to 94 uA low
      - +-40 uA
 
-Every range holds at least 4.1 sigma of mismatch on each side, and none of
+The mismatch, half-fed and dead figures were made again on the circuit of
+fa21c09 (the supply current's on that of f0c1f6a, where ``xm7`` was halved and
+left out). Every range holds at least 4.1 sigma of mismatch on each side, and none of
 the 160 seeds left any range. Every half-fed and dead feed falls outside its
 own node's range at every corner; vbpc at ff_cold (99 mV against 70 mV) and
 the supply current at ss_hot (44 uA against 40 uA) leave the least room.

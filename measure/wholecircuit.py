@@ -83,21 +83,20 @@ STARTUP_UNITS = {"idd": ("uA", 1e6), "dac_unit": ("nA", 1e9)}
 
 # Design values at tt, ss_hot, ss_cold and ff_cold, 10 us after either ramp (the two ramps agree
 # to 0.1 mV, 0.02 uA and 0.01 nA). One run of `signoff sim signoff/cutazi.toml startup --corner
-# CORNER` a corner on the circuit and core layout of f0c1f6a, and for vbcn and vrz on those of
-# 11f41b8, which lowered the mirror cascode gate and narrowed the node 1 replica: extracted core,
-# bias tree and DAC from their schematics.
+# CORNER` a corner on the circuit of fa21c09 (the vbp feed cascoded, with its start-up device):
+# extracted core, bias tree and DAC from their schematics.
 STARTUP_CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 STARTUP_DESIGN = {
-    "idd": (220.1e-6, 212.0e-6, 213.1e-6, 228.3e-6),
-    "vbn": (0.3723, 0.3830, 0.4315, 0.3395),
-    "vbnc": (0.7588, 0.8625, 0.7828, 0.6949),
-    "vbcn": (0.5289, 0.5822, 0.5704, 0.4833),
-    "vbp": (0.7271, 0.5995, 0.5517, 0.8856),
-    "vbpf": (0.6395, 0.4919, 0.4678, 0.8051),
-    "vbpc": (0.4036, 0.2392, 0.2606, 0.5756),
-    "vrz": (0.7631, 0.7845, 0.8948, 0.6895),
+    "idd": (222.1e-6, 222.6e-6, 219.3e-6, 222.8e-6),
+    "vbn": (0.3705, 0.3872, 0.4322, 0.3340),
+    "vbnc": (0.7521, 0.8763, 0.7853, 0.6741),
+    "vbcn": (0.5251, 0.5909, 0.5718, 0.4717),
+    "vbp": (0.7290, 0.5952, 0.5509, 0.8918),
+    "vbpf": (0.6395, 0.4919, 0.4678, 0.8052),
+    "vbpc": (0.4035, 0.2395, 0.2607, 0.5757),
+    "vrz": (0.7594, 0.7927, 0.8961, 0.6781),
     "vx": (0.6000, 0.6000, 0.6000, 0.6000),
-    "dac_unit": (9.30e-9, 7.07e-9, 8.44e-9, 10.89e-9),
+    "dac_unit": (8.96e-9, 7.53e-9, 8.53e-9, 9.63e-9),
 }
 
 
@@ -119,29 +118,30 @@ def startup_ranges(corner):
         return design[name] - distance, design[name] + distance
 
     return {
-        # sigma 9.6 uA; second stage xm7 at half width 44 to 48 uA low, off 87 to 94 uA low;
+        # sigma 9 uA; second stage xm7 at half width 44 to 48 uA low, off 87 to 94 uA low;
         # folding sources half-fed 134 to 136 uA low, as the OTA rails; vbp half-fed 56 to 59 uA
         # low. A dead tail moves it by 4 uA only, because the folding sources fix the current
         # from VDD whatever the tail takes, so vbn alone catches the tail.
         "idd": around("idd", 40e-6),
-        # feed xp10: sigma 4.4 mV, half-fed 44 to 57 mV low, dead near 0 V
+        # feed xp10: sigma 3.4 mV, half-fed 43 to 58 mV low, dead near 0 V
         "vbn": around("vbn", 0.025),
-        # feed xpnc: sigma 14.9 mV, half-fed 119 to 168 mV low, dead below 0.1 V
+        # feed xpnc: sigma 12.2 mV, half-fed 122 to 186 mV low, dead 0.38 to 0.48 V, where the
+        # start-up device xst holds it
         "vbnc": around("vbnc", 0.070),
-        # feed xpcn: sigma 9.0 mV, half-fed 72 to 108 mV low, dead near 0 V
+        # feed xpcn: sigma 7.5 mV, half-fed 70 to 110 mV low, dead near 0 V
         "vbcn": around("vbcn", 0.060),
-        # feed xn2: sigma 3.9 mV, half-fed 39 to 53 mV high, dead within 0.11 V of VDD
+        # feed xn2: sigma 2.9 mV, half-fed 43 to 55 mV high, dead within 0.09 V of VDD
         "vbp": around("vbp", 0.022),
-        # feed xnf1: sigma 5.6 mV, half-fed 59 to 84 mV high, dead 0.41 to 0.58 V high
+        # feed xnf1: sigma 5.8 mV, half-fed 59 to 84 mV high, dead 0.41 to 0.58 V high
         "vbpf": around("vbpf", 0.030),
-        # feed xn3: sigma 15.1 mV, half-fed 99 to 138 mV high, dead 0.61 to 0.81 V high
+        # feed xn3: sigma 13.5 mV, half-fed 99 to 138 mV high, dead 0.61 to 0.81 V high
         "vbpc": around("vbpc", 0.070),
-        # feed xp8: sigma 9.3 mV, half-fed 73 to 106 mV low, dead near 0 V
+        # feed xp8: sigma 9.1 mV, half-fed 71 to 107 mV low, dead near 0 V
         "vrz": around("vrz", 0.040),
         # VX sits on VCM through the bias resistor, so only a broken resistor moves it
         "vx": around("vx", 0.010),
-        # feed xp4: sigma 0.14 in natural log, from the gm-tracking subtraction, so 4.3 sigma
-        # low and 4.6 high; half-fed 0.35 to 0.36 of the design value, dead under 0.07
+        # feed xp4: sigma 0.15 in natural log, from the gm-tracking subtraction, so 4.1 sigma
+        # low and 4.4 high; half-fed 0.35 to 0.36 of the design value, dead under 0.06
         "dac_unit": (0.55 * design["dac_unit"], 1.9 * design["dac_unit"]),
     }
 

@@ -73,15 +73,15 @@ BRANCHES = list(wholecircuit.STARTUP_COLUMNS)
 
 # Operating points of the bias tree, OTA and DAC with one branch's feed device at half width and
 # with it left out; for idd, the OTA's second-stage source xm7 at half width and left out.
-HALF_FED_TT = {"idd": 173.5e-6, "vbn": 0.3251, "vbnc": 0.6232, "vbcn": 0.4448, "vbp": 0.7708,
-               "vbpf": 0.7082, "vbpc": 0.5237, "vrz": 0.6786, "dac_unit": 3.24e-9}
-DEAD_TT = {"idd": 128.3e-6, "vbn": 0.0046, "vbnc": 0.0548, "vbcn": 0.0054, "vbp": 1.1324,
-           "vbpf": 1.1180, "vbpc": 1.0825, "vrz": 0.0004, "vx": 0.0, "dac_unit": 0.063e-9}
+HALF_FED_TT = {"idd": 173.5e-6, "vbn": 0.3237, "vbnc": 0.6073, "vbcn": 0.4419, "vbp": 0.7750,
+               "vbpf": 0.7082, "vbpc": 0.5237, "vrz": 0.6756, "dac_unit": 3.12e-9}
+DEAD_TT = {"idd": 128.3e-6, "vbn": 0.0046, "vbnc": 0.4193, "vbcn": 0.0055, "vbp": 1.1504,
+           "vbpf": 1.1180, "vbpc": 1.0795, "vrz": 0.0004, "vx": 0.0, "dac_unit": 0.063e-9}
 # the corner that leaves a half-fed branch closest to its range
 HALF_FED_CLOSEST = {
-    "idd": ("ss_hot", 167.9e-6), "vbn": ("ff_cold", 0.2954), "vbnc": ("ff_cold", 0.5760),
-    "vbcn": ("ff_cold", 0.4108), "vbp": ("ff_cold", 0.9242), "vbpf": ("ff_cold", 0.8644),
-    "vbpc": ("ff_cold", 0.6745), "vrz": ("ff_cold", 0.6161), "dac_unit": ("ff_cold", 3.80e-9),
+    "idd": ("ss_hot", 167.9e-6), "vbn": ("ff_cold", 0.2910), "vbnc": ("ff_cold", 0.5523),
+    "vbcn": ("ff_cold", 0.4020), "vbp": ("ff_cold", 0.9344), "vbpf": ("ff_cold", 0.8644),
+    "vbpc": ("ff_cold", 0.6745), "vrz": ("ff_cold", 0.6067), "dac_unit": ("ss_hot", 2.73e-9),
 }
 
 
@@ -127,9 +127,9 @@ def test_startup_report_gives_every_branch():
     startup_count(startup_tables(), lines=lines)
     branch_lines = [line for line in lines if "after the ramp" in line]
     assert len(branch_lines) == 2
-    assert "vbcn 0.5289 V, vbp 0.7271 V, vbpf 0.6395 V" in branch_lines[0]
-    assert "dac_unit 9.3 nA" in branch_lines[0]
-    assert "idd 220.1 uA" in branch_lines[1]
+    assert "vbcn 0.5251 V, vbp 0.7290 V, vbpf 0.6395 V" in branch_lines[0]
+    assert "dac_unit 8.96 nA" in branch_lines[0]
+    assert "idd 222.1 uA" in branch_lines[1]
 
 
 HALF_FED_OR_DEAD = ([("tt", branch, value) for branch, value in HALF_FED_TT.items()]
@@ -194,7 +194,7 @@ def test_startup_one_bad_ramp_in_either_order(bad):
     lines = []
     assert startup_count(tables, lines=lines) == 1
     assert [line for line in lines if "outside" in line] == [
-        f"{bad}: vrz 0.6786 V outside its design range 0.7231 V to 0.8031 V"]
+        f"{bad}: vrz 0.6756 V outside its design range 0.7194 V to 0.7994 V"]
 
 
 @pytest.mark.parametrize("fifth, tenth", [(0.7612, 0.7588), (0.7588, 0.7612)])
@@ -211,9 +211,9 @@ def test_startup_check_reads_ten_us_after_each_ramp():
     # vbcn is dead only for the period that the ramp10 check averages, 20 to 22 us
     table = startup_table(10e-6)
     time = table["time"]
-    table["v(xdut.xafe.vbcn)"] = np.where((time > 19.9e-6) & (time < 22.1e-6), 0.0054, 0.5289)
+    table["v(xdut.xafe.vbcn)"] = np.where((time > 19.9e-6) & (time < 22.1e-6), 0.0055, 0.5251)
     assert startup_count(startup_tables(ramp10=table)) == 1
-    table["v(xdut.xafe.vbcn)"] = np.where((time < 19.9e-6) | (time > 22.1e-6), 0.0054, 0.5289)
+    table["v(xdut.xafe.vbcn)"] = np.where((time < 19.9e-6) | (time > 22.1e-6), 0.0055, 0.5251)
     assert startup_count(startup_tables(ramp10=table)) == 0
 
 
