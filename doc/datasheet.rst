@@ -597,7 +597,9 @@ These points are known. None of them misses a row of the specification.
   5.6 mV, 0.35 mV referred to the input, which is more than the offset limit.
   The second stage's source is VDD, and above the loop's bandwidth Cc holds
   its gate to OUT. Until the OTA is changed the supply of the IP must be
-  filtered, and no bench of the IP holds a figure for it yet.
+  filtered. The ripple benches of the README read an input-referred
+  rejection of 29.1 dB at 730 kHz and gain 16, and 23.0 dB at 2.23 MHz and
+  gain 4, at tt, against the project's own bound of 46 dB.
 * The drawn core covers 0.170 mm2, and the summing node X carries 337 fF of
   wiring, so its parasitic with the OTA's input is about 0.54 pF against the
   plan's 0.2 pF. X also sits 11.6 and 11.9 fF from phi1e and phi1eb. The wiring capacitance from X to OUT is

@@ -253,6 +253,9 @@ def main(argv):
     elif bench == "system":
         from .wholecircuit import system_figures
         figures = system_figures(read_table(folder / "system.txt"))
+    elif bench in ("ripple", "ripple_tt"):
+        from .ripple import ripple_figures
+        figures = ripple_figures(read_table(folder / f"{bench}.txt"), bench)
     else:
         raise MeasureError(f"no bench named {bench}")
     for name, value in figures.items():

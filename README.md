@@ -96,7 +96,8 @@ extracted one (each run's `cells.spice` reads "core, extracted by Magic").
 Both configurations give SIGNOFF PASS. `signoff/cutazi.toml` meets its 20 rows and catches its
 four planted faults, and `signoff/core.toml` its row and its layout fault. The stretch rows of
 the specification (gain error at most 1.0 %, offset after trim at most 100 uV) are met at every
-corner and sample. `signoff/pending` is empty.
+corner and sample. `signoff/pending` was empty in that run. The ripple rows added since then
+stand in it (see "Ripple benches").
 
 The search found code 29 at tt, 30 at ss_hot and ss_cold and 28 at ff_cold, with both estimates
 equal (28.5 at tt), and CAL_CLIP stayed low everywhere. The system bench's largest error was
@@ -182,6 +183,8 @@ method=gear rshunt=1e12`; `doc/design_notes.rst` says why.
 | model | the model's parameters from block runs, the largest settled-output difference between the whole circuit and the model on a 32-step ramp in each range, and the full-scale step at gain 16 on both | `measure.model`, tt only |
 | logic | failed checks of the calibration around the model, unknown outputs after reset | `measure.logic`, Icarus, no corner |
 | flow | routing violations, worst setup and hold slack at the slow and fast corners | `flow/run.py`, OpenROAD, no corner |
+| ripple | 10 mV of sine on VDD at 730 kHz and 2.23 MHz, gain 16 at +9 mV: the largest move of OUT at the end of phi2 against the quiet phase before each window, referred to the input, and the rejection | deck, post `measure.ripple` |
+| ripple_tt | the same for VDD at 230 kHz (gain 16) and at all three frequencies (gain 4 at +37.5 mV), and for ripple on the IP's VSS pin against the bench ground in both ranges | deck, post, tt only |
 
 The offset bench searches at 27 C and 1.2 V and holds the code at the corner. At tt and in
 its mismatch samples the search condition is the corner itself, so search and hold run in one
@@ -192,6 +195,78 @@ then gives the same estimate, half a code above the lower of the two codes that 
 dithers between. `make calibration` runs the product length once on transistors at tt, outside
 CI (see "Calibration logic"). d_cosim runs once in an ngspice process, so the offset and
 start-up benches run one process a transient.
+
+### Ripple benches
+
+`benches/ripple.sp` (every corner) and `benches/ripple_tt.sp` (tt) put 10 mV of sine on the IP's
+VDD, or on its VSS, in windows. Code 29 is loaded through TRIM_LOAD. It only sets the quiet level
+of OUT, from which every move is measured. Each window starts 250 ns into the phi1 of its first
+amplify phase at phase 0, carries a whole number of cycles that covers six periods, and so stops
+at a zero crossing. The frequencies of 230 kHz, 730 kHz and 2.23 MHz sit 230 kHz off a harmonic
+of the clock, so the phase that the end of phi2 samples moves by about 166 degrees each period.
+Ripple on a harmonic would be sampled at one phase (design review, P3). The samples of one
+window alternate in sign, and their envelope advances by about 14 degrees a period, so six
+periods see 72 degrees of it. The largest sample can then read as little as 0.81 of the peak
+(1.8 dB), depending on where the window starts.
+
+`measure/ripple.py` samples OUT 20 ns before each rising CLK edge that ends a phi2. A window's
+move is the largest difference between an amplify phase inside it and the quiet phase before
+it, its reference. The move over the nominal gain is the input-referred move, and the rejection
+is 20 log10 of 10 mV over that. RANGE and the input change only in a quiet phi2, and one quiet
+period passes before the next reference. A window takes eight periods: six inside, one in which
+the sine stops, and the next reference. With start-up and the range change, ripple_tt runs for
+165 us.
+
+In ripple_tt the IP's VSS pin is its own node, driven by a source against the bench ground, and
+that ground stays the reference of the inputs, VCM, IBIAS, the clock, the load and every logic
+pin. The deck includes `benches/include/fixture.spice`, the harness without the IP, and places
+the IP itself. `benches/include/harness.spice` includes the same fixture, so the other benches
+are unchanged. One behavioural source makes the supply ramp and the ripple, because a ripple
+source in series with the ramp's source took eight times the Newton iterations.
+
+The measurement fails when the record does not hold the schedule: a missing column, too few
+amplify phases, a CLK edge more than 10 ns from its place, a rail more than 20 uV from its
+windows' sine at a point of the record or 100 uV between points, or a quiet level further than
+20 % of G Vin from VCM + G Vin. The last check tells a wrong range or a swapped input from an
+offset.
+
+| Figure | Meaning |
+|---|---|
+| `RAIL_gGAIN_FREQ_uv`, `RAIL_gGAIN_FREQ_db` | input-referred move and rejection of one window, for example `vdd_g16_730k_uv` |
+| `vdd_uv`, `vdd_rejection_db` | largest move and least rejection of the VDD windows |
+| `vss_uv`, `vss_rejection_db` | the same for the VSS windows (ripple_tt) |
+| `quiet_spread_uv` | largest spread of the reference levels among windows of one gain and input, input-referred |
+
+| Row | Figure | Bound | Corners |
+|---|---|---|---|
+| supply_rejection | `ripple.vdd_rejection_db` | at least 46 dB | every corner |
+| supply_rejection_tt | `ripple_tt.vdd_rejection_db` | at least 46 dB | tt |
+| ground_rejection | `ripple_tt.vss_rejection_db` | reported | tt |
+
+The rows are the project's own, in `signoff/cutazi.toml`. The circuit of 2328dee misses the
+first two, because the OTA's second stage is a PMOS whose source is VDD, and they stand in
+`signoff/pending`. Its figures, from `signoff sim` of each bench (extracted core):
+
+| Window | tt | ss_hot |
+|---|---|---|
+| vdd_g16_730k | 352.4 uV, 29.06 dB | 532.7 uV, 25.47 dB |
+| vdd_g16_2230k | 318.7 uV, 29.93 dB | 494.4 uV, 26.12 dB |
+| vdd_g16_230k | 81.5 uV, 41.77 dB | |
+| vdd_g4_230k | 101.1 uV, 39.90 dB | |
+| vdd_g4_730k | 397.2 uV, 28.02 dB | |
+| vdd_g4_2230k | 708.7 uV, 22.99 dB | |
+| vss_g16_230k | 36.7 uV, 48.72 dB | |
+| vss_g16_730k | 44.6 uV, 47.01 dB | |
+| vss_g16_2230k | 6.6 uV, 63.55 dB | |
+| vss_g4_230k | 63.6 uV, 43.93 dB | |
+| vss_g4_730k | 80.1 uV, 41.92 dB | |
+| vss_g4_2230k | 29.2 uV, 50.70 dB | |
+
+The quiet spread was 0.009 uV (ripple) and 0.011 uV (ripple_tt) at tt and 0.68 uV at ss_hot,
+where OUT settles after start-up more slowly. At ss_hot the end of phase 2 was still 345 uV
+short of the settled OUT and phase 3 was 11 uV short, so the first window of the ripple bench
+starts in phase 4. The runs took 193 CPU-seconds for the 37 us of ripple at tt and 193 at
+ss_hot, and 870 for the 165 us of ripple_tt, on a shared machine.
 
 ### Time of each bench
 
