@@ -116,7 +116,7 @@ clean:
 # CI; needs matplotlib (pip install matplotlib). PLOT_RUNS are searched in order for each run, and
 # PLOTS picks some of the curves.
 PLOT_RUNS ?= build/signoff/cutazi build/signoff/review.sim.offset_drift
-PLOTS ?= settling,loop_az,loop_amplify,noise,drift,trim_transfer
+PLOTS ?= settling,loop_az,loop_amplify,noise,drift,trim_transfer,ripple
 plots:
 	$(PYTHON) -m measure.plots --out doc/plots --only $(PLOTS) $(PLOT_RUNS)
 

@@ -1,4 +1,4 @@
-Cutazi supply ripple: 10 mV of sine on VDD at gain 16, OUT at the end of each phi2
+Cutazi supply ripple: 10 mV of sine on VDD at gain 16 and gain 4, OUT at the end of each phi2
 
 .include ../circuit/logic.spice
 .include ../circuit/core.spice
@@ -21,14 +21,19 @@ Cutazi supply ripple: 10 mV of sine on VDD at gain 16, OUT at the end of each ph
 * that of phase 12. Each spans six amplify phases, and phases 3 and 11 are their quiet references.
 * The first window waits for phase 4, because at ss_hot OUT at the end of phase 2 was still 345 uV
 * short of its settled level, and 11 uV at phase 3.
-Bvdd vdd 0 v={vdd}*min(time/0.1u, 1) + {ripple_peak} * (burst(8.75u, 730k, 9) + burst(24.75u, 2.23meg, 27))
+* Gain 4 at 2.23 MHz follows from phase 21, with phase 20 its reference. Referred to the input it
+* is the worst case of the folded OTA, whose output source turns a supply move into a current at
+* OUT: the larger loop gain at gain 4 does not make up for the gain of 4 against 16.
+Bvdd vdd 0 v={vdd}*min(time/0.1u, 1) + {ripple_peak} * (burst(8.75u, 730k, 9) + burst(24.75u, 2.23meg, 27)
++ + burst(42.75u, 2.23meg, 27))
 
 Vcal cal 0 0
-Vrange range 0 {vdd}
 
-* +9 mV, half of full scale at gain 16
-Vinp inp_source 0 {vin_cm+4.5m}
-Vinn inn_source 0 {vin_cm-4.5m}
+* gain 16 at +9 mV (half of full scale), then gain 4 at +37.5 mV. Both move 300 ns into the phi2
+* of phase 18, after the sine has stopped; phase 19 settles.
+Vrange range 0 pwl(0 {vdd} 37.8u {vdd} 37.801u 0)
+Vinp inp_source 0 pwl(0 {vin_cm+4.5m} 37.8u {vin_cm+4.5m} 37.801u {vin_cm+18.75m})
+Vinn inn_source 0 pwl(0 {vin_cm-4.5m} 37.8u {vin_cm-4.5m} 37.801u {vin_cm-18.75m})
 
 
 .control
@@ -38,7 +43,7 @@ option klu
 save v(out) v(vcm) v(clk) v(vdd)
 * The 10 ns step limit keeps 45 points in a cycle of 2.23 MHz, where the default of 20 ns
 * leaves the sine's record 1 % off between points.
-tran 20n 37u 0 10n uic
+tran 20n 55u 0 10n uic
 set wr_singlescale
 set wr_vecnames
 wrdata ripple.txt v(out) v(vcm) v(clk) v(vdd)

@@ -18,6 +18,9 @@ LOOP_CORNERS = {"az": ("tt", "ff_cold"), "amplify": ("tt", "ss_cold")}
 NOISE_CORNER = "tt"
 DRIFT_CORNERS = {"tt": "tt", "ff_cold": "ff", "ss_cold": "ss", "sf_hot": "sf", "fs_hot": "fs"}
 MODEL_CORNER = "tt"
+RIPPLE_CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+RIPPLE_FREQUENCIES = {"230k": 230e3, "730k": 730e3, "2230k": 2.23e6}
+RIPPLE_LIMIT_DB = 46.0
 
 TRIM_CODES = 64
 G16 = 16
@@ -190,6 +193,43 @@ def trim_step(codes, offsets):
 WIDTH, HEIGHT, DPI = 6.4, 4.0, 100
 
 
+def ripple_points(figures, rail, gain):
+    """(frequency, rejection in dB) of every window of one rail and gain, in frequency order."""
+    points = []
+    for name, frequency in RIPPLE_FREQUENCIES.items():
+        key = f"{rail}_g{gain}_{name}_db"
+        if key in figures:
+            points.append((frequency, figures[key]))
+    if not points:
+        raise MeasureError(f"no {rail} window at gain {gain}")
+    return points
+
+
+def worst_ripple_corner(by_corner):
+    """The corner other than tt with the least VDD rejection, from {corner: figures}."""
+    others = {corner: figures["vdd_rejection_db"] for corner, figures in by_corner.items() if corner != "tt"}
+    if not others:
+        raise MeasureError("no ripple run outside tt")
+    return min(others, key=others.get)
+
+
+def read_ripple(folders):
+    """Figures of every ripple run, with ripple_tt's merged into tt's, by corner."""
+    from . import ripple
+    by_corner, runs = {}, []
+    for corner in RIPPLE_CORNERS:
+        run = find_run(folders, "ripple", corner)
+        by_corner[corner] = ripple.ripple_figures(read_table(run / "ripple.txt"), "ripple", lambda line: None)
+        runs.append(run)
+    run = find_run(folders, "ripple_tt", "tt")
+    tt = ripple.ripple_figures(read_table(run / "ripple_tt.txt"), "ripple_tt", lambda line: None)
+    # both benches hold gain 4 at 2.23 MHz at tt; the plot keeps the lower rejection
+    for key, value in tt.items():
+        by_corner["tt"][key] = min(value, by_corner["tt"].get(key, value))
+    runs.append(run)
+    return by_corner, runs
+
+
 def pyplot():
     import matplotlib
     matplotlib.use("Agg")
@@ -315,6 +355,26 @@ def draw_trim_transfer(folders, out):
     save(plt, figure, out / "trim_transfer.png", [run])
 
 
+def draw_ripple(folders, out):
+    plt = pyplot()
+    by_corner, runs = read_ripple(folders)
+    worst = worst_ripple_corner(by_corner)
+    figure, axes = plt.subplots(figsize=(WIDTH, HEIGHT))
+    series = [("tt", "vdd", 16, "-"), ("tt", "vdd", 4, "-"), (worst, "vdd", 16, "--"), (worst, "vdd", 4, "--"),
+              ("tt", "vss", 16, ":"), ("tt", "vss", 4, ":")]
+    for corner, rail, gain, style in series:
+        frequency, rejection = zip(*ripple_points(by_corner[corner], rail, gain))
+        axes.semilogx(frequency, rejection, marker="o", linestyle=style,
+                      label=f"{rail.upper()}, gain {gain}, {corner}")
+    axes.axhline(RIPPLE_LIMIT_DB, color="k", linewidth=0.8, linestyle="--")
+    axes.set_xlabel("ripple frequency (Hz)")
+    axes.set_ylabel("input-referred rejection (dB)")
+    axes.set_title("Rejection of 10 mV of rail ripple at the end of phi2 (bound 46 dB on VDD)")
+    axes.legend(fontsize=7)
+    save(plt, figure, out / "ripple.png", runs, f"{runs[0].parent} at {', '.join(RIPPLE_CORNERS)} and "
+         f"{runs[-1]} ({', '.join(sorted({view_of(run) for run in runs}))})")
+
+
 PLOTS = {
     "settling": draw_settling,
     "loop_az": lambda folders, out: draw_loop(folders, out, "az"),
@@ -322,6 +382,7 @@ PLOTS = {
     "noise": draw_noise,
     "drift": draw_drift,
     "trim_transfer": draw_trim_transfer,
+    "ripple": draw_ripple,
 }
 
 

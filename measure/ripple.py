@@ -51,6 +51,7 @@ WINDOWS = {
     "ripple": (
         Window("vdd_g16_730k", "vdd", 16, 0.009, 730e3, 8.75e-6, 9),
         Window("vdd_g16_2230k", "vdd", 16, 0.009, 2.23e6, 24.75e-6, 27),
+        Window("vdd_g4_2230k", "vdd", 4, 0.0375, 2.23e6, 42.75e-6, 27),
     ),
     "ripple_tt": (
         Window("vdd_g16_230k", "vdd", 16, 0.009, 230e3, 6.75e-6, 3),

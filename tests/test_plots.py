@@ -168,3 +168,35 @@ def test_read_trim_transfer_fails_on_bad_input(case):
 def test_unknown_plot_fails():
     with pytest.raises(MeasureError):
         plots.main(["--only", "bode", str(RUN)])
+
+
+# ripple
+
+def ripple_figures(worst_db, **windows):
+    figures = {"vdd_rejection_db": worst_db}
+    figures.update({f"{name}_db": value for name, value in windows.items()})
+    return figures
+
+
+def test_ripple_points_in_frequency_order():
+    figures = ripple_figures(50.0, vdd_g16_2230k=58.0, vdd_g16_230k=66.0, vdd_g16_730k=61.0, vdd_g4_2230k=50.0)
+    assert plots.ripple_points(figures, "vdd", 16) == [(230e3, 66.0), (730e3, 61.0), (2.23e6, 58.0)]
+    assert plots.ripple_points(figures, "vdd", 4) == [(2.23e6, 50.0)]
+
+
+def test_ripple_points_fail_without_the_series():
+    with pytest.raises(MeasureError):
+        plots.ripple_points(ripple_figures(50.0, vdd_g16_730k=61.0), "vss", 16)
+
+
+@pytest.mark.parametrize("hot, cold", [(48.0, 52.0), (52.0, 48.0)])
+def test_worst_ripple_corner_in_both_orders(hot, cold):
+    by_corner = {"tt": ripple_figures(40.0), "ss_hot": ripple_figures(hot), "ss_cold": ripple_figures(cold),
+                 "ff_cold": ripple_figures(60.0)}
+    # tt is drawn anyway, so it is never the worst corner even when it is the lowest
+    assert plots.worst_ripple_corner(by_corner) == ("ss_hot" if hot < cold else "ss_cold")
+
+
+def test_worst_ripple_corner_needs_another_corner():
+    with pytest.raises(MeasureError):
+        plots.worst_ripple_corner({"tt": ripple_figures(40.0)})

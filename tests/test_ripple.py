@@ -74,7 +74,7 @@ def test_phases_of_the_first_window():
     window = ripple.WINDOWS["ripple"][0]
     assert ripple.phases_inside(window) == [4, 5, 6, 7, 8, 9]
     assert ripple.reference_phase(window) == 3
-    assert ripple.quiet_phases(ripple.WINDOWS["ripple"]) == [[2, 3], [11]]
+    assert ripple.quiet_phases(ripple.WINDOWS["ripple"]) == [[2, 3], [11], [19, 20]]
 
 
 def test_quiet_phases_settle_after_a_change():
@@ -100,13 +100,16 @@ def test_bad_schedules_fail(windows):
 
 def test_known_move_at_gain_16():
     # the largest move is the negative one, so a signed maximum would read 150 uV at OUT
-    moves = {4: 150e-6, 6: -320e-6, 9: 90e-6, 12: 40e-6, 15: -64e-6}
+    moves = {4: 150e-6, 6: -320e-6, 9: 90e-6, 12: 40e-6, 15: -64e-6, 23: -40e-6}
     figures = ripple.ripple_figures(ripple_table("ripple", moves), "ripple", silent)
     assert figures["vdd_g16_730k_uv"] == pytest.approx(20.0, rel=1e-3)
     assert figures["vdd_g16_730k_db"] == pytest.approx(referred_db(320e-6, 16), abs=0.01)
     assert figures["vdd_g16_730k_db"] == pytest.approx(53.98, abs=0.01)
     assert figures["vdd_g16_2230k_uv"] == pytest.approx(4.0, rel=1e-3)
     assert figures["vdd_g16_2230k_db"] == pytest.approx(67.96, abs=0.01)
+    # gain 4 refers its 40 uV at OUT by 4, not 16
+    assert figures["vdd_g4_2230k_uv"] == pytest.approx(10.0, rel=1e-3)
+    assert figures["vdd_g4_2230k_db"] == pytest.approx(60.0, abs=0.01)
     assert figures["vdd_uv"] == pytest.approx(20.0, rel=1e-3)
     assert figures["vdd_rejection_db"] == pytest.approx(53.98, abs=0.01)
     assert figures["quiet_spread_uv"] == pytest.approx(0.0, abs=1e-6)
@@ -114,23 +117,24 @@ def test_known_move_at_gain_16():
 
 def test_move_is_measured_from_the_reference():
     # phase 3 is the reference of the first window, so every phase inside moves against it
-    moves = {3: 480e-6, 5: 480e-6 + 160e-6, 12: 16e-6}
+    moves = {3: 480e-6, 5: 480e-6 + 160e-6, 12: 16e-6, 22: 8e-6}
     figures = ripple.ripple_figures(ripple_table("ripple", moves), "ripple", silent)
     assert figures["vdd_g16_730k_uv"] == pytest.approx(480 / 16, rel=1e-3)
     assert figures["quiet_spread_uv"] == pytest.approx(480 / 16, rel=1e-3)
 
 
 def test_phases_outside_the_windows_do_not_count():
-    # phase 10 follows the first window and phase 18 the second, and neither is inside
-    moves = {10: 5e-3, 18: 5e-3, 7: 32e-6, 13: 48e-6}
+    # phase 10 follows the first window, phase 18 the second and phase 27 the third, and none is inside
+    moves = {10: 5e-3, 18: 5e-3, 27: 5e-3, 7: 32e-6, 13: 48e-6, 24: 12e-6}
     figures = ripple.ripple_figures(ripple_table("ripple", moves, extra_phases=2), "ripple", silent)
     assert figures["vdd_g16_730k_uv"] == pytest.approx(2.0, rel=1e-3)
     assert figures["vdd_g16_2230k_uv"] == pytest.approx(3.0, rel=1e-3)
+    assert figures["vdd_g4_2230k_uv"] == pytest.approx(3.0, rel=1e-3)
 
 
 def test_quiet_spread_is_that_of_the_references():
     # phase 2 settles after start-up and phase 10 after the first window, and only 3 and 11 are references
-    moves = {2: -3e-3, 10: 2e-3, 11: -80e-6, 6: 16e-6, 13: 16e-6}
+    moves = {2: -3e-3, 10: 2e-3, 11: -80e-6, 6: 16e-6, 13: 16e-6, 25: 12e-6}
     figures = ripple.ripple_figures(ripple_table("ripple", moves), "ripple", silent)
     assert figures["quiet_spread_uv"] == pytest.approx(5.0, rel=1e-3)
     assert figures["vdd_g16_2230k_uv"] == pytest.approx(6.0, rel=1e-3)
@@ -146,7 +150,7 @@ def test_quiet_spread_of_each_range():
 
 @pytest.mark.parametrize("first, last", [(800e-6, 160e-6), (160e-6, 800e-6)])
 def test_worst_window_in_both_orders(first, last):
-    figures = ripple.ripple_figures(ripple_table("ripple", {5: first, 16: last}), "ripple", silent)
+    figures = ripple.ripple_figures(ripple_table("ripple", {5: first, 16: last, 22: 40e-6}), "ripple", silent)
     assert figures["vdd_uv"] == pytest.approx(50.0, rel=1e-3)
     assert figures["vdd_rejection_db"] == pytest.approx(referred_db(800e-6, 16), abs=0.01)
     assert figures["vdd_g16_730k_uv"] == pytest.approx(first / 16 * 1e6, rel=1e-3)
@@ -187,7 +191,8 @@ def test_ripple_tt_gain_4_is_referred_by_4():
 @pytest.mark.parametrize("bench", list(ripple.WINDOWS))
 def test_record_of_the_failing_cases_passes_as_built(bench):
     figures = ripple.ripple_figures(ripple_table(bench, some_moves(bench)), bench, silent)
-    assert figures["vdd_rejection_db"] == pytest.approx(referred_db(1e-4, 4 if bench == "ripple_tt" else 16), abs=0.01)
+    # the same move at OUT is worst at gain 4, which both benches now hold
+    assert figures["vdd_rejection_db"] == pytest.approx(referred_db(1e-4, 4), abs=0.01)
 
 
 def test_no_move_has_no_rejection():
@@ -254,7 +259,7 @@ def test_unknown_schedule_fails():
 # through measure.post, as signoff runs it
 
 def test_post_prints_the_figures(tmp_path, monkeypatch, capsys):
-    write_table(tmp_path / "ripple.txt", ripple_table("ripple", {5: -320e-6, 12: 64e-6}))
+    write_table(tmp_path / "ripple.txt", ripple_table("ripple", {5: -320e-6, 12: 64e-6, 22: 40e-6}))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     post.main(["post", "ripple"])
     lines = capsys.readouterr().out.splitlines()
@@ -262,11 +267,11 @@ def test_post_prints_the_figures(tmp_path, monkeypatch, capsys):
     assert float(printed["vdd_g16_730k_uv"]) == pytest.approx(20.0, rel=1e-3)
     assert float(printed["vdd_rejection_db"]) == pytest.approx(53.98, abs=0.01)
     assert set(printed) == {"vdd_g16_730k_uv", "vdd_g16_730k_db", "vdd_g16_2230k_uv", "vdd_g16_2230k_db",
-                            "vdd_uv", "vdd_rejection_db", "quiet_spread_uv"}
+                            "vdd_g4_2230k_uv", "vdd_g4_2230k_db", "vdd_uv", "vdd_rejection_db", "quiet_spread_uv"}
 
 
 def test_post_reads_its_own_record(tmp_path, monkeypatch):
-    write_table(tmp_path / "ripple.txt", ripple_table("ripple", {5: -320e-6, 12: 64e-6}))
+    write_table(tmp_path / "ripple.txt", ripple_table("ripple", {5: -320e-6, 12: 64e-6, 22: 40e-6}))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasureError):
         post.main(["post", "ripple_tt"])
@@ -283,7 +288,7 @@ def test_bad_record_files_fail(tmp_path, monkeypatch, name):
 
 
 def test_written_record_reads_back(tmp_path):
-    table = ripple_table("ripple", {5: -320e-6, 12: 64e-6})
+    table = ripple_table("ripple", {5: -320e-6, 12: 64e-6, 22: 40e-6})
     write_table(tmp_path / "ripple.txt", table)
     figures = ripple.ripple_figures(read_table(tmp_path / "ripple.txt"), "ripple", silent)
     assert figures["vdd_g16_730k_uv"] == pytest.approx(20.0, rel=1e-3)
