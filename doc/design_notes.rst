@@ -2178,6 +2178,184 @@ now runs the layout in python3, as it runs every other script, whatever
 PYTHON_EXE says, and ``.ci/install`` installs gdstk into python3 (and klayout,
 where python3 lacks it).
 
+Supply rejection
+----------------
+
+The design review's ripple run (E6) put 10 mV of sine on VDD at 730 kHz with
++5 mV at the input at gain 16, and OUT moved at the end of phi2 by up to
+5.6 mV, 0.35 mV referred to the input (29 dB). The ripple benches gave the
+same on the circuit of 2328dee: 29.1 dB at 730 kHz and gain 16 at tt, 25.5 dB
+at ss_hot, and 23.0 dB at 2.23 MHz and gain 4 (``signoff sim
+signoff/cutazi.toml ripple`` and ``ripple_tt``, extracted core).
+
+The cause was the second stage. Its driver was a PMOS whose source is VDD, and
+above the loop's bandwidth Cc holds its gate to OUT, so its Vsg follows the
+supply and OUT follows with it. The loop gain at 730 kHz is only about 3 at
+gain 16, which is far too little to hold OUT still.
+
+The folded OTA
+~~~~~~~~~~~~~~
+
+The OTA is still the two-stage Miller amplifier with its triode Rz and one
+Cc, but now the supply faces only current sources whose gates are referred
+to VDD:
+
+* The NMOS pair folds into PMOS sources ``xm3``/``xm4`` (gate vbpf) and
+  PMOS cascodes ``xm3c``/``xm4c`` (gate vbpc), down to a cascoded NMOS mirror
+  ``xm9``/``xm10`` with cascodes on vbcn. Node 1 is the mirror's output, so
+  it is referred to VSS.
+* The second stage is an NMOS driver ``xm6`` with a PMOS source ``xm7`` on OUT
+  (gate vbp). At gm/ID 12 ``xm7`` stays saturated with OUT at 0.9 V and VDD at
+  1.08 V, where a cascoded PMOS source would leave only about 0.84 V.
+* The trim DAC sinks its current from the folding nodes, which now carry the
+  names trima and trimb. Sinking from trima still lowers OUT, so the
+  calibration logic is unchanged.
+
+The pair itself is unchanged (27 uA a side, gm/ID 20), so the DAC's
+gm-tracking unit needed no change. A supply move now appears only as
+a change in the output conductance of those sources, and as common-mode
+charge that the matched networks on X and Y cancel.
+
+First cut
+~~~~~~~~~
+
+The first cut shared vbnc with the bias mirrors as the gate of the OTA's
+mirror cascodes. At 0.76 V (tt) that left the output-side cascode in triode
+with 65 mV across it (54 mV at ss_hot), because node 1 sits only a Vgs of the
+driver above VSS (0.39 V). The folding sources also had less Vsd than their
+Vdsat. The mirror had L = 2 um, whose pole near 90 MHz cost the auto-zero
+loop 10 % of its crossover. We gave the mirror cascodes their own gate vbcn
+(a long diode, ``xncn``), shortened the mirror to 1 um at 18 uA a branch, and
+lengthened the vbpc diode ``xp3``. These runs used a hand-written operating
+point and loop deck of the OTA and bias alone, which is not committed.
+
+``make crossings`` on that circuit then read a DC gain of 66.1 dB at the fast
+and hot crossing at 1.08 V and 68.2 dB at fs_low, because the mirror cascode
+was again near triode. The mirror (9 um) and its cascodes (12 um) were made
+wider for a lower Vdsat, the driver narrower (16 um, gm/ID 8.8) to lift node 1,
+and ``xncn`` wider to lower vbcn. The DC gain is now at least 73.5 dB at every
+corner and crossing of that deck, and 77.0 dB at ss_hot in the loop bench.
+
+The loop bench's operating point of the schematic at ss_cold ran to NaN in
+the amplify phase once the OTA was folded. It now gives the folded OTA's
+nodes and the bias lines a start, and finds the amplify point from scratch
+with the clock generator's starts of that phase. The extracted core's
+figures did not move.
+
+Rejection budget
+~~~~~~~~~~~~~~~~
+
+The bound is 50 uV at the input for 10 mV of ripple (46 dB) at every
+frequency, range and corner. Referred to the input, a current injected at OUT
+costs more at gain 4 than at gain 16, because the larger loop gain at gain 4
+does not make up for its gain of 4 against 16. The ripple bench at every
+corner therefore runs gain 4 at 2.23 MHz beside the two gain-16 windows.
+
+``benches/unit/ota_supply.sp`` (``make review``) holds the OTA and bias with
+matched networks on both inputs and reads the transfer from VDD to OUT.
+It found three paths:
+
+* The pair's gate-drain capacitance. The folding nodes follow VDD, and each
+  pair device couples them into its gate. With Y held at VX the transfer read
+  0.07 at every frequency, but the matched networks on X and Y take the same
+  charge, so it cancels.
+* vbp. Its feed ``xn2`` was left uncascoded for start-up, and its current
+  changed with vbp, which moves with VDD. vbp then missed VDD by 2 % at any
+  frequency, and ``xm7`` turned that into a current into OUT (gm7 1.2 mS). With
+  an ideal vbp the transfer fell from 0.023 to 0.007 at 2.23 MHz and ss_hot.
+  ``xn2`` now has a cascode like ``xn1``'s, and a start-up device ``xst`` (gate
+  on IBIAS, source on vbnc) lifts vbnc while the tree is off. Once it runs,
+  vbnc sits about 0.3 V above IBIAS and ``xst`` is off. The start-up row gives
+  0 failures at every corner with it (``signoff sim signoff/cutazi.toml
+  startup``, circuit of fa21c09).
+* The capacitance on vbp that does not return to VDD. With the cascode in
+  place, vbp still missed VDD by 1.5 % at 2.23 MHz and ss_hot. The diode now
+  carries 10 uA at the same density, which halves its impedance.
+
+The first and last rows below are the OTA's transfer at ss_hot before and
+after these two changes (``signoff sim benches/review.toml ota_supply``,
+schematic), referred to the input for 10 mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - OTA and bias
+     - gain 16, 730 kHz
+     - gain 16, 2.23 MHz
+     - gain 4, 2.23 MHz
+   * - uncascoded vbp feed at 4.5 uA
+     - 11.7 uV
+     - 23.3 uV
+     - 45.0 uV
+   * - cascoded feed at 4.5 uA
+     - 6.9 uV
+     - 16.3 uV
+     - 32.2 uV
+   * - cascoded feed at 10 uA
+     - 7.0 uV
+     - 12.3 uV
+     - 23.4 uV
+
+Noise and current
+~~~~~~~~~~~~~~~~~
+
+The folding sources (gm/ID 8) and the mirror (gm/ID 14) add their gm to the
+pair's in the OTA's noise, and the sizing script puts the factor at 2.1.
+``signoff sim signoff/cutazi.toml noise --corner tt`` reads 109.4 uVrms on
+the circuit of fa21c09 (104.4 uVrms sampled in phi1, 32.7 uVrms in the
+amplify phase), against 109.9 uVrms before and the limit of 120 uVrms. The
+supply bench reads 222.1 uA at tt, against 193.4 uA before and the limit of
+240 uA: the folding sources take 88 uA, the second stage 90 uA, and the vbp
+diode 5.5 uA more than before.
+
+Ripple benches
+~~~~~~~~~~~~~~
+
+``signoff sim signoff/cutazi.toml ripple --corner tt,ss_hot,ss_cold,ff_cold``
+on the circuit of fa21c09 (extracted core), input-referred move and rejection
+for 10 mV on VDD:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gain 16, 730 kHz
+     - gain 16, 2.23 MHz
+     - gain 4, 2.23 MHz
+   * - tt
+     - 12.4 uV, 58.2 dB
+     - 6.3 uV, 64.1 dB
+     - 12.3 uV, 58.2 dB
+   * - ss_hot
+     - 10.2 uV, 59.8 dB
+     - 7.0 uV, 63.1 dB
+     - 23.8 uV, 52.5 dB
+   * - ss_cold
+     - 9.6 uV, 60.4 dB
+     - 5.2 uV, 65.7 dB
+     - 13.1 uV, 57.6 dB
+   * - ff_cold
+     - 14.3 uV, 56.9 dB
+     - 5.7 uV, 64.8 dB
+     - 9.3 uV, 60.6 dB
+
+The worst case is gain 4 at 2.23 MHz and ss_hot, 6.5 dB inside the bound,
+where gain 16 leaves 13.8 dB. The bench at every corner holds that window
+because of it. The quiet phases repeated within 0.06 uV at the input.
+
+``signoff sim signoff/cutazi.toml ripple_tt --corner tt`` on the same
+circuit reads 60.8 dB at 230 kHz and gain 16, and 64.5, 61.6 and 58.2 dB at
+230 kHz, 730 kHz and 2.23 MHz and gain 4.
+
+Ground bounce is now the weak side. With 10 mV on the IP's VSS against the
+ground of the input, VCM and the load, OUT moves by 89, 356 and 330 uV at
+the input at gain 16 (41.0, 29.0 and 29.6 dB) and by 122, 400 and 734 uV at
+gain 4 (38.3, 28.0 and 22.7 dB), against 36.7 to 80.1 uV before. The driver's
+source is VSS now, and above the loop's bandwidth Cc holds its gate to OUT,
+which is the old VDD case turned over. The row is reported and has no bound.
+The datasheet asks for the input's and VCM's reference to be taken at the
+IP's VSS, where a bounce is common to every input.
+
 Start-up check on the folded OTA's bias tree
 --------------------------------------------
 

@@ -329,8 +329,8 @@ Review of the drawn core, the model and the calibration
 With every row but logic_bench met and the core drawn, the core, the model and
 the calibration were read again with the extracted netlist of a clean-clone
 CI run (E1 to E4). That CI run found E5, and a supply-ripple run on the whole
-circuit found E6. E2 to E5 are closed here. E1 and E6 stay open for the next
-work, with the figures that show them.
+circuit found E6. E2 to E5 were closed in that work and E6 in the next. E1
+stays open, with the figures that show it.
 
 .. list-table::
    :header-rows: 1
@@ -417,11 +417,16 @@ work, with the figures that show them.
        PMOS whose source is VDD, and above the loop's bandwidth Cc holds its
        gate to OUT.
      - a telemetry IP whose output follows its own supply above 100 kHz
-     - Open. The next work lets the supply face only current sources whose
-       gates are referred to VDD, within the two-stage Miller OTA with its
-       triode Rz, and adds a ripple bench at every corner.
-     - the review's ripple run on the whole circuit (ffcbf32, extracted core,
-       tt); the project has no ripple bench yet
+     - Closed. The NMOS pair folds into PMOS sources and cascodes onto a
+       cascoded NMOS mirror, and an NMOS driver with a PMOS source on OUT
+       forms the second stage, with the same Cc and triode Rz. Every PMOS
+       gate is referred to VDD, and vbp's feed is cascoded so that vbp
+       follows VDD.
+     - before: the ripple benches on the circuit of 2328dee, 29.1 dB at
+       730 kHz and gain 16 at tt, 25.5 dB at ss_hot, 23.0 dB at 2.23 MHz and
+       gain 4 at tt; after: the same benches on the circuit of fa21c09, at
+       least 52.5 dB at every frequency, range and corner (gain 4, 2.23 MHz,
+       ss_hot), with the rows supply_rejection and supply_rejection_tt met
 
 The plan for this work was read once more before it began (P1 to P5).
 

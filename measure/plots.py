@@ -360,11 +360,11 @@ def draw_ripple(folders, out):
     by_corner, runs = read_ripple(folders)
     worst = worst_ripple_corner(by_corner)
     figure, axes = plt.subplots(figsize=(WIDTH, HEIGHT))
-    series = [("tt", "vdd", 16, "-"), ("tt", "vdd", 4, "-"), (worst, "vdd", 16, "--"), (worst, "vdd", 4, "--"),
-              ("tt", "vss", 16, ":"), ("tt", "vss", 4, ":")]
-    for corner, rail, gain, style in series:
+    series = [("tt", "vdd", 16, "-", "C0"), ("tt", "vdd", 4, "-", "C1"), (worst, "vdd", 16, "--", "C0"),
+              (worst, "vdd", 4, "--", "C1"), ("tt", "vss", 16, ":", "C2"), ("tt", "vss", 4, ":", "C3")]
+    for corner, rail, gain, style, color in series:
         frequency, rejection = zip(*ripple_points(by_corner[corner], rail, gain))
-        axes.semilogx(frequency, rejection, marker="o", linestyle=style,
+        axes.semilogx(frequency, rejection, marker="o", linestyle=style, color=color,
                       label=f"{rail.upper()}, gain {gain}, {corner}")
     axes.axhline(RIPPLE_LIMIT_DB, color="k", linewidth=0.8, linestyle="--")
     axes.set_xlabel("ripple frequency (Hz)")

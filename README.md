@@ -138,7 +138,7 @@ at the locked corners). The runs that no row holds are in `doc/review_runs.rst`.
 
 | Block | File | Contents |
 |---|---|---|
-| ota | circuit/ota.spice | NMOS pair, cascoded PMOS mirror load, PMOS second stage, Cc and the triode Rz |
+| ota | circuit/ota.spice | NMOS pair folded through PMOS sources and cascodes onto a cascoded NMOS mirror, NMOS second stage with a PMOS source on OUT, Cc and the triode Rz |
 | caps | circuit/caps.spice | Csp and Csn 16 Cu each, Cf and Cfy 1 + 3 Cu (typed out by circuit/caps_gen.py) |
 | range | circuit/range.spice | range switches and the idle-plate holds |
 | core | circuit/core.spice | ota, caps, range, S3 and S3b with half-size dummies, S4, S5 |
@@ -147,7 +147,7 @@ at the locked corners). The runs that no row holds are in `doc/review_runs.rst`.
 | clkgen | circuit/clkgen.spice | nonoverlapping phases from sg13g2 cells |
 | dac | circuit/dac.spice | 6-bit steering current DAC with a gm-tracking unit |
 | latch | circuit/latch.spice | input swap, sampling switches, StrongARM and set-reset latch |
-| bias | circuit/bias.spice | cascoded mirror tree, VX with its decoupling, the Rz gate replica and the DAC reference |
+| bias | circuit/bias.spice | cascoded mirror tree with a start-up device, PMOS gates referred to VDD, VX with its decoupling, the Rz gate replica and the DAC reference |
 | afe, cutazi | circuit/afe.spice, circuit/cutazi.spice | all analog blocks, and the top level with the logic |
 | logic | circuit/logic.spice, rtl/cal_cosim.sv, rtl/cal.sv | d_cosim wrapper with kit buffers, the vector wrapper, and the calibration search |
 
@@ -183,7 +183,7 @@ method=gear rshunt=1e12`; `doc/design_notes.rst` says why.
 | model | the model's parameters from block runs, the largest settled-output difference between the whole circuit and the model on a 32-step ramp in each range, and the full-scale step at gain 16 on both | `measure.model`, tt only |
 | logic | failed checks of the calibration around the model, unknown outputs after reset | `measure.logic`, Icarus, no corner |
 | flow | routing violations, worst setup and hold slack at the slow and fast corners | `flow/run.py`, OpenROAD, no corner |
-| ripple | 10 mV of sine on VDD at 730 kHz and 2.23 MHz, gain 16 at +9 mV: the largest move of OUT at the end of phi2 against the quiet phase before each window, referred to the input, and the rejection | deck, post `measure.ripple` |
+| ripple | 10 mV of sine on VDD at 730 kHz and 2.23 MHz at gain 16 (+9 mV) and at 2.23 MHz at gain 4 (+37.5 mV): the largest move of OUT at the end of phi2 against the quiet phase before each window, referred to the input, and the rejection | deck, post `measure.ripple` |
 | ripple_tt | the same for VDD at 230 kHz (gain 16) and at all three frequencies (gain 4 at +37.5 mV), and for ripple on the IP's VSS pin against the bench ground in both ranges | deck, post, tt only |
 
 The offset bench searches at 27 C and 1.2 V and holds the code at the corner. At tt and in
@@ -199,7 +199,9 @@ start-up benches run one process a transient.
 ### Ripple benches
 
 `benches/ripple.sp` (every corner) and `benches/ripple_tt.sp` (tt) put 10 mV of sine on the IP's
-VDD, or on its VSS, in windows. Code 29 is loaded through TRIM_LOAD. It only sets the quiet level
+VDD, or on its VSS, in windows. The bench at every corner holds gain 16 at 730 kHz and 2.23 MHz
+and gain 4 at 2.23 MHz, which is the worst case referred to the input (see "Supply rejection" in
+`doc/design_notes.rst`). Code 29 is loaded through TRIM_LOAD. It only sets the quiet level
 of OUT, from which every move is measured. Each window starts 250 ns into the phi1 of its first
 amplify phase at phase 0, carries a whole number of cycles that covers six periods, and so stops
 at a zero crossing. The frequencies of 230 kHz, 730 kHz and 2.23 MHz sit 230 kHz off a harmonic
@@ -243,30 +245,34 @@ offset.
 | supply_rejection_tt | `ripple_tt.vdd_rejection_db` | at least 46 dB | tt |
 | ground_rejection | `ripple_tt.vss_rejection_db` | reported | tt |
 
-The rows are the project's own, in `signoff/cutazi.toml`. The circuit of 2328dee misses the
-first two, because the OTA's second stage is a PMOS whose source is VDD, and they stand in
-`signoff/pending`. Its figures, from `signoff sim` of each bench (extracted core):
+The rows are the project's own, in `signoff/cutazi.toml`. The circuit of 2328dee missed the
+first two by a wide margin, because the OTA's second stage was a PMOS whose source is VDD. The
+OTA is now folded (see "Supply rejection" in `doc/design_notes.rst`). Both circuits' figures
+come from `signoff sim` of each bench (extracted core), the new ones on the circuit of fa21c09:
 
-| Window | tt | ss_hot |
-|---|---|---|
-| vdd_g16_730k | 352.4 uV, 29.06 dB | 532.7 uV, 25.47 dB |
-| vdd_g16_2230k | 318.7 uV, 29.93 dB | 494.4 uV, 26.12 dB |
-| vdd_g16_230k | 81.5 uV, 41.77 dB | |
-| vdd_g4_230k | 101.1 uV, 39.90 dB | |
-| vdd_g4_730k | 397.2 uV, 28.02 dB | |
-| vdd_g4_2230k | 708.7 uV, 22.99 dB | |
-| vss_g16_230k | 36.7 uV, 48.72 dB | |
-| vss_g16_730k | 44.6 uV, 47.01 dB | |
-| vss_g16_2230k | 6.6 uV, 63.55 dB | |
-| vss_g4_230k | 63.6 uV, 43.93 dB | |
-| vss_g4_730k | 80.1 uV, 41.92 dB | |
-| vss_g4_2230k | 29.2 uV, 50.70 dB | |
+| Window | 2328dee, tt | 2328dee, ss_hot | fa21c09, tt | fa21c09, worst corner |
+|---|---|---|---|---|
+| vdd_g16_730k | 352.4 uV, 29.06 dB | 532.7 uV, 25.47 dB | 12.4 uV, 58.2 dB | 14.3 uV, 56.9 dB (ff_cold) |
+| vdd_g16_2230k | 318.7 uV, 29.93 dB | 494.4 uV, 26.12 dB | 6.3 uV, 64.1 dB | 7.0 uV, 63.1 dB (ss_hot) |
+| vdd_g4_2230k | 708.7 uV, 22.99 dB | | 12.3 uV, 58.2 dB | 23.8 uV, 52.5 dB (ss_hot) |
+| vdd_g16_230k | 81.5 uV, 41.77 dB | | 9.1 uV, 60.8 dB | |
+| vdd_g4_230k | 101.1 uV, 39.90 dB | | 6.0 uV, 64.5 dB | |
+| vdd_g4_730k | 397.2 uV, 28.02 dB | | 8.3 uV, 61.6 dB | |
+| vss_g16_230k | 36.7 uV, 48.72 dB | | 89.4 uV, 41.0 dB | |
+| vss_g16_730k | 44.6 uV, 47.01 dB | | 356.5 uV, 29.0 dB | |
+| vss_g16_2230k | 6.6 uV, 63.55 dB | | 330.1 uV, 29.6 dB | |
+| vss_g4_230k | 63.6 uV, 43.93 dB | | 122.2 uV, 38.3 dB | |
+| vss_g4_730k | 80.1 uV, 41.92 dB | | 399.8 uV, 28.0 dB | |
+| vss_g4_2230k | 29.2 uV, 50.70 dB | | 733.7 uV, 22.7 dB | |
 
-The quiet spread was 0.009 uV (ripple) and 0.011 uV (ripple_tt) at tt and 0.68 uV at ss_hot,
-where OUT settles after start-up more slowly. At ss_hot the end of phase 2 was still 345 uV
-short of the settled OUT and phase 3 was 11 uV short, so the first window of the ripple bench
-starts in phase 4. The runs took 193 CPU-seconds for the 37 us of ripple at tt and 193 at
-ss_hot, and 870 for the 165 us of ripple_tt, on a shared machine.
+The folded OTA moves the weakness to VSS: its driver's source is VSS now, so ground bounce
+against the reference of the input and VCM reaches OUT as VDD ripple did before. That row is
+reported only, and the datasheet asks for the input's and VCM's reference at the IP's VSS.
+
+The quiet spread was 0.009 uV (ripple) and 0.011 uV (ripple_tt) at tt and 0.68 uV at ss_hot on
+the circuit of 2328dee, and at most 0.06 uV on that of fa21c09. At ss_hot the end of phase 2 was
+still 345 uV short of the settled OUT and phase 3 was 11 uV short, so the first window of the
+ripple bench starts in phase 4.
 
 ### Time of each bench
 
