@@ -17,7 +17,7 @@ xn2 n2s ibias vss vss sg13_lv_nmos w=2u l=1u ng=2 ; 10 uA into the PMOS diode, a
 xp2 vbp vbp vdd vdd sg13_lv_pmos w=12u l=1u ng=12 ; master of the top-side copies and the output source, gm/ID 12
 
 * start-up: with the tree off IBIAS rises and lifts vbnc; in operation vbnc sits above IBIAS
-xst vdd ibias vbnc vss sg13_lv_nmos w=0.3u l=1u ng=1 ; off by 0.3 V of Vgs once vbnc is up
+xst vdd ibias vbnc vss sg13_lv_nmos w=0.3u l=1u ng=1 ; Vgs about -0.3 V once vbnc is up, so off
 
 * OTA tail gate
 xp10 vbn vbp vdd vdd sg13_lv_pmos w=6u l=1u ng=6 ; feeds the tail master

@@ -419,6 +419,69 @@ power of two .noise runs with each phase held static (ngspice has no periodic
 noise analysis): 104.7 uVrms sampled in phi1 and 33.4 uVrms from the amplify
 phase. The drawn core covers 0.170 mm2 and passes the kit's DRC and LVS.
 
+Supply rejection
+----------------
+
+With 10 mV (peak) of sine on VDD, OUT at the end of phi2 moves by the
+figures below, referred to the input, and the rejection is 20 log10 of 10 mV
+over that move. The input is held at half of full scale (+9 mV at gain 16,
++37.5 mV at gain 4) with code 29 loaded. Each window carries six periods of
+ripple, and the frequencies sit 230 kHz off a harmonic of the clock so that
+the sampled phase moves from period to period. The bound of 46 dB (50 uV) is
+the project's own, at every frequency, range and corner. Runs: RUNREF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ripple on
+     - Gain
+     - 230 kHz
+     - 730 kHz
+     - 2.23 MHz
+     - Corner
+   * - VDD
+     - 16
+     - 60.8 dB
+     - 58.2 dB
+     - 64.1 dB
+     - tt
+   * - VDD
+     - 4
+     - 64.5 dB
+     - 61.6 dB
+     - 58.2 dB
+     - tt
+   * - VDD
+     - 16
+     -
+     - 56.9 to 60.4 dB
+     - 63.1 to 65.7 dB
+     - ss_hot, ss_cold, ff_cold
+   * - VDD
+     - 4
+     -
+     -
+     - 52.5 to 60.6 dB
+     - ss_hot, ss_cold, ff_cold
+   * - VSS
+     - 16
+     - 41.0 dB
+     - 29.0 dB
+     - 29.6 dB
+     - tt, reported
+   * - VSS
+     - 4
+     - 38.3 dB
+     - 28.0 dB
+     - 22.7 dB
+     - tt, reported
+
+The least VDD rejection is 52.5 dB (23.8 uV) at gain 4, 2.23 MHz and ss_hot.
+Every PMOS gate of the OTA is referred to VDD, so a supply move reaches OUT
+only through the output conductance of its current sources and through the
+small error with which vbp follows VDD. Ground bounce is another matter (see
+"Limitations").
+
 Timing
 ------
 
@@ -574,6 +637,12 @@ build/signoff folder).
    bit alone, summed), which gives the model its trim step of -39.8 uV a code
    (model bench, CI, extracted core).
 
+.. figure:: plots/ripple.png
+
+   Input-referred rejection of 10 mV of ripple on VDD at tt and at the
+   corner with the least rejection, for both ranges, with ripple on VSS at
+   tt beside it (ripple and ripple_tt benches, RUNREF).
+
 .. figure:: core_layout.png
 
    The drawn core: OTA, compensation, range switches, S3 to S5 and the
@@ -591,15 +660,16 @@ These points are known. None of them misses a row of the specification.
   the offset after trim stays within 13.7 uV at every supply and temperature
   of the five processes (the drift run above). A part that needs the whole
   trim range would move by up to about 108 uV.
-* OUT follows ripple on VDD above about 100 kHz. In a ripple run of the design
-  review (extracted core, tt, +5 mV at the input at gain 16, calibrated code)
-  10 mV of sine on VDD at 730 kHz moved OUT at the end of phi2 by up to
-  5.6 mV, 0.35 mV referred to the input, which is more than the offset limit.
-  The second stage's source is VDD, and above the loop's bandwidth Cc holds
-  its gate to OUT. Until the OTA is changed the supply of the IP must be
-  filtered. The ripple benches of the README read an input-referred
-  rejection of 29.1 dB at 730 kHz and gain 16, and 23.0 dB at 2.23 MHz and
-  gain 4, at tt, against the project's own bound of 46 dB.
+* OUT follows ground bounce above about 100 kHz. 10 mV of sine on the IP's
+  VSS against the ground of the input, VCM and the load moves OUT by up to
+  734 uV referred to the input (22.7 dB, gain 4, 2.23 MHz, tt, ripple
+  benches, extracted core). The second stage's driver has its source on VSS,
+  and above the loop's bandwidth Cc holds its gate to OUT. Take the reference
+  of the input and of VCM at the IP's VSS, where a bounce is common to every
+  input, or keep the IP's VSS quiet against it.
+* The model has no supply input. Ripple on VDD moves OUT by at most 23.8 uV
+  at the input (see "Supply rejection"), which is below what the model bench
+  can resolve against its 2 mV agreement.
 * The drawn core covers 0.170 mm2, and the summing node X carries 337 fF of
   wiring, so its parasitic with the OTA's input is about 0.54 pF against the
   plan's 0.2 pF. X also sits 11.6 and 11.9 fF from phi1e and phi1eb. The wiring capacitance from X to OUT is

@@ -328,6 +328,10 @@ With matched X and Y networks each half gives Cs / 2Cf and G is Cs/Cf. The X/Y i
 (cf + cx against cy) and the coupling from Y to OUT (cyo) are what lift the gain of the
 switched circuit above the capacitor ratio, by 1.2 % and 0.4 % at gain 16.
 
+The model has no supply input. The ripple benches move OUT by at most 23.8 uV at the input for
+10 mV on VDD, far below what the model bench resolves against its 2 mV agreement, so a rejection
+term would be a figure that no comparison checks.
+
 Every parameter is a plusarg with the typical value as its default. The model bench
 (`measure/model.py`, tt only) makes them from block runs of the front end on the extracted
 core, each its own ngspice process on the same cells and seed, and takes none from the runs that
