@@ -2242,6 +2242,18 @@ nodes and the bias lines a start, and finds the amplify point from scratch
 with the clock generator's starts of that phase. The extracted core's
 figures did not move.
 
+Output swing
+~~~~~~~~~~~~
+
+OUT must swing from 0.3 to 0.9 V at 1.08 V. ``signoff sim benches/review.toml
+ota_swing`` (schematic OTA and bias, ideal gain-16 feedback, DC sweep) reads
+the OTA's gain at those two levels. On the folded OTA it is 74.5 and 69.2 dB
+at ss_hot and 80.0 and 77.5 dB at ss_cold, at 0.3 and 0.9 V. The OTA of
+2328dee read 69.6 and 65.7 dB at ss_hot and 79.1 and 76.2 dB at ss_cold in
+the same deck. The sizing script's 2/(gm/ID) estimate of ``xm7``'s Vdsat
+leaves OUT 5 mV short of 0.9 V at ss_hot, which the simulated gain does not
+bear out.
+
 Rejection budget
 ~~~~~~~~~~~~~~~~
 

@@ -25,5 +25,8 @@ meas dc gain_peak_db max gain_db
 let threshold = gain_peak_db - 3
 meas dc out_low find v(out) when gain_db=$&threshold cross=1
 meas dc out_high find v(out) when gain_db=$&threshold cross=last
+* the gain at the ends of the specified swing, 0.3 and 0.9 V
+meas dc gain_at_0v3_db find gain_db when v(out)=0.3
+meas dc gain_at_0v9_db find gain_db when v(out)=0.9
 .endc
 .end
