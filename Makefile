@@ -97,6 +97,8 @@ review: all
 	$(REVIEW) latch --corner ss_cold | tee build/review/latch.txt
 	$(REVIEW) clkgen_timing --corner tt,ss_cold,ff_cold | tee build/review/clkgen_timing.txt
 	$(REVIEW) range_edge --corner ss_cold,ff_cold | tee build/review/range_edge.txt
+	$(REVIEW) ota_supply --corner tt,ss_hot,ss_cold,ff_cold -j 2 | tee build/review/ota_supply.txt
+	$(REVIEW) ota_swing --corner tt,ss_hot,ss_cold,ff_cold -j 2 | tee build/review/ota_swing.txt
 
 # calibration with the product tracking length, one transient on transistors at tt, outside CI
 calibration: all

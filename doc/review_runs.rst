@@ -6,7 +6,8 @@ holds. ``make review`` runs them (``signoff sim benches/review.toml ...``) and
 writes their output to ``build/review/``. The figures below were read from
 that output, with ``reltol=1e-4 method=gear rshunt=1e12``, on the schematic.
 Each run was made once, on the circuit of ccc23c3, and nothing below is a
-mismatch run.
+mismatch run. The last two sections were made on the folded OTA (fa21c09 and
+later); the others were not repeated on it.
 
 Trim step over temperature (R2)
 -------------------------------
@@ -138,3 +139,69 @@ The break-before-make gap is short (one gate delay of the AND cells), and the
 crossings run checks it at more corners (``rangectl_timing`` in
 doc/crossings.rst).
 
+OTA supply transfer (E6)
+------------------------
+
+The OTA and bias alone in the amplify phase, with matched capacitor networks
+on both inputs, and AC on VDD (``signoff sim benches/review.toml ota_supply
+--corner tt,ss_hot,ss_cold,ff_cold``, circuit of fa21c09). The figures are the
+transfer from VDD to OUT, referred to the input for 10 mV of ripple.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gain 16, 230 kHz
+     - gain 16, 730 kHz
+     - gain 16, 2.23 MHz
+     - gain 4, 2.23 MHz
+   * - tt
+     - 1.5 uV
+     - 2.7 uV
+     - 6.9 uV
+     - 11.0 uV
+   * - ss_hot
+     - 5.3 uV
+     - 7.0 uV
+     - 12.3 uV
+     - 23.4 uV
+
+The ripple benches read 6.3 to 12.4 uV at tt and 23.8 uV at ss_hot and gain 4
+on the whole circuit, so the OTA is most of what reaches OUT.
+
+OTA output swing
+----------------
+
+The OTA and bias with ideal gain-16 feedback, swept in DC (``signoff sim
+benches/review.toml ota_swing --corner tt,ss_hot,ss_cold,ff_cold``). The
+swing ends where the gain falls 3 dB below its peak, and the gain is also read
+at 0.3 and 0.9 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Peak gain
+     - Swing at -3 dB
+     - Gain at 0.3 V
+     - Gain at 0.9 V
+   * - tt
+     - 83.4 dB
+     - 0.274 to 0.983 V
+     - 80.9 dB
+     - 82.5 dB
+   * - ss_hot
+     - 77.6 dB
+     - 0.304 to 0.843 V
+     - 74.5 dB
+     - 69.2 dB
+   * - ss_cold
+     - 81.9 dB
+     - 0.243 to 0.878 V
+     - 80.0 dB
+     - 77.5 dB
+   * - ff_cold
+     - 86.6 dB
+     - 0.289 to 1.104 V
+     - 83.7 dB
+     - 86.4 dB
