@@ -74,12 +74,6 @@ xmzcopys mzds mzg mzss 0 sg13_lv_nmos w=16u l=0.25u ng=2
 * The anchor capacitors on the input plates left gmin and source stepping without a start at tt and
 * ff_cold, so the nodes of the auto-zero loop get their expected levels as a start.
 .nodeset v(xafe.botp)={vin_cm} v(xafe.botn)={vin_cm} v(vcm)=0.6 v(xafe.xcore.x)=0.6 v(xafe.xcore.y)=0.6 v(out)=0.6
-* The folded OTA's nodes and the bias lines get a start as well. Without it the schematic's phi2
-* point ran to NaN at ss_cold. The internal nodes carry both views' names, xota.n1 and xota_n1.
-.nodeset v(xafe.vbp)={vdd-0.53} v(xafe.vbpf)={vdd-0.61} v(xafe.vbpc)={vdd-0.8} v(xafe.trima)={vdd-0.25} v(xafe.trimb)={vdd-0.25}
-.nodeset v(xafe.vbn)=0.4 v(xafe.vbnc)=0.76 v(xafe.vbcn)=0.55 v(xafe.vrz)=0.8
-.nodeset v(xafe.xcore.xota.n1)=0.45 v(xafe.xcore.xota.d1)=0.45 v(xafe.xcore.xota.tail)=0.28
-.nodeset v(xafe.xcore.xota_n1)=0.45 v(xafe.xcore.xota_d1)=0.45 v(xafe.xcore.xota_tail)=0.28
 
 .control
 set num_threads=1

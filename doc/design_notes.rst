@@ -2368,6 +2368,34 @@ which is the old VDD case turned over. The row is reported and has no bound.
 The datasheet asks for the input's and VCM's reference to be taken at the
 IP's VSS, where a bounce is common to every input.
 
+Crossings on the folded OTA
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make crossings`` on the circuit of fa21c09 (``doc/crossings.rst``,
+schematic) reads a DC gain of 74.5 dB or more, an auto-zero margin of 80.3 deg
+or more and an amplify margin of 90.7 deg or more in the loop bench, and the
+DAC reference keeps 67.9 deg, at every crossing that gave a figure. Rz gm6
+spans 3.09 (sf_high) to 4.40 (fs_low). The gain error at fast_hot_low is
+0.53 % at gain 16, which now meets the 1 % stretch row that the old OTA missed
+there.
+
+Two points are open:
+
+* The trim step drifts by 6.5 to 12.7 % from 27 C to 0 or 105 C at every
+  crossing (``dac_step``), against the plan's 5 %. The DAC's unit follows the
+  gm of a replica of the input device, and the bench now holds that device at
+  the folding node's Vds (0.36 to 0.66 V), as in the circuit, where the old
+  bench held it at 0.35 V. With the codes close to mid-scale the offset after
+  trim stays within 16.9 uV over supply and temperature at five processes
+  (doc/offset_drift.rst). A part that needs the whole trim range would move by
+  up to about 150 uV, which fits under 250 uV with less room than before.
+* At slow_cold the loop and DAC-loop benches gave no figure on the schematic:
+  their operating point failed in gmin and source stepping. The bench starts
+  in ``benches/include/static_phases.spice`` cured the same failure at the
+  locked ss_cold corner, where the extracted core is simulated, but not this
+  one, and the operating point of the schematic alone there was not found.
+  Every locked row of both benches is met at ss_cold on the extracted core.
+
 Start-up check on the folded OTA's bias tree
 --------------------------------------------
 

@@ -28,9 +28,9 @@ referred to the input. Every run is one draw without mismatch. With the
 ff_cold corner the process is ff, and the supply and temperature are those of
 the held point. The passives are wcs at ss and typical at sf and fs.
 
-The figures below come from ``make offset-drift`` on the circuit of 1beea91.
-Every process found code 32, the best code on the schematic, where the offset
-before trim is about -11 uV.
+The figures below come from ``make offset-drift`` on the circuit of fa21c09,
+with the folded OTA. Every process found code 32, the best code on the
+schematic, where the offset before trim is about -11 to -16 uV.
 
 .. list-table::
    :header-rows: 1
@@ -43,53 +43,53 @@ before trim is about -11 uV.
    * - tt
      - 1.20 V
      - 27 C
-     - -11.6 uV
-     - -11.9 uV
+     - -14.1 uV
+     - -14.2 uV
    * - tt
      - 1.08 V
      - 0 C
-     - -12.9 uV
-     - -13.2 uV
+     - -15.9 uV
+     - -16.0 uV
    * - tt
      - 1.08 V
      - 105 C
-     - -2.4 uV
-     - -6.4 uV
+     - -5.6 uV
+     - -7.9 uV
    * - tt
      - 1.32 V
      - 0 C
-     - -10.0 uV
-     - -10.0 uV
+     - -11.0 uV
+     - -11.0 uV
    * - tt
      - 1.32 V
      - 105 C
-     - -6.8 uV
-     - -10.7 uV
+     - -4.5 uV
+     - -6.3 uV
    * - ff
      - 1.20 V
      - 27 C
-     - -10.3 uV
-     - -10.5 uV
+     - -11.2 uV
+     - -11.4 uV
    * - ff
      - 1.08 V
      - 0 C
-     - -11.7 uV
-     - -11.8 uV
+     - -13.5 uV
+     - -13.5 uV
    * - ff
      - 1.08 V
      - 105 C
-     - -0.5 uV
-     - -2.4 uV
+     - -3.5 uV
+     - -4.0 uV
    * - ff
      - 1.32 V
      - 0 C
-     - -9.7 uV
-     - -9.7 uV
+     - -9.4 uV
+     - -9.4 uV
    * - ff
      - 1.32 V
      - 105 C
-     - -6.4 uV
-     - -8.8 uV
+     - -2.6 uV
+     - -3.3 uV
 
 The largest figure after trim at each process, and the drift after trim as the
 mean over the two temperatures (for supply) or the two supplies (for
@@ -104,33 +104,34 @@ temperature):
      - Per 100 mV of supply
      - Per 10 C
    * - tt
-     - 13.2 uV
+     - 16.0 uV
      - 1.08 V, 0 C
-     - -0.2 uV
-     - 0.3 uV
-   * - ff
-     - 11.8 uV
-     - 1.08 V, 0 C
-     - -0.9 uV
-     - 0.5 uV
-   * - ss
-     - 13.7 uV
-     - 1.08 V, 0 C
-     - -0.1 uV
-     - 0.2 uV
-   * - sf
-     - 12.1 uV
-     - 1.32 V, 0 C
-     - -2.9 uV
-     - 0.8 uV
-   * - fs
-     - 12.8 uV
-     - 1.08 V, 0 C
+     - 1.4 uV
      - 0.6 uV
+   * - ff
+     - 13.5 uV
+     - 1.08 V, 0 C
+     - 1.0 uV
+     - 0.7 uV
+   * - ss
+     - 16.9 uV
+     - 1.20 V, 27 C
+     - 1.1 uV
      - 0.1 uV
+   * - sf
+     - 16.3 uV
+     - 1.20 V, 27 C
+     - 0.6 uV
+     - 0.4 uV
+   * - fs
+     - 15.2 uV
+     - 1.08 V, 0 C
+     - 2.0 uV
+     - 0.8 uV
 
-The largest figure after trim is 13.7 uV (ss, 1.08 V, 0 C), against the
-specification's 250 uV. The rest of the budget is left for mismatch, the latch
+The largest figure after trim is 16.9 uV (ss, 1.20 V, 27 C), against the
+specification's 250 uV. The OTA of 1beea91, with its PMOS second stage, read
+at most 13.7 uV (ss, 1.08 V, 0 C) in the same target. The rest of the budget is left for mismatch, the latch
 residue and the quantization of the search. With the vote search that the
 logic had before (circuit of a2cc8c5), every process found code 31, one step
 from the best, and the largest figure was 44.9 uV (sf, 1.08 V, 105 C). The

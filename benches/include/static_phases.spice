@@ -32,3 +32,14 @@ Llatch xafe.xrctl.xlat.qint latch_state 1e12
 
 * comparator, reset while en is low
 .nodeset v(xafe.xlatch.qi)=0 v(xafe.xlatch.qn)={vdd}
+
+* bias tree and the folded OTA
+* Without these starts the operating point ran to NaN at ss_cold: in the loop bench's phi2 point
+* once the OTA was folded, and in its phi1 point once vbp's feed had its cascode and the start-up
+* device. The OTA's nodes carry both views' names, xota.n1 and xota_n1.
+.nodeset v(ibias)=0.45 v(xafe.xbias.n1s)=0.25 v(xafe.xbias.n2s)=0.25 v(xafe.xbias.n10s)=0.25
+.nodeset v(xafe.xbias.nf1s)=0.25 v(xafe.xbias.n3s)=0.25
+.nodeset v(xafe.vbp)={vdd-0.53} v(xafe.vbpf)={vdd-0.61} v(xafe.vbpc)={vdd-0.8} v(xafe.trima)={vdd-0.25} v(xafe.trimb)={vdd-0.25}
+.nodeset v(xafe.vbn)=0.4 v(xafe.vbnc)=0.76 v(xafe.vbcn)=0.55 v(xafe.vrz)=0.8
+.nodeset v(xafe.xcore.xota.n1)=0.45 v(xafe.xcore.xota.d1)=0.45 v(xafe.xcore.xota.tail)=0.28
+.nodeset v(xafe.xcore.xota_n1)=0.45 v(xafe.xcore.xota_d1)=0.45 v(xafe.xcore.xota_tail)=0.28
