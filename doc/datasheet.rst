@@ -37,9 +37,9 @@ not appear at OUT.
 
 The trim DAC adds a current to one side of the OTA's first-stage load in phi2
 only, so auto-zero cannot cancel it. It moves the input-referred offset by
-39.8 uV a code at gain 16, which gives about +-1.27 mV around mid-scale
+40.8 uV a code at gain 16, which gives about +-1.3 mV around mid-scale
 (code 32), and a higher code lowers OUT (the model bench's trim run at tt,
-extracted core, CI run of 1beea91).
+extracted core, CI run of 7446f59).
 
 Block diagram
 -------------
@@ -58,7 +58,7 @@ Block diagram
                                                              |       against VCM -> rtl/cal.sv
                                        trim DAC into the first-stage load, phi2 only
     clkgen (sg13g2 cells): CLK -> phi1, phi1e, phi2, hold and their complements
-    bias: IBIAS 10 uA -> tail and sink, cascode gates, VX, Rz gate replica, DAC reference
+    bias: IBIAS 10 uA -> tail, folding and output sources, cascode gates, VX, Rz gate replica, DAC reference
 
 .. list-table::
    :header-rows: 1
@@ -223,11 +223,11 @@ real-number model of model/cutazi.sv. The limits are the specification's.
 
 The runs are:
 
-* CI: the CI run of 1beea91 on 2026-12-26 (``.ci/run`` on a clean clone,
+* CI: the CI run of 7446f59 on 2026-12-26 (``.ci/run`` on a clean clone,
   which runs ``signoff run`` on signoff/cutazi.toml and signoff/core.toml) at
   tt, ss_hot, ss_cold and ff_cold, with the 16-sample mismatch run at tt. Its
   tt runs give the typical column.
-* Drift: ``make offset-drift`` on the circuit of 1beea91, the code found at
+* Drift: ``make offset-drift`` on the circuit of fa21c09, the code found at
   27 C and 1.2 V and held at 1.08 and 1.32 V with 0 and 105 C, at the tt, ff,
   ss, sf and fs processes.
 
@@ -244,100 +244,100 @@ The runs are:
      - Run
    * - Gain error, gain 16, before gain calibration
      - at most 2.0 %
-     - 0.22 %
+     - 0.19 %
      - ss_cold
-     - 0.21 %
+     - 0.18 %
      - extracted core
      - CI
    * - Gain error, gain 4, before gain calibration
      - at most 2.0 %
-     - 0.60 %
+     - 0.58 %
      - ff_cold
-     - 0.53 %
+     - 0.54 %
      - extracted core
      - CI
    * - Input offset at gain 16 after auto-zero and trim
      - at most 250 uV
-     - 29.1 uV
+     - 30.5 uV
      - ss_cold
-     - 9.5 uV
+     - 11.0 uV
      - extracted core
      - CI
    * - The same over the mismatch run
      - at most 250 uV
-     - 19.2 uV
-     - tt, sample 4 of 16
+     - 33.8 uV
+     - tt, sample 10 of 16
      -
      - extracted core
      - CI
    * - Input offset at gain 16 after auto-zero, before trim
      - reported
-     - 80.6 to 179 uV
+     - 84.8 to 180.5 uV
      - four corners
-     - 129 uV
+     - 132.1 uV
      - extracted core
      - CI
    * - Input offset at gain 4 with the gain-16 code
      - reported
-     - 9.1 to 27.2 uV
+     - 10.7 to 20.8 uV
      - four corners
-     - 22.4 uV
+     - 20.8 uV
      - extracted core
      - CI
    * - Offset after trim over supply and temperature
      - at most 250 uV
-     - 13.7 uV
-     - ss, 1.08 V, 0 C
-     - 11.9 uV
+     - 16.9 uV
+     - ss, 1.20 V, 27 C
+     - 14.2 uV
      - schematic
      - Drift
    * - OTA open-loop DC gain
      - at least 64 dB
-     - 80.0 dB
+     - 77.5 dB
      - ss_hot
-     - 87.8 dB
+     - 83.1 dB
      - extracted core
      - CI
    * - Phase margin, auto-zero phase, 1 pF
      - at least 55 deg
-     - 70.5 deg
-     - ff_cold
-     - 75.9 deg
+     - 67.2 deg
+     - ss_cold
+     - 78.6 deg
      - extracted core
      - CI
    * - Phase margin, amplify phase, worse range, 1 pF
      - at least 55 deg
-     - 78.7 deg
+     - 74.6 deg
      - ss_cold
-     - 88.9 deg
+     - 89.1 deg
      - extracted core
      - CI
    * - Phase margin of the core alone, auto-zero, 1 pF
      - at least 55 deg
-     - 71.2 deg
-     - ff_cold
-     - 75.9 deg
+     - 67.2 deg
+     - ss_cold
+     - 78.6 deg
      - extracted core
      - CI
    * - Settling of a full-scale step at gain 16 to 1 mV
      - at most 800 ns
-     - 672 ns
+     - 636 ns
      - ss_hot
-     - 436 ns
+     - 457 ns
      - extracted core
      - CI
    * - Input-referred noise at gain 16, a .noise estimate
      - at most 120 uVrms
-     - 109.9 uVrms
+     - 109.4 uVrms
      - tt only
-     - 109.9 uVrms
+     - 109.4 uVrms
      - extracted core
      - CI
    * - Supply current
      - at most 240 uA
-     - 193.4 uA
+     - 222.1 uA
      - tt only
-     - 193.4 uA
+     - 222.1 uA
      - extracted core
      - CI
    * - Start-up after supply ramps of 1 and 10 us
@@ -356,17 +356,17 @@ The runs are:
      - CI
    * - Phase margin of the trim DAC's reference loop
      - at least 55 deg
-     - 67.9 deg
+     - 68.4 deg
      - ff_cold
-     - 70.4 deg
+     - 69.7 deg
      - schematic (the DAC is not drawn)
      - CI
    * - Model against transistors, settled output on a 32-step ramp in each
        range
      - at most 2.0 mV
-     - 0.45 mV
-     - tt only, gain 4
-     - 0.45 mV
+     - 0.28 mV
+     - tt only, gain 16
+     - 0.28 mV
      - model against the extracted core
      - CI (model)
    * - Failed checks of the calibration bench around the model
@@ -416,8 +416,8 @@ The specification's stretch rows are met at every corner: gain error at most
 mismatch run. The offset rows use a search elaborated with two tracking
 decisions, because a transient has no device noise. The noise figure is the sum in
 power of two .noise runs with each phase held static (ngspice has no periodic
-noise analysis): 104.7 uVrms sampled in phi1 and 33.4 uVrms from the amplify
-phase. The drawn core covers 0.170 mm2 and passes the kit's DRC and LVS.
+noise analysis): 104.4 uVrms sampled in phi1 and 32.7 uVrms from the amplify
+phase. The drawn core covers 0.168 mm2 and passes the kit's DRC and LVS.
 
 Supply rejection
 ----------------
@@ -428,7 +428,7 @@ over that move. The input is held at half of full scale (+9 mV at gain 16,
 +37.5 mV at gain 4) with code 29 loaded. Each window carries six periods of
 ripple, and the frequencies sit 230 kHz off a harmonic of the clock so that
 the sampled phase moves from period to period. The bound of 46 dB (50 uV) is
-the project's own, at every frequency, range and corner. Runs: RUNREF.
+the project's own, at every frequency, range and corner. Runs: the ripple and ripple_tt benches in the CI run of 7446f59, extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -596,8 +596,7 @@ Curves
 The curves are drawn by ``measure/plots.py`` (``make plots``) from the tables
 that the benches write into their run folders, and the small print under each
 names the run folder and its view. Every curve but the drift comes from the run
-folders of the CI run of 1beea91 (build/ci-1beea91 is a copy of that run's
-build/signoff folder).
+folders of the CI run of 7446f59 (its build/signoff folder in the clean clone).
 
 .. figure:: plots/settling_ss_hot.png
 
@@ -607,8 +606,7 @@ build/signoff folder).
 
 .. figure:: plots/loop_az.png
 
-   Loop gain of the auto-zero phase at tt and at ff_cold, the corner with
-   the least margin (loop bench, CI, extracted core).
+   Loop gain of the auto-zero phase at tt and at ff_cold (loop bench, CI, extracted core).
 
 .. figure:: plots/loop_amplify.png
 
@@ -619,7 +617,7 @@ build/signoff folder).
 
    Input-referred noise density at gain 16 at tt, each term from a .noise
    run with its phase held static, and their sum in power. The terms
-   integrate to the 104.7 and 33.4 uVrms of the noise row (noise bench, CI,
+   integrate to the 104.4 and 32.7 uVrms of the noise row (noise bench, CI,
    extracted core).
 
 .. figure:: plots/offset_drift.png
@@ -627,21 +625,21 @@ build/signoff folder).
    Offset after trim at gain 16 with the code found at 27 C and 1.2 V and
    held at each end of the supply and temperature range, at the tt, ff, ss,
    sf and fs processes (``make offset-drift``, a make target outside CI,
-   schematic, circuit of 1beea91). Every process found code 32, and the
-   largest figure is 13.7 uV (ss, 1.08 V, 0 C).
+   schematic, circuit of fa21c09). Every process found code 32, and the
+   largest figure is 16.9 uV (ss, 1.20 V, 27 C).
 
 .. figure:: plots/trim_transfer.png
 
    Input-referred offset at gain 16 against the trim code at tt, from the
    model bench's static run of the front end with the DAC (code 0 and each
-   bit alone, summed), which gives the model its trim step of -39.8 uV a code
+   bit alone, summed), which gives the model its trim step of -40.8 uV a code
    (model bench, CI, extracted core).
 
 .. figure:: plots/ripple.png
 
    Input-referred rejection of 10 mV of ripple on VDD at tt and at the
    corner with the least rejection, for both ranges, with ripple on VSS at
-   tt beside it (ripple and ripple_tt benches, RUNREF).
+   tt beside it (ripple and ripple_tt benches, the ripple and ripple_tt benches in the CI run of 7446f59, extracted core).
 
 .. figure:: core_layout.png
 
@@ -654,12 +652,12 @@ Limitations
 
 These points are known. None of them misses a row of the specification.
 
-* The trim step drifts by 8.7 % (slow and cold) and 8.9 % (fast and hot at
-  1.08 V) over 0 to 105 C against the design's 5 % (``make crossings``,
-  doc/crossings.rst, schematic). The codes found are close to mid-scale, so
-  the offset after trim stays within 13.7 uV at every supply and temperature
-  of the five processes (the drift run above). A part that needs the whole
-  trim range would move by up to about 108 uV.
+* The trim step drifts by 6.5 to 12.7 % over 0 to 105 C at the crossings
+  against the design's 5 % (``make crossings``, doc/crossings.rst, schematic,
+  circuit of fa21c09). The codes found are close to mid-scale, so the offset
+  after trim stays within 16.9 uV at every supply and temperature of the five
+  processes (the drift run above). A part that needs the whole trim range
+  would move by up to about 150 uV.
 * OUT follows ground bounce above about 100 kHz. 10 mV of sine on the IP's
   VSS against the ground of the input, VCM and the load moves OUT by up to
   734 uV referred to the input (22.7 dB, gain 4, 2.23 MHz, tt, ripple
@@ -670,8 +668,8 @@ These points are known. None of them misses a row of the specification.
 * The model has no supply input. Ripple on VDD moves OUT by at most 23.8 uV
   at the input (see "Supply rejection"), which is below what the model bench
   can resolve against its 2 mV agreement.
-* The drawn core covers 0.170 mm2, and the summing node X carries 337 fF of
-  wiring, so its parasitic with the OTA's input is about 0.54 pF against the
+* The drawn core covers 0.168 mm2, and the summing node X carried 337 fF of
+  wiring in the extraction of ffcbf32, so its parasitic with the OTA's input is about 0.54 pF against the
   plan's 0.2 pF. X also sits 11.6 and 11.9 fF from phi1e and phi1eb. The wiring capacitance from X to OUT is
   2.07 fF against the plan's 0.3 fF. The gain, settling and noise rows are
   met all the same.

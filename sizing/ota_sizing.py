@@ -83,15 +83,15 @@ SOURCE_FINGERS = 24
 # set from the loop bench, not from an equation: two fingers of the replica's Rz-type diode
 RZ_DEVICE = "w=16u l=0.25u ng=2"
 
-# schematic OTA in the loop, settling, noise and supply benches, and what the equations may miss
-# them by (in the figure's unit, or as a fraction)
+# the loop, settling, noise and supply benches in the CI run of 7446f59 (extracted core), and what
+# the equations may miss them by (in the figure's unit, or as a fraction)
 SIMULATED = {
-    "a0_db": {"ss_hot": 74.0, "ff_cold": 88.0},
-    "settle_g16": {"ss_hot": 644e-9},
-    "noise_g16": {"tt": 103.6e-6},
-    "supply": {"tt": 220e-6},
+    "a0_db": {"ss_hot": 77.5, "ff_cold": 86.3},
+    "settle_g16": {"ss_hot": 636e-9},
+    "noise_g16": {"tt": 109.4e-6},
+    "supply": {"tt": 222.1e-6},
 }
-SIMULATED_PM_AZ = (66.0, 77.0)
+SIMULATED_PM_AZ = (67.2, 78.6)
 COMPARED = (
     ("a0_db", "A0", 1, "dB", 3.0, False),
     ("settle_g16", "gain-16 settling", 1e9, "ns", 0.2, True),

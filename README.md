@@ -42,7 +42,7 @@ or 4 Cu (gain 4), with Cs = 16 Cu and Cu = 200 fF; the idle units are held at VX
                                                            |       against VCM -> rtl/cal.sv
                                      trim DAC into the first-stage load, phi2 only
   clkgen (sg13g2 cells): CLK -> phi1, phi1e, phi2, hold and their complements
-  bias: IBIAS 10 uA -> tail and sink, cascode gates, VX, Rz gate replica, DAC reference
+  bias: IBIAS 10 uA -> tail, folding and output sources, cascode gates, VX, Rz gate replica, DAC reference
 ```
 
 After a rising edge on CAL the logic forces gain 16 and the input short, waits two periods,
@@ -58,7 +58,7 @@ back after power-up.
 
 ## Results
 
-Figures from the CI run of 1beea91 on 2026-12-26 (`.ci/run` on a clean clone with an empty HOME
+Figures from the CI run of 7446f59 on 2026-12-26 (`.ci/run` on a clean clone with an empty HOME
 and PYTHON_EXE unset, which runs `signoff run` on `signoff/core.toml` and `signoff/cutazi.toml`;
 corners tt, ss_hot, ss_cold and ff_cold, and the 16-sample mismatch run at tt). "Limit" is the
 specification's, "Worst" the worst corner or sample. The view column says what was simulated:
@@ -70,53 +70,56 @@ extracted one (each run's `cells.spice` reads "core, extracted by Magic").
 
 | Row | Limit | Worst | Where | View |
 |---|---|---|---|---|
-| gain_error_g16 | at most 2.0 % | 0.22 % | ss_cold | extracted core |
-| gain_error_g4 | at most 2.0 % | 0.60 % | ff_cold | extracted core |
-| offset_g16 | at most 250 uV | 29.1 uV | ss_cold | extracted core |
-| offset_g16_mismatch | at most 250 uV | 19.2 uV | tt, sample 4 of 16 | extracted core, mismatch run |
-| offset_g16_untrimmed | reported | 80.6 to 179 uV | 4 corners | extracted core (129 uV at tt) |
-| offset_g4 | reported | 9.1 to 27.2 uV | 4 corners | extracted core (22.4 uV at tt) |
-| dc_gain | at least 64 dB | 80.0 dB | ss_hot | extracted core |
-| phase_margin_az | at least 55 deg | 70.5 deg | ff_cold | extracted core |
-| phase_margin_amplify | at least 55 deg | 78.7 deg | ss_cold | extracted core |
-| settling_g16 | at most 800 ns | 672 ns | ss_hot | extracted core |
-| noise_g16 | at most 120 uVrms | 109.9 uVrms | tt | extracted core, a .noise estimate |
-| supply_current | at most 240 uA | 193.4 uA | tt | extracted core |
+| gain_error_g16 | at most 2.0 % | 0.19 % | ss_cold | extracted core |
+| gain_error_g4 | at most 2.0 % | 0.58 % | ff_cold | extracted core |
+| offset_g16 | at most 250 uV | 30.5 uV | ss_cold | extracted core |
+| offset_g16_mismatch | at most 250 uV | 33.8 uV | tt, sample 10 of 16 | extracted core, mismatch run |
+| offset_g16_untrimmed | reported | 84.8 to 180.5 uV | 4 corners | extracted core (132.1 uV at tt) |
+| offset_g4 | reported | 10.7 to 20.8 uV | 4 corners | extracted core (20.8 uV at tt) |
+| dc_gain | at least 64 dB | 77.5 dB | ss_hot | extracted core |
+| phase_margin_az | at least 55 deg | 67.2 deg | ss_cold | extracted core |
+| phase_margin_amplify | at least 55 deg | 74.6 deg | ss_cold | extracted core |
+| settling_g16 | at most 800 ns | 636 ns | ss_hot | extracted core |
+| noise_g16 | at most 120 uVrms | 109.4 uVrms | tt | extracted core, a .noise estimate |
+| supply_current | at most 240 uA | 222.1 uA | tt | extracted core |
 | startup | 0 failures | 0 | every corner | extracted core |
 | function_tt, function | 0 misses | 0 | every corner | extracted core |
-| dac_reference_stability | at least 55 deg | 67.9 deg | ff_cold | schematic (the DAC is not drawn) |
-| model_agreement | at most 2.0 mV | 0.45 mV | tt, gain 4 (0.09 mV at gain 16) | model against the extracted core |
+| dac_reference_stability | at least 55 deg | 68.4 deg | ff_cold | schematic (the DAC is not drawn) |
+| model_agreement | at most 2.0 mV | 0.28 mV | tt | model against the extracted core |
 | logic_bench | 0 failures | 0 | no corner | model and RTL in Icarus |
 | logic_reset | 0 unknown outputs | 0 | no corner | RTL in Icarus |
 | flow_routing | 0 violations | 0 | flow's slow and fast corners | routed logic |
 | flow_setup | at least 0 ns | 18.13 ns | slow | routed logic, 5 % derate |
 | flow_hold | at least 0 ns | 0.101 ns | fast | routed logic, 5 % derate |
-| core_phase_margin_az | at least 55 deg | 71.2 deg | ff_cold | extracted core alone (`signoff/core.toml`) |
+| core_phase_margin_az | at least 55 deg | 67.2 deg | ss_cold | extracted core alone (`signoff/core.toml`) |
+| supply_rejection (own) | at least 46 dB | 52.5 dB | ss_hot, gain 4, 2.23 MHz | extracted core |
+| supply_rejection_tt (own) | at least 46 dB | 58.2 dB | tt, gain 4, 2.23 MHz | extracted core |
+| ground_rejection (own) | reported | 22.7 dB | tt, gain 4, 2.23 MHz | extracted core |
 
-Both configurations give SIGNOFF PASS. `signoff/cutazi.toml` meets its 20 rows and catches its
-four planted faults, and `signoff/core.toml` its row and its layout fault. The stretch rows of
-the specification (gain error at most 1.0 %, offset after trim at most 100 uV) are met at every
-corner and sample. `signoff/pending` was empty in that run. The ripple rows added since then
-stand in it (see "Ripple benches").
+Both configurations give SIGNOFF PASS. `signoff/cutazi.toml` meets its 20 locked rows and the
+project's two ripple rows and catches its four planted faults, and `signoff/core.toml` its row
+and its layout fault. The stretch rows of the specification (gain error at most 1.0 %, offset
+after trim at most 100 uV) are met at every corner and sample. `signoff/pending` is empty.
 
 The search found code 29 at tt, 30 at ss_hot and ss_cold and 28 at ff_cold, with both estimates
 equal (28.5 at tt), and CAL_CLIP stayed low everywhere. The system bench's largest error was
-1.60 mV at ff_cold against its window. Over the mismatch run the codes were 27 to 29 and the
-offset before trim 91.7 to 150.7 uV.
+1.48 mV at ff_cold against its window. Over the mismatch run the codes were 28 to 30 and the
+offset before trim 84.7 to 166.4 uV.
 
 The drawn core passes the kit's DRC with no error and LVS against `circuit/core.spice` in the
-same run, and it covers 0.170 mm2 (`core.area_um2` 169,820). The wiring capacitance from X to
+same run, and it covers 0.168 mm2 (`core.area_um2` 168,266). The wiring capacitance from X to
 OUT and `fb` is 2.07 fF against the plan's 0.3 fF, a stretch row of `signoff/core.toml` that
 signoff prints as missed in every run. The gain rows that it moves are met with margin.
 
 Offset drift with the code held from 27 C and 1.2 V is in `doc/offset_drift.rst` (schematic,
-`make offset-drift`, circuit of 1beea91): every process found code 32, and the offset after trim
-stays within 13.7 uV over 1.08 to 1.32 V and 0 to 105 C at the tt, ff, ss, sf and fs
+`make offset-drift`, circuit of fa21c09): every process found code 32, and the offset after trim
+stays within 16.9 uV over 1.08 to 1.32 V and 0 to 105 C at the tt, ff, ss, sf and fs
 processes. The crossings of process, supply, temperature and passives are in
-`doc/crossings.rst` (schematic, `make crossings`). Every block works at every crossing, and the
-trim step drifts 5.1 to 8.9 % over temperature at four of them, against the plan's 5 %, which
-costs a part only in proportion to its trim (about 17 uV for the largest offset before trim
-at the locked corners). The runs that no row holds are in `doc/review_runs.rst`.
+`doc/crossings.rst` (schematic, `make crossings`, circuit of fa21c09). The trim step drifts 6.5
+to 12.7 % over temperature, against the plan's 5 %, which costs a part only in proportion to its
+trim. At slow_cold the loop and DAC-loop benches gave no figure, because the operating point of
+the schematic was not found there ("Crossings on the folded OTA" in `doc/design_notes.rst`). The
+runs that no row holds are in `doc/review_runs.rst`.
 
 ## Ports
 
@@ -276,35 +279,38 @@ ripple bench starts in phase 4.
 
 ### Time of each bench
 
-CPU time (user plus sys) of the CI run of 1beea91, taken by `python3 -m measure.cputime` around
-`.ci/run`, which reads every process of the run from /proc each half second and charges it to
-the run folder that it works in. The whole run took 150.3 CPU-minutes (`time`: 149.2 user and
-1.1 sys) and 27.6 minutes on 8 cores, so a machine with 2 cores needs about 75 minutes if the runs keep
-both cores busy. The
-samples account for 148.7 of the 150.3 CPU-minutes, and the rest is processes shorter than a
-sample and the last half second of each.
+CPU time (user plus sys) of the CI run of 7446f59, taken by `python3 -m measure.cputime` around
+`.ci/run` on an AMD EPYC machine with 8 cores, which reads every process of the run from /proc
+each half second and charges it to the run folder that it works in. The whole run took 253.5
+CPU-minutes (`time`: 251.8 user and 2.4 sys) and 47.7 minutes of wall time. The CPU reference
+(`cpu-reference/run` of the shared tools) printed 7.75 s just before the run and 6.92 s just
+after, so the run is 1,963 to 2,198 references against the budget of 1,000. On 2 cores it would
+need about 127 minutes, over CI's 120. The OTA of 1beea91 took 150.3 CPU-minutes in its CI run;
+the folded OTA's whole-circuit transients take about 1.4 to 1.5 times as long at the same
+settings (offset 98.8 against 65.5, system 26.2 against 19.5), and the ripple benches add 35.6.
+Bringing CI back under the budget is the next work.
 
 | Configuration | Bench | Runs | CPU-min |
 |---|---|---|---|
-| cutazi | offset | 4 corners, 16 samples at tt | 65.5 |
-| cutazi | planted faults | dac_loop, model, logic and startup again, at their corners | 23.8 |
-| cutazi | system | 4 | 19.5 |
-| cutazi | startup | 4 (two ramps each) | 11.9 |
-| cutazi | model | 1 (seven ngspice runs) | 10.4 |
-| cutazi | gain | 4 | 4.3 |
-| cutazi | settling | 4 | 3.7 |
-| cutazi | loop | 4 | 2.2 |
-| cutazi | logic | 1 (Icarus) | 2.0 |
-| cutazi | dac_loop | 4 | 1.2 |
-| cutazi | supply | 1 | 0.5 |
-| cutazi | noise | 1 | 0.2 |
-| core | core_loop, drc, lvs, pex, core_xout and the layout fault | | 0.9 |
-| | `make all`, pytest, signoff itself and the flow | | 2.4 |
+| cutazi | offset | 4 corners, 16 samples at tt | 98.8 |
+| cutazi | planted faults | dac_loop, model, logic and startup again, at their corners | 37.7 |
+| cutazi | system | 4 | 26.2 |
+| cutazi | ripple | 4 | 20.1 |
+| cutazi | model | 1 (seven ngspice runs) | 16.7 |
+| cutazi | startup | 4 (two ramps each) | 15.9 |
+| cutazi | ripple_tt | 1 | 15.5 |
+| cutazi | gain | 4 | 6.4 |
+| cutazi | settling | 4 | 5.2 |
+| cutazi | logic | 1 (Icarus) | 2.3 |
+| cutazi | loop | 4 | 1.2 |
+| cutazi | supply | 1 | 0.7 |
+| cutazi | dac_loop | 4 | 0.6 |
+| cutazi | noise | 1 | 0.1 |
+| core | core_loop, drc, lvs, pex, core_xout and the layout fault | | 1.0 |
+| | `make all`, pytest, signoff itself and the flow | | 3.5 |
 
-The flow bench runs the OpenROAD flow from `$FLOW_HOME`, so the sampler charges its processes
-to the last row. The offset bench is the largest, because its 16
-mismatch samples are locked and each is a whole-circuit transient of about 52 us with the
-calibration. At tt and in those samples one transient serves both the search and the hold.
+The samples account for 251.9 of the 253.5 CPU-minutes. The flow bench runs the OpenROAD flow
+from `$FLOW_HOME`, so the sampler charges its processes to the last row.
 
 ## Model
 
@@ -338,35 +344,34 @@ core, each its own ngspice process on the same cells and seed, and takes none fr
 it compares. It then runs a 32-step ramp from -FS to +FS in each range on the whole circuit with
 the logic (code 12 loaded through TRIM_LOAD) and the same ramp and code on the model. Each level
 is set while the input switches are open, and OUT is compared 20 ns before each phi2 ends. In the
-CI run of 1beea91:
+CI run of 7446f59:
 
 | Parameter | Value | Block run |
 |---|---|---|
-| A0 | 24432 (87.8 dB) | `gain.sp`, CLK held high, AC at 1 Hz |
+| A0 | 14364 (83.1 dB) | `gain.sp`, CLK held high, AC at 1 Hz |
 | beta, gain 16 and 4 | 0.05077, 0.1714 | `gain.sp`, CLK held low, AC at 100 kHz |
 | cs_sample, csn_sample | 3219.7, 3219.5 fF | `caps.sp`, CLK held high, AC at 1 kHz, INP then INN driven |
 | cs, csn, cb | 3222.2, 3223.5, 1107.0 fF | `caps.sp`, CLK held low at gain 16, joined plates driven |
 | cf, gain 16 and 4 | 203.69, 810.97 fF | `caps.sp`, OUT driven, current into X |
 | cyo, gain 16 and 4 | 0.81, 4.87 fF | `caps.sp`, OUT driven, current into Y |
-| cx, gain 16 and 4 | 404.8, 504.9 fF | `caps.sp`, X and Y driven together |
-| cy, gain 16 and 4 | 584.1, 1286.7 fF | `caps.sp`, X and Y driven together |
-| tau, gain 16 and 4, phi1 | 77.8, 23.4, 7.5 ns | `step.sp`, the -FS step of each range and the auto-zero step |
-| slew, gain 16 and 4, phi1 | 7.1, 20.5, 100 V/us | `step.sp`, the same steps |
-| Vtrim at the OTA input | -32.44 uV a code (-39.8 uV at the input at gain 16) | `trim.sp`, CLK held low, code 0 and each bit |
-| Vos at code 32, gain 16 and 4 | -128.8 uV, -118.8 uV | `offset.sp`, switched front end, input shorted |
-| VX | 0.59999 V | `offset.sp` |
+| cx, gain 16 and 4 | 398.6, 498.7 fF | `caps.sp`, X and Y driven together |
+| cy, gain 16 and 4 | 577.0, 1279.6 fF | `caps.sp`, X and Y driven together |
+| tau, gain 16 and 4, phi1 | 82.0, 26.2, 4.9 ns | `step.sp`, the -FS step of each range and the auto-zero step |
+| slew, gain 16 and 4, phi1 | 8.2, 32.8, 102 V/us | `step.sp`, the same steps |
+| Vtrim at the OTA input | -33.28 uV a code (-40.8 uV at the input at gain 16) | `trim.sp`, CLK held low, code 0 and each bit |
+| Vos at code 32, gain 16 and 4 | -132.0 uV, -122.5 uV | `offset.sp`, switched front end, input shorted |
+| VX | 0.60017 V | `offset.sp` |
 
 The capacitor run is made at 1 kHz, because at 100 kHz the first stage's output follows OUT
 through Cc and Y's coupling to OUT reads 1.21 fF instead of 0.81. The capacitances give G of
-16.034 and 4.0208, against capacitor ratios cs / cf of 15.819 and 3.973.
+16.054 and 4.0229 before the finite-gain factor and 16.033 and 4.0212 with it, against capacitor
+ratios cs / cf of 15.819 and 3.973.
 
-The model agrees with the transistors within 0.09 mV at gain 16 and 0.45 mV at gain 4
-(`model.error_mv` 0.446 against 2.0). What is left at gain 4 is a bow toward +FS that a
-linear model does not carry. Beside the ramp the bench compares the last phase of the gain-16
+The model agrees with the transistors within 0.28 mV at gain 16 and 0.05 mV at gain 4
+(`model.error_mv` 0.276 against 2.0). Beside the ramp the bench compares the last phase of the gain-16
 ramp, +FS from VX, as a waveform, which gives the model no parameter: the transistors reach
-1 mV of their final value 428.8 ns into phi2 and the model 443.5 ns, and the largest
-difference, 10.8 mV, falls 3 ns into phi2, where the model starts at once and the circuit
-waits for the clock generator. The planted fault `tests/faults/circuit_dac_phase.patch` swaps
+1 mV of their final value 434.1 ns into phi2 and the model 467.3 ns, and the largest
+difference between the two waveforms is 10.7 mV (`model.step_g16_difference_mv`). The planted fault `tests/faults/circuit_dac_phase.patch` swaps
 phi2 and phi2b on the DAC, so auto-zero takes the trim in and the amplify phase shows it
 reversed. The static trim run then reads no step, and model_agreement catches the fault (12.8 mV
 at gain 16 on a patched copy). The trim transfer of the block run is plotted in the datasheet.
@@ -445,7 +450,8 @@ run was made on 5c833e3, whose circuits, logic and calibration configuration are
 searches dithered between codes 28 and 29 for their 128 tracking decisions, so each estimate
 was 28.5 and the held code 29, the same as with the short logic. CAL_DONE rose 272.25 periods
 (544.5 us) after CAL, CAL_CLIP stayed low, and code 29 left -9.50 uV at gain 16 and 22.44 uV
-at gain 4 against -128.72 uV at code 32.
+at gain 4 against -128.72 uV at code 32. That run was made on the OTA with the PMOS second stage
+and was not repeated on the folded OTA.
 
 ### OpenROAD flow
 
