@@ -284,10 +284,11 @@ CPU time (user plus sys) of the CI run of 7446f59, taken by `python3 -m measure.
 each half second and charges it to the run folder that it works in. The whole run took 253.5
 CPU-minutes (`time`: 251.8 user and 2.4 sys) and 47.7 minutes of wall time. The CPU reference
 (`cpu-reference/run` of the shared tools) printed 7.75 s just before the run and 6.92 s just
-after, so the run is 1,963 to 2,198 references against the budget of 1,000. On 2 cores it would
-need about 127 minutes, over CI's 120. The OTA of 1beea91 took 150.3 CPU-minutes in its CI run;
-the folded OTA's whole-circuit transients take about 1.4 to 1.5 times as long at the same
-settings (offset 98.8 against 65.5, system 26.2 against 19.5), and the ripple benches add 35.6.
+after, so the run is 1,968 to 2,204 references against the budget of 1,000. On 2 cores it would
+need about 127 minutes, over CI's 120. The CI run of 1beea91 took 150.3 CPU-minutes. Its
+whole-circuit benches took 1.3 to 1.6 times as long here (offset 98.8 against 65.5, system 26.2
+against 19.5, model 16.7 against 10.4), and the ripple benches add 35.6. How much of that is the
+folded OTA and how much the machine, whose reference read 6.9 to 7.8 s today, was not measured.
 Bringing CI back under the budget is the next work.
 
 | Configuration | Bench | Runs | CPU-min |
