@@ -6,7 +6,7 @@ xn1c ibias vbnc n1s vss sg13_lv_nmos w=2u l=0.5u ng=2 ; cascode
 xn1 n1s ibias vss vss sg13_lv_nmos w=2u l=1u ng=2 ; 10 uA reference, L of the tail
 
 * NMOS cascode gate
-xpnc vbnc vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=3 ; 2.25 uA into the cascode diode
+xpnc vbnc vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=3 ; 2.5 uA into the cascode diode
 xnc vbnc vbnc vss vss sg13_lv_nmos w=0.3u l=6u ng=1 ; long diode for the cascode gate
 
 * PMOS mirror gate
@@ -20,7 +20,7 @@ xp2 vbp vbp vdd vdd sg13_lv_pmos w=12u l=1u ng=12 ; master of the top-side copie
 xst vdd ibias vbnc vss sg13_lv_nmos w=0.3u l=1u ng=1 ; Vgs about -0.3 V once vbnc is up, so off
 
 * OTA tail gate
-xp10 vbn vbp vdd vdd sg13_lv_pmos w=6u l=1u ng=6 ; feeds the tail master
+xp10 vbn vbp vdd vdd sg13_lv_pmos w=6u l=1u ng=6 ; 5 uA into the tail master
 xn10c vbn vbnc n10s vss sg13_lv_nmos w=2u l=0.5u ng=2 ; cascode like xn1c
 xn10 n10s vbn vss vss sg13_lv_nmos w=2u l=1u ng=2 ; master of xm5
 
@@ -30,7 +30,7 @@ xnf1 nf1s ibias vss vss sg13_lv_nmos w=1u l=1u ng=1 ; 5 uA into the folding diod
 xpf vbpf vbpf vdd vdd sg13_lv_pmos w=5u l=2u ng=1 ; one finger of xm3, so the folding current is a ratio
 
 * mirror cascode gate of the OTA
-xpcn vbcn vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=3 ; 2.25 uA into the mirror cascode diode
+xpcn vbcn vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=3 ; 2.5 uA into the mirror cascode diode
 xncn vbcn vbcn vss vss sg13_lv_nmos w=0.5u l=3u ng=1 ; long diode, puts the mirror 0.2 V above VSS
 
 * PMOS cascode gate
@@ -39,7 +39,7 @@ xn3 n3s ibias vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ; 2.5 uA into the PMOS casco
 xp3 vbpc vbpc vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ; weak diode for the PMOS cascode gate
 
 * DAC reference current
-xp4 p4 vbp vdd vdd sg13_lv_pmos w=6u l=1u ng=6 ; 4.5 uA for the DAC replica
+xp4 p4 vbp vdd vdd sg13_lv_pmos w=6u l=1u ng=6 ; 5 uA for the DAC replica
 xp4c idac vbpc p4 vdd sg13_lv_pmos w=4u l=0.5u ng=4 ; cascode, so the DAC current holds over supply
 
 * VX is VCM behind a kit resistor, so the input pair runs at VCM and VX - VCM is zero
@@ -47,7 +47,7 @@ xrx vcm vx vss rppd w=1u l=4u ; about 1 kOhm, stiffer than a follower and carrie
 xcvx vx vss cap_cmim w=36.5u l=36.5u ; 2 pF, so S3b dumps its charge into a node as stiff as OUT
 
 * Rz gate replica: a diode copy of M6 sets the node 1 level, the Rz-type diode sits on it
-xp8 vrz vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=3 ; 2.25 uA into the Rz replica diode
+xp8 vrz vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=3 ; 2.5 uA into the Rz replica diode
 xnz vrz vrz n1r vss sg13_lv_nmos w=8u l=0.25u ng=1 ; one finger of xmz, so Rz gm6 is set by ratios
 xn9 n1r n1r vss vss sg13_lv_nmos w=0.4u l=1u ng=1 ; diode at M6's density, sets the node 1 level
 .ends bias

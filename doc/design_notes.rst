@@ -2396,6 +2396,18 @@ Two points are open:
   one, and the operating point of the schematic alone there was not found.
   Every locked row of both benches is met at ss_cold on the extracted core.
 
+CI time of the folded OTA
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clean-clone CI run of 7446f59 took 253.5 CPU-minutes (15,248 s of user
+plus sys) against 150.3 for 1beea91, and 47.7 minutes on 8 cores. The
+reference run of the shared tools read 6.92 to 8.37 s on this machine over the
+same hour, so the run is 1,822 to 2,204 references against the budget of
+1,000, and 2 cores would need about 127 minutes. The ripple benches add 35.6
+CPU-minutes, and the whole-circuit benches took 1.3 to 1.6 times their CPU of
+the 1beea91 run. The cause of the second part was not measured, and no cut has
+been tried yet, so the budget stays missed with this run as its best figure.
+
 Start-up check on the folded OTA's bias tree
 --------------------------------------------
 
