@@ -39,8 +39,8 @@ Xafe vdd 0 inp inn vcm ibias out out clk g16 short swap en t0 t1 t2 t3 t4 t5 q a
 * X and the joined input plates have no DC path in phi2; see benches/loop.sp
 Ldcx xafe.xcore.x out 1e12
 Ldcy xafe.xcore.y xafe.vx 1e12
-Ldcp xafe.botp vcm 1e12
-Ldcn xafe.botn vcm 1e12
+Ldcp xafe.botp inp_source 1e12
+Ldcn xafe.botn inn_source 1e12
 
 * The loop runs through diff and gref only, inside the DAC. A current is injected into each node
 * in turn, and measure.post reduces the two runs to the loop's return ratio at those nodes.

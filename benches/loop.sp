@@ -1,4 +1,4 @@
-Cutazi loop gain in the auto-zero phase and in the amplify phase of both ranges
+Cutazi loop gain in the auto-zero and amplify phases of both ranges
 
 .include ../circuit/core.spice
 .include ../circuit/afe.spice
@@ -45,10 +45,12 @@ Xafe vdd 0 inp inn vcm ibias out fb clk g16 short swap en t0 t1 t2 t3 t4 t5 q af
 * X and the joined input plates have no DC path in the amplify phase. These inductors give them
 * the operating point that auto-zero leaves, and are open in the band (6e13 Ohm at 10 Hz) and
 * silent. 1 TOhm resistors in their place, beside rshunt, left X 0.3 V from OUT at ss_hot.
+* The plates go to the input sources, which is where S1 leaves them. On VCM they pulled the
+* plates off the input level in auto-zero, so S1 carried DC and its Ron was wrong.
 Ldcx xafe.xcore.x fb 1e12
 Ldcy xafe.xcore.y xafe.vx 1e12
-Ldcp xafe.botp vcm 1e12
-Ldcn xafe.botn vcm 1e12
+Ldcp xafe.botp inp_source 1e12
+Ldcn xafe.botn inn_source 1e12
 
 * Rz gm6 probes. The extracted core renumbers its devices and splits them into fingers, so the
 * operating point is read from copies of xm6 and xmz (sizes as in circuit/ota.spice) whose
@@ -58,18 +60,18 @@ Ldcn xafe.botn vcm 1e12
 * node 1 sits a Vgs above VSS with no drop across Rz.
 E6g m6g 0 xafe.xcore.xota_n1 0 1
 E6d m6d 0 out 0 1
-xm6copy m6d m6g 0 0 sg13_lv_nmos w=16u l=1u ng=4
+xm6copy m6d m6g 0 0 sg13_lv_nmos w=16u l=1u ng=16
 Ezd mzd 0 xafe.xcore.xota_n1 0 1
 Ezg mzg 0 xafe.vrz 0 1
 Ezs mzs 0 xafe.xcore.xota_nz 0 1
-xmzcopy mzd mzg mzs 0 sg13_lv_nmos w=16u l=0.25u ng=2
+xmzcopy mzd mzg mzs 0 sg13_lv_nmos w=8u l=1u ng=2
 
 * the same pair on the schematic's node names
 E6gs m6gs 0 xafe.xcore.xota.n1 0 1
-xm6copys m6d m6gs 0 0 sg13_lv_nmos w=16u l=1u ng=4
+xm6copys m6d m6gs 0 0 sg13_lv_nmos w=16u l=1u ng=16
 Ezds mzds 0 xafe.xcore.xota.n1 0 1
 Ezss mzss 0 xafe.xcore.xota.nz 0 1
-xmzcopys mzds mzg mzss 0 sg13_lv_nmos w=16u l=0.25u ng=2
+xmzcopys mzds mzg mzss 0 sg13_lv_nmos w=8u l=1u ng=2
 
 * The anchor capacitors on the input plates left gmin and source stepping without a start at tt and
 * ff_cold, so the nodes of the auto-zero loop get their expected levels as a start.
@@ -80,7 +82,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* auto-zero, with Rz times gm6 (gm of the second-stage device, gds of the triode Rz)
+* auto-zero, gain 16, with Rz times gm6 (gm of the second-stage device, gds of the triode Rz)
 alterparam phase1=1
 alterparam gain16=1
 reset
@@ -112,6 +114,30 @@ let im_v = imag(v(fb))
 let re_i = real(i(vprobe))
 let im_i = imag(i(vprobe))
 wrdata loop_az_i.txt re_v im_v re_i im_i
+
+* auto-zero, gain 4
+* The three switched Cf units join X, so the loop sees another 0.6 pF behind S3. Taken from the
+* gain 16 point without a reset, as the amplify phase at gain 4 is.
+alter vg16 dc=0
+alter vlatch dc=0
+op
+print v(vdd) v(xafe.phi1) v(xafe.phi1e) v(xafe.phi2) v(xafe.hold) v(xafe.rjoin) v(xafe.rhold) > loop_az_g4_phases.txt
+alter vprobe acmag=1
+alter iprobe acmag=0
+ac dec 20 10 10g
+let re_v = real(v(fb))
+let im_v = imag(v(fb))
+let re_i = real(i(vprobe))
+let im_i = imag(i(vprobe))
+wrdata loop_az_g4_v.txt re_v im_v re_i im_i
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac dec 20 10 10g
+let re_v = real(v(fb))
+let im_v = imag(v(fb))
+let re_i = real(i(vprobe))
+let im_i = imag(i(vprobe))
+wrdata loop_az_g4_i.txt re_v im_v re_i im_i
 
 * amplify phase, gain 16
 * From scratch, so that the clock generator's node starts follow phase1. Reached from the

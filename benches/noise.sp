@@ -42,8 +42,8 @@ Xafe vdd 0 inp inn vcm ibias out out clk g16 short swap en t0 t1 t2 t3 t4 t5 q a
 * silent. 1 TOhm resistors in their place, beside rshunt, left X 0.3 V from OUT at ss_hot.
 Ldcx xafe.xcore.x out 1e12
 Ldcy xafe.xcore.y xafe.vx 1e12
-Ldcp xafe.botp vcm 1e12
-Ldcn xafe.botn vcm 1e12
+Ldcp xafe.botp inp_source 1e12
+Ldcn xafe.botn inn_source 1e12
 
 * Charge that phi1 leaves on X, referred to the input: Cs holds botp against X, and Cf with the
 * wiring holds X alone, so X counts (Cs + Cf + Cp) / Cs = 1.125 times. Y mirrors it.

@@ -46,8 +46,10 @@ xp4c idac vbpc p4 vdd sg13_lv_pmos w=4u l=0.5u ng=4 ; cascode, so the DAC curren
 xrx vcm vx vss rppd w=1u l=4u ; about 1 kOhm, stiffer than a follower and carries no DC
 xcvx vx vss cap_cmim w=36.5u l=36.5u ; 2 pF, so S3b dumps its charge into a node as stiff as OUT
 
-* Rz gate replica: a diode copy of M6 sets the node 1 level, the Rz-type diode sits on it
-xp8 vrz vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=3 ; 2.5 uA into the Rz replica diode
-xnz vrz vrz n1r vss sg13_lv_nmos w=8u l=0.25u ng=1 ; one finger of xmz, so Rz gm6 is set by ratios
-xn9 n1r n1r vss vss sg13_lv_nmos w=0.4u l=1u ng=1 ; diode at M6's density, sets the node 1 level
+* Rz gate replica: a finger of M6 sets the node 1 level, a finger of Rz sits on it
+* Rz sits near weak inversion and follows any error of n1r steeply, so xn9 is a whole 1 um finger
+* of M6 at its current. A narrow 0.4 um diode sat 8 to 35 mV above node 1, by process.
+xp8 vrz vbp vdd vdd sg13_lv_pmos w=7u l=1u ng=7 ; 5.8 uA, the current of one M6 finger
+xnz vrz vrz n1r vss sg13_lv_nmos w=4u l=1u ng=1 ; one finger of xmz, so Rz gm6 is set by ratios
+xn9 n1r n1r vss vss sg13_lv_nmos w=1u l=1u ng=1 ; one finger of M6 at its current, sets the node 1 level
 .ends bias

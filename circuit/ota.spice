@@ -19,10 +19,10 @@ xm9c d1 vbcn m9 vss sg13_lv_nmos w=12u l=0.5u ng=2 ; mirror cascode at gm/ID 18,
 xm10c n1 vbcn m10 vss sg13_lv_nmos w=12u l=0.5u ng=2 ; matches xm9c
 
 * second stage: NMOS driver, PMOS source referred to VDD
-xm6 out n1 vss vss sg13_lv_nmos w=16u l=1u ng=4 ; 90 uA at gm/ID 8.8, Vgs6 lets the mirror cascode stay saturated
+xm6 out n1 vss vss sg13_lv_nmos w=16u l=1u ng=16 ; 90 uA at gm/ID 8.8 in 1 um fingers like xn9, Vgs6 lets the mirror cascode stay saturated
 xm7 out vbp vdd vdd sg13_lv_pmos w=120u l=1u ng=24 ; 90 uA at gm/ID 12, saturated with OUT at 0.9 V and 1.08 V
 
 * compensation
-xmz n1 vrz nz vss sg13_lv_nmos w=16u l=0.25u ng=2 ; triode Rz, 3.3 to 4.1 over gm6 through the replica, zero near p2
+xmz n1 vrz nz vss sg13_lv_nmos w=8u l=1u ng=2 ; triode Rz, two fingers of xnz, 3.6 to 5.1 over gm6, zero near p2
 xcc nz out cap_cmim w=34.6u l=34.6u ; 1.8 pF, GBW 48 MHz at tt
 .ends ota

@@ -77,7 +77,7 @@ def settling_figures(table):
     return figures
 
 
-LOOP_CONFIGURATIONS = ("az", "amplify_g16", "amplify_g4")
+LOOP_CONFIGURATIONS = ("az", "az_g4", "amplify_g16", "amplify_g4")
 
 
 def loop_gain_of(voltage_table, current_table):
@@ -90,6 +90,9 @@ def loop_gain_of(voltage_table, current_table):
 
 def loop_figures(tables):
     """Figures from the probe runs of each configuration: {name: (voltage run, current run)}."""
+    missing = [name for name in LOOP_CONFIGURATIONS if name not in tables]
+    if missing:
+        raise MeasureError(f"no probe runs of {', '.join(missing)}")
     figures = {}
     for name in LOOP_CONFIGURATIONS:
         frequency, gain = loop_gain_of(*tables[name])
@@ -99,8 +102,11 @@ def loop_figures(tables):
         if name == "az":
             # S3 closes X onto OUT, so the auto-zero loop at DC is the OTA's own gain
             figures["dc_gain_db"] = float(loop.gain_db(gain[0]))
-        if name != "az":
+        if name.startswith("amplify"):
             figures[f"slow_pole_{name}_khz"] = loop.slow_pole(frequency, gain) / 1e3
+    # auto-zero with the gain-16 setting is "az"; both settings must hold, as in the amplify phase
+    figures["pm_az_g16_deg"] = figures["pm_az_deg"]
+    figures["pm_az_deg"] = min(figures["pm_az_g16_deg"], figures["pm_az_g4_deg"])
     figures["pm_amplify_deg"] = min(figures["pm_amplify_g16_deg"], figures["pm_amplify_g4_deg"])
     return figures
 
@@ -208,7 +214,7 @@ PHASE_LINES = {
     "v(xafe.rjoin)": lambda phase1, gain16: 1 - gain16,
     "v(xafe.rhold)": lambda phase1, gain16: gain16,
 }
-LOOP_STATES = {"az": (1, 1), "amplify_g16": (0, 1), "amplify_g4": (0, 0)}
+LOOP_STATES = {"az": (1, 1), "az_g4": (1, 0), "amplify_g16": (0, 1), "amplify_g4": (0, 0)}
 
 
 def check_phase_lines(values, phase1, gain16):

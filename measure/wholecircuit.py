@@ -82,19 +82,19 @@ STARTUP_COLUMNS = {
 STARTUP_UNITS = {"idd": ("uA", 1e6), "dac_unit": ("nA", 1e9)}
 
 # Design values at tt, ss_hot, ss_cold and ff_cold, 10 us after either ramp (the two ramps agree
-# to 0.1 mV, 0.02 uA and 0.01 nA). One run of `signoff sim signoff/cutazi.toml startup --corner
-# CORNER` a corner on the circuit of fa21c09 (the vbp feed cascoded, with its start-up device):
-# extracted core, bias tree and DAC from their schematics.
+# to 0.1 mV, 0.1 uA and 0.01 nA). One run of `signoff sim signoff/cutazi.toml startup --corner
+# CORNER` a corner: extracted core, bias tree and DAC from their schematics. The Rz replica of one
+# whole M6 finger moved vrz and idd only; every other branch reads as on the circuit of fa21c09.
 STARTUP_CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 STARTUP_DESIGN = {
-    "idd": (222.1e-6, 222.6e-6, 219.3e-6, 222.8e-6),
+    "idd": (225.4e-6, 225.8e-6, 222.5e-6, 226.2e-6),
     "vbn": (0.3705, 0.3872, 0.4322, 0.3340),
     "vbnc": (0.7521, 0.8763, 0.7853, 0.6741),
     "vbcn": (0.5251, 0.5909, 0.5718, 0.4717),
     "vbp": (0.7290, 0.5952, 0.5509, 0.8918),
     "vbpf": (0.6395, 0.4919, 0.4678, 0.8052),
     "vbpc": (0.4035, 0.2395, 0.2607, 0.5757),
-    "vrz": (0.7594, 0.7927, 0.8961, 0.6781),
+    "vrz": (0.8044, 0.8466, 0.9128, 0.7300),
     "vx": (0.6000, 0.6000, 0.6000, 0.6000),
     "dac_unit": (8.96e-9, 7.53e-9, 8.53e-9, 9.63e-9),
 }
@@ -136,7 +136,7 @@ def startup_ranges(corner):
         "vbpf": around("vbpf", 0.030),
         # feed xn3: sigma 13.5 mV, half-fed 99 to 138 mV high, dead 0.61 to 0.81 V high
         "vbpc": around("vbpc", 0.070),
-        # feed xp8: sigma 9.1 mV, half-fed 71 to 107 mV low, dead near 0 V
+        # feed xp8: sigma 7.8 mV, half-fed 80 to 122 mV low, dead near 0 V
         "vrz": around("vrz", 0.040),
         # VX sits on VCM through the bias resistor, so only a broken resistor moves it
         "vx": around("vx", 0.010),

@@ -64,7 +64,7 @@ OUT_LOW = 0.3
 OUT_HIGH = 0.9
 
 # supply: bias branches of circuit/bias.spice by ratio, the DAC reference and IBIAS itself
-BIAS_SUPPLY = 28.75e-6 + 4.5e-6 + 10e-6
+BIAS_SUPPLY = 32.08e-6 + 4.5e-6 + 10e-6
 SUPPLY_LIMIT = 240e-6
 
 # layout units
@@ -77,11 +77,12 @@ FOLD_FINGERS = 9
 FOLD_CASCODE_FINGERS = 4
 MIRROR_STEP_UM = 0.5
 MIRROR_CASCODE_FINGERS = 2
-SECOND_FINGERS = 4
+# 1 um fingers, so the node 1 replica in the bias is one of them
+SECOND_FINGERS = 16
 SOURCE_FINGERS = 24
 
 # set from the loop bench, not from an equation: two fingers of the replica's Rz-type diode
-RZ_DEVICE = "w=16u l=0.25u ng=2"
+RZ_DEVICE = "w=8u l=1u ng=2"
 
 # the loop, settling, noise and supply benches in the CI run of 7446f59 (extracted core), and what
 # the equations may miss them by (in the figure's unit, or as a fraction)

@@ -348,6 +348,36 @@ def test_core_loop_needs_matching_sweeps():
         post.core_loop_figures(voltage_table, current_table)
 
 
+# loop: both auto-zero settings and both amplify ranges, each a two-pole loop of its own
+def _loop_tables(p2_of):
+    return {name: _core_loop_tables(p2=p2_of[name]) for name in post.LOOP_CONFIGURATIONS}
+
+
+def _two_pole_margin(p2, a0=3000.0, p1=1e4):
+    fc = _crossing(a0, p1, p2)
+    return 180 - math.degrees(math.atan(fc / p1)) - math.degrees(math.atan(fc / p2))
+
+
+@pytest.mark.parametrize("slow", ["az", "az_g4"])
+def test_loop_auto_zero_margin_is_the_worse_setting(slow):
+    # the gain-16 and gain-4 auto-zero loops differ, and the worse sets pm_az_deg in either order
+    p2_of = {"az": 5e7, "az_g4": 5e7, "amplify_g16": 5e7, "amplify_g4": 5e7}
+    p2_of[slow] = 1.5e7
+    figures = post.loop_figures(_loop_tables(p2_of))
+    assert figures["pm_az_deg"] == pytest.approx(_two_pole_margin(1.5e7), abs=0.3)
+    assert _two_pole_margin(5e7) - figures["pm_az_deg"] > 20
+    other = "pm_az_g4_deg" if slow == "az" else "pm_az_g16_deg"
+    assert figures[other] == pytest.approx(_two_pole_margin(5e7), abs=0.3)
+    assert figures["pm_amplify_deg"] == pytest.approx(_two_pole_margin(5e7), abs=0.3)
+
+
+def test_loop_needs_the_gain_4_auto_zero_run():
+    tables = _loop_tables(dict.fromkeys(post.LOOP_CONFIGURATIONS, 5e7))
+    del tables["az_g4"]
+    with pytest.raises(MeasureError):
+        post.loop_figures(tables)
+
+
 # dac_loop: diff with a transconductor back from gref, a follower from diff to gref
 DAC_MODEL = {"gm_r": 10e-6, "g_d": 1e-8, "c_d": 2e-12, "gm_f": 50e-6, "g_l": 1e-6, "c_g": 4e-12}
 

@@ -355,8 +355,8 @@ def test_size_ota_small_tables(small_table_targets):
     assert sizes["xm9 xm10"] == "w=3.5u l=1u ng=1"
     # 18 uA at 4 uA/um (gm/ID 15) is 4.5 um, two fingers give 6
     assert sizes["xm9c xm10c"] == "w=6u l=0.5u ng=2"
-    # 90 uA at 6 uA/um (gm/ID 10) is 15 um, four fingers give 16
-    assert sizes["xm6"] == "w=16u l=1u ng=4"
+    # 90 uA at 6 uA/um (gm/ID 10) is 15 um, sixteen 1 um fingers give 16
+    assert sizes["xm6"] == "w=16u l=1u ng=16"
     # 90 uA at 0.92 uA/um (gm/ID 12) is 97.8 um, 24 fingers give 120
     assert sizes["xm7"] == "w=120u l=1u ng=24"
 
@@ -426,7 +426,7 @@ def test_main_reports_a_differing_size(small_table_targets, tmp_path, capsys):
         "xm6 out n1 vss vss sg13_lv_nmos w=16u", "xm6 out n1 vss vss sg13_lv_nmos w=20u"))
     assert sizing.main(["--tables", str(CASES / "gmid_small"), "--circuit", str(circuit)]) == 0
     out = capsys.readouterr().out
-    assert "note: xm6 drawn w=20 l=1 ng=4, sized w=16u l=1u ng=4" in out
+    assert "note: xm6 drawn w=20 l=1 ng=16, sized w=16u l=1u ng=16" in out
     assert sum("differs" in line for line in out.splitlines()) == 1
 
 

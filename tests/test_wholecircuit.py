@@ -72,16 +72,17 @@ CASES = Path(__file__).parent / "cases"
 BRANCHES = list(wholecircuit.STARTUP_COLUMNS)
 
 # Operating points of the bias tree, OTA and DAC with one branch's feed device at half width and
-# with it left out; for idd, the OTA's second-stage source xm7 at half width and left out.
-HALF_FED_TT = {"idd": 173.5e-6, "vbn": 0.3237, "vbnc": 0.6073, "vbcn": 0.4419, "vbp": 0.7750,
-               "vbpf": 0.7082, "vbpc": 0.5237, "vrz": 0.6756, "dac_unit": 3.12e-9}
-DEAD_TT = {"idd": 128.3e-6, "vbn": 0.0046, "vbnc": 0.4193, "vbcn": 0.0055, "vbp": 1.1504,
-           "vbpf": 1.1180, "vbpc": 1.0795, "vrz": 0.0004, "vx": 0.0, "dac_unit": 0.063e-9}
+# with it left out; for idd, the OTA's second-stage source xm7 at half width and left out. The Rz
+# replica of one whole M6 finger moved vrz and added 3.3 uA to idd in each of these states.
+HALF_FED_TT = {"idd": 176.8e-6, "vbn": 0.3237, "vbnc": 0.6073, "vbcn": 0.4419, "vbp": 0.7750,
+               "vbpf": 0.7082, "vbpc": 0.5237, "vrz": 0.7096, "dac_unit": 3.12e-9}
+DEAD_TT = {"idd": 131.6e-6, "vbn": 0.0046, "vbnc": 0.4193, "vbcn": 0.0055, "vbp": 1.1504,
+           "vbpf": 1.1180, "vbpc": 1.0795, "vrz": 0.0000, "vx": 0.0, "dac_unit": 0.063e-9}
 # the corner that leaves a half-fed branch closest to its range
 HALF_FED_CLOSEST = {
-    "idd": ("ss_hot", 167.9e-6), "vbn": ("ff_cold", 0.2910), "vbnc": ("ff_cold", 0.5523),
+    "idd": ("ss_hot", 171.2e-6), "vbn": ("ff_cold", 0.2910), "vbnc": ("ff_cold", 0.5523),
     "vbcn": ("ff_cold", 0.4020), "vbp": ("ff_cold", 0.9344), "vbpf": ("ff_cold", 0.8644),
-    "vbpc": ("ff_cold", 0.6745), "vrz": ("ff_cold", 0.6067), "dac_unit": ("ss_hot", 2.73e-9),
+    "vbpc": ("ff_cold", 0.6745), "vrz": ("ff_cold", 0.6499), "dac_unit": ("ss_hot", 2.73e-9),
 }
 
 
@@ -129,7 +130,7 @@ def test_startup_report_gives_every_branch():
     assert len(branch_lines) == 2
     assert "vbcn 0.5251 V, vbp 0.7290 V, vbpf 0.6395 V" in branch_lines[0]
     assert "dac_unit 8.96 nA" in branch_lines[0]
-    assert "idd 222.1 uA" in branch_lines[1]
+    assert "idd 225.4 uA" in branch_lines[1]
 
 
 HALF_FED_OR_DEAD = ([("tt", branch, value) for branch, value in HALF_FED_TT.items()]
@@ -194,7 +195,7 @@ def test_startup_one_bad_ramp_in_either_order(bad):
     lines = []
     assert startup_count(tables, lines=lines) == 1
     assert [line for line in lines if "outside" in line] == [
-        f"{bad}: vrz 0.6756 V outside its design range 0.7194 V to 0.7994 V"]
+        f"{bad}: vrz 0.7096 V outside its design range 0.7644 V to 0.8444 V"]
 
 
 @pytest.mark.parametrize("fifth, tenth", [(0.7612, 0.7588), (0.7588, 0.7612)])

@@ -11,8 +11,8 @@ xm9 m9 d1 vss vss sg13_lv_nmos w=3.5u l=1u ng=1
 xm10 m10 d1 vss vss sg13_lv_nmos w=3.5u l=1u ng=1
 xm9c d1 vbcn m9 vss sg13_lv_nmos w=6u l=0.5u ng=2
 xm10c n1 vbcn m10 vss sg13_lv_nmos w=6u l=0.5u ng=2
-xm6 out n1 vss vss sg13_lv_nmos w=16u l=1u ng=4
+xm6 out n1 vss vss sg13_lv_nmos w=16u l=1u ng=16
 xm7 out vbp vdd vdd sg13_lv_pmos w=120u l=1u ng=24
-xmz n1 vrz nz vss sg13_lv_nmos w=16u l=0.25u ng=2
+xmz n1 vrz nz vss sg13_lv_nmos w=8u l=1u ng=2
 xcc nz out cap_cmim w=34.6u l=34.6u
 .ends ota
