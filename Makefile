@@ -117,17 +117,18 @@ clean:
 # datasheet curves in doc/plots from the run folders of signoff run and make offset-drift, outside
 # CI; needs matplotlib (pip install matplotlib). PLOT_RUNS are searched in order for each run, and
 # PLOTS picks some of the curves.
-PLOT_RUNS ?= build/signoff/cutazi build/signoff/review.sim.offset_drift
+PLOT_RUNS ?= build/signoff/cutazi build/signoff/cutazi_crossings build/signoff/review.sim.offset_drift
 PLOTS ?= settling,loop_az,loop_amplify,noise,drift,trim_transfer,ripple
 plots:
 	$(PYTHON) -m measure.plots --out doc/plots --only $(PLOTS) $(PLOT_RUNS)
 
-# each block's shortest bench at the crossings that the specification's ranges allow, outside
-# CI; doc/crossings.rst is generated from the results
+# each block's shortest bench at the crossings that the specification's ranges allow, and the loop
+# bench on the extracted core at the crossings of signoff/cutazi_crossings.toml, outside CI;
+# doc/crossings.rst is generated from the results
 CROSSINGS := slow_cold,fast_hot_low,tt_wcs,tt_bcs,sf_low,sf_high,fs_low,fs_high
 CROSSING_BENCHES := tgate_ron inswitch_ron range_ron rangectl_timing caps_values ota_op ota_az \
 	bias_startup clkgen_timing latch_resolve dac_step loop dac_loop
-crossings: rtl
+crossings: rtl layout
 	mkdir -p build/crossings
 	: > build/crossings/results.txt
 	for bench in $(CROSSING_BENCHES); do \
@@ -140,4 +141,8 @@ crossings: rtl
 	signoff sim benches/crossings.toml gain --corner fast_hot_low > build/crossings/gain.txt 2>&1 || true; \
 	echo "== gain seconds=$$(( $$(date +%s) - start ))" >> build/crossings/results.txt; \
 	cat build/crossings/gain.txt >> build/crossings/results.txt
+	start=$$(date +%s); \
+	signoff sim signoff/cutazi_crossings.toml loop -j 2 > build/crossings/loop_extracted.txt 2>&1 || true; \
+	echo "== loop_extracted seconds=$$(( $$(date +%s) - start ))" >> build/crossings/results.txt; \
+	sed 's/^loop /loop_extracted /' build/crossings/loop_extracted.txt >> build/crossings/results.txt
 	$(PYTHON) -m measure.crossings build/crossings/results.txt doc/crossings.rst

@@ -39,7 +39,7 @@ The trim DAC adds a current to one side of the OTA's first-stage load in phi2
 only, so auto-zero cannot cancel it. It moves the input-referred offset by
 40.8 uV a code at gain 16, which gives about +-1.3 mV around mid-scale
 (code 32), and a higher code lowers OUT (the model bench's trim run at tt,
-extracted core, CI run of 7446f59).
+extracted core, CI run of 744059b).
 
 Block diagram
 -------------
@@ -223,11 +223,12 @@ real-number model of model/cutazi.sv. The limits are the specification's.
 
 The runs are:
 
-* CI: the CI run of 7446f59 on 2026-12-26 (``.ci/run`` on a clean clone,
-  which runs ``signoff run`` on signoff/cutazi.toml and signoff/core.toml) at
-  tt, ss_hot, ss_cold and ff_cold, with the 16-sample mismatch run at tt. Its
-  tt runs give the typical column.
-* Drift: ``make offset-drift`` on the circuit of fa21c09, the code found at
+* CI: the CI run of 744059b on 2026-12-27 (``.ci/run`` on a clean clone,
+  which runs ``signoff run`` on signoff/cutazi.toml, signoff/core.toml and
+  signoff/cutazi_crossings.toml) at tt, ss_hot, ss_cold and ff_cold, with the
+  16-sample mismatch run at tt and the two crossings of
+  signoff/cutazi_crossings.toml. Its tt runs give the typical column.
+* Drift: ``make offset-drift`` on the circuit of 744059b, the code found at
   27 C and 1.2 V and held at 1.08 and 1.32 V with 0 and 105 C, at the tt, ff,
   ss, sf and fs processes.
 
@@ -258,86 +259,93 @@ The runs are:
      - CI
    * - Input offset at gain 16 after auto-zero and trim
      - at most 250 uV
-     - 30.5 uV
+     - 30.9 uV
      - ss_cold
-     - 11.0 uV
+     - 11.2 uV
      - extracted core
      - CI
    * - The same over the mismatch run
      - at most 250 uV
-     - 33.8 uV
-     - tt, sample 10 of 16
+     - 25.5 uV
+     - tt, sample 1 of 16
      -
      - extracted core
      - CI
    * - Input offset at gain 16 after auto-zero, before trim
      - reported
-     - 84.8 to 180.5 uV
+     - 85.0 to 180.3 uV
      - four corners
-     - 132.1 uV
+     - 132.3 uV
      - extracted core
      - CI
    * - Input offset at gain 4 with the gain-16 code
      - reported
-     - 10.7 to 20.8 uV
+     - 11.3 to 20.5 uV
      - four corners
-     - 20.8 uV
+     - 20.5 uV
      - extracted core
      - CI
    * - Offset after trim over supply and temperature
      - at most 250 uV
-     - 16.9 uV
+     - 17.3 uV
      - ss, 1.20 V, 27 C
-     - 14.2 uV
+     - 14.5 uV
      - schematic
      - Drift
    * - OTA open-loop DC gain
      - at least 64 dB
-     - 77.5 dB
+     - 77.6 dB
      - ss_hot
-     - 83.1 dB
+     - 83.4 dB
      - extracted core
      - CI
-   * - Phase margin, auto-zero phase, 1 pF
+   * - Phase margin, auto-zero phase, 1 pF, worse range setting
      - at least 55 deg
-     - 67.2 deg
-     - ss_cold
-     - 78.6 deg
+     - 71.1 deg
+     - ff_cold
+     - 78.3 deg
+     - extracted core
+     - CI
+   * - The same at ss, 1.08 V, 0 C, bcs passives, input at 0.4 and 0.8 V
+     - at least 55 deg
+     - 67.4 deg
+     - 0.8 V
+     -
      - extracted core
      - CI
    * - Phase margin, amplify phase, worse range, 1 pF
      - at least 55 deg
-     - 74.6 deg
+     - 82.2 deg
      - ss_cold
-     - 89.1 deg
+     - 90.4 deg
      - extracted core
      - CI
    * - Phase margin of the core alone, auto-zero, 1 pF
      - at least 55 deg
-     - 67.2 deg
-     - ss_cold
-     - 78.6 deg
+     - 73.3 deg
+     - ff_cold
+     - 78.8 deg
      - extracted core
      - CI
    * - Settling of a full-scale step at gain 16 to 1 mV
      - at most 800 ns
-     - 636 ns
+     - 651 ns
      - ss_hot
-     - 457 ns
+     - 455 ns
      - extracted core
      - CI
    * - Input-referred noise at gain 16, a .noise estimate
      - at most 120 uVrms
-     - 109.4 uVrms
+     - 110.3 uVrms
      - tt only
-     - 109.4 uVrms
+     - 110.3 uVrms
      - extracted core
      - CI
    * - Supply current
      - at most 240 uA
-     - 222.1 uA
+     - 225.4 uA
      - tt only
-     - 222.1 uA
+     - 225.4 uA
      - extracted core
      - CI
    * - Start-up after supply ramps of 1 and 10 us
@@ -364,9 +372,9 @@ The runs are:
    * - Model against transistors, settled output on a 32-step ramp in each
        range
      - at most 2.0 mV
-     - 0.28 mV
+     - 0.22 mV
      - tt only, gain 16
-     - 0.28 mV
+     - 0.22 mV
      - model against the extracted core
      - CI (model)
    * - Failed checks of the calibration bench around the model
@@ -416,8 +424,8 @@ The specification's stretch rows are met at every corner: gain error at most
 mismatch run. The offset rows use a search elaborated with two tracking
 decisions, because a transient has no device noise. The noise figure is the sum in
 power of two .noise runs with each phase held static (ngspice has no periodic
-noise analysis): 104.4 uVrms sampled in phi1 and 32.7 uVrms from the amplify
-phase. The drawn core covers 0.168 mm2 and passes the kit's DRC and LVS.
+noise analysis): 105.3 uVrms sampled in phi1 and 33.0 uVrms from the amplify
+phase. The drawn core covers 0.173 mm2 and passes the kit's DRC and LVS.
 
 Supply rejection
 ----------------
@@ -428,7 +436,7 @@ over that move. The input is held at half of full scale (+9 mV at gain 16,
 +37.5 mV at gain 4) with code 29 loaded. Each window carries six periods of
 ripple, and the frequencies sit 230 kHz off a harmonic of the clock so that
 the sampled phase moves from period to period. The bound of 46 dB (50 uV) is
-the project's own, at every frequency, range and corner. Runs: the ripple and ripple_tt benches in the CI run of 7446f59, extracted core.
+the project's own, at every frequency, range and corner. Runs: the ripple and ripple_tt benches in the CI run of 744059b, extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -441,27 +449,27 @@ the project's own, at every frequency, range and corner. Runs: the ripple and ri
      - Corner
    * - VDD
      - 16
-     - 60.8 dB
-     - 58.2 dB
-     - 64.1 dB
+     - 61.1 dB
+     - 58.5 dB
+     - 64.3 dB
      - tt
    * - VDD
      - 4
-     - 64.5 dB
-     - 61.6 dB
-     - 58.2 dB
+     - 65.1 dB
+     - 62.3 dB
+     - 58.3 dB
      - tt
    * - VDD
      - 16
      -
-     - 56.9 to 60.4 dB
-     - 63.1 to 65.7 dB
+     - 57.0 to 61.8 dB
+     - 63.4 to 66.8 dB
      - ss_hot, ss_cold, ff_cold
    * - VDD
      - 4
      -
      -
-     - 52.5 to 60.6 dB
+     - 53.1 to 60.7 dB
      - ss_hot, ss_cold, ff_cold
    * - VSS
      - 16
@@ -473,10 +481,10 @@ the project's own, at every frequency, range and corner. Runs: the ripple and ri
      - 4
      - 38.3 dB
      - 28.0 dB
-     - 22.7 dB
+     - 22.8 dB
      - tt, reported
 
-The least VDD rejection is 52.5 dB (23.8 uV) at gain 4, 2.23 MHz and ss_hot.
+The least VDD rejection is 53.1 dB (22.2 uV) at gain 4, 2.23 MHz and ss_hot.
 Every PMOS gate of the OTA is referred to VDD, so a supply move reaches OUT
 only through the output conductance of its current sources and through the
 small error with which vbp follows VDD. Ground bounce is another matter (see
@@ -493,8 +501,8 @@ Timing
     RANGE     ^ registered
     INP, INN                            ^ sampled
     OUT          near VCM               |  moves to the new level
-                                        |  within 1 mV in 436 ns ^ read here,
-                                        |  (tt), 672 ns (ss_hot)   20 ns before
+                                        |  within 1 mV in 455 ns ^ read here,
+                                        |  (tt), 651 ns (ss_hot)   20 ns before
                                                                    the edge
 
 The input is sampled at the falling CLK edge, and OUT holds the result from
@@ -587,7 +595,7 @@ CAL_CLIP high means that the estimate of at least one of the two searches
 rounds to code 0 or 63, so the offset before trim lies at or beyond the edge of
 the trim range and the stored code may leave more than 250 uV. Repeat steps 3 to 5 once. If
 CAL_CLIP is high again, reject the part. The largest offset before trim in
-the CI run was 179 uV against a trim range of about +-1.27 mV, so a clip
+the CI run was 180 uV against a trim range of about +-1.27 mV, so a clip
 points to a defect rather than to normal spread.
 
 Curves
@@ -596,7 +604,7 @@ Curves
 The curves are drawn by ``measure/plots.py`` (``make plots``) from the tables
 that the benches write into their run folders, and the small print under each
 names the run folder and its view. Every curve but the drift comes from the run
-folders of the CI run of 7446f59 (its build/signoff folder in the clean clone).
+folders of the CI run of 744059b (its build/signoff folder in the clean clone).
 
 .. figure:: plots/settling_ss_hot.png
 
@@ -606,7 +614,9 @@ folders of the CI run of 7446f59 (its build/signoff folder in the clean clone).
 
 .. figure:: plots/loop_az.png
 
-   Loop gain of the auto-zero phase at tt and at ff_cold (loop bench, CI, extracted core).
+   Loop gain of the auto-zero phase at both range settings, at tt, at
+   ff_cold and at the crossing of ss, 1.08 V, 0 C, bcs passives and 0.8 V of
+   input common mode (loop bench, CI, extracted core).
 
 .. figure:: plots/loop_amplify.png
 
@@ -617,7 +627,7 @@ folders of the CI run of 7446f59 (its build/signoff folder in the clean clone).
 
    Input-referred noise density at gain 16 at tt, each term from a .noise
    run with its phase held static, and their sum in power. The terms
-   integrate to the 104.4 and 32.7 uVrms of the noise row (noise bench, CI,
+   integrate to the 105.3 and 33.0 uVrms of the noise row (noise bench, CI,
    extracted core).
 
 .. figure:: plots/offset_drift.png
@@ -625,8 +635,8 @@ folders of the CI run of 7446f59 (its build/signoff folder in the clean clone).
    Offset after trim at gain 16 with the code found at 27 C and 1.2 V and
    held at each end of the supply and temperature range, at the tt, ff, ss,
    sf and fs processes (``make offset-drift``, a make target outside CI,
-   schematic, circuit of fa21c09). Every process found code 32, and the
-   largest figure is 16.9 uV (ss, 1.20 V, 27 C).
+   schematic, circuit of 744059b). Every process found code 32, and the
+   largest figure is 17.3 uV (ss, 1.20 V, 27 C).
 
 .. figure:: plots/trim_transfer.png
 
@@ -639,7 +649,7 @@ folders of the CI run of 7446f59 (its build/signoff folder in the clean clone).
 
    Input-referred rejection of 10 mV of ripple on VDD at tt and at the
    corner with the least rejection, for both ranges, with ripple on VSS at
-   tt beside it (ripple and ripple_tt benches, the ripple and ripple_tt benches in the CI run of 7446f59, extracted core).
+   tt beside it (the ripple and ripple_tt benches in the CI run of 744059b, extracted core).
 
 .. figure:: core_layout.png
 
@@ -654,21 +664,21 @@ These points are known. None of them misses a row of the specification.
 
 * The trim step drifts by 6.5 to 12.7 % over 0 to 105 C at the crossings
   against the design's 5 % (``make crossings``, doc/crossings.rst, schematic,
-  circuit of fa21c09). The codes found are close to mid-scale, so the offset
-  after trim stays within 16.9 uV at every supply and temperature of the five
+  circuit of 744059b). The codes found are close to mid-scale, so the offset
+  after trim stays within 17.3 uV at every supply and temperature of the five
   processes (the drift run above). A part that needs the whole trim range
   would move by up to about 150 uV.
 * OUT follows ground bounce above about 100 kHz. 10 mV of sine on the IP's
   VSS against the ground of the input, VCM and the load moves OUT by up to
-  734 uV referred to the input (22.7 dB, gain 4, 2.23 MHz, tt, ripple
+  727 uV referred to the input (22.8 dB, gain 4, 2.23 MHz, tt, ripple
   benches, extracted core). The second stage's driver has its source on VSS,
   and above the loop's bandwidth Cc holds its gate to OUT. Take the reference
   of the input and of VCM at the IP's VSS, where a bounce is common to every
   input, or keep the IP's VSS quiet against it.
-* The model has no supply input. Ripple on VDD moves OUT by at most 23.8 uV
+* The model has no supply input. Ripple on VDD moves OUT by at most 22.2 uV
   at the input (see "Supply rejection"), which is below what the model bench
   can resolve against its 2 mV agreement.
-* The drawn core covers 0.168 mm2, and the summing node X carried 337 fF of
+* The drawn core covers 0.173 mm2, and the summing node X carried 337 fF of
   wiring in the extraction of ffcbf32, so its parasitic with the OTA's input is about 0.54 pF against the
   plan's 0.2 pF. X also sits 11.6 and 11.9 fF from phi1e and phi1eb. The wiring capacitance from X to OUT is
   2.07 fF against the plan's 0.3 fF. The gain, settling and noise rows are

@@ -1117,9 +1117,16 @@ Crossings
 ``make crossings`` ran each block's shortest bench once at eight crossings
 (slow and cold, fast and hot at 1.08 V, typical MOS with worst and best
 passives, and sf and fs at 1.08 and 1.32 V with 105 C), on the schematic.
-``doc/crossings.rst`` lists every figure. Every block worked at every
-crossing, and these are the points where one came close to a limit or missed
-a budget.
+``doc/crossings.rst`` lists every figure. Those eight put the passives against
+typical transistors only, and held the input at 0.6 V at slow_cold. They left
+out slow transistors with fast passives at either end of the input common
+mode, where the auto-zero margin was 53.6 deg at both ends on the circuit of
+8f7216b and is 67.4 deg now (extracted core, "Auto-zero margin at slow and
+cold with fast passives" below). That crossing is now a row in CI at both ends,
+``ss_cold_bcs_cm04`` and ``ss_cold_bcs_cm08``, and ``make crossings`` runs
+it too. The rest of this section is the first crossings run, on the circuit
+before the folded OTA, and these are the points where a block came close to
+a limit or missed a budget there.
 
 The trim step drifts by more than its 5 % budget over temperature at low
 supply. ``dac_step`` reads 8.7 % at slow_cold, 8.9 % at fast_hot_low,
@@ -2639,3 +2646,257 @@ Bench time
 
 Two corners at a time with ``-j 2`` took 8.1 to 9.9 CPU-minutes (user) and 4.4
 to 5.3 minutes of wall time a pair, so about 4 to 5 CPU-minutes a corner.
+
+Auto-zero margin at slow and cold with fast passives
+----------------------------------------------------
+
+At ss, 1.08 V and 0 C with bcs passives and the input common mode at 0.4 or
+0.8 V, the auto-zero loop of the circuit of 8f7216b had 53.6 deg of phase
+margin at the gain-16 setting and 54.7 deg at the gain-4 setting (extracted
+core), against the specification's 55 deg. Two things add there. The bcs
+corner makes the MIM Cc 10 % smaller, which raises the crossover while the
+second pole is at its slowest. At either end of the common-mode range S1
+conducts better, so more of Cs loads OUT through S3 with only the 1 kOhm
+source behind it. No run had put the two together: ``make crossings`` crossed
+the passives against typical transistors only, and the locked ss_cold corner
+holds the input at 0.6 V.
+
+The loop bench
+~~~~~~~~~~~~~~
+
+The loop bench could not have shown it either. Its DC anchors, the 1e12 H
+inductors that give the floating plates a level, went from the input plates
+to VCM. At any common mode but 0.6 V they pulled the plates off the input
+level in auto-zero, so S1 carried DC and the bench saw the wrong Ron. At
+ss_cold with 0.4 V it read 70.8 deg, and 58.5 deg once the anchors went to the
+input sources (``signoff sim signoff/cutazi.toml loop --corner ss_cold --at
+vin_cm=0.4``, extracted core). In the amplify phase the joined plates float at
+the common mode that they sampled, so the input sources are the right level in
+both phases. ``benches/dac_loop.sp`` and ``benches/noise.sp`` had the same
+anchors and got the same fix. The noise bench runs at tt, where the two levels
+are the same.
+
+The loop bench now runs auto-zero at both range settings, because at gain 4 the
+three switched Cf units join X behind S3. ``loop.pm_az_deg`` is the worse of
+the two, and ``pm_az_g16_deg`` and ``pm_az_g4_deg`` are printed beside it. The
+crossing is a row of the project's own, ``phase_margin_az_crossing`` in
+``signoff/cutazi_crossings.toml``, which runs the loop bench on the extracted
+core at ss, 1.08 V, 0 C and bcs passives with the input at 0.4 V
+(``ss_cold_bcs_cm04``) and at 0.8 V (``ss_cold_bcs_cm08``).
+
+Cause
+~~~~~
+
+The zero of the triode Rz sat above the second pole at the slow corners. The
+loop bench read Rz gm6 as 3.34 at ss_cold, 3.42 at ss_hot, 3.89 at tt and
+4.31 at ff_cold, so the zero was lowest against the second pole exactly where
+that pole is slowest. Rz's gate is the node 1 replica ``n1r`` plus the Vgs of
+the Rz-type diode ``xnz``. At 2.5 uA in 8 um by 0.25 um that diode, and Rz with
+it, sat in weak inversion, where Rz follows an error in ``n1r`` exponentially.
+The replica ``xn9`` was a 0.4 um by 1 um diode, while M6 had 4 um fingers, and
+in the loop bench's operating point ``n1r`` sat 31.5, 39.9, 39.5 and 23.1 mV
+above node 1 at tt, ss_hot, ss_cold and ff_cold. A sweep of the kit's device
+at M6's current density, as a diode against M6 at 0.6 V of Vds, showed where
+it comes from (scratch deck, not kept):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Diode width
+     - Vgs above M6, least
+     - greatest
+   * - 0.4 um
+     - 7.7 mV (ff, 0 C)
+     - 35.2 mV (ss, 0 C)
+   * - 1 um
+     - 17.6 mV (ff, 0 C)
+     - 25.6 mV (ss, 0 C)
+   * - 2 um
+     - 15.6 mV (ff, 0 C)
+     - 17.4 mV (ss, 105 C)
+   * - 4 um
+     - 4.2 mV (ss, 0 C)
+     - 8.3 mV (fs, 105 C)
+
+over tt at 27 C, ss and ff at 0 and 105 C, and sf and fs at 0 and 105 C. The
+narrow diode's threshold moves against the wide fingers' by 27 mV over
+process, and that alone spread Rz gm6 by about a third.
+
+What was tried
+~~~~~~~~~~~~~~
+
+Each of these was a scratch copy of the circuit of 8f7216b with the bench fix,
+its layout rebuilt, and the loop bench run at the two crossings and the four
+locked corners (``signoff sim``, extracted core). The margin is the worse of
+the two range settings, at the worse common-mode end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Crossing
+     - ff_cold
+     - Also
+   * - none
+     - 53.6 deg
+     - 72.7 deg
+     -
+   * - Cc 2.0 pF
+     - 56.2 deg
+     - 75.3 deg
+     -
+   * - Cc 2.2 pF
+     - 58.5 deg
+     - 77.6 deg
+     - settling at ss_hot 759 ns against 636; the loop bench's operating point
+       failed at ss_cold
+   * - Rz 14 % higher (``xmz`` 14 um)
+     - 61.7 deg
+     - 57.6 deg
+     -
+   * - Rz 14 % higher and Cc 2.0 pF
+     - 64.5 deg
+     - 58.7 deg
+     -
+   * - Rz 11 % lower (``xmz`` 18 um)
+     - 47.0 deg
+     - 71.0 deg
+     -
+   * - replica current 1.67 uA
+     - 70.7 deg
+     - 6.0 deg
+     - Rz gm6 5.75 at ss_cold and 10.76 at ff_cold
+   * - Rz in moderate inversion (``xnz`` 0.4 by 1 um, ``xmz`` seven fingers)
+     - 71.4 deg
+     - 73.3 deg
+     - ``vrz`` is 1.013 V at ss_cold, which leaves ``xp8`` 0.067 V and in
+       triode, so Rz follows the supply: Rz gm6 5.97 at ss_cold, 4.28 at ff_cold
+   * - ``xn9`` 2 um at 10.8 uA, Rz as it was
+     - 43.7 deg
+     - 45.8 deg
+     - Rz gm6 now 2.42 at ss_cold and 1.58 at ff_cold: the short-channel
+       ``xnz`` turns the spread round once the replica is right
+   * - the fix below
+     - 67.4 deg
+     - 71.1 deg
+     - settling at ss_hot 651 ns
+   * - the fix with ``xnz`` 5 um and ``xmz`` 10 um
+     - 65.1 deg
+     - 68.8 deg
+     - settling at ss_hot 647 ns
+
+More Cc buys margin everywhere, but only 2.5 deg for each 0.2 pF, and settling
+at ss_hot pays about 60 ns for it. More Rz helps the slow corners and breaks
+ff_cold, because the ratio there was already 29 % higher.
+
+Fix
+~~~
+
+M6 is now sixteen 1 um fingers (16 um by 1 um as before), and ``xn9`` is one
+of them at its current: ``xp8`` gives 5.8 uA in place of 2.5 uA. ``xnz`` is a
+4 um by 1 um diode on it, and Rz is two fingers of it. Both have 1 um
+channels, so neither carries a short-channel error of its own. At ss_cold
+``vrz`` is 0.913 V against 0.896 V before, which leaves ``xp8`` 0.167 V of Vsd
+against its Vdsat of 0.148 V (loop bench operating point). The layout script takes the new
+sizes from the circuit files, and the core still passes DRC and LVS (CI run
+of 744059b, 0.1728 mm2 against 0.1683 mm2, X to OUT 2.069 fF as before).
+
+The loop benches of the CI run of 744059b (extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Auto-zero, gain 16 / gain 4
+     - Amplify
+     - Rz gm6
+   * - tt
+     - 78.8 / 78.3 deg
+     - 90.4 deg
+     - 4.15
+   * - ss_hot
+     - 78.0 / 77.5 deg
+     - 90.7 deg
+     - 4.49
+   * - ss_cold
+     - 81.7 / 83.4 deg
+     - 82.2 deg
+     - 5.07
+   * - ff_cold
+     - 73.3 / 71.1 deg
+     - 89.0 deg
+     - 3.63
+   * - ss_cold_bcs_cm04
+     - 67.5 / 69.0 deg
+     - 77.9 deg
+     - 5.07
+   * - ss_cold_bcs_cm08
+     - 67.4 / 69.0 deg
+     - 77.9 deg
+     - 5.07
+
+The same bench at sf and fs with 105 C and both supply ends (``signoff sim
+benches/review.toml loop --corner sf_hot,fs_hot --at vdd=1.08,1.32``,
+schematic) reads Rz gm6 of 3.90 to 3.97, against 3.17 to 4.27 before, and an
+auto-zero margin of 83.8 deg or more. Eight mismatch samples at
+ss_cold_bcs_cm04 (``signoff sim signoff/cutazi_crossings.toml loop --corner
+ss_cold_bcs_cm04 --samples 8``, extracted core) read 62.0 to 69.3 deg, with
+Rz gm6 from 4.37 to 5.60. These two runs were made on a scratch copy whose
+circuits are those of 744059b.
+
+The replica branch adds 3.3 uA to the supply. The start-up row's design values
+of ``vrz`` and the supply current follow it, and the range of ``vrz`` stays
+0.04 V about them: a scratch operating-point deck of the bias alone reads
+sigma 7.8 mV over 40 mismatch seeds (at most, over the four corners) and 80 to
+122 mV low with ``xp8`` at half width, against 9.1 mV and 71 to 107 mV before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - supply current (uA)
+     - 225.4
+     - 225.8
+     - 222.5
+     - 226.2
+   * - vrz (V)
+     - 0.8044
+     - 0.8466
+     - 0.9128
+     - 0.7300
+
+(``signoff sim signoff/cutazi.toml startup``, one run a corner on the circuit
+of 744059b, both ramps.)
+
+Crossings on this circuit
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make crossings`` on the circuit of 744059b (``doc/crossings.rst``, 39 minutes
+on two cores) lists the same failures as on fa21c09 and no new one: the trim
+step drifts 6.5 to 12.7 % over temperature (``dac_step``), and the loop and
+DAC-loop benches give no figure at slow_cold on the schematic. The OTA alone
+with an ideal 400 Ohm and 3.6 pF (``ota_az``) reads Rz gm6 of 3.50 to 5.07
+and a margin of 61.4 deg or more, and the loop bench on the schematic 76.3 deg
+or more in auto-zero wherever it converges. Its new part, the loop bench on
+the extracted core at ``ss_cold_bcs_cm04`` and ``ss_cold_bcs_cm08``, reads
+67.5 and 67.4 deg.
+
+Open points
+~~~~~~~~~~~
+
+* The loop bench's operating point is still fragile away from the corners
+  that it runs at. On the circuit of 8f7216b with the bench fix it failed at
+  ss_cold with the input at 0.8 V (``--at vin_cm=0.8``) and at ff_cold with
+  1.08 V (``--at vdd=1.08``), in gmin and source stepping and then in the
+  transient start, and with Cc at 2.2 pF it failed at ss_cold itself. On the
+  schematic it still gives no figure at slow_cold (``make crossings``). Every
+  corner and crossing that a row holds converges.
+* ``sizing/ota_sizing.py`` takes the nulling resistor as (Cc + CL) / (gm6 Cc),
+  which puts the zero on the second pole, and predicts an auto-zero margin of
+  65.0 to 67.0 deg. The replica now gives Rz gm6 of 3.6 to 5.1, above that
+  value, and the loop bench reads 71.1 to 81.7 deg, so the script prints that
+  equations and circuit disagree.

@@ -427,6 +427,12 @@ stays open, with the figures that show it.
        gain 4 at tt; after: the same benches on the circuit of fa21c09, at
        least 52.5 dB at every frequency, range and corner (gain 4, 2.23 MHz,
        ss_hot), with the rows supply_rejection and supply_rejection_tt met
+   * - E7
+     - Auto-zero margin 53.6 deg at ss, 1.08 V, 0 C, bcs passives, input at
+       0.4 or 0.8 V.
+     - a missed row
+     - Closed. The node 1 replica is a whole M6 finger, so Rz tracks.
+     - phase_margin_az_crossing, 67.4 deg
 
 The plan for this work was read once more before it began (P1 to P5).
 

@@ -28,8 +28,8 @@ referred to the input. Every run is one draw without mismatch. With the
 ff_cold corner the process is ff, and the supply and temperature are those of
 the held point. The passives are wcs at ss and typical at sf and fs.
 
-The figures below come from ``make offset-drift`` on the circuit of fa21c09,
-with the folded OTA. Every process found code 32, the best code on the
+The figures below come from ``make offset-drift`` on the circuit of 744059b,
+with the folded OTA and the Rz replica of whole M6 fingers. Every process found code 32, the best code on the
 schematic, where the offset before trim is about -11 to -16 uV.
 
 .. list-table::
@@ -43,28 +43,28 @@ schematic, where the offset before trim is about -11 to -16 uV.
    * - tt
      - 1.20 V
      - 27 C
-     - -14.1 uV
-     - -14.2 uV
+     - -14.4 uV
+     - -14.5 uV
    * - tt
      - 1.08 V
      - 0 C
-     - -15.9 uV
-     - -16.0 uV
+     - -16.2 uV
+     - -16.2 uV
    * - tt
      - 1.08 V
      - 105 C
-     - -5.6 uV
-     - -7.9 uV
+     - -5.8 uV
+     - -8.1 uV
    * - tt
      - 1.32 V
      - 0 C
-     - -11.0 uV
-     - -11.0 uV
+     - -11.2 uV
+     - -11.1 uV
    * - tt
      - 1.32 V
      - 105 C
-     - -4.5 uV
-     - -6.3 uV
+     - -4.6 uV
+     - -6.5 uV
    * - ff
      - 1.20 V
      - 27 C
@@ -73,13 +73,13 @@ schematic, where the offset before trim is about -11 to -16 uV.
    * - ff
      - 1.08 V
      - 0 C
-     - -13.5 uV
-     - -13.5 uV
+     - -13.6 uV
+     - -13.6 uV
    * - ff
      - 1.08 V
      - 105 C
      - -3.5 uV
-     - -4.0 uV
+     - -4.1 uV
    * - ff
      - 1.32 V
      - 0 C
@@ -89,7 +89,7 @@ schematic, where the offset before trim is about -11 to -16 uV.
      - 1.32 V
      - 105 C
      - -2.6 uV
-     - -3.3 uV
+     - -3.2 uV
 
 The largest figure after trim at each process, and the drift after trim as the
 mean over the two temperatures (for supply) or the two supplies (for
@@ -104,32 +104,32 @@ temperature):
      - Per 100 mV of supply
      - Per 10 C
    * - tt
-     - 16.0 uV
+     - 16.2 uV
      - 1.08 V, 0 C
      - 1.4 uV
      - 0.6 uV
    * - ff
-     - 13.5 uV
+     - 13.6 uV
      - 1.08 V, 0 C
-     - 1.0 uV
+     - 1.1 uV
      - 0.7 uV
    * - ss
-     - 16.9 uV
+     - 17.3 uV
      - 1.20 V, 27 C
-     - 1.1 uV
+     - 1.2 uV
      - 0.1 uV
    * - sf
-     - 16.3 uV
+     - 16.5 uV
      - 1.20 V, 27 C
-     - 0.6 uV
+     - 0.7 uV
      - 0.4 uV
    * - fs
-     - 15.2 uV
+     - 15.5 uV
      - 1.08 V, 0 C
-     - 2.0 uV
+     - 2.1 uV
      - 0.8 uV
 
-The largest figure after trim is 16.9 uV (ss, 1.20 V, 27 C), against the
+The largest figure after trim is 17.3 uV (ss, 1.20 V, 27 C), against the
 specification's 250 uV. The OTA of 1beea91, with its PMOS second stage, read
 at most 13.7 uV (ss, 1.08 V, 0 C) in the same target. The rest of the budget is left for mismatch, the latch
 residue and the quantization of the search. With the vote search that the
@@ -142,7 +142,7 @@ The trim step drifts by more than the plan's 5 % over temperature at low supply
 (8.7 % at ss, 1.08 V, 0 C and 8.9 % at ff, 1.08 V, 105 C in ``make
 crossings``). The drift of the step matters only in proportion to the trim
 that is applied. With code 32 no trim is applied on the schematic. A part with
-the largest offset before trim at the locked corners (179 uV on the extracted
+the largest offset before trim at the locked corners (180 uV on the extracted
 core in CI, about 5 steps) would move by about 17 uV, and a part at the end of
 the DAC range (32 steps, 1.2 mV) by about 108 uV, which still leaves room under
 250 uV.

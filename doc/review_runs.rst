@@ -6,8 +6,8 @@ holds. ``make review`` runs them (``signoff sim benches/review.toml ...``) and
 writes their output to ``build/review/``. The figures below were read from
 that output, with ``reltol=1e-4 method=gear rshunt=1e12``, on the schematic.
 Each run was made once, on the circuit of ccc23c3, and nothing below is a
-mismatch run. The last two sections were made on the folded OTA (fa21c09 and
-later); the others were not repeated on it.
+mismatch run. The last two sections were made on the folded OTA with the Rz
+replica of whole M6 fingers (744059b); the others were not repeated on it.
 
 Trim step over temperature (R2)
 -------------------------------
@@ -144,7 +144,7 @@ OTA supply transfer (E6)
 
 The OTA and bias alone in the amplify phase, with matched capacitor networks
 on both inputs, and AC on VDD (``signoff sim benches/review.toml ota_supply
---corner tt,ss_hot,ss_cold,ff_cold``, circuit of fa21c09). The figures are the
+--corner tt,ss_hot,ss_cold,ff_cold``, circuit of 744059b). The figures are the
 transfer from VDD to OUT, referred to the input for 10 mV of ripple.
 
 .. list-table::
@@ -156,18 +156,19 @@ transfer from VDD to OUT, referred to the input for 10 mV of ripple.
      - gain 16, 2.23 MHz
      - gain 4, 2.23 MHz
    * - tt
-     - 1.5 uV
-     - 2.7 uV
-     - 6.9 uV
-     - 11.0 uV
-   * - ss_hot
-     - 5.3 uV
+     - 1.8 uV
+     - 2.9 uV
      - 7.0 uV
-     - 12.3 uV
-     - 23.4 uV
+     - 11.1 uV
+   * - ss_hot
+     - 6.6 uV
+     - 7.8 uV
+     - 12.2 uV
+     - 23.3 uV
 
-The ripple benches read 6.3 to 12.4 uV at tt and 23.8 uV at ss_hot and gain 4
-on the whole circuit, so the OTA is most of what reaches OUT.
+The ripple benches read 5.5 to 12.2 uV at tt and 22.2 uV at ss_hot and gain 4
+on the whole circuit (CI run of 744059b), so the OTA is most of what reaches
+OUT.
 
 OTA output swing
 ----------------
@@ -186,22 +187,22 @@ at 0.3 and 0.9 V.
      - Gain at 0.3 V
      - Gain at 0.9 V
    * - tt
-     - 83.4 dB
-     - 0.274 to 0.983 V
-     - 80.9 dB
-     - 82.5 dB
+     - 83.6 dB
+     - 0.277 to 0.981 V
+     - 81.0 dB
+     - 82.6 dB
    * - ss_hot
      - 77.6 dB
-     - 0.304 to 0.843 V
-     - 74.5 dB
-     - 69.2 dB
+     - 0.309 to 0.844 V
+     - 74.3 dB
+     - 69.3 dB
    * - ss_cold
-     - 81.9 dB
-     - 0.243 to 0.878 V
+     - 82.0 dB
+     - 0.247 to 0.876 V
      - 80.0 dB
      - 77.5 dB
    * - ff_cold
-     - 86.6 dB
-     - 0.289 to 1.104 V
-     - 83.7 dB
-     - 86.4 dB
+     - 86.8 dB
+     - 0.292 to 1.101 V
+     - 83.9 dB
+     - 86.7 dB

@@ -11,19 +11,26 @@ from pathlib import Path
 from .waveform import MeasureError
 
 CORNERS = [
-    ("slow_cold", "ss", "1.08 V", "0 C", "wcs"),
-    ("fast_hot_low", "ff", "1.08 V", "105 C", "bcs"),
-    ("tt_wcs", "tt", "1.2 V", "27 C", "wcs"),
-    ("tt_bcs", "tt", "1.2 V", "27 C", "bcs"),
-    ("sf_low", "sf", "1.08 V", "105 C", "typical"),
-    ("sf_high", "sf", "1.32 V", "105 C", "typical"),
-    ("fs_low", "fs", "1.08 V", "105 C", "typical"),
-    ("fs_high", "fs", "1.32 V", "105 C", "typical"),
+    ("slow_cold", "ss", "1.08 V", "0 C", "wcs", "0.6 V"),
+    ("fast_hot_low", "ff", "1.08 V", "105 C", "bcs", "0.4 V"),
+    ("tt_wcs", "tt", "1.2 V", "27 C", "wcs", "0.6 V"),
+    ("tt_bcs", "tt", "1.2 V", "27 C", "bcs", "0.6 V"),
+    ("sf_low", "sf", "1.08 V", "105 C", "typical", "0.4 V"),
+    ("sf_high", "sf", "1.32 V", "105 C", "typical", "0.8 V"),
+    ("fs_low", "fs", "1.08 V", "105 C", "typical", "0.4 V"),
+    ("fs_high", "fs", "1.32 V", "105 C", "typical", "0.8 V"),
 ]
 CORNER_NAMES = [corner[0] for corner in CORNERS]
 
+# crossings of signoff/cutazi_crossings.toml, whose loop bench runs on the extracted core in CI
+# and again here as loop_extracted
+EXTRACTED_CORNERS = [
+    ("ss_cold_bcs_cm04", "ss", "1.08 V", "0 C", "bcs", "0.4 V"),
+    ("ss_cold_bcs_cm08", "ss", "1.08 V", "0 C", "bcs", "0.8 V"),
+]
+
 # benches run at some crossings only
-BENCH_CORNERS = {"gain": ["fast_hot_low"]}
+BENCH_CORNERS = {"gain": ["fast_hot_low"], "loop_extracted": [corner[0] for corner in EXTRACTED_CORNERS]}
 
 # Budgets of the design that no row holds, as (least, greatest, what the budget is).
 BUDGETS = {
@@ -160,10 +167,13 @@ def render(benches, command):
            "Crossings", "=========", "",
            "Each block's shortest bench was run once at the crossings of process, supply, temperature",
            "and passives that the specification's ranges allow, outside CI, on the schematic. The run",
-           f"was ``{command}``, which calls ``signoff sim benches/crossings.toml`` for each bench.", "",
+           f"was ``{command}``, which calls ``signoff sim benches/crossings.toml`` for each bench.",
+           "loop_extracted is the loop bench of ``signoff/cutazi_crossings.toml`` on the extracted core,",
+           "at the last two crossings below, where CI holds its auto-zero margin as a row.", "",
            ".. list-table::", "   :header-rows: 1", "",
-           "   * - Crossing", "     - MOS", "     - VDD", "     - Temperature", "     - Passives"]
-    for corner in CORNERS:
+           "   * - Crossing", "     - MOS", "     - VDD", "     - Temperature", "     - Passives",
+           "     - Input common mode"]
+    for corner in CORNERS + EXTRACTED_CORNERS:
         out.append(f"   * - {corner[0]}")
         out += [f"     - {item}" for item in corner[1:]]
     out += ["", "Failures", "--------", ""]

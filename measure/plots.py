@@ -6,6 +6,7 @@ Usage: python3 -m measure.plots [--out doc/plots] [--only NAME,...] FOLDER [FOLD
 import argparse
 import re
 import sys
+import textwrap
 from pathlib import Path
 
 import numpy as np
@@ -14,7 +15,8 @@ from . import loop, post
 from .waveform import MeasureError, falling_edges, read_table, rising_edges
 
 SETTLING_CORNER = "ss_hot"
-LOOP_CORNERS = {"az": ("tt", "ff_cold"), "amplify": ("tt", "ss_cold")}
+# ss_cold_bcs_cm08 is a crossing of signoff/cutazi_crossings.toml
+LOOP_CORNERS = {"az": ("tt", "ff_cold", "ss_cold_bcs_cm08"), "amplify": ("tt", "ss_cold")}
 NOISE_CORNER = "tt"
 DRIFT_CORNERS = {"tt": "tt", "ff_cold": "ff", "ss_cold": "ss", "sf_hot": "sf", "fs_hot": "fs"}
 MODEL_CORNER = "tt"
@@ -23,6 +25,8 @@ RIPPLE_FREQUENCIES = {"230k": 230e3, "730k": 730e3, "2230k": 2.23e6}
 RIPPLE_LIMIT_DB = 46.0
 
 TRIM_CODES = 64
+# the run folders under each curve, wrapped to the figure's width
+SOURCE_CHARACTERS = 150
 G16 = 16
 
 
@@ -101,7 +105,8 @@ def read_settling(run):
 
 # loop gain
 
-LOOP_PARTS = {"az": ("az",), "amplify": ("amplify_g16", "amplify_g4")}
+LOOP_PARTS = {"az": ("az", "az_g4"), "amplify": ("amplify_g16", "amplify_g4")}
+LOOP_SETTINGS = {"az": "gain 16", "az_g4": "gain 4", "amplify_g16": "gain 16", "amplify_g4": "gain 4"}
 
 
 def read_loop(run, configuration):
@@ -243,8 +248,9 @@ def source_line(runs):
 
 
 def save(plt, figure, path, runs, source=None):
-    figure.text(0.01, 0.005, source or source_line(runs), fontsize=6, color="0.35", va="bottom")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    lines = textwrap.wrap(source or source_line(runs), SOURCE_CHARACTERS)
+    figure.text(0.01, 0.005, "\n".join(lines), fontsize=6, color="0.35", va="bottom")
+    figure.tight_layout(rect=(0, 0.03 * len(lines), 1, 1))
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=DPI, metadata={"Software": "measure/plots.py"})
     plt.close(figure)
@@ -280,7 +286,7 @@ def draw_loop(folders, out, phase):
         for configuration in LOOP_PARTS[phase]:
             frequency, gain = read_loop(run, configuration)
             margin, crossing = loop.phase_margin(frequency, gain)
-            name = corner if phase == "az" else f"{corner}, gain {configuration.split('_g')[1]}"
+            name = f"{corner}, {LOOP_SETTINGS[configuration]}"
             label = f"{name}: {crossing / 1e6:.3g} MHz, PM {margin:.1f} deg"
             line, = magnitude.semilogx(frequency, loop.gain_db(gain), label=label)
             angle.semilogx(frequency, loop.unwrapped_phase_deg(gain), color=line.get_color())

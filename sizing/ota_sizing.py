@@ -84,15 +84,15 @@ SOURCE_FINGERS = 24
 # set from the loop bench, not from an equation: two fingers of the replica's Rz-type diode
 RZ_DEVICE = "w=8u l=1u ng=2"
 
-# the loop, settling, noise and supply benches in the CI run of 7446f59 (extracted core), and what
+# the loop, settling, noise and supply benches in the CI run of 744059b (extracted core), and what
 # the equations may miss them by (in the figure's unit, or as a fraction)
 SIMULATED = {
-    "a0_db": {"ss_hot": 77.5, "ff_cold": 86.3},
-    "settle_g16": {"ss_hot": 636e-9},
-    "noise_g16": {"tt": 109.4e-6},
-    "supply": {"tt": 222.1e-6},
+    "a0_db": {"ss_hot": 77.6, "ff_cold": 86.3},
+    "settle_g16": {"ss_hot": 651e-9},
+    "noise_g16": {"tt": 110.3e-6},
+    "supply": {"tt": 225.4e-6},
 }
-SIMULATED_PM_AZ = (67.2, 78.6)
+SIMULATED_PM_AZ = (71.1, 81.7)
 COMPARED = (
     ("a0_db", "A0", 1, "dB", 3.0, False),
     ("settle_g16", "gain-16 settling", 1e9, "ns", 0.2, True),

@@ -546,6 +546,18 @@ def test_crossings_render_names_every_corner_and_failure():
     assert "     - 5200" in text
 
 
+def test_crossings_extracted_loop_runs_at_its_own_crossings():
+    text = ("== loop_extracted seconds=40\n"
+            "loop_extracted ss_cold_bcs_cm04: pm_az_deg=67.45, dc_gain_db=81.9\n"
+            "row phase_margin_az_crossing, met on the schematic: 67.4 deg (at least 55) at ss_cold_bcs_cm04\n")
+    benches = crossings.parse_results(text)
+    found = crossings.failures(benches)
+    assert found == ["loop_extracted at ss_cold_bcs_cm08: no output"]
+    text = crossings.render(benches, "make crossings")
+    assert "   * - ss_cold_bcs_cm08\n     - ss\n     - 1.08 V\n     - 0 C\n     - bcs\n     - 0.8 V" in text
+    assert "     - 67.45" in text
+
+
 @pytest.mark.parametrize("text", ["", "tgate_ron tt: s5_ron_max=1\n", "== tgate_ron seconds=1\nsomething else\n"])
 def test_crossings_garbled_results_fail(text):
     with pytest.raises(MeasureError):

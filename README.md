@@ -58,9 +58,10 @@ back after power-up.
 
 ## Results
 
-Figures from the CI run of 7446f59 on 2026-12-26 (`.ci/run` on a clean clone with an empty HOME
-and PYTHON_EXE unset, which runs `signoff run` on `signoff/core.toml` and `signoff/cutazi.toml`;
-corners tt, ss_hot, ss_cold and ff_cold, and the 16-sample mismatch run at tt). "Limit" is the
+Figures from the CI run of 744059b on 2026-12-27 (`.ci/run` on a clean clone with an empty HOME
+and PYTHON_EXE unset, which runs `signoff run` on `signoff/core.toml`, `signoff/cutazi.toml` and
+`signoff/cutazi_crossings.toml`; corners tt, ss_hot, ss_cold and ff_cold, the 16-sample mismatch
+run at tt, and the two crossings of "Crossing rows"). "Limit" is the
 specification's, "Worst" the worst corner or sample. The view column says what was simulated:
 "extracted core" is the drawn core extracted by Magic (capacitance only) with the blocks around
 it from their schematics, "schematic" is every block from its schematic, and "model" the
@@ -72,52 +73,55 @@ extracted one (each run's `cells.spice` reads "core, extracted by Magic").
 |---|---|---|---|---|
 | gain_error_g16 | at most 2.0 % | 0.19 % | ss_cold | extracted core |
 | gain_error_g4 | at most 2.0 % | 0.58 % | ff_cold | extracted core |
-| offset_g16 | at most 250 uV | 30.5 uV | ss_cold | extracted core |
-| offset_g16_mismatch | at most 250 uV | 33.8 uV | tt, sample 10 of 16 | extracted core, mismatch run |
-| offset_g16_untrimmed | reported | 84.8 to 180.5 uV | 4 corners | extracted core (132.1 uV at tt) |
-| offset_g4 | reported | 10.7 to 20.8 uV | 4 corners | extracted core (20.8 uV at tt) |
-| dc_gain | at least 64 dB | 77.5 dB | ss_hot | extracted core |
-| phase_margin_az | at least 55 deg | 67.2 deg | ss_cold | extracted core |
-| phase_margin_amplify | at least 55 deg | 74.6 deg | ss_cold | extracted core |
-| settling_g16 | at most 800 ns | 636 ns | ss_hot | extracted core |
-| noise_g16 | at most 120 uVrms | 109.4 uVrms | tt | extracted core, a .noise estimate |
-| supply_current | at most 240 uA | 222.1 uA | tt | extracted core |
+| offset_g16 | at most 250 uV | 30.9 uV | ss_cold | extracted core |
+| offset_g16_mismatch | at most 250 uV | 25.5 uV | tt, sample 1 of 16 | extracted core, mismatch run |
+| offset_g16_untrimmed | reported | 85.0 to 180.3 uV | 4 corners | extracted core (132.3 uV at tt) |
+| offset_g4 | reported | 11.3 to 20.5 uV | 4 corners | extracted core (20.5 uV at tt) |
+| dc_gain | at least 64 dB | 77.6 dB | ss_hot | extracted core |
+| phase_margin_az | at least 55 deg | 71.1 deg | ff_cold, gain-4 setting | extracted core |
+| phase_margin_amplify | at least 55 deg | 82.2 deg | ss_cold | extracted core |
+| settling_g16 | at most 800 ns | 651 ns | ss_hot | extracted core |
+| noise_g16 | at most 120 uVrms | 110.3 uVrms | tt | extracted core, a .noise estimate |
+| supply_current | at most 240 uA | 225.4 uA | tt | extracted core |
 | startup | 0 failures | 0 | every corner | extracted core |
 | function_tt, function | 0 misses | 0 | every corner | extracted core |
 | dac_reference_stability | at least 55 deg | 68.4 deg | ff_cold | schematic (the DAC is not drawn) |
-| model_agreement | at most 2.0 mV | 0.28 mV | tt | model against the extracted core |
+| model_agreement | at most 2.0 mV | 0.22 mV | tt | model against the extracted core |
 | logic_bench | 0 failures | 0 | no corner | model and RTL in Icarus |
 | logic_reset | 0 unknown outputs | 0 | no corner | RTL in Icarus |
 | flow_routing | 0 violations | 0 | flow's slow and fast corners | routed logic |
 | flow_setup | at least 0 ns | 18.13 ns | slow | routed logic, 5 % derate |
 | flow_hold | at least 0 ns | 0.101 ns | fast | routed logic, 5 % derate |
-| core_phase_margin_az | at least 55 deg | 67.2 deg | ss_cold | extracted core alone (`signoff/core.toml`) |
-| supply_rejection (own) | at least 46 dB | 52.5 dB | ss_hot, gain 4, 2.23 MHz | extracted core |
-| supply_rejection_tt (own) | at least 46 dB | 58.2 dB | tt, gain 4, 2.23 MHz | extracted core |
-| ground_rejection (own) | reported | 22.7 dB | tt, gain 4, 2.23 MHz | extracted core |
+| core_phase_margin_az | at least 55 deg | 73.3 deg | ff_cold | extracted core alone (`signoff/core.toml`) |
+| supply_rejection (own) | at least 46 dB | 53.1 dB | ss_hot, gain 4, 2.23 MHz | extracted core |
+| supply_rejection_tt (own) | at least 46 dB | 58.3 dB | tt, gain 4, 2.23 MHz | extracted core |
+| ground_rejection (own) | reported | 22.8 dB | tt, gain 4, 2.23 MHz | extracted core |
+| phase_margin_az_crossing (own) | at least 55 deg | 67.4 deg | ss_cold_bcs_cm08, gain-16 setting | extracted core (`signoff/cutazi_crossings.toml`) |
 
-Both configurations give SIGNOFF PASS. `signoff/cutazi.toml` meets its 20 locked rows and the
-project's two ripple rows and catches its four planted faults, and `signoff/core.toml` its row
-and its layout fault. The stretch rows of the specification (gain error at most 1.0 %, offset
-after trim at most 100 uV) are met at every corner and sample. `signoff/pending` is empty.
+Every configuration gives SIGNOFF PASS. `signoff/cutazi.toml` meets its 20 locked rows and the
+project's two ripple rows and catches its four planted faults, `signoff/core.toml` its row and
+its layout fault, and `signoff/cutazi_crossings.toml` its one row. The stretch rows of the
+specification (gain error at most 1.0 %, offset after trim at most 100 uV) are met at every
+corner and sample. `signoff/pending` is empty.
 
 The search found code 29 at tt, 30 at ss_hot and ss_cold and 28 at ff_cold, with both estimates
 equal (28.5 at tt), and CAL_CLIP stayed low everywhere. The system bench's largest error was
-1.48 mV at ff_cold against its window. Over the mismatch run the codes were 28 to 30 and the
-offset before trim 84.7 to 166.4 uV.
+1.48 mV at ff_cold against its window. Over the mismatch run the codes were 28 and 29 and the
+offset before trim 108.2 to 176.7 uV.
 
 The drawn core passes the kit's DRC with no error and LVS against `circuit/core.spice` in the
-same run, and it covers 0.168 mm2 (`core.area_um2` 168,266). The wiring capacitance from X to
+same run, and it covers 0.173 mm2 (`core.area_um2` 172,790). The wiring capacitance from X to
 OUT and `fb` is 2.07 fF against the plan's 0.3 fF, a stretch row of `signoff/core.toml` that
 signoff prints as missed in every run. The gain rows that it moves are met with margin.
 
 Offset drift with the code held from 27 C and 1.2 V is in `doc/offset_drift.rst` (schematic,
-`make offset-drift`, circuit of fa21c09): every process found code 32, and the offset after trim
-stays within 16.9 uV over 1.08 to 1.32 V and 0 to 105 C at the tt, ff, ss, sf and fs
+`make offset-drift`, circuit of 744059b): every process found code 32, and the offset after trim
+stays within 17.3 uV over 1.08 to 1.32 V and 0 to 105 C at the tt, ff, ss, sf and fs
 processes. The crossings of process, supply, temperature and passives are in
-`doc/crossings.rst` (schematic, `make crossings`, circuit of fa21c09). The trim step drifts 6.5
-to 12.7 % over temperature, against the plan's 5 %, which costs a part only in proportion to its
-trim. At slow_cold the loop and DAC-loop benches gave no figure, because the operating point of
+`doc/crossings.rst` (`make crossings`, circuit of 744059b, on the schematic but for the loop
+bench at the two crossings of `signoff/cutazi_crossings.toml`, which runs on the extracted core).
+The trim step drifts 6.5 to 12.7 % over temperature, against the plan's 5 %, which costs a part
+only in proportion to its trim. At slow_cold the loop and DAC-loop benches gave no figure, because the operating point of
 the schematic was not found there ("Crossings on the folded OTA" in `doc/design_notes.rst`). The
 runs that no row holds are in `doc/review_runs.rst`.
 
@@ -176,7 +180,7 @@ method=gear rshunt=1e12`; `doc/design_notes.rst` says why.
 |---|---|---|
 | gain | gain error at full scale in both ranges | deck, post `measure.post` |
 | settling | 1 mV settling from OUT at VX to +FS and to -FS, from the phi2 edge | deck, post |
-| loop | phase margins in auto-zero and both amplify ranges, DC gain (Tian probe), Rz gm6 and the amplify-phase slow pole | AC deck, post |
+| loop | phase margins in auto-zero at both range settings (the worse is `pm_az_deg`) and in both amplify ranges, DC gain (Tian probe), Rz gm6 and the amplify-phase slow pole | AC deck, post |
 | dac_loop | phase margin of the trim DAC's reference loop in phi2 | AC deck, post |
 | noise | the phi1 sampled term and the amplify term, a .noise estimate | deck |
 | supply | average VDD current over two periods | deck |
@@ -250,67 +254,79 @@ offset.
 
 The rows are the project's own, in `signoff/cutazi.toml`. The circuit of 2328dee missed the
 first two by a wide margin, because the OTA's second stage was a PMOS whose source is VDD. The
-OTA is now folded (see "Supply rejection" in `doc/design_notes.rst`). Both circuits' figures
-come from `signoff sim` of each bench (extracted core), the new ones on the circuit of fa21c09:
+OTA is now folded (see "Supply rejection" in `doc/design_notes.rst`). The old figures come from
+`signoff sim` of each bench on the circuit of 2328dee, the new ones from the CI run of 744059b
+(extracted core):
 
-| Window | 2328dee, tt | 2328dee, ss_hot | fa21c09, tt | fa21c09, worst corner |
+| Window | 2328dee, tt | 2328dee, ss_hot | 744059b, tt | 744059b, worst corner |
 |---|---|---|---|---|
-| vdd_g16_730k | 352.4 uV, 29.06 dB | 532.7 uV, 25.47 dB | 12.4 uV, 58.2 dB | 14.3 uV, 56.9 dB (ff_cold) |
-| vdd_g16_2230k | 318.7 uV, 29.93 dB | 494.4 uV, 26.12 dB | 6.3 uV, 64.1 dB | 7.0 uV, 63.1 dB (ss_hot) |
-| vdd_g4_2230k | 708.7 uV, 22.99 dB | | 12.3 uV, 58.2 dB | 23.8 uV, 52.5 dB (ss_hot) |
-| vdd_g16_230k | 81.5 uV, 41.77 dB | | 9.1 uV, 60.8 dB | |
-| vdd_g4_230k | 101.1 uV, 39.90 dB | | 6.0 uV, 64.5 dB | |
-| vdd_g4_730k | 397.2 uV, 28.02 dB | | 8.3 uV, 61.6 dB | |
-| vss_g16_230k | 36.7 uV, 48.72 dB | | 89.4 uV, 41.0 dB | |
-| vss_g16_730k | 44.6 uV, 47.01 dB | | 356.5 uV, 29.0 dB | |
-| vss_g16_2230k | 6.6 uV, 63.55 dB | | 330.1 uV, 29.6 dB | |
-| vss_g4_230k | 63.6 uV, 43.93 dB | | 122.2 uV, 38.3 dB | |
-| vss_g4_730k | 80.1 uV, 41.92 dB | | 399.8 uV, 28.0 dB | |
-| vss_g4_2230k | 29.2 uV, 50.70 dB | | 733.7 uV, 22.7 dB | |
+| vdd_g16_730k | 352.4 uV, 29.06 dB | 532.7 uV, 25.47 dB | 11.9 uV, 58.5 dB | 14.1 uV, 57.0 dB (ff_cold) |
+| vdd_g16_2230k | 318.7 uV, 29.93 dB | 494.4 uV, 26.12 dB | 6.1 uV, 64.3 dB | 6.8 uV, 63.4 dB (ss_hot) |
+| vdd_g4_2230k | 708.7 uV, 22.99 dB | | 12.2 uV, 58.3 dB | 22.2 uV, 53.1 dB (ss_hot) |
+| vdd_g16_230k | 81.5 uV, 41.77 dB | | 8.8 uV, 61.1 dB | |
+| vdd_g4_230k | 101.1 uV, 39.90 dB | | 5.5 uV, 65.1 dB | |
+| vdd_g4_730k | 397.2 uV, 28.02 dB | | 7.7 uV, 62.3 dB | |
+| vss_g16_230k | 36.7 uV, 48.72 dB | | 89.2 uV, 41.0 dB | |
+| vss_g16_730k | 44.6 uV, 47.01 dB | | 356.2 uV, 29.0 dB | |
+| vss_g16_2230k | 6.6 uV, 63.55 dB | | 331.7 uV, 29.6 dB | |
+| vss_g4_230k | 63.6 uV, 43.93 dB | | 121.9 uV, 38.3 dB | |
+| vss_g4_730k | 80.1 uV, 41.92 dB | | 400.2 uV, 28.0 dB | |
+| vss_g4_2230k | 29.2 uV, 50.70 dB | | 727.3 uV, 22.8 dB | |
 
 The folded OTA moves the weakness to VSS: its driver's source is VSS now, so ground bounce
 against the reference of the input and VCM reaches OUT as VDD ripple did before. That row is
 reported only, and the datasheet asks for the input's and VCM's reference at the IP's VSS.
 
 The quiet spread was 0.009 uV (ripple) and 0.011 uV (ripple_tt) at tt and 0.68 uV at ss_hot on
-the circuit of 2328dee, and at most 0.06 uV on that of fa21c09. At ss_hot the end of phase 2 was
+the circuit of 2328dee, and at most 0.045 uV in the CI run of 744059b. At ss_hot the end of phase 2 was
 still 345 uV short of the settled OUT and phase 3 was 11 uV short, so the first window of the
 ripple bench starts in phase 4.
 
+### Crossing rows
+
+`signoff/cutazi_crossings.toml` runs the loop bench on the extracted core at two crossings
+outside the locked corners: ss, 1.08 V, 0 C with bcs passives, and the input common mode at
+0.4 V (`ss_cold_bcs_cm04`) and at 0.8 V (`ss_cold_bcs_cm08`). There the MIM Cc is smallest
+while the second pole is slowest, and S1 conducts best, so more of Cs loads OUT through S3.
+Its row, `phase_margin_az_crossing`, is the project's own and holds the worse auto-zero margin
+of the two range settings to the specification's 55 deg. The circuit of 8f7216b missed it with
+53.6 deg, and the node 1 replica in the bias now tracks Rz over process ("Auto-zero margin at
+slow and cold with fast passives" in `doc/design_notes.rst`).
+
 ### Time of each bench
 
-CPU time (user plus sys) of the CI run of 7446f59, taken by `python3 -m measure.cputime` around
+CPU time (user plus sys) of the CI run of 744059b, taken by `python3 -m measure.cputime` around
 `.ci/run` on an AMD EPYC machine with 8 cores, which reads every process of the run from /proc
-each half second and charges it to the run folder that it works in. The whole run took 253.5
-CPU-minutes (`time`: 251.8 user and 2.4 sys) and 47.7 minutes of wall time. The CPU reference
-(`cpu-reference/run` of the shared tools) printed 7.75 s just before the run and 6.92 s just
-after, so the run is 1,968 to 2,204 references against the budget of 1,000. On 2 cores it would
-need about 127 minutes, over CI's 120. The CI run of 1beea91 took 150.3 CPU-minutes. Its
-whole-circuit benches took 1.3 to 1.6 times as long here (offset 98.8 against 65.5, system 26.2
-against 19.5, model 16.7 against 10.4), and the ripple benches add 35.6. How much of that is the
-folded OTA and how much the machine, whose reference read 6.9 to 7.8 s today, was not measured.
-Bringing CI back under the budget is the next work.
+each half second and charges it to the run folder that it works in. The whole run took 218.9
+CPU-minutes (`time`: 217.9 user and 1.8 sys) and 40.4 minutes of wall time. The CPU reference
+(`cpu-reference/run` of the shared tools) printed 7.71 s just before the run and 7.72 s just
+after, so the run is about 1,700 references against the budget of 1,000. On 2 cores it would
+need about 110 minutes of CI's 120. The CI run of 7446f59 took 253.5 CPU-minutes on the same
+kind of machine, with the reference reading 6.92 to 8.37 s that day. The crossing configuration
+adds 1.1 CPU-minutes and the loop bench's second auto-zero run 0.3. The budget stays missed, and
+bringing CI under it is still open work.
 
 | Configuration | Bench | Runs | CPU-min |
 |---|---|---|---|
-| cutazi | offset | 4 corners, 16 samples at tt | 98.8 |
-| cutazi | planted faults | dac_loop, model, logic and startup again, at their corners | 37.7 |
-| cutazi | system | 4 | 26.2 |
-| cutazi | ripple | 4 | 20.1 |
-| cutazi | model | 1 (seven ngspice runs) | 16.7 |
-| cutazi | startup | 4 (two ramps each) | 15.9 |
-| cutazi | ripple_tt | 1 | 15.5 |
-| cutazi | gain | 4 | 6.4 |
-| cutazi | settling | 4 | 5.2 |
-| cutazi | logic | 1 (Icarus) | 2.3 |
-| cutazi | loop | 4 | 1.2 |
-| cutazi | supply | 1 | 0.7 |
-| cutazi | dac_loop | 4 | 0.6 |
-| cutazi | noise | 1 | 0.1 |
-| core | core_loop, drc, lvs, pex, core_xout and the layout fault | | 1.0 |
-| | `make all`, pytest, signoff itself and the flow | | 3.5 |
+| cutazi | offset | 4 corners, 16 samples at tt | 82.1 |
+| cutazi | planted faults | dac_loop, model, logic and startup again, at their corners | 32.5 |
+| cutazi | system | 4 | 24.1 |
+| cutazi | ripple | 4 | 17.1 |
+| cutazi | startup | 4 (two ramps each) | 14.6 |
+| cutazi | model | 1 (seven ngspice runs) | 13.9 |
+| cutazi | ripple_tt | 1 | 12.6 |
+| cutazi | gain | 4 | 5.1 |
+| cutazi | settling | 4 | 4.4 |
+| cutazi | logic | 1 (Icarus) | 2.4 |
+| cutazi | loop | 4 | 1.5 |
+| cutazi_crossings | loop | 2 | 1.1 |
+| cutazi | dac_loop | 4 | 0.7 |
+| cutazi | supply | 1 | 0.6 |
+| cutazi | noise | 1 | 0.2 |
+| core | core_loop, drc, lvs, pex, core_xout and the layout fault | | 0.9 |
+| | `make all`, pytest, signoff itself and the flow | | 3.4 |
 
-The samples account for 251.9 of the 253.5 CPU-minutes. The flow bench runs the OpenROAD flow
+The samples account for 217.3 of the 218.9 CPU-minutes. The flow bench runs the OpenROAD flow
 from `$FLOW_HOME`, so the sampler charges its processes to the last row.
 
 ## Model
@@ -335,7 +351,7 @@ With matched X and Y networks each half gives Cs / 2Cf and G is Cs/Cf. The X/Y i
 (cf + cx against cy) and the coupling from Y to OUT (cyo) are what lift the gain of the
 switched circuit above the capacitor ratio, by 1.2 % and 0.4 % at gain 16.
 
-The model has no supply input. The ripple benches move OUT by at most 23.8 uV at the input for
+The model has no supply input. The ripple benches move OUT by at most 22.2 uV at the input for
 10 mV on VDD, far below what the model bench resolves against its 2 mV agreement, so a rejection
 term would be a figure that no comparison checks.
 
@@ -345,34 +361,34 @@ core, each its own ngspice process on the same cells and seed, and takes none fr
 it compares. It then runs a 32-step ramp from -FS to +FS in each range on the whole circuit with
 the logic (code 12 loaded through TRIM_LOAD) and the same ramp and code on the model. Each level
 is set while the input switches are open, and OUT is compared 20 ns before each phi2 ends. In the
-CI run of 7446f59:
+CI run of 744059b:
 
 | Parameter | Value | Block run |
 |---|---|---|
-| A0 | 14364 (83.1 dB) | `gain.sp`, CLK held high, AC at 1 Hz |
-| beta, gain 16 and 4 | 0.05077, 0.1714 | `gain.sp`, CLK held low, AC at 100 kHz |
+| A0 | 14710 (83.4 dB) | `gain.sp`, CLK held high, AC at 1 Hz |
+| beta, gain 16 and 4 | 0.05079, 0.1714 | `gain.sp`, CLK held low, AC at 100 kHz |
 | cs_sample, csn_sample | 3219.7, 3219.5 fF | `caps.sp`, CLK held high, AC at 1 kHz, INP then INN driven |
 | cs, csn, cb | 3222.2, 3223.5, 1107.0 fF | `caps.sp`, CLK held low at gain 16, joined plates driven |
 | cf, gain 16 and 4 | 203.69, 810.97 fF | `caps.sp`, OUT driven, current into X |
 | cyo, gain 16 and 4 | 0.81, 4.87 fF | `caps.sp`, OUT driven, current into Y |
-| cx, gain 16 and 4 | 398.6, 498.7 fF | `caps.sp`, X and Y driven together |
-| cy, gain 16 and 4 | 577.0, 1279.6 fF | `caps.sp`, X and Y driven together |
-| tau, gain 16 and 4, phi1 | 82.0, 26.2, 4.9 ns | `step.sp`, the -FS step of each range and the auto-zero step |
-| slew, gain 16 and 4, phi1 | 8.2, 32.8, 102 V/us | `step.sp`, the same steps |
+| cx, gain 16 and 4 | 399.0, 499.2 fF | `caps.sp`, X and Y driven together |
+| cy, gain 16 and 4 | 577.8, 1280.4 fF | `caps.sp`, X and Y driven together |
+| tau, gain 16 and 4, phi1 | 81.2, 25.5, 5.2 ns | `step.sp`, the -FS step of each range and the auto-zero step |
+| slew, gain 16 and 4, phi1 | 8.4, 34.2, 104 V/us | `step.sp`, the same steps |
 | Vtrim at the OTA input | -33.28 uV a code (-40.8 uV at the input at gain 16) | `trim.sp`, CLK held low, code 0 and each bit |
-| Vos at code 32, gain 16 and 4 | -132.0 uV, -122.5 uV | `offset.sp`, switched front end, input shorted |
-| VX | 0.60017 V | `offset.sp` |
+| Vos at code 32, gain 16 and 4 | -132.2 uV, -122.8 uV | `offset.sp`, switched front end, input shorted |
+| VX | 0.60019 V | `offset.sp` |
 
 The capacitor run is made at 1 kHz, because at 100 kHz the first stage's output follows OUT
 through Cc and Y's coupling to OUT reads 1.21 fF instead of 0.81. The capacitances give G of
-16.054 and 4.0229 before the finite-gain factor and 16.033 and 4.0212 with it, against capacitor
+16.051 and 4.0223 before the finite-gain factor and 16.030 and 4.0207 with it, against capacitor
 ratios cs / cf of 15.819 and 3.973.
 
-The model agrees with the transistors within 0.28 mV at gain 16 and 0.05 mV at gain 4
-(`model.error_mv` 0.276 against 2.0). Beside the ramp the bench compares the last phase of the gain-16
+The model agrees with the transistors within 0.22 mV at gain 16 and 0.03 mV at gain 4
+(`model.error_mv` 0.224 against 2.0). Beside the ramp the bench compares the last phase of the gain-16
 ramp, +FS from VX, as a waveform, which gives the model no parameter: the transistors reach
-1 mV of their final value 434.1 ns into phi2 and the model 467.3 ns, and the largest
-difference between the two waveforms is 10.7 mV (`model.step_g16_difference_mv`). The planted fault `tests/faults/circuit_dac_phase.patch` swaps
+1 mV of their final value 442.1 ns into phi2 and the model 462.9 ns, and the largest
+difference between the two waveforms is 10.8 mV (`model.step_g16_difference_mv`). The planted fault `tests/faults/circuit_dac_phase.patch` swaps
 phi2 and phi2b on the DAC, so auto-zero takes the trim in and the amplify phase shows it
 reversed. The static trim run then reads no step, and model_agreement catches the fault (12.8 mV
 at gain 16 on a patched copy). The trim transfer of the block run is plotted in the datasheet.
@@ -543,8 +559,9 @@ On a fresh machine with the kit under PDK_ROOT, ngspice, Icarus and signoff:
 `make review` runs the design-review checks that no row holds. Their results are in
 `doc/review_runs.rst`, the review itself in `doc/design_review.rst`, and the failures met on
 the way in `doc/design_notes.rst`. `make crossings` runs each block's shortest bench at the
-crossings of process, supply, temperature and passives in `benches/crossings.toml` (about a
-quarter of an hour on two cores, outside CI) and writes `doc/crossings.rst` from the results.
+crossings of process, supply, temperature and passives in `benches/crossings.toml`, and the loop
+bench at the crossings of `signoff/cutazi_crossings.toml` (about 40 minutes on two cores, outside
+CI), and writes `doc/crossings.rst` from the results.
 
 `make plots` draws the datasheet's curves into `doc/plots/` from the run folders of a signoff
 run and of `make offset-drift`. It needs matplotlib, which CI does not install.
