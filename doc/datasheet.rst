@@ -309,7 +309,7 @@ The runs are:
    * - The same at ss, 1.08 V, 0 C, bcs passives, input at 0.4 and 0.8 V
      - at least 55 deg
      - 67.4 deg
-     - 0.8 V
+     - input at 0.8 V, gain-16 setting (67.5 deg at 0.4 V)
      -
      - extracted core
      - CI

@@ -1121,8 +1121,9 @@ passives, and sf and fs at 1.08 and 1.32 V with 105 C), on the schematic.
 typical transistors only, and held the input at 0.6 V at slow_cold. They left
 out slow transistors with fast passives at either end of the input common
 mode, where the auto-zero margin was 53.6 deg at both ends on the circuit of
-8f7216b and is 67.4 deg now (extracted core, "Auto-zero margin at slow and
-cold with fast passives" below). That crossing is now a row in CI at both ends,
+8f7216b. It is now 67.5 deg with the input at 0.4 V and 67.4 deg at 0.8 V,
+the worse of the two range settings (extracted core, CI run of 744059b,
+"Auto-zero margin at slow and cold with fast passives" below). That crossing is now a row in CI at both ends,
 ``ss_cold_bcs_cm04`` and ``ss_cold_bcs_cm08``, and ``make crossings`` runs
 it too. The rest of this section is the first crossings run, on the circuit
 before the folded OTA, and these are the points where a block came close to
